@@ -140,7 +140,7 @@ proc impkit::mos_check {who p} {
 # the order A B B A (common centroid when nf is a multiple of 4), with a dummy finger at each
 # end whose gate and outer diffusion tie to S, so it is off in either polarity. XA is the
 # Metal1 bar below the row (it joins B's gate contacts and A's drains), XB the bar above; S is
-# a Metal2 strap across the row. The n pair sits in an NBL-isolated pwell (ports B and ISO),
+# a Metal2 strap across the row. The n pair sits in an NBL-isolated pwell (ports B, ISO, VSS),
 # the p pair in its own nwell (port B). Returns the port rectangles and the outer box.
 proc impkit::xpair {p} {
     set who impkit::xpair
@@ -192,7 +192,7 @@ proc impkit::source_strap {row g reach ss} {
     return $r
 }
 
-# The well of a row: NBL-isolated pwell for n, nwell tub for p. Returns B (and ISO) rings and
+# The well of a row: NBL-isolated pwell for n, nwell tub for p. Returns B (and ISO, VSS) rings and
 # the outer box.
 proc impkit::tub {p row} {
     set box [list [dict get $row x0] [dict get $row ylo] [dict get $row x1] [dict get $row yhi]]
@@ -200,6 +200,7 @@ proc impkit::tub {p row} {
     if {[dict get $p type] eq "n"} {
         set t [iso_tub $box [dict get $p ring_gap]]
         dict set out ISO [dict get $t iso m1]
+        dict set out VSS [dict get $t sub m1]
     } else {
         set t [nwell_tub $box [dict get $p ring_gap]]
     }
@@ -210,7 +211,7 @@ proc impkit::tub {p row} {
 
 # One sg13_hv MOS of nf fingers with a dummy finger at each end: drains D on the Metal1 bar
 # below the row, gates G on the bar above, sources S on a Metal2 strap; NBL-isolated pwell
-# (n, ports B and ISO) or nwell tub (p, port B), the body apart from the source.
+# (n, ports B, ISO and VSS) or nwell tub (p, port B), the body apart from the source.
 proc impkit::mos {p} {
     set who impkit::mos
     set p [params $who {type p w 16.0 l 0.40 nf 4 s_strap 1.0 ring_gap 0.4} $p]

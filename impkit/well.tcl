@@ -13,15 +13,17 @@ proc impkit::tap_width {} {
 
 # A closed tap ring whose inner edge is the box x1 y1 x2 y2: p+ (type p) or n+ (type n)
 # diffusion, a contact ring down its middle, Metal1 over the contacts. Returns
-# {outer {x1 y1 x2 y2} m1 {inner and outer edges of the Metal1 ring}}.
-proc impkit::tap_ring {type x1 y1 x2 y2} {
+# {outer {x1 y1 x2 y2} m1 {inner and outer edges of the Metal1 ring}}. A ring wider than
+# tap_width (w) keeps its contacts on the ring's centre line.
+proc impkit::tap_ring {type x1 y1 x2 y2 {w {}}} {
     variable taptypes
     if {![dict exists $taptypes $type]} {
         error "impkit::tap_ring: type '$type' is not p or n"
     }
     set t [dict get $taptypes $type]
-    set w [tap_width]
-    set cc [rule Cnt.c]; set ca [rule Cnt.a]; set e1 [rule M1.c1]
+    if {$w eq {}} { set w [tap_width] }
+    set ca [rule Cnt.a]; set e1 [rule M1.c1]
+    set cc [snap [expr {($w - $ca) / 2.0}]]
     set X1 [expr {$x1 - $w}]; set Y1 [expr {$y1 - $w}]
     set X2 [expr {$x2 + $w}]; set Y2 [expr {$y2 + $w}]
     ring_paint [dict get $t diff] $X1 $Y1 $X2 $Y2 $w
@@ -58,7 +60,7 @@ proc impkit::nwell_tub {box gap} {
 # at gap from the box; NW.f1 further out the nwell ring, NW.e1 of nwell on each side of its n+
 # tap ring (the ISO port); the NBL under the whole tub to the ring's outer edge, so that the
 # NWell-nBuLay ring is the nwell ring's width (nmosi.d) and the NBL encloses the p+ ring by
-# NW.f1 plus that width (nmosi.b).
+# NW.f1 plus that width (nmosi.b). A p+ ring on the substrate (port VSS) closes the tub.
 proc impkit::iso_tub {box gap} {
     lassign $box x1 y1 x2 y2
     set b [tap_ring p [expr {$x1 - $gap}] [expr {$y1 - $gap}] [expr {$x2 + $gap}] [expr {$y2 + $gap}]]
@@ -76,7 +78,11 @@ proc impkit::iso_tub {box gap} {
         error "impkit::iso_tub: nwell ring under nmosi.d or NBL enclosure under nmosi.b"
     }
     paint dnwell $O1 $P1 $O2 $P2
-    return [dict create body $b iso $i outer [list $O1 $P1 $O2 $P2]]
+    # the tub's own substrate tie, NW.f1 outside the nwell ring: it collects what the ISO
+    # junction and its neighbours inject, and gives the substrate (VSS) a net of the cell's
+    # own, apart from the body B as long as the NBL stands between them
+    set s [tap_ring p [expr {$O1 - $f}] [expr {$P1 - $f}] [expr {$O2 + $f}] [expr {$P2 + $f}]]
+    return [dict create body $b iso $i sub $s outer [dict get $s outer]]
 }
 
 # A guard ring cell's drawing: p+ on the substrate (type p) or n+ in an nwell ring (type n),
@@ -91,12 +97,15 @@ proc impkit::guard_ring {p} {
     # the open inside must hold at least a contacted tap's width (Act.b keeps it a ring)
     set w [need_len $who $p w Act.b]
     set h [need_len $who $p h Act.b]
-    set r [tap_ring $type 0 0 $w $h]
+    # a lone ring's thick-oxide marker grows TGO.a over its hv tap on each side and must
+    # still be TGO.f wide
+    set tw [expr {max([tap_width], [rule TGO.f] - 2*[rule TGO.a])}]
+    set r [tap_ring $type 0 0 $w $h $tw]
     if {$type eq "n"} {
         lassign [dict get $r outer] X1 Y1 X2 Y2
         set e [rule NW.e1]
         ring_paint nwell [expr {$X1 - $e}] [expr {$Y1 - $e}] [expr {$X2 + $e}] [expr {$Y2 + $e}] \
-            [expr {[tap_width] + 2*$e}]
+            [expr {$tw + 2*$e}]
     }
     return $r
 }

@@ -1,0 +1,30 @@
+# impkit views. `make` runs the main job: every layout, then the sign-off of every block.
+# `make test` runs the tests, the layouts and the three sign-offs, and prints the open list.
+export PDK_ROOT ?= /opt/pdk
+export PDK := ihp-sg13g2
+MAGICRC := $(PDK_ROOT)/$(PDK)/libs.tech/magic/ihp-sg13g2.magicrc
+MAGIC   := magic -dnull -noconsole -rcfile $(MAGICRC)
+LIB     := $(wildcard impkit/*.tcl)
+
+# every drawn primitive: one driver per cell under cells/ (sizes.tcl holds their sizes)
+CELLS   := $(filter-out sizes,$(basename $(notdir $(wildcard cells/*.tcl))))
+CONFIGS := primitives rectifier monitor
+
+.PHONY: all layout signoff test clean
+all: layout signoff
+
+layout: $(CELLS:%=build/mag/%.mag)
+
+build/mag/%.mag: cells/%.tcl cells/sizes.tcl $(LIB)
+	@mkdir -p build/mag
+	IMPKIT_DRIVER=$< $(MAGIC) impkit/drive.tcl > build/mag/$*.out 2>&1 || { cat build/mag/$*.out; exit 1; }
+
+# each sign-off prints its verdict; only a last line SIGNOFF PASS is signed off
+signoff: layout
+	@for c in $(CONFIGS); do signoff run signoff/$$c.toml || exit 1; done
+
+test:
+	tclsh tests/all.tcl $(CONFIGS)
+
+clean:
+	rm -rf build
