@@ -1,6 +1,8 @@
 * extcost: one DDCC cell (LDCF paper, Section II-A, Fig. 3) for design review R8.
-* A template: benches/extcost/run.tcl fills in @PDK_ROOT@, @PAIR_N@ and @PAIR_P@ and writes
-* the deck it runs under build/extcost/. The bench ground node 0 is the cell's DC_in.
+* A template: benches/extcost/run.tcl fills in @PDK_ROOT@, @PAIR_N@, @PAIR_P@ and the two pair
+* instances @XN@, @XP@ (wired by port name, since the schematic and the extracted netlist may
+* list different ports) and writes the deck it runs under build/extcost/. The bench ground
+* node 0 is the cell's DC_in; a VSS (p-substrate) port, where a netlist has one, goes to 0 too.
 *
 *   RFP -RS- rfp -||C_c- X      xpair_n_rect: XA=X XB=Y S=B=DC_in(0) ISO=DC_out
 *   RFN -RS- rfn -||C_c- Y      xpair_p_rect: XA=X XB=Y S=DC_out B=DC_in(0)  (LDCF body)
@@ -29,8 +31,8 @@ RSP sp  rfp {rs}
 RSN sn  rfn {rs}
 CCP rfp x {cc}
 CCN rfn y {cc}
-xn  x y 0      0 dc_out xpair_n_rect
-xp  x y dc_out 0        xpair_p_rect
+@XN@
+@XP@
 RL  dc_out 0 {rl}
 CS  dc_out 0 {cs}
 

@@ -60,7 +60,21 @@ proc count {file} {
     set nn [dict keys $nodes]
     # nodes of the subckt itself: every net but ground (0), ports included
     set internal [llength [lsearch -all -inline -not -exact $nn 0]]
-    return [list mos $mos r $r c $c elements [expr {$mos + $r + $c}] nodes $internal]
+    return [list mos $mos r $r c $c elements [expr {$mos + $r + $c}] nodes $internal ports $ports]
+}
+
+# one pair instance, wired by port name: XA=X, XB=Y, B=DC_in, ISO=DC_out, VSS=DC_in (the bench
+# ground); S is DC_in for the NMOS pair and DC_out for the PMOS pair
+proc instance {inst cell ports s} {
+    set wire [dict create XA x XB y S $s B 0 ISO dc_out VSS 0]
+    set nets {}
+    foreach p $ports {
+        set k [string toupper $p]
+        if {![dict exists $wire $k]} { fail "$cell: port $p has no place in the bench" }
+        lappend nets [dict get $wire $k]
+    }
+    if {[llength $ports] == 0} { fail "$cell: no .subckt line" }
+    return "$inst [join $nets] $cell"
 }
 
 proc median {l} {
@@ -74,12 +88,13 @@ set runs [list \
     sch [list [file normalize cells/xpair_n_rect.spice] [file normalize cells/xpair_p_rect.spice]] \
     ext [list [file normalize $out/ext_xpair_n_rect.spice] [file normalize $out/ext_xpair_p_rect.spice]]]
 
-set ::env(OMP_NUM_THREADS) 1
 # the bench elements around the pairs: VP VN RSP RSN CCP CCN RL CS
 set bench_r 3; set bench_c 4; set bench_v 2
 
 puts "date = [exec date -Iseconds]"
 puts "nproc = [exec nproc]"
+# after nproc, which honours OMP_NUM_THREADS
+set ::env(OMP_NUM_THREADS) 1
 puts "host_load1 = [lindex [slurp /proc/loadavg] 0]"
 puts "ngspice = [lindex [regexp -inline {ngspice-\S+} [exec ngspice --version]] 0]"
 puts "repeats = $repeats"
@@ -87,14 +102,18 @@ puts "tran = 400 ns, max step 26.23 ps (period/40), 953 MHz, tt, v(dc_out) saved
 
 foreach {name files} $runs {
     lassign $files fn fp
-    set deck [string map [list @PDK_ROOT@ $pdk @PAIR_N@ $fn @PAIR_P@ $fp] $template]
-    spew $out/$name.sp $deck
     set cn [count $fn]; set cp [count $fp]
+    set xn [instance xn xpair_n_rect [dict get $cn ports] 0]
+    set xp [instance xp xpair_p_rect [dict get $cp ports] dc_out]
+    set deck [string map [list @PDK_ROOT@ $pdk @PAIR_N@ $fn @PAIR_P@ $fp @XN@ $xn @XP@ $xp] $template]
+    spew $out/$name.sp $deck
     set mos [expr {[dict get $cn mos] + [dict get $cp mos]}]
     set r   [expr {[dict get $cn r] + [dict get $cp r]}]
     set c   [expr {[dict get $cn c] + [dict get $cp c]}]
     puts "$name.netlist_n = $fn"
     puts "$name.netlist_p = $fp"
+    puts "$name.ports_n = [dict get $cn ports]"
+    puts "$name.ports_p = [dict get $cp ports]"
     puts "$name.mos = $mos"
     puts "$name.r = $r"
     puts "$name.c = $c"
