@@ -3,7 +3,8 @@
 ## Extraction cost (design review R8)
 
 What was run: `tclsh benches/extcost/run.tcl 3` from the project root, on 2026-12-22
-(13:57 UTC, `date -Iseconds` 2026-12-22T13:57:11+00:00), on a machine with `nproc` = 8 (AMD
+(`date -Iseconds` 2026-12-22T14:10:38+00:00, with `EXTCOST_RECOPY=1` after `signoff extract
+signoff/primitives.toml xpair_n_rect xpair_p_rect`), on a machine with `nproc` = 8 (AMD
 EPYC, load average 0.00 at the start), ngspice-45. Each ngspice run uses one thread
 (`OMP_NUM_THREADS=1`, `set num_threads=1`). It ran each netlist three times. The full output is
 in `build/extcost/result.txt`.
@@ -26,33 +27,31 @@ and leave out the bench's own 9 elements.
 | netlist | MOS | R | C | elements | nodes | matrix eqns | core-s, 400 ns | ms per cell-period | V_DC |
 |---|---|---|---|---|---|---|---|---|---|
 | schematic (`cells/xpair_{n,p}_rect.spice`) | 4 (ng=4 each) | 0 | 0 | 4 | 8 | 38 | 0.99 (0.97-1.02) | 2.60 | 0.7629 V |
-| extracted R-C (`build/extracted/`, copied to `build/extcost/ext_*`) | 20 (one per 16 um finger, 4 of them dummies) | 111 | 95 | 226 | 79 | 220 | 5.76 (5.56-5.86) | 15.1 | 0.7676 V |
+| extracted R-C (`build/extracted/`, copied to `build/extcost/ext_*`) | 20 (one per 16 um finger, 4 of them dummies) | 109 | 95 | 224 | 79 | 219 | 5.55 (5.41-5.62) | 14.6 | 0.7676 V |
 
 - V_DC differs by +0.61% (extracted above schematic). This shows no fault in the cells.
-- The extracted run costs 5.8 times the schematic run. That is the same ratio as the PSP
-  instance count (20 against 4). The 206 wiring R and C cost little by comparison.
+- The extracted run costs 5.7 times the schematic run. That is the same ratio as the PSP
+  instance count (20 against 4). The 204 wiring R and C cost little by comparison.
 - Cost is linear in simulated time. In a hand check, a 100 ns run of the extracted deck took
   1.47 core-s, about one quarter of the 400 ns run.
 
-**Per-point cost at 953 MHz.** One extracted cell costs 15.1 ms of CPU per RF period. A pce953
+**Per-point cost at 953 MHz.** One extracted cell costs 14.6 ms of CPU per RF period. A pce953
 point is the whole rectifier: two rails of three cells, so 6 cells, settled over about 100
 periods (architecture, Section 5). Scaling this measurement by cell count gives about
-**9.1 core-s per point** on the extracted netlist. That figure is an estimate: no full rectifier
-was simulated. The same scaling gives about 1.6 s per point on the schematic.
+**8.7 core-s per point** on the extracted netlist. That figure is an estimate: no full rectifier
+was simulated. The same scaling gives about 1.5 s per point on the schematic.
 
 **Against the target** "a 953 MHz point at most 6 s on one core, on the extracted netlist":
 
-- The measured run, one cell for 400 ns, took 5.76 s. It is inside the target, but only just
-  (the slowest of the three runs took 5.86 s).
+- The measured run, one cell for 400 ns, took 5.55 s. It is inside the target, but only just
+  (the slowest of the three runs took 5.62 s).
 - A full-rectifier point at period/40 and 100 periods would be **outside** the target, at about
-  9.1 s. It would fit in 6 s with about 66 periods per point, or with a coarser step.
+  8.7 s. It would fit in 6 s with about 69 periods per point, or with a coarser step.
 - Hand check, not part of `run.tcl`: with a maximum step of period/20, the extracted 400 ns run
   took 3.08 core-s, and V_DC was 0.76760 V against 0.76756 V at period/40.
 - Another lever: the four dummy fingers in each cell add 20% of the MOS evaluations and do
   nothing.
 
-Caveat: the extracted netlists date from 09:45. Commit c2554fb later gave `xpair_n_rect` a VSS
-port, for its substrate ring. The copied extraction does not have that port, and its substrate
-goes to global node 0 through a 1 mOhm resistor. Here that is DC_in, so this bench is not
-affected. The ring adds no MOS, so the cost figures should hold. They should be re-measured on
-the next extraction.
+The hand check with period/20 was made on the earlier extraction, before xpair_n_rect had its
+substrate ring (VSS); that ring adds no MOS. The pce953 bench (a later issue) sets its step and
+period count from these figures and measures its own worst run (design review R7).
