@@ -1,0 +1,41 @@
+# impkit
+
+impkit is a Magic Tcl library of layout primitives for IHP SG13G2, proved on a far-field RF
+harvester front end: a double-rail, three-stage DDCC rectifier with lower-DC-feeding (LDCF)
+self-body bias, its source-to-body (SB) peer, and a brown-out monitor on the storage rail.
+Every device is painted from the kit's Magic layers by `impkit/` (`package require impkit`
+inside Magic started with the kit's magicrc); no kit cell or macro is used.
+
+## Two commands
+
+    make         # the main job: builds every layout, then signs off every block
+    make test    # the tests: tcltest suites, every layout, the three sign-offs, the open list
+
+Both need PDK_ROOT (default /opt/pdk) holding ihp-sg13g2; the Makefile sets PDK=ihp-sg13g2.
+`.ci/run` installs what the project uses and calls `make test`. Other views: `make layout`
+(build/mag/*.mag), `make signoff`.
+
+## Tools the project needs
+
+Magic, ngspice, tclsh with tcllib, GNU make and patch, and `signoff`, the sign-off command of
+this machine (`signoff help`). The project writes no DRC, LVS or extraction of its own:
+`signoff run signoff/NAME.toml` judges primitives, rectifier and monitor against the locked
+specification. Only a last line **SIGNOFF PASS** is signed off. **SIGNOFF OPEN** means that
+every failure is a listed row of `signoff/pending`, the one list of what is not met or not
+built yet; `make test` prints it, and no release is cut while it holds a row.
+
+## Ground
+
+The tile's ground and the p-substrate are VSS, the rectifier's most negative node; GND is an
+internal midpoint of the storage rail (between the two C_S halves), not the tile's ground. A
+neighbour that shares the substrate grounds at VSS.
+
+## Layout
+
+    impkit/     the library: impkit.tcl (microns, 5 nm grid, paint, ports), rules.tcl (kit rule
+                values by rule name), mos.tcl, well.tcl, route.tcl
+    cells/      NAME.tcl draws build/mag/NAME.mag; NAME.spice is its schematic; sizes.tcl
+    signoff/    the three configurations, the locked limits and corners, pending
+    benches/    ngspice decks and tclsh drivers
+    tests/      tcltest suites, faults/*.patch (planted faults), fixtures
+    docs/       review.md (the design review's findings and what shows each fixed), budget.md
