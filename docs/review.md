@@ -16,7 +16,7 @@ build it. A row names a run only where that run was made.
 | R8 | narrow fingers make about 240 extracted instances and 100 s a point | measured | few wide fingers (4 of 16 um); docs/budget.md, section "Extraction cost", run `tclsh benches/extcost/run.tcl 3`: one extracted DDCC cell holds 20 MOS and 204 R and C, 5.55 core-s for 400 ns against 0.98 on the schematic; scaled to six cells and 100 periods about 8.7 s a point, over the 6 s target, so pce953 must take fewer periods or a coarser step (both measured there) |
 | R9 | one ngspice process keeps every vector of a sweep | to build | benches save only what they measure and destroy each plot (pce953, stress) |
 | R10 | 64/96 um and 3 pF fall short after extraction at ss_0 with the wcs MIM | to build | the sizing script (impkit:sizing:rectifier) sizes at the worst corners with the extraction loss measured on one drawn cell |
-| R11 | `make layout` built only cells/, and the twin had an impkit row | fixed in part | `make layout` builds every cells/NAME.tcl (all five drawn cells in about 5 s on this machine); blocks and `lef write` join it when drawn; the twin stays under monitor:spec:twin on signoff/pending |
+| R11 | `make layout` built only cells/, and the twin had an impkit row | fixed in part | `make layout` builds every cells/NAME.tcl (all five drawn cells in 1.5 s wall time on this machine, `time make layout` from an empty build/mag); blocks and `lef write` join it when drawn; the twin stays under monitor:spec:twin on signoff/pending |
 | S1 | PG_raw may drop out on a full rail while rise_v, hyst_mv and false_pg all pass | not built yet | rule for the trip bench: it fails unless PG_raw, read before the debounce, has exactly one rise and one fall in each full ramp from 0 V to 4.2 V and back; listed under monitor:spec:trip_rise |
 | S2 | tile ground undefined: GND-grounded neighbours short the negative rail, VSS-referenced RF overstresses C_c | not built yet | README, section Ground: the tile's ground and the substrate are VSS, GND an internal midpoint; the stress bench drives RFP and RFN DC-referenced to VSS, and C_c is stacked where one MIM would exceed 3.3 V; listed under rectifier:spec:vpair_10dbm |
 | S3 | an added pnpMPA doubles the clamp junction the PMOS model has, which eases rail_10dbm | not built yet | rule for stress: rail_10dbm and vpair_10dbm hold with and without the added PNPs and report the worse figure (with the PNP's junction current kept apart from the model's where the kit allows); listed under rectifier:spec:rail_10dbm and vpair_10dbm |
