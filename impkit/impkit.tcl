@@ -44,6 +44,10 @@ proc impkit::params {who defaults given} {
         if {[string is double -strict $d] && ![string is double -strict $v]} {
             error "$who: parameter $k = '$v' is not a number"
         }
+        # Tcl reads Inf and NaN as doubles; no length or count is either
+        if {[string is double -strict $d] && ([catch {expr {$v * 0.0}} z] || $z != 0.0)} {
+            error "$who: parameter $k = '$v' is not a finite number"
+        }
         if {[string is integer -strict $d] && ![string is integer -strict $v]} {
             error "$who: parameter $k = '$v' is not an integer"
         }
@@ -60,7 +64,7 @@ proc impkit::need_len {who p key {rule ""} {min ""}} {
     if {$rule ne ""} {
         set lim [expr {$min eq "" ? [impkit::rule $rule] : $min}]
         if {$v < $lim - 1e-9} {
-            error "$who: parameter $key = $v is under rule $rule ($lim um)"
+            error "$who: parameter $key = $v is under rule $rule ([string trimright [string trimright [format %.3f $lim] 0] .] um)"
         }
     }
     return $v

@@ -128,8 +128,16 @@ proc impkit::mos_check {who p} {
     if {$type ni {n p}} {
         error "$who: parameter type = '$type' is not n or p"
     }
-    # a contacted stripe needs Cnt.a with Cnt.c of diffusion at both ends
-    need_len $who $p w Cnt.c [expr {[rule Cnt.a] + 2*[rule Cnt.c]}]
+    # a contacted stripe needs Cnt.a with Cnt.c of diffusion at both ends, and its Metal1
+    # stripe (m1w wide, m1end short of each end) needs the M1.d area
+    set g [row_geom [dict get $p l]]
+    set wc [expr {[rule Cnt.a] + 2*[rule Cnt.c]}]
+    set wa [snap [expr {[rule M1.d] / [dict get $g m1w] + 2*[dict get $g m1end]}] 1]
+    if {$wa > $wc} {
+        need_len $who $p w M1.d $wa
+    } else {
+        need_len $who $p w Cnt.c $wc
+    }
     need_len $who $p l [dict get {n Gat.a3 p Gat.a4} $type]
     need_len $who $p ring_gap Act.b
     return $p

@@ -8,12 +8,12 @@ namespace eval impkit {
         Act.a   0.15  Act.b   0.21  Act.c   0.23 \
         Gat.a3  0.45  Gat.a4  0.40  Gat.b   0.18  Gat.b1  0.25  Gat.c   0.18 \
         Cnt.a   0.16  Cnt.b   0.18  Cnt.c   0.07  Cnt.d   0.07  Cnt.e   0.14  Cnt.f   0.11 \
-        M1.a    0.16  M1.b    0.18  M1.c1   0.05 \
+        M1.a    0.16  M1.b    0.18  M1.c1   0.05  M1.d    0.09 \
         M2.a    0.20  M2.b    0.21  M2.c    0.005 M2.c1   0.05 \
         V1.a    0.19  V1.b    0.22  V1.c    0.01  V1.c1   0.05 \
         pSD.j1  0.40  pSD.d   0.18 \
         TGO.a   0.27  TGO.f   0.86 \
-        NW.a    0.62  NW.c1   0.62  NW.d1   0.62  NW.e1   0.62  NW.f1   0.62 \
+        NW.a    0.62  NW.b    0.62  NW.c1   0.62  NW.d1   0.62  NW.e1   0.62  NW.f1   0.62 \
         NBL.a   1.00  nmosi.b 1.24  nmosi.c 0.39  nmosi.d 0.62 \
         LU.a    20.0 ]
 }

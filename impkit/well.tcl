@@ -97,6 +97,13 @@ proc impkit::guard_ring {p} {
     # the open inside must hold at least a contacted tap's width (Act.b keeps it a ring)
     set w [need_len $who $p w Act.b]
     set h [need_len $who $p h Act.b]
+    if {$type eq "n"} {
+        # the ring's nwell reaches NW.e1 into the open on each side: what is left between must
+        # be NW.b wide
+        set m [expr {2*[rule NW.e1] + [rule NW.b]}]
+        need_len $who $p w NW.b $m
+        need_len $who $p h NW.b $m
+    }
     # a lone ring's thick-oxide marker grows TGO.a over its hv tap on each side and must
     # still be TGO.f wide
     set tw [expr {max([tap_width], [rule TGO.f] - 2*[rule TGO.a])}]

@@ -33,12 +33,12 @@ proc count {ok what} {
     if {$ok} { incr passed } else { incr failed; puts "FAILED: $what" }
 }
 
-# tcltest totals: every suite prints "...: Total N Passed N Skipped N Failed N"; a run that
+# tcltest totals: a suite's harness prints "impkit tests: Total N Passed N Skipped N Failed N"; a run that
 # prints none, or exits non-zero with no failure counted, is a failure of its own.
 proc suite {name args} {
     global passed failed misses
     lassign [run {*}$args] status out
-    set totals [regexp -all -inline -line {Total\s+(\d+)\s+Passed\s+(\d+)\s+Skipped\s+(\d+)\s+Failed\s+(\d+)} $out]
+    set totals [regexp -all -inline -line {^impkit tests: Total\s+(\d+)\s+Passed\s+(\d+)\s+Skipped\s+(\d+)\s+Failed\s+(\d+)} $out]
     if {![llength $totals]} {
         count 0 "$name printed no tcltest totals"
         return
