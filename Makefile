@@ -1,6 +1,8 @@
 # impkit views. `make` runs the main job: every layout, then the sign-off of every block.
 # `make test` runs the tests, the layouts and the three sign-offs, and prints the open list.
-export PDK_ROOT ?= /opt/pdk
+ifeq ($(PDK_ROOT),)
+$(error PDK_ROOT is not set: it must name the folder that holds the ihp-sg13g2 kit)
+endif
 export PDK := ihp-sg13g2
 MAGICRC := $(PDK_ROOT)/$(PDK)/libs.tech/magic/ihp-sg13g2.magicrc
 MAGIC   := magic -dnull -noconsole -rcfile $(MAGICRC)

@@ -1,6 +1,6 @@
 # Runs the tcltest suites that need Magic (tests/*.test), in one interpreter, and exits
 # non-zero when a test failed, a file could not be sourced or impkit did not load:
-#   PDK=ihp-sg13g2 magic -dnull -noconsole -rcfile /opt/pdk/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc tests/magic.tcl
+#   PDK=ihp-sg13g2 magic -dnull -noconsole -rcfile $PDK_ROOT/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc tests/magic.tcl
 # (run from the project root; IMPKIT_DRIVER=tests/magic.tcl with impkit/drive.tcl works too).
 # Known misses (library faults a suite found and left in place) are tests with the
 # constraint knownMiss: skipped, listed by name with their reason, not counted as failures.

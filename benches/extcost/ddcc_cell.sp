@@ -13,9 +13,8 @@
 * (26.23 ps); only v(dc_out) is saved. V_DC is the time average of v(dc_out) - v(0) over the
 * last 10% (360-400 ns); vdc_prev, over the 10% before (320-360 ns), shows how far it settled.
 
+* The PSP models come from the kit's .spiceinit, which run.tcl copies beside the deck.
 .control
-pre_osdi @PDK_ROOT@/ihp-sg13g2/libs.tech/ngspice/osdi/psp103.osdi
-pre_osdi @PDK_ROOT@/ihp-sg13g2/libs.tech/ngspice/osdi/psp103_nqs.osdi
 set num_threads=1
 .endc
 

@@ -6,16 +6,22 @@
 #
 # It copies build/extracted/xpair_{n,p}_rect.spice into build/extcost/ext_*.spice (other runs
 # overwrite build/extracted/), fills benches/extcost/ddcc_cell.sp for each netlist, runs each
-# deck REPEATS times (default 3) as one single-threaded ngspice process under /usr/bin/time,
+# deck REPEATS times (default 3) as one single-threaded ngspice process under GNU time,
 # and prints `name = value` lines. core-seconds are user+sys CPU of the ngspice process; the
 # figure kept is the median over the repeats. Anything it can't measure makes it fail.
 
 set root [file normalize [file join [file dirname [info script]] .. ..]]
 cd $root
 set repeats [expr {[llength $argv] ? [lindex $argv 0] : 3}]
-set pdk [expr {[info exists ::env(PDK_ROOT)] ? $::env(PDK_ROOT) : "/opt/pdk"}]
+if {![info exists ::env(PDK_ROOT)] || ![file isdirectory $::env(PDK_ROOT)/ihp-sg13g2]} {
+    puts stderr "extcost: PDK_ROOT must name the folder that holds ihp-sg13g2"; exit 1
+}
+set pdk $::env(PDK_ROOT)
+set ::env(PDK) ihp-sg13g2
 set out build/extcost
 file mkdir $out
+# the kit's .spiceinit beside the decks: it loads the PSP OSDI models and the model path
+file copy -force $pdk/ihp-sg13g2/libs.tech/ngspice/.spiceinit $out/.spiceinit
 
 proc fail {msg} { puts stderr "extcost: $msg"; exit 1 }
 proc slurp {f} { set h [open $f]; set s [read $h]; close $h; return $s }
@@ -124,7 +130,8 @@ foreach {name files} $runs {
     for {set i 1} {$i <= $repeats} {incr i} {
         set log $out/$name.$i.log
         set tf $out/$name.$i.time
-        if {[catch {exec /usr/bin/time -o $tf -f "%U %S %e %M" ngspice -b $out/$name.sp > $log 2>@1} err]} {
+        # ngspice runs in the run folder, so it reads the kit's .spiceinit copied there
+        if {[catch {exec sh -c "cd $out && exec time -o $name.$i.time -f '%U %S %e %M' ngspice -b $name.sp" > $log 2>@1} err]} {
             fail "$name run $i: ngspice failed ($err), see $log"
         }
         lassign [slurp $tf] u s e kb

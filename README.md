@@ -11,7 +11,8 @@ inside Magic started with the kit's magicrc); no kit cell or macro is used.
     make         # the main job: builds every layout, then signs off every block
     make test    # the tests: tcltest suites, every layout, the three sign-offs, the open list
 
-Both need PDK_ROOT (default /opt/pdk) holding ihp-sg13g2; the Makefile sets PDK=ihp-sg13g2.
+Both need PDK_ROOT set to the folder that holds the ihp-sg13g2 kit; the Makefile sets
+PDK=ihp-sg13g2.
 `.ci/run` installs what the project uses and calls `make test`. Other views: `make layout`
 (build/mag/*.mag), `make signoff`.
 

@@ -20,7 +20,7 @@ accepted timepoints and none rejected on both netlists. Only `v(dc_out)` is save
 time average of DC_out - DC_in over 360 to 400 ns. On both netlists it moved 0.003% from the
 320 to 360 ns window, so the run is settled.
 
-core-seconds are user+sys CPU of the ngspice process (`/usr/bin/time`), as the median of three
+core-seconds are user+sys CPU of the ngspice process (GNU `time`), as the median of three
 runs, with the range of the three in brackets. The counts are for the two pair netlists together
 and leave out the bench's own 9 elements.
 
