@@ -12,7 +12,7 @@ LIB     := $(wildcard impkit/*.tcl)
 CELLS   := $(filter-out sizes,$(basename $(notdir $(wildcard cells/*.tcl))))
 CONFIGS := primitives rectifier monitor
 
-.PHONY: all layout signoff test clean
+.PHONY: all layout signoff test suite clean
 all: layout signoff
 
 layout: $(CELLS:%=build/mag/%.mag)
@@ -27,6 +27,11 @@ signoff: layout
 
 test:
 	tclsh tests/all.tcl $(CONFIGS)
+
+# one tcltest file alone, e.g. `make suite T=rings.test` (a planted fault's own test runs so)
+T ?= *.test
+suite:
+	IMPKIT_TESTS='$(T)' IMPKIT_DRIVER=tests/magic.tcl $(MAGIC) impkit/drive.tcl
 
 clean:
 	rm -rf build

@@ -5,6 +5,7 @@
 # Known misses (library faults a suite found and left in place) are tests with the
 # constraint knownMiss: skipped, listed by name with their reason, not counted as failures.
 # IMPKIT_KNOWN_MISS=run runs them as ordinary tests, to see whether the library now passes.
+# IMPKIT_TESTS=GLOB runs only the files that match it (default *.test), e.g. bodyfit.test.
 #
 # Everything runs inside one catch: Magic does not exit on a script error by itself, so an
 # error anywhere here (impkit missing, tcltest missing) must end in exit 1, never in a pass.
@@ -47,10 +48,11 @@ if {[catch {
         }
     }
     package require tcltest 2.5
-    set files [lsort [glob -nocomplain -directory [file join $root tests] *.test]]
-    if {![llength $files]} { error "no tests/*.test files found" }
+    set pattern [expr {[info exists ::env(IMPKIT_TESTS)] ? $::env(IMPKIT_TESTS) : "*.test"}]
+    set files [lsort [glob -nocomplain -directory [file join $root tests] $pattern]]
+    if {![llength $files]} { error "no tests/$pattern files found" }
     file mkdir [file join $root build tests tmp]
-    tcltest::configure -singleproc 1 -testdir [file join $root tests] -file *.test -notfile {} \
+    tcltest::configure -singleproc 1 -testdir [file join $root tests] -file $pattern -notfile {} \
         -tmpdir [file join $root build tests tmp] -verbose {body error skip}
     set run [expr {[info exists ::env(IMPKIT_KNOWN_MISS)] && $::env(IMPKIT_KNOWN_MISS) eq "run"}]
     tcltest::testConstraint knownMiss $run
