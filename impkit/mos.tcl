@@ -138,6 +138,14 @@ proc impkit::mos_check {who p} {
     } else {
         need_len $who $p w Cnt.c $wc
     }
+    # every device here is sg13_hv: its finger must lie inside the models' valid width
+    # (model_bound hv_finger_w_max, "Valid range for model: W" in the kit's hv MOS parameter
+    # file); the lower end (0.30 um) is under the M1.d width above, so only the upper binds
+    set wmax [model_bound hv_finger_w_max]
+    if {[dict get $p w] > $wmax + 1e-9} {
+        error "$who: parameter w = [dict get $p w] is over the hv models' valid finger width\
+               ([format %.2f [model_bound hv_finger_w_min]] to [format %g $wmax] um, the kit's hv MOS parameter file)"
+    }
     need_len $who $p l [dict get {n Gat.a3 p Gat.a4} $type]
     need_len $who $p ring_gap Act.b
     return $p
@@ -152,7 +160,7 @@ proc impkit::mos_check {who p} {
 # the p pair in its own nwell (port B). Returns the port rectangles and the outer box.
 proc impkit::xpair {p} {
     set who impkit::xpair
-    set p [params $who {type n w 16.0 l 0.45 nf 4 s_strap 1.0 ring_gap 0.4} $p]
+    set p [params $who {type n w 8.0 l 0.45 nf 8 s_strap 1.0 ring_gap 0.4} $p]
     mos_check $who $p
     set nf [need_count $who $p nf 2]
     if {$nf % 2} {
@@ -222,7 +230,7 @@ proc impkit::tub {p row} {
 # (n, ports B, ISO and VSS) or nwell tub (p, port B), the body apart from the source.
 proc impkit::mos {p} {
     set who impkit::mos
-    set p [params $who {type p w 16.0 l 0.40 nf 4 s_strap 1.0 ring_gap 0.4} $p]
+    set p [params $who {type p w 8.0 l 0.40 nf 8 s_strap 1.0 ring_gap 0.4} $p]
     mos_check $who $p
     set nf [need_count $who $p nf 2]
     if {$nf % 2} {

@@ -26,3 +26,24 @@ proc impkit::rule {name} {
     }
     return [dict get $rules $name]
 }
+
+# Not a layout rule: the range of finger widths over which the kit's hv MOS models
+# (sg13_hv_nmos, sg13_hv_pmos) were fitted. The kit's hv MOS parameter file (SG13G2_dev
+# library, model parameters, "High Voltage (hv) MOS Transistors") states it as
+# "Valid range for model: W = (0.30 - 10)um". PSP splits its w over ng fingers, so the bound
+# is read per finger. A wider finger draws and passes DRC and LVS, but every simulation of it
+# rests on an extrapolated model, so the generators refuse it.
+namespace eval impkit {
+    variable model_bounds [dict create \
+        hv_finger_w_min 0.30 \
+        hv_finger_w_max 10.0 ]
+}
+
+# The value of one named model bound; an unknown name is a programming error.
+proc impkit::model_bound {name} {
+    variable model_bounds
+    if {![dict exists $model_bounds $name]} {
+        error "impkit: no model bound named $name in rules.tcl"
+    }
+    return [dict get $model_bounds $name]
+}

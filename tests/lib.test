@@ -58,9 +58,19 @@ test lib-rule-2 {an unknown rule name is an error, not a silent zero} -body {
     impkit::rule nokit.x1
 } -returnCodes error -match glob -result {*no rule named nokit.x1*}
 
+test lib-model-bound-1 {the hv models' valid finger width, kept apart from the layout rules} -body {
+    list [impkit::model_bound hv_finger_w_min] [impkit::model_bound hv_finger_w_max] \
+        [catch {impkit::rule hv_finger_w_max}]
+} -result {0.30 10.0 1}
+
+test lib-model-bound-2 {an unknown model bound is an error, not a silent zero} -body {
+    impkit::model_bound nokit_w_max
+} -returnCodes error -match glob -result {*no model bound named nokit_w_max*}
+
 # --- xpair and mos: the same checks, through mos_check, need_len and need_count ---
 # l: Gat.a3 (0.45) for the hv NMOS, Gat.a4 (0.40) for the hv PMOS; w: a contact column with
-# Cnt.c of diffusion at both ends (0.30), named Cnt.c; s_strap: one Via1 with V1.c1 of metal
+# Cnt.c of diffusion at both ends (0.30), named Cnt.c, and at most the hv models' valid finger
+# width (10 um), named by the kit's hv MOS parameter file; s_strap: one Via1 with V1.c1 of metal
 # (0.29), named V1.c1, and not wider than w; ring_gap: Act.b; nf: even, at least 2.
 
 foreach gen {xpair mos} {
@@ -105,6 +115,25 @@ foreach gen {xpair mos} {
         drc_flags
     } -result {}
 
+    # w's upper bound is no layout rule but the hv models' valid finger width, 0.30 to 10 um
+    # (the kit's hv MOS parameter file; design review R12)
+    test lib-$gen-w-over-model "$gen: w one grid step over the hv models' 10 um, n and p" -body {
+        list [refused $g [dict merge $nmin {w 10.005}]] [refused $g [dict merge $pmin {w 10.005}]]
+    } -result [lrepeat 2 "impkit::$gen: parameter w = 10.005 is over the hv models' valid finger\
+        width (0.30 to 10 um, the kit's hv MOS parameter file)"]
+
+    test lib-$gen-w-far-over-model "$gen: the earlier 16 um finger is refused too" -body {
+        refused $g [dict merge $pmin {w 16.0}]
+    } -match glob -result {*parameter w = 16.0 is over the hv models' valid finger width*}
+
+    test lib-$gen-w-on-model-drc "$gen: w on the hv models' 10 um draws clean in the kit's Magic DRC, n and p" -body {
+        set out {}
+        foreach q [list [dict merge $nmin {w 10.0 nf 2}] [dict merge $pmin {w 10.0 nf 2}]] {
+            lappend out [draws $g $q] [drc_flags]
+        }
+        set out
+    } -result {ok {} ok {}}
+
     test lib-$gen-s_strap-under "$gen: s_strap just under one Via1 with V1.c1" -body {
         refused $g [dict merge $nmin {s_strap 0.285}]
     } -match regexp -result {parameter s_strap = 0.285 is under rule V1\.c1 \(0\.29[0-9]* um\)}
@@ -148,11 +177,11 @@ foreach gen {xpair mos} {
     } -result {{} {}}
 
     test lib-$gen-grid "$gen: off-grid values refused naming the 5 nm grid" -body {
-        lmap q {{l 0.4523} {w 16.0025} {s_strap 1.002} {ring_gap 0.4523}} {
+        lmap q {{l 0.4523} {w 8.0025} {s_strap 1.002} {ring_gap 0.4523}} {
             refused $g [dict merge $nmin $q]
         }
     } -match regexp -result {^\{[^\}]*parameter l = 0.4523 is off the 5 nm grid\}\
-        \{[^\}]*parameter w = 16.0025 is off the 5 nm grid\}\
+        \{[^\}]*parameter w = 8.0025 is off the 5 nm grid\}\
         \{[^\}]*parameter s_strap = 1.002 is off the 5 nm grid\}\
         \{[^\}]*parameter ring_gap = 0.4523 is off the 5 nm grid\}$}
 
