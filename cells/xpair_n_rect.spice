@@ -4,6 +4,6 @@
 * outside it ties the p-substrate, VSS. ISO and VSS carry no device: the NBL keeps B apart
 * from VSS. Sizes match cells/sizes.tcl: nf fingers of w each per device.
 .subckt xpair_n_rect XA XB S B ISO VSS
-XM1 XA XB S B sg13_hv_nmos w=64u l=0.45u ng=4
-XM2 XB XA S B sg13_hv_nmos w=64u l=0.45u ng=4
+XM1 XA XB S B sg13_hv_nmos w=64u l=0.45u ng=8
+XM2 XB XA S B sg13_hv_nmos w=64u l=0.45u ng=8
 .ends
