@@ -12,7 +12,7 @@ LIB     := $(wildcard impkit/*.tcl)
 CELLS   := $(filter-out sizes,$(basename $(notdir $(wildcard cells/*.tcl))))
 CONFIGS := primitives rectifier monitor
 
-.PHONY: all layout signoff test suite clean
+.PHONY: all layout isoring signoff test suite clean
 all: layout signoff
 
 layout: $(CELLS:%=build/mag/%.mag)
@@ -20,6 +20,12 @@ layout: $(CELLS:%=build/mag/%.mag)
 build/mag/%.mag: cells/%.tcl cells/sizes.tcl $(LIB)
 	@mkdir -p build/mag
 	IMPKIT_DRIVER=$< $(MAGIC) impkit/drive.tcl > build/mag/$*.out 2>&1 || { cat build/mag/$*.out; exit 1; }
+
+# NBL-isolated tubs: every NBL region closed by an nwell ring tied to one net, read from the
+# drawn cells (extraction can't see an open ring: the nwell pieces join through the NBL)
+ISO_CELLS := $(filter xpair_n_% niso_%,$(CELLS))
+isoring: $(ISO_CELLS:%=build/mag/%.mag)
+	tclsh impkit/isoring.tcl $^
 
 # each sign-off prints its verdict; only a last line SIGNOFF PASS is signed off
 signoff: layout

@@ -1,7 +1,8 @@
 # `make test`: the tcltest suites, the layouts, one `signoff run` per configuration named on
 # the command line, then the open list and a closing "N passed, N failed" line.
 #   tclsh tests/all.tcl primitives rectifier monitor
-# Each tcltest case counts once; the layout build and each sign-off count once. A sign-off
+# Each tcltest case counts once; the layout build, the ring-closure check and each sign-off
+# count once. A sign-off
 # passes here when its last line is SIGNOFF PASS or SIGNOFF OPEN (every failure a listed row
 # of signoff/pending); only SIGNOFF PASS is signed off. A step whose output can't be read fails.
 
@@ -59,6 +60,9 @@ suite "library suites (Magic)" magic -dnull -noconsole -rcfile $magicrc impkit/d
 
 lassign [run make layout] status out
 count [expr {$status == 0}] "make layout"
+
+lassign [run make isoring] status out
+count [expr {$status == 0 && [regexp -line {^isoring: every NBL region is closed} $out]}] "make isoring"
 
 foreach c $argv {
     lassign [run signoff run signoff/$c.toml] status out
