@@ -1,0 +1,1 @@
+# impkit: cap generators (being written).

@@ -1,0 +1,1 @@
+# impkit: hbt generators (being written).

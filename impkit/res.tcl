@@ -1,0 +1,1 @@
+# impkit: res generators (being written).
