@@ -30,7 +30,9 @@ proc main {argv} {
         extcost::fail "PDK_ROOT must name the folder that holds ihp-sg13g2"
     }
     if {[auto_execok ngspice] eq ""} { extcost::fail "ngspice is not on PATH" }
-    if {![file executable /usr/bin/time]} { extcost::fail "no GNU time at /usr/bin/time" }
+    # GNU time, found on PATH; another time would garble the time file, which read_run refuses
+    set gtime [lindex [auto_execok time] 0]
+    if {$gtime eq ""} { extcost::fail "GNU time is not on PATH" }
     set pdk $::env(PDK_ROOT)
     set ::env(PDK) ihp-sg13g2
     file mkdir build/extcost
@@ -101,7 +103,7 @@ proc main {argv} {
             set log $out/$name.$i.log
             file delete $out/$name.$i.time
             # ngspice runs in the run folder, so it reads the kit's .spiceinit copied there
-            if {[catch {exec sh -c "cd $out && exec /usr/bin/time -o $name.$i.time -f '%U %S %e %M' ngspice -b $name.sp" > $log 2>@1} err]} {
+            if {[catch {exec sh -c "cd $out && exec $gtime -o $name.$i.time -f '%U %S %e %M' ngspice -b $name.sp" > $log 2>@1} err]} {
                 extcost::fail "$name run $i: ngspice failed ($err), see $log"
             }
             set m [extcost::read_run $log $out/$name.$i.time]

@@ -1,57 +1,87 @@
 # Budgets
 
-## Extraction cost (design review R8)
+## Extraction cost (design review R8, R12)
 
-What was run: `tclsh benches/extcost/run.tcl 3` from the project root, on 2026-12-22
-(`date -Iseconds` 2026-12-22T14:10:38+00:00, with `EXTCOST_RECOPY=1` after `signoff extract
-signoff/primitives.toml xpair_n_rect xpair_p_rect`), on a machine with `nproc` = 8 (AMD
-EPYC, load average 0.00 at the start), ngspice-45. Each ngspice run uses one thread
-(`OMP_NUM_THREADS=1`, `set num_threads=1`). It ran each netlist three times. The full output is
-in `build/extcost/result.txt`.
+The cells measured are the hv pairs as the design review's R12 left them: each device 64 um wide
+in 8 fingers of 8 um, inside the hv models' valid finger width of 0.30 to 10 um (the kit's hv MOS
+parameter file), with the bench and the cells as at commit 57857b4.
 
 The bench (`benches/extcost/ddcc_cell.sp`) is **one** DDCC cell (LDCF paper, Section II-A,
 Fig. 3). The coupling caps are ideal, C_c = 2 pF, RFP to X and RFN to Y. `xpair_n_rect` has
-XA=X, XB=Y, S=B=DC_in (the bench ground), ISO=DC_out and VSS=DC_in where the netlist has that
-port. `xpair_p_rect` has XA=X, XB=Y, S=DC_out and B=DC_in (LDCF). R_L = 10 kOhm and C_S = 5 pF
-sit from DC_out to DC_in. The source is a differential sine at 953 MHz, 0.6 V peak on each
-side, with 25 Ohm in each leg. Models: `cornerMOShv.lib` section `mos_tt`, 27 C. The transient
-is 400 ns (381 RF periods) with a fixed maximum step of period/40 = 26.23 ps, which gives 15,258
-accepted timepoints and none rejected on both netlists. Only `v(dc_out)` is saved. V_DC is the
-time average of DC_out - DC_in over 360 to 400 ns. On both netlists it moved 0.003% from the
-320 to 360 ns window, so the run is settled.
+XA=X, XB=Y, S=B=DC_in (the bench ground), ISO=DC_out and VSS=DC_in. `xpair_p_rect` has XA=X,
+XB=Y, S=DC_out and B=DC_in (LDCF). R_L = 10 kOhm and C_S = 5 pF sit from DC_out to DC_in. The
+source is a differential sine at 953 MHz, 0.6 V peak on each side, with 25 Ohm in each leg.
+Models: `cornerMOShv.lib` section `mos_tt`, 27 C. The step is fixed at one RF period over N.
+Only `v(dc_out)` is saved. V_DC is the time average of DC_out - DC_in over the last 10% of the
+transient; in every run below it moved at most 0.003% from the 10% before, so each run is
+settled. No run rejected a timepoint.
 
-core-seconds are user+sys CPU of the ngspice process (GNU `time`), as the median of three
-runs, with the range of the three in brackets. The counts are for the two pair netlists together
-and leave out the bench's own 9 elements.
+**Runs.** All from the project root on 2026-12-22, on one machine (`nproc` = 8, Intel Xeon at
+2.60 GHz, ngspice-45), one after another, each ngspice process on one thread
+(`OMP_NUM_THREADS=1`, `set num_threads=1`), three runs of each netlist. The extracted netlists
+come from `signoff extract signoff/primitives.toml xpair_n_rect xpair_p_rect` (20:42), copied
+into `build/extcost/` by `EXTCOST_RECOPY=1 tclsh benches/extcost/run.tcl 3` (20:42:35). Each
+case writes its full output to `build/extcost/<case>/result.txt`.
 
-| netlist | MOS | R | C | elements | nodes | matrix eqns | core-s, 400 ns | ms per cell-period | V_DC |
-|---|---|---|---|---|---|---|---|---|---|
-| schematic (`cells/xpair_{n,p}_rect.spice`) | 4 (ng=4 each) | 0 | 0 | 4 | 8 | 38 | 0.99 (0.97-1.02) | 2.60 | 0.7629 V |
-| extracted R-C (`build/extracted/`, copied to `build/extcost/ext_*`) | 20 (one per 16 um finger, 4 of them dummies) | 109 | 95 | 224 | 79 | 219 | 5.55 (5.41-5.62) | 14.6 | 0.7676 V |
+| run | command | started (`date -Iseconds`) | load average | step | transient |
+|---|---|---|---|---|---|
+| A | `tclsh benches/extcost/run.tcl 3` | 2026-12-22T20:44:46+00:00 | 0.53 | period/40 = 26.23 ps | 400 ns (381.2 periods) |
+| B | `tclsh benches/extcost/run.tcl 3 --step-div 20` | 2026-12-22T20:45:17+00:00 | 0.80 | period/20 = 52.47 ps | 400 ns (381.2 periods) |
+| C | `tclsh benches/extcost/run.tcl 3 --tstop 100n` | 2026-12-22T20:45:35+00:00 | 0.85 | period/40 = 26.23 ps | 100 ns (95.3 periods) |
 
-- V_DC differs by +0.61% (extracted above schematic). This shows no fault in the cells.
-- The extracted run costs 5.7 times the schematic run. That is the same ratio as the PSP
-  instance count (20 against 4). The 204 wiring R and C cost little by comparison.
-- Cost is linear in simulated time. In a hand check, a 100 ns run of the extracted deck took
-  1.47 core-s, about one quarter of the 400 ns run.
+**Netlists** (run A; B and C print the same counts). The counts are for the two pair netlists
+together and leave out the bench's own 8 elements.
 
-**Per-point cost at 953 MHz.** One extracted cell costs 14.6 ms of CPU per RF period. A pce953
-point is the whole rectifier: two rails of three cells, so 6 cells, settled over about 100
-periods (architecture, Section 5). Scaling this measurement by cell count gives about
-**8.7 core-s per point** on the extracted netlist. That figure is an estimate: no full rectifier
-was simulated. The same scaling gives about 1.5 s per point on the schematic.
+| netlist | MOS | R | C | nodes | matrix eqns |
+|---|---|---|---|---|---|
+| schematic (`cells/xpair_{n,p}_rect.spice`) | 4 (ng=8 each) | 0 | 0 | 8 | 38 |
+| extracted R-C (`build/extracted/`, copied to `build/extcost/ext_*`) | 36 (one per 8 um finger, 4 of them dummies) | 213 | 95 | 127 | 379 |
 
-**Against the target** "a 953 MHz point at most 6 s on one core, on the extracted netlist":
+**Cost.** core-s are user+sys CPU of the ngspice process (GNU `time`), the median of three runs
+with their range in brackets. The point estimate scales one cell's cost per period to a pce953
+point: the whole rectifier, two rails of three cells (6 cells), over 100 periods (architecture,
+Section 5). It is an estimate: no full rectifier was simulated.
 
-- The measured run, one cell for 400 ns, took 5.55 s. It is inside the target, but only just
-  (the slowest of the three runs took 5.62 s).
-- A full-rectifier point at period/40 and 100 periods would be **outside** the target, at about
-  8.7 s. It would fit in 6 s with about 69 periods per point, or with a coarser step.
-- Hand check, not part of `run.tcl`: with a maximum step of period/20, the extracted 400 ns run
-  took 3.08 core-s, and V_DC was 0.76760 V against 0.76756 V at period/40.
-- Another lever: the four dummy fingers in each cell add 20% of the MOS evaluations and do
-  nothing.
+| run | netlist | core-s | ms per cell-period | V_DC | point, 6 cells x 100 periods | periods inside 6 s |
+|---|---|---|---|---|---|---|
+| A | schematic | 0.96 (0.96-1.08) | 2.52 | 0.76769 V | 1.5 s | 397 |
+| A | extracted | 9.44 (9.44-9.50) | 24.76 | 0.77035 V | 14.9 s | 40 |
+| B | schematic | 0.55 (0.52-0.61) | 1.44 | 0.76770 V | 0.9 s | 693 |
+| B | extracted | 5.37 (5.26-5.40) | 14.09 | 0.77039 V | 8.5 s | 70 |
+| C | schematic | 0.27 (0.26-0.33) | 2.83 | 0.76773 V | 1.7 s | 352 |
+| C | extracted | 2.43 (2.40-2.61) | 25.50 | 0.77038 V | 15.3 s | 39 |
 
-The hand check with period/20 was made on the earlier extraction, before xpair_n_rect had its
-substrate ring (VSS); that ring adds no MOS. The pce953 bench (a later issue) sets its step and
-period count from these figures and measures its own worst run (design review R7).
+- V_DC of the extracted cell is 0.35% above the schematic in each run. This shows no fault in
+  the cells.
+- The extracted run costs 9.8 times the schematic one in run A (`ext_over_sch_cost`), close to
+  the ratio of PSP instances (36 against 4): device load sets the cost, and the 308 wiring R and
+  C add little to it.
+- Halving the step (run B against A) takes the extracted run from 9.44 to 5.37 core-s, and V_DC
+  from 0.77035 V to 0.77039 V.
+- Cost follows simulated time: 100 ns (run C) took 2.43 core-s against 9.44 for 400 ns (run A).
+  V_DC at 100 ns is already the 400 ns figure, 0.77038 V against 0.77035 V.
+- The four dummy fingers of each cell are 4 of its 36 MOS.
+
+**Against the target** "a 953 MHz point at most 6 s on one core, on the extracted netlist"
+(`target_6s_this_run` and `target_6s_full_point_est` in each run's output):
+
+| case | limit | figure | run |
+|---|---|---|---|
+| one extracted cell, 400 ns, period/40 | 6 s | 9.44 s, outside | A |
+| one extracted cell, 400 ns, period/20 | 6 s | 5.37 s, inside | B |
+| one extracted cell, 100 ns, period/40 | 6 s | 2.43 s, inside | C |
+| point estimate, 6 cells x 100 periods, period/40 | 6 s | 14.9 s, outside | A |
+| point estimate, 6 cells x 100 periods, period/20 | 6 s | 8.5 s, outside | B |
+
+A full-rectifier point over 100 periods is outside the target at either step. It would fit in
+6 s with at most 40 periods at period/40 or at most 70 at period/20 (`point_periods_in_6s`,
+runs A and B). The pce953 bench (a later issue) sets its step and period count from these
+figures and measures its own worst run (design review R7).
+
+The same three commands, run from 2026-12-22T20:42:35+00:00 while other jobs were starting on
+the machine (load average up to 0.88), gave extracted medians of 11.13, 8.35 and 3.87 core-s,
+with the slowest of three runs up to 3.1 s over the fastest; every verdict in the table above
+was the same. The figures above come from the later runs A to C, whose ranges are narrow.
+
+Before R12 the extracted pair (4 fingers of 16 um, commit ab6fa8c) held 20 MOS, 109 R, 95 C and
+79 nodes. Its timings came from another machine (AMD EPYC) and are not compared here.
