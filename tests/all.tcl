@@ -57,6 +57,7 @@ proc suite {name args} {
 set magicrc $env(PDK_ROOT)/$env(PDK)/libs.tech/magic/ihp-sg13g2.magicrc
 set env(IMPKIT_DRIVER) tests/magic.tcl
 suite "library suites (Magic)" magic -dnull -noconsole -rcfile $magicrc impkit/drive.tcl
+suite "extraction-cost driver" tclsh benches/extcost/test.tcl
 
 lassign [run make layout] status out
 count [expr {$status == 0}] "make layout"

@@ -13,7 +13,8 @@ build it. A row names a run only where that run was made.
 | R5 | a ramp that starts near the trip never sees the zero-current state | to build | the trip bench ramps 0 to 4.2 V and back with no .ic or .nodeset on monitor nodes; start-up path and its release fault |
 | R6 | extraction has no vertical PNP of the LDCF junctions | to build | pce953 and stress add pnpMPA per PMOS p+ terminal (next issues), see also case 3 |
 | R7 | corners by sweeps overrun the CI budget | to build | pce953's bounded 1 dB grid and each bench's measured core-minutes in docs/budget.md |
-| R8 | narrow fingers make about 240 extracted instances and 100 s a point | measured | few wide fingers (4 of 16 um); docs/budget.md, section "Extraction cost", run `tclsh benches/extcost/run.tcl 3`: one extracted DDCC cell holds 20 MOS and 204 R and C, 5.55 core-s for 400 ns against 0.98 on the schematic; scaled to six cells and 100 periods about 8.7 s a point, over the 6 s target, so pce953 must take fewer periods or a coarser step (both measured there) |
+| R8 | narrow fingers make about 240 extracted instances and 100 s a point | measured | 8 fingers of 8 um (R12); docs/budget.md, section "Extraction cost", run `tclsh benches/extcost/run.tcl 3`: one extracted DDCC cell holds 36 MOS and 308 R and C, 9.44 core-s for 400 ns against 0.96 on the schematic; scaled to six cells and 100 periods, 14.9 s a point at period/40 and 8.5 s at period/20 (`--step-div 20`), both over the 6 s target; at most 40 or 70 periods fit, so pce953 sets its period count and step from its own measured runs |
+| R12 | hv fingers of 16 um lie outside the models' valid width, 0.30 to 10 um | fixed | impkit::mos_check refuses w over the model bound hv_finger_w_max (impkit/rules.tcl, the kit's hv MOS parameter file); tests lib-{xpair,mos}-w-over-model and -w-on-model-drc; xpair_n_rect, xpair_p_rect and pbody_rect drawn as 8 fingers of 8 um pass drc, lvs and pex in `signoff run signoff/primitives.toml --only drc,lvs,pex` |
 | R9 | one ngspice process keeps every vector of a sweep | to build | benches save only what they measure and destroy each plot (pce953, stress) |
 | R10 | 64/96 um and 3 pF fall short after extraction at ss_0 with the wcs MIM | to build | the sizing script (impkit:sizing:rectifier) sizes at the worst corners with the extraction loss measured on one drawn cell |
 | R11 | `make layout` built only cells/, and the twin had an impkit row | fixed in part | `make layout` builds every cells/NAME.tcl (all five drawn cells in 1.5 s wall time on this machine, `time make layout` from an empty build/mag); blocks and `lef write` join it when drawn; the twin stays under monitor:spec:twin on signoff/pending |
