@@ -12,7 +12,7 @@ LIB     := $(wildcard impkit/*.tcl)
 CELLS   := $(filter-out sizes,$(basename $(notdir $(wildcard cells/*.tcl))))
 CONFIGS := primitives rectifier monitor
 
-.PHONY: all layout isoring signoff test suite clean
+.PHONY: all layout isoring signoff sizing test suite clean
 all: layout signoff
 
 layout: $(CELLS:%=build/mag/%.mag)
@@ -26,6 +26,12 @@ build/mag/%.mag: cells/%.tcl cells/sizes.tcl $(LIB)
 ISO_CELLS := $(filter xpair_n_% niso_%,$(CELLS))
 isoring: $(ISO_CELLS:%=build/mag/%.mag)
 	tclsh impkit/isoring.tcl $^
+
+# the body-effect fit: ngspice V_th sweeps of sg13_hv_pmos and sg13_hv_nmos against V_sb
+# (sizing/results/vth_*.csv), then the fit and its report, sizing/results/bodyfit.md
+sizing:
+	tclsh sizing/vth_sweep.tcl
+	tclsh sizing/bodyfit.tcl
 
 # each sign-off prints its verdict; only a last line SIGNOFF PASS is signed off
 signoff: layout
