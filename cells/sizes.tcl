@@ -3,10 +3,17 @@
 # Each hv device is 64 um wide in 8 fingers of 8 um: no finger past the hv models' valid width
 # of 10 um (design review R12), and nf a multiple of 4 keeps the pair's A B B A order a common
 # centroid.
+# niso_casc, a cascode of the monitor, carries tens of uA: 2 fingers of 2 um.
+# MIM arrays: square cap_cmim units of one size, 12.86 um, each 250.13 fF by the kit's formula
+# (1.5 fF/um2 x w l + 40 aF/um of perimeter), so cmim_cc (C_c) is 8 units, 2.001 pF, and
+# cmim_cs (one half of C_S) is 32 units, 8.004 pF; C_c moves in steps of one unit.
 set impkit_sizes {
     xpair_n_rect {type n w 8.0 l 0.45 nf 8}
     xpair_p_rect {type p w 8.0 l 0.40 nf 8}
     pbody_rect   {type p w 8.0 l 0.40 nf 8}
     ring_p_rect  {type p w 20.0 h 20.0}
     ring_n_rect  {type n w 20.0 h 20.0}
+    niso_casc    {type n w 2.0 l 0.45 nf 2}
+    cmim_cc      {rows 2 cols 4 w 12.86 l 12.86}
+    cmim_cs      {rows 4 cols 8 w 12.86 l 12.86}
 }

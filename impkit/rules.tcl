@@ -1,6 +1,7 @@
 # impkit: the kit's layout rule values used by the library, in microns, each under the
 # name it has in the SG13G2 layout rules (the kit's KLayout rule deck uses the same names).
 # Only the rules the generators draw against are here; the kit's DRC deck checks them all.
+# MIM.f and MIM.g bound a MIM device's area, in um2; every other value is a length.
 
 namespace eval impkit {
     variable rules [dict create \
@@ -15,6 +16,8 @@ namespace eval impkit {
         TGO.a   0.27  TGO.f   0.86 \
         NW.a    0.62  NW.b    0.62  NW.c1   0.62  NW.d1   0.62  NW.e1   0.62  NW.f1   0.62 \
         NBL.a   1.00  nmosi.b 1.24  nmosi.c 0.39  nmosi.d 0.62 \
+        MIM.a   1.14  MIM.b   0.60  MIM.c   0.60  MIM.f   1.30  MIM.g   5625.0 \
+        TM1.a   1.64 \
         LU.a    20.0 ]
 }
 
