@@ -1,0 +1,181 @@
+# One RF point of a rectifier bench: decks of its own in the run folder, one single-threaded
+# ngspice process each, the figures read back from their output. The block is driven from a
+# source centre-tapped at VSS, node 0 of the deck (the tile's ground, architecture section 1):
+# an EMF of peak vs between RFP and RFN, each leg carrying half of it and half of R_S. R_L sits
+# from VDD to VSS. A point starts from the state of the point before (.ic on the rails and the
+# coupled nodes) and runs segments of a fixed count of RF periods until V_DC has settled; V_DC
+# and v*i are the means over the last tenth of the last segment, the Fourier fundamentals those
+# of its last period, interpolated onto the Fourier grid with cubics (polydegree 3): ngspice's
+# default, linear, takes about 0.8% off each fundamental at 20 steps a period, the sinc^2 of
+# linear interpolation.
+
+source [file join [file dirname [info script]] power.tcl]
+
+namespace eval rf {}
+
+# Available power (W) of a source of EMF peak vs and resistance rs, and the inverse.
+proc rf::pav {vs rs} { return [expr {$vs * $vs / (8.0 * $rs)}] }
+proc rf::vs_for {pav_w rs} { return [expr {sqrt(8.0 * $rs * $pav_w)}] }
+proc rf::dbm {w} {
+    if {$w <= 0} { error "rf: power $w W has no dBm" }
+    return [expr {10.0 * log10($w / 1e-3)}]
+}
+proc rf::watts {dbm} { return [expr {1e-3 * pow(10.0, $dbm / 10.0)}] }
+
+# The deck of one segment of a point. o: a dict with header, netlist, cell, ports (the block's
+# port order as nets of the deck, VSS as 0), freq, rs, rl, vs, periods, steps (time steps per
+# period), ic (a dict node -> volts, may be empty), nodes (the state nodes: each one's mean is
+# reported over the last tenth and over one period at each of three times D apart, D a
+# quarter of the segment, for the extrapolation), title. Returns the deck's text.
+proc rf::deck {o} {
+    dict with o {}
+    set T [expr {1.0 / $freq}]
+    set tstop [expr {$periods * $T}]
+    set tail [expr {max(1, $periods / 10)}]
+    set t_tail [expr {$tstop - $tail * $T}]
+    set D [expr {max(1, $periods / 4) * $T}]
+    set tmax [expr {$T / $steps}]
+    set lines [list "* $title" ".include $header" ".include $netlist" \
+        "XDUT [join $ports] $cell" \
+        "VSP sp 0 sin(0 [expr {$vs / 2.0}] $freq)" \
+        "VSN sn 0 sin(0 [expr {-$vs / 2.0}] $freq)" \
+        "RSP sp rfpi [expr {$rs / 2.0}]" "RSN sn rfni [expr {$rs / 2.0}]" \
+        "VIP rfpi rfp 0" "VIN rfni rfn 0" \
+        "RL vdd 0 $rl"]
+    if {[dict size $ic]} {
+        lappend lines ".ic [join [lmap {n v} $ic { format {v(%s)=%.6g} $n $v }]]"
+    }
+    lappend lines ".tran [format %.6g $tmax] [format %.12g $tstop] 0 [format %.6g $tmax]"
+    lappend lines .control "set num_threads=1" "set polydegree=3" \
+        "save v(rfp) v(rfn) i(vip) i(vin) v(vdd) [join [lmap n $nodes { format v(%s) $n }]]" \
+        run \
+        "let pvi = v(rfp)*i(vip) + v(rfn)*i(vin)" \
+        [format "meas tran vdc avg v(vdd) from=%.12g to=%.12g" $t_tail $tstop] \
+        [format "meas tran vdc_last avg v(vdd) from=%.12g to=%.12g" [expr {$tstop - $T}] $tstop] \
+        [format "meas tran vdc_before avg v(vdd) from=%.12g to=%.12g" [expr {$t_tail - $T}] $t_tail] \
+        [format "meas tran pvi avg pvi from=%.12g to=%.12g" $t_tail $tstop]
+    set k 0
+    foreach n $nodes {
+        lappend lines [format "meas tran node%d avg v(%s) from=%.12g to=%.12g" $k $n $t_tail $tstop]
+        foreach w {1 2 3} {
+            set te [expr {$tstop - (3 - $w) * $D}]
+            lappend lines [format "meas tran node%d_w%d avg v(%s) from=%.12g to=%.12g" $k $w $n [expr {$te - $T}] $te]
+        }
+        incr k
+    }
+    lappend lines "fourier $freq v(rfp) i(vip) v(rfn) i(vin)" .endc .end
+    return [join $lines \n]\n
+}
+
+# Run a deck in folder dir under the name tag (dir holds the kit's .spiceinit). Returns the
+# output's text; a failed run, an ngspice error or a failed measure is an error naming the log.
+proc rf::run {dir tag text} {
+    set sp [file join $dir $tag.sp]
+    set log [file join $dir $tag.log]
+    set f [open $sp w]; puts -nonewline $f $text; close $f
+    if {[catch {exec sh -c "cd [list $dir] && exec ngspice -b [list $tag.sp]" > $log 2>@1} err]} {
+        error "rf: ngspice failed on $tag ($err), see $log"
+    }
+    set f [open $log]; set out [read $f]; close $f
+    foreach pat {{^Error} {^\s*Error:} {failed} {^\s*Warning: .*singular} {doAnalyses: }} {
+        if {[regexp -line -nocase -- $pat $out line]} {
+            error "rf: $tag: ngspice says '[string trim $line]', see $log"
+        }
+    }
+    return $out
+}
+
+# The measures of a point's output: a dict name -> value for each "name = number" line.
+proc rf::measures {out names} {
+    set m [dict create]
+    foreach n $names {
+        if {![regexp -line "^$n\\s+=\\s+(\\S+)" $out -> v] || ![string is double -strict $v]} {
+            error "rf: no measure $n in the output"
+        }
+        dict set m $n $v
+    }
+    return $m
+}
+
+# Aitken's extrapolation of three equally spaced means x1 x2 x3 of a settling node: the value
+# it tends to and the drift still to come, {xinf remain}. The ratio q of the two steps must lie
+# in (0, 0.9] for a geometric approach; a ratio of 0 or less (no trend, or noise) gives x3 and a
+# drift of the last step; a ratio over 0.9 (not yet converging) gives x3 and an unknown drift,
+# returned as Inf.
+proc rf::aitken {x1 x2 x3} {
+    set d1 [expr {$x2 - $x1}]
+    set d2 [expr {$x3 - $x2}]
+    if {$d1 == 0.0 || $d2 == 0.0} { return [list $x3 [expr {abs($d2)}]] }
+    set q [expr {$d2 / $d1}]
+    if {$q <= 0.0} { return [list $x3 [expr {abs($d2)}]] }
+    if {$q > 0.9} { return [list $x3 Inf] }
+    set r [expr {$d2 * $q / (1.0 - $q)}]
+    return [list [expr {$x3 + $r}] [expr {abs($r)}]]
+}
+
+# One segment: run it and return a dict with vs, pav_dbm, vdc, pdel_w (v*i), pdel_four_w,
+# pdel_dbm, pce_pct, moved_pct (V_DC's move over the last tenth), remain_pct (the drift of
+# V_DC still to come, by Aitken's extrapolation, Inf when unknown), both in % of V_DC (of 0.1 V
+# where V_DC is less: near zero output the ratio is noise), err_pct, ic (each state node's mean
+# over the last tenth) and next (each node extrapolated, the start of a further segment).
+proc rf::segment {o dir tag} {
+    set out [run $dir $tag [deck $o]]
+    set nodes [dict get $o nodes]
+    set names {vdc vdc_last vdc_before pvi}
+    for {set k 0} {$k < [llength $nodes]} {incr k} {
+        lappend names node$k node${k}_w1 node${k}_w2 node${k}_w3
+    }
+    set m [measures $out $names]
+    set pfour [power::fundamental_power [power::fundamentals $out] {{v(rfp) i(vip)} {v(rfn) i(vin)}}]
+    set pvi [dict get $m pvi]
+    if {$pvi <= 0 || $pfour <= 0} {
+        error "rf: $tag: delivered power is not positive (v*i $pvi W, Fourier $pfour W)"
+    }
+    set vdc [dict get $m vdc]
+    set scale [expr {max(abs([dict get $m vdc_last]), 0.1)}]
+    set ic [dict create]; set next [dict create]
+    set k 0
+    set remain Inf
+    foreach n $nodes {
+        dict set ic $n [dict get $m node$k]
+        lassign [aitken [dict get $m node${k}_w1] [dict get $m node${k}_w2] [dict get $m node${k}_w3]] xinf r
+        dict set next $n $xinf
+        if {$n eq "vdd"} { set remain [expr {$r eq "Inf" ? "Inf" : 100.0 * $r / $scale}] }
+        incr k
+    }
+    if {"vdd" ni $nodes} { error "rf: the state nodes must hold vdd" }
+    set rl [dict get $o rl]
+    return [dict create vs [dict get $o vs] pav_dbm [dbm [pav [dict get $o vs] [dict get $o rs]]] \
+                vdc $vdc pdel_w $pvi pdel_four_w $pfour pdel_dbm [dbm $pvi] \
+                pce_pct [expr {100.0 * $vdc * $vdc / $rl / $pvi}] \
+                moved_pct [expr {100.0 * abs([dict get $m vdc_last] - [dict get $m vdc_before]) / $scale}] \
+                remain_pct $remain err_pct [expr {100.0 * abs($pfour - $pvi) / $pvi}] ic $ic next $next]
+}
+
+# One point: segments from the start ic until V_DC has settled: moved under limit over the last
+# tenth (architecture, section 6) and, stricter, less than limit still to come by Aitken's
+# extrapolation. Each further segment starts from the extrapolated state of the one before; a
+# segment whose approach is too slow for the extrapolation (a ratio over 0.9) makes the next one
+# twice as long, up to four times the count given, so that its windows lie further apart. At
+# most max_seg segments; a point that has not settled then is an error. Returns the last
+# segment's record with segs (the count run) and periods (the periods simulated in all).
+proc rf::point {o dir tag limit max_seg} {
+    set base [dict get $o periods]
+    set total 0
+    for {set s 1} {$s <= $max_seg} {incr s} {
+        set r [segment $o $dir ${tag}_s$s]
+        incr total [dict get $o periods]
+        dict set r segs $s
+        dict set r periods $total
+        if {[dict get $r moved_pct] < $limit && [dict get $r remain_pct] ne "Inf" && [dict get $r remain_pct] < $limit} {
+            return $r
+        }
+        dict set o ic [dict get $r next]
+        if {[dict get $r remain_pct] eq "Inf"} {
+            dict set o periods [expr {min(2 * [dict get $o periods], 4 * $base)}]
+        }
+    }
+    error [format "rf: %s did not settle in %d segments (%d periods): V_DC moved %.3f%% over the last tenth, %s%% still to come (limit %.3g%%)" \
+               $tag $max_seg $total [dict get $r moved_pct] \
+               [expr {[dict get $r remain_pct] eq "Inf" ? "an unknown" : [format %.3f [dict get $r remain_pct]]}] $limit]
+}
