@@ -6,15 +6,15 @@
 # skipped: a device it dropped would be a terminal no figure covers.
 
 namespace eval netlist {
-    # Kit devices by subcircuit name: kind and terminal names, as the kit's model files
-    # define them (sg13g2_moshv_mod.lib, capacitors_mod.lib, resistors_mod.lib, sg13g2_hbt_mod.lib).
+    # Kit devices by subcircuit name, in lower case as the reader keeps every name (SPICE
+    # knows no case): kind and terminal names, as the kit's model files define them (sg13g2_moshv_mod.lib, capacitors_mod.lib, resistors_mod.lib, sg13g2_hbt_mod.lib).
     variable kit {
         sg13_hv_pmos {mos {d g s b}}   sg13_hv_nmos {mos {d g s b}}
         sg13_lv_pmos {mos {d g s b}}   sg13_lv_nmos {mos {d g s b}}
         cap_cmim     {mim {PLUS MINUS}} cap_rfcmim {mim {PLUS MINUS bn}}
         rhigh        {res {1 2 bn}}    rppd {res {1 2 bn}}    rsil {res {1 2 bn}}
-        npn13G2      {hbt {c b e bn}}  npn13G2_5t {hbt {c b e bn t}}
-        pnpMPA       {pnp {c b e}}
+        npn13g2      {hbt {c b e bn}}  npn13g2_5t {hbt {c b e bn t}}
+        pnpmpa       {pnp {c b e}}
     }
 }
 

@@ -182,14 +182,9 @@ proc pcesweep::peak {p e dut pts} {
     }
 }
 
-# The whole sweep and its figures. Returns {figures points pnps}.
-proc pcesweep::run {given} {
-    variable defaults
-    set p [dict merge $defaults $given]
-    set e [env]
-    lassign [prepare $p $e] dut pnps
+# The grid and its refinement: every point run, sorted by available power.
+proc pcesweep::sweep {p e dut} {
     set pts [grid $p $e $dut]
-    set lo [dict get $p lo_dbm]; set hi [dict get $p hi_dbm]
     set n 0
     foreach {key level} [list vdc [dict get $p vlevel] pce_pct [dict get $p pcelevel]] {
         foreach br [brackets $pts $key $level $p] {
@@ -198,7 +193,12 @@ proc pcesweep::run {given} {
         }
     }
     lappend pts {*}[peak $p $e $dut $pts]
-    set pts [sorted $pts]
+    return [sorted $pts]
+}
+
+# The figures of the points, as the parameters name them.
+proc pcesweep::figures {p pts} {
+    set lo [dict get $p lo_dbm]; set hi [dict get $p hi_dbm]
     set fig [dict create]
     foreach f [dict get $p figures] {
         switch -- $f {
@@ -209,7 +209,17 @@ proc pcesweep::run {given} {
             default      { error "pcesweep: no figure named $f" }
         }
     }
-    return [list $fig $pts $pnps]
+    return $fig
+}
+
+# The whole sweep and its figures. Returns {figures points pnps}.
+proc pcesweep::run {given} {
+    variable defaults
+    set p [dict merge $defaults $given]
+    set e [env]
+    lassign [prepare $p $e] dut pnps
+    set pts [sweep $p $e $dut]
+    return [list [figures $p $pts] $pts $pnps]
 }
 
 # A short Markdown table of the points, for the run folder.

@@ -152,6 +152,12 @@ proc rf::segment {o dir tag} {
                 remain_pct $remain err_pct [expr {100.0 * abs($pfour - $pvi) / $pvi}] ic $ic next $next]
 }
 
+# Has a segment settled: moved under limit over the last tenth, and less than limit to come?
+proc rf::settled {r limit} {
+    set m [dict get $r moved_pct]; set q [dict get $r remain_pct]
+    return [expr {$m < $limit && $q ne "Inf" && $q < $limit}]
+}
+
 # One point: segments from the start ic until V_DC has settled: moved under limit over the last
 # tenth (architecture, section 6) and, stricter, less than limit still to come by Aitken's
 # extrapolation. Each further segment starts from the extrapolated state of the one before; a
@@ -167,9 +173,7 @@ proc rf::point {o dir tag limit max_seg} {
         incr total [dict get $o periods]
         dict set r segs $s
         dict set r periods $total
-        if {[dict get $r moved_pct] < $limit && [dict get $r remain_pct] ne "Inf" && [dict get $r remain_pct] < $limit} {
-            return $r
-        }
+        if {[settled $r $limit]} { return $r }
         dict set o ic [dict get $r next]
         if {[dict get $r remain_pct] eq "Inf"} {
             dict set o periods [expr {min(2 * [dict get $o periods], 4 * $base)}]

@@ -1,0 +1,298 @@
+# Tests of the rectifier benches' own code (benches/lib): the sweep figures (p1v_dbm,
+# span25_db, the peak), the grid and its refinement on a synthetic rectifier, the settle
+# criterion, the two delivered-power methods against a hand calculation (ngspice, a resistor
+# and an RC load), the Fourier reader, the netlist reader and the PNP insertion on fixtures.
+# Run by tests/magic.tcl.
+
+package require tcltest 2.5
+namespace import -force ::tcltest::*
+if {[info commands ::impkit_test::known_miss] eq ""} {
+    error "pcebench.test runs inside Magic through tests/magic.tcl"
+}
+
+source [file join $::impkit_test::root benches lib pcesweep.tcl]
+set ::pcefix [file join $::impkit_test::root tests fixtures pcebench]
+set ::pcedir [file join $::impkit_test::root build tests pcebench]
+file mkdir $::pcedir
+
+# Points from {pdel_dbm vdc pce_pct} triples.
+proc pts {args} {
+    lmap t $args { lassign $t x v e; dict create pdel_dbm $x vdc $v pce_pct $e err_pct 0.0 }
+}
+proc near {a b tol} { expr {abs($a - $b) <= $tol} }
+
+# --- p1v_dbm: the first crossing of 1.0 V, interpolated on delivered power ---
+
+test pce-p1v-lerp "1.0 V between -10 dBm (0.5 V) and -5 dBm (1.5 V): -7.5 dBm" -body {
+    sweep::p_at [pts {-16 0.1 1} {-10 0.5 5} {-5 1.5 20} {0 2.5 40}] vdc 1.0
+} -result -7.5
+
+test pce-p1v-unequal "unequal steps either side: 0.9 V then 1.3 V at -6 and -4 dBm gives -5.5" -body {
+    near [sweep::p_at [pts {-16 0.1 1} {-6 0.9 5} {-4 1.3 20}] vdc 1.0] -5.5 1e-12
+} -result 1
+
+test pce-p1v-first "two rises through 1.0 V: the first (least power) counts, in either shape" -body {
+    list [sweep::p_at [pts {-16 0.1 1} {-10 1.2 5} {-8 0.8 5} {-6 1.4 20}] vdc 1.0] \
+         [sweep::p_at [pts {-16 0.1 1} {-10 0.8 5} {-8 1.2 5} {-6 0.9 20} {-4 1.4 20}] vdc 1.0]
+} -match glob -result {-11.* -9.0}
+
+test pce-p1v-past "just past the level: 0.999 V at the last point never reaches it; 1.0 V does" -body {
+    list [catch {sweep::p_at [pts {-16 0.1 1} {-4 0.999 5}] vdc 1.0} m] $m \
+         [sweep::p_at [pts {-16 0.1 1} {-4 1.0 5}] vdc 1.0]
+} -match glob -result {1 {*never reaches 1.0*} -4.0}
+
+test pce-p1v-start "V_DC at 1.0 V already at the lowest point: no figure" -body {
+    sweep::p_at [pts {-16 1.0 1} {-4 2.0 5}] vdc 1.0
+} -returnCodes error -match glob -result {*already 1.0 at the lowest point*}
+
+test pce-order "delivered power that falls with available power is refused" -body {
+    sweep::p_at [pts {-16 0.1 1} {-4 2.0 5} {-5 2.1 5}] vdc 1.0
+} -returnCodes error -match glob -result {*does not rise*}
+
+test pce-garbled "a point without a number is refused, never taken as 0" -body {
+    sweep::p_at [list [dict create pdel_dbm -16 vdc x pce_pct 1] [dict create pdel_dbm -4 vdc 2 pce_pct 5]] vdc 1.0
+} -returnCodes error -match glob -result {*without a number for vdc*}
+
+# --- span25_db: the widest interval at or over 25%, cut at -15 and +10 dBm ---
+
+test pce-span-one "one region, crossings interpolated: 25% at -5 and +6 dBm, 11 dB" -body {
+    set r [sweep::regions [pts {-16 0.1 0} {-7 0.5 15} {-3 1 35} {4 3 35} {8 3.5 15} {11 3 5}] pce_pct 25 -15 10]
+    list [llength $r] [lmap x [lindex $r 0] {format %.3f $x}] [format %.3f [sweep::widest $r]]
+} -result {1 {-5.000 6.000} 11.000}
+
+foreach {name wide} {wider-first 0 wider-second 1} {
+    test pce-span-two-$name "two disjoint regions, the $name: the widest counts" -body {
+        # wider second: -6..-2 (4 dB) then 2..8 (6 dB); wider first: -6..0 (6 dB) then 3..5 (2 dB)
+        set a [expr {$wide ? {{-7 1 20} {-6 1 25} {-2 1 25} {-1 1 20}} : {{-7 1 20} {-6 1 25} {0 1 25} {1 1 20}}}]
+        set b [expr {$wide ? {{1 1 20} {2 1 25} {8 1 25} {9 1 20}} : {{2 1 20} {3 1 25} {5 1 25} {6 1 20}}}]
+        set r [sweep::regions [pts {-16 0.1 0} {*}$a {*}$b {11 1 0}] pce_pct 25 -15 10]
+        list [llength $r] [format %.3f [sweep::widest $r]]
+    } -result {2 6.000}
+}
+
+test pce-span-end "a region that runs past +10 dBm is cut there" -body {
+    set r [sweep::regions [pts {-16 0.1 0} {0 1 20} {2 1 30} {12 4 30}] pce_pct 25 -15 10]
+    lmap x [lindex $r 0] {format %.3f $x}
+} -result {1.000 10.000}
+
+test pce-span-start "a region already at 25% at -15 dBm starts there" -body {
+    set r [sweep::regions [pts {-17 0.1 30} {-5 1 30} {0 1 20} {11 1 10}] pce_pct 25 -15 10]
+    lmap x [lindex $r 0] {format %.3f $x}
+} -result {-15.000 -2.500}
+
+test pce-span-past "just past the level: 24.99% is no region, 25.0% is one of zero width" -body {
+    list [sweep::regions [pts {-16 0 0} {0 1 24.99} {11 1 0}] pce_pct 25 -15 10] \
+         [llength [sweep::regions [pts {-16 0 0} {0 1 25.0} {11 1 0}] pce_pct 25 -15 10]]
+} -result {{} 1}
+
+test pce-span-cover "points that do not reach +10 dBm can't give a span" -body {
+    sweep::regions [pts {-16 0 0} {0 1 30} {9 1 30}] pce_pct 25 -15 10
+} -returnCodes error -match glob -result {*do not cover*}
+
+# --- peak and pdel_err: the largest, in either order; only within the range ---
+
+test pce-peak-order "the peak is the largest PCE within -15..+10 dBm, first or last" -body {
+    list [sweep::peak [pts {-16 0 99} {-5 1 50} {0 1 40} {11 1 99}] pce_pct -15 10] \
+         [sweep::peak [pts {-16 0 99} {-5 1 40} {0 1 50} {11 1 99}] pce_pct -15 10]
+} -result {50 50}
+
+test pce-err-order "pdel_err_pct is the worst point's, first or last" -body {
+    set p [dict merge $pcesweep::defaults {figures {pdel_err_pct}}]
+    set a [pts {-16 0 1} {0 1 2}]
+    lset a 0 [dict replace [lindex $a 0] err_pct 3.0]
+    set b [pts {-16 0 1} {0 1 2}]
+    lset b 1 [dict replace [lindex $b 1] err_pct 3.0]
+    list [dict get [pcesweep::figures $p $a] pdel_err_pct] [dict get [pcesweep::figures $p $b] pdel_err_pct]
+} -result {3.0 3.0}
+
+# --- the settle criterion: both figures under the limit ---
+
+test pce-settled "moved and still to come: just under 0.5% settles, just past or unknown does not" -body {
+    lmap {m q} {0.499 0.499 0.501 0.1 0.1 0.501 0.1 Inf} {
+        rf::settled [dict create moved_pct $m remain_pct $q] 0.5
+    }
+} -result {1 0 0 0}
+
+test pce-aitken "Aitken's extrapolation of 1 - e^-t/tau: the limit; a stalled trend gives Inf" -body {
+    set x [lmap t {1 2 3} { expr {2.0 * (1 - exp(-$t / 2.0))} }]
+    lassign [rf::aitken {*}$x] xinf r
+    list [near $xinf 2.0 1e-9] [lindex [rf::aitken 1.0 1.1 1.2] 1] [lindex [rf::aitken 1.0 1.1 1.0] 0]
+} -result {1 Inf 1.0}
+
+# --- the grid and its refinement, on a synthetic rectifier in place of ngspice ---
+# delivered power rises 2 dB a step of available power; PCE = 60% exp(-((x - 3)/7)^2) at x dBm
+# delivered, so 25% is crossed at 3 -/+ 7 sqrt(ln 2.4) dBm; V_DC = sqrt(PCE R_L P_del).
+
+proc synth {scale top} {
+    proc ::pcesweep::point {p e dut tag pav ic} [string map [list @S $scale @T $top] {
+        set x [expr {min(-18.0 + 2.0 * ($pav + 2.0), @T)}]
+        set pce [expr {60.0 * exp(-pow(($x - 3.0) / 7.0, 2))}]
+        set pw [expr {1e-3 * pow(10, $x / 10.0)}]
+        set v [expr {@S * sqrt($pce / 100.0 * [dict get $p rl] * $pw)}]
+        return [dict create pav_dbm $pav pdel_dbm $x vdc $v pce_pct $pce err_pct 0.0 ic {} tag $tag \
+                    segs 1 periods 1 moved_pct 0 remain_pct 0]
+    }]
+}
+
+test pce-sweep-synth "grid and refinement on the synthetic rectifier: figures near the analytic ones" -setup {
+    rename ::pcesweep::point ::pcesweep::point_kept
+    synth 1.0 100.0
+} -body {
+    set p $pcesweep::defaults
+    set pts [pcesweep::sweep $p {} {}]
+    set f [pcesweep::figures $p $pts]
+    set span [expr {2 * 7.0 * sqrt(log(2.4))}]
+    list [near [dict get $f pce_peak_pct] 60.0 0.05] [near [dict get $f span25_db] $span 0.1] \
+         [expr {[dict get $f p1v_dbm] > -4.0 && [dict get $f p1v_dbm] < -3.5}] \
+         [expr {[dict get [lindex $pts 0] pdel_dbm] < -15.0}] [expr {[dict get [lindex $pts end] pdel_dbm] >= 10.0}]
+} -cleanup {
+    rename ::pcesweep::point {}
+    rename ::pcesweep::point_kept ::pcesweep::point
+} -result {1 1 1 1 1}
+
+test pce-sweep-nospan "a rectifier whose delivered power stops at +5 dBm: the grid can't span, an error" -setup {
+    rename ::pcesweep::point ::pcesweep::point_kept
+    synth 1.0 5.0
+} -body {
+    pcesweep::sweep $pcesweep::defaults {} {}
+} -cleanup {
+    rename ::pcesweep::point {}
+    rename ::pcesweep::point_kept ::pcesweep::point
+} -returnCodes error -match glob -result {*the grid delivers only 5.00 dBm*}
+
+test pce-sweep-no1v "a rectifier that never makes 1.0 V: no p1v_dbm, an error" -setup {
+    rename ::pcesweep::point ::pcesweep::point_kept
+    synth 0.2 100.0
+} -body {
+    set p $pcesweep::defaults
+    pcesweep::figures $p [pcesweep::sweep $p {} {}]
+} -cleanup {
+    rename ::pcesweep::point {}
+    rename ::pcesweep::point_kept ::pcesweep::point
+} -returnCodes error -match glob -result {*never reaches 1.0*}
+
+# --- the two power methods against a hand calculation, in ngspice ---
+# The bench's source into a load across RFP and RFN: the hand calculation takes the divider of
+# R_S and the load's impedance Z; only the resistor R of the load dissipates.
+
+proc load_power {name body rs pav_dbm hand} {
+    set f [open [file join $::pcedir $name.spice] w]
+    puts $f ".subckt $name rfp rfn vdd vmid vss\n$body\n.ends $name"
+    close $f
+    set hdr [file join $::pcedir empty_header.spice]
+    set f [open $hdr w]; puts $f "* no models: the loads are ideal elements of the test"; close $f
+    file copy -force [file join $::env(PDK_ROOT) ihp-sg13g2 libs.tech ngspice .spiceinit] $::pcedir
+    set ::env(PDK) ihp-sg13g2
+    set o [dict create header $hdr netlist [file join $::pcedir $name.spice] cell $name \
+               ports {rfp rfn vdd vmid 0} freq 953e6 rs $rs rl 10e3 \
+               vs [rf::vs_for [rf::watts $pav_dbm] $rs] periods 40 steps 20 ic {} nodes {vdd} title $name]
+    set r [rf::segment $o $::pcedir $name]
+    list [expr {100.0 * abs([dict get $r pdel_w] - $hand) / $hand}] \
+         [expr {100.0 * abs([dict get $r pdel_four_w] - $hand) / $hand}]
+}
+
+test pce-power-r "both methods on a 200 Ohm resistor: within 0.5% of the hand calculation" -body {
+    # V_load = V_S 200/250; P = V_load^2 / (2 * 200)
+    set vs [rf::vs_for [rf::watts 0.0] 50.0]
+    set hand [expr {pow($vs * 200.0 / 250.0, 2) / (2 * 200.0)}]
+    lmap e [load_power rload200 "R1 rfp rfn 200" 50.0 0.0 $hand] { expr {$e < 0.5} }
+} -result {1 1}
+
+test pce-power-rc "both methods on 100 Ohm parallel to 3 pF (cos(phi) near 0.47): within 0.5%" -body {
+    set w [expr {2 * acos(-1) * 953e6}]
+    # Z = R / (1 + j w R C), as real and imaginary parts
+    set R 100.0; set C 3e-12
+    set d [expr {1 + pow($w * $R * $C, 2)}]
+    set zr [expr {$R / $d}]; set zi [expr {-$w * $R * $R * $C / $d}]
+    set vs [rf::vs_for [rf::watts 0.0] 50.0]
+    # |V_load| = V_S |Z| / |R_S + Z|
+    set vl [expr {$vs * hypot($zr, $zi) / hypot(50.0 + $zr, $zi)}]
+    set hand [expr {$vl * $vl / (2 * $R)}]
+    lmap e [load_power rc100 "R1 rfp rfn 100\nC1 rfp rfn 3p" 50.0 0.0 $hand] { expr {$e < 0.5} }
+} -result {1 1}
+
+test pce-source-same "benches/source.sp drives and probes as rf.tcl's decks do: the same six lines' nodes" -body {
+    set o [dict create header h netlist n cell c ports {rfp rfn vdd vmid 0} freq 953e6 rs 50.0 rl 10e3 \
+               vs 0.632455532 periods 40 steps 20 ic {} nodes {vdd} title t]
+    set pick {apply {{text} {
+        set out {}
+        foreach l [split $text \n] {
+            set w [regexp -all -inline {\S+} $l]
+            if {[lindex $w 0] in {VSP VSN RSP RSN VIP VIN}} { lappend out [lrange $w 0 2] }
+        }
+        return $out
+    }}}
+    set f [open [file join $::impkit_test::root benches source.sp]]; set src [read $f]; close $f
+    list [expr {[{*}$pick [rf::deck $o]] eq [{*}$pick $src]}] [llength [{*}$pick $src]] \
+         [regexp {\.param rs=50 vs=0\.632455532} $src] [format %.9f [rf::vs_for 1e-3 50.0]]
+} -result {1 6 1 0.632455532}
+
+# --- the Fourier reader ---
+
+proc slurp {f} { set h [open $f]; set t [read $h]; close $h; return $t }
+
+test pce-four-read "the fundamentals, and their power: 1/2 0.5 0.01 cos(60 degrees)" -body {
+    set fund [power::fundamentals [slurp [file join $::pcefix four_ok.txt]]]
+    list [dict get $fund v(rfp)] [format %.6f [power::fundamental_power $fund {{v(rfp) i(vip)}}]]
+} -result {{0.5 30.0} 0.001250}
+
+test pce-four-garbled "a garbled harmonic-1 row fails" -body {
+    power::fundamentals [slurp [file join $::pcefix four_garbled.txt]]
+} -returnCodes error -match glob -result {*garbled harmonic 1 row of i(vip)*}
+
+test pce-four-cut "output cut before the current's harmonic-1 row fails" -body {
+    power::fundamentals [slurp [file join $::pcefix four_cut.txt]]
+} -returnCodes error -match glob -result {*i(vip) has no harmonic 1 row*}
+
+test pce-four-missing "a vector with no Fourier analysis fails, never counts as 0" -body {
+    power::fundamental_power [power::fundamentals [slurp [file join $::pcefix four_ok.txt]]] {{v(rfn) i(vin)}}
+} -returnCodes error -match glob -result {*no Fourier analysis of v(rfn)*}
+
+# --- the netlist reader and the PNP insertion ---
+
+test pce-netlist-flatten "the fixture block: its devices flattened, nodes as ngspice names them" -body {
+    set d [netlist::flatten [netlist::read [file join $::pcefix pair.spice]] block {rfp rfn vdd vmid 0} xdut]
+    list [llength $d] [lsort -unique [lmap x $d {dict get $x kind}]] \
+         [dict get [lindex $d 0] path] [dict get [lindex $d 0] nodes]
+} -result {11 {C R mim mos} xdut.xp1.x0 {xdut.x1 xdut.y1 vdd vmid}}
+
+# XP1 of the block: the pair's B at VMID, S at VDD, XA at x1; collector 0, base the body, emitter
+# the terminal; the dummy (as=0) takes the kit's default 8u x 0.34u on both its terminals
+test pce-pnp-insert "a PNP for each PMOS p+ terminal with its model's area; none for the NMOS" -body {
+    lassign [netlist::with_pnps [file join $::pcefix pair.spice]] text count
+    set f [open [file join $::pcedir pnp.spice] w]; puts $f $text; close $f
+    set d [netlist::flatten [netlist::read [file join $::pcedir pnp.spice]] block {rfp rfn vdd vmid 0} xdut]
+    set pnp [lmap x $d { expr {[dict get $x kind] eq "pnp" ? $x : [continue]} }]
+    set a [lmap x $pnp { if {[string match xdut.xp1.* [dict get $x path]]} { list [dict get $x nodes] [dict get $x params a] } else continue }]
+    list $count [llength $pnp] $a
+} -result {4 8 {{{0 vmid xdut.x1} 1.52e-12} {{0 vmid vdd} 2e-12} {{0 vmid vdd} 2.72e-12} {{0 vmid vdd} 2.72e-12}}}
+
+test pce-junctions-default "the kit's default areas, even and odd finger counts" -body {
+    # even ng=8, w=64u: as = 8u (2 z1 + 3 z2) = 14.56p, ad = 8u z2/2 8 = 12.16p
+    lassign [list [netlist::junctions {w 64u ng 8}] [netlist::junctions {w 8u ng 1}]] e o
+    list [format %.4g [dict get $e as]] [format %.4g [dict get $e ad]] [format %.4g [dict get $o as]]
+} -result {1.456e-11 1.216e-11 2.72e-12}
+
+foreach {fixture why} {
+    unparsed.spice       {*a device of a kind this reader does not take*}
+    unknown_model.spice  {*neither in this file nor a kit device*}
+    nodes_count.spice    {*gives 3 nodes to sg13_hv_pmos, which has 4*}
+    cut_short.spice      {*has no .ends*}
+    outside.spice        {*a device outside any .subckt*}
+    garbled_value.spice  {*'1x0' is not a number*}
+} {
+    test pce-netlist-[file rootname $fixture] "a netlist that can't be read ($fixture) fails" -body {
+        netlist::read [file join $::pcefix $fixture]
+    } -returnCodes error -match glob -result $why
+}
+
+test pce-netlist-missing "a missing netlist fails" -body {
+    netlist::read [file join $::pcefix no_such.spice]
+} -returnCodes error -match glob -result {*there is no file*}
+
+rename pts {}
+rename near {}
+rename synth {}
+rename load_power {}
+rename slurp {}
+cleanupTests
