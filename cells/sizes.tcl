@@ -7,12 +7,15 @@
 # MIM arrays: square cap_cmim units of one size, 12.86 um, each 250.13 fF by the kit's formula
 # (1.5 fF/um2 x w l + 40 aF/um of perimeter), so cmim_cc (C_c) is 8 units, 2.001 pF, and
 # cmim_cs (one half of C_S) is 32 units, 8.004 pF; C_c moves in steps of one unit.
+# npn18_n8: 8 npn13G2 units (side A) against 64 (side B), common centroid in 8 rows of 9, in a
+# ring of 38 dummy units (impkit::npn_pair says why).
 set impkit_sizes {
     xpair_n_rect {type n w 8.0 l 0.45 nf 8}
     xpair_p_rect {type p w 8.0 l 0.40 nf 8}
     pbody_rect   {type p w 8.0 l 0.40 nf 8}
     ring_p_rect  {type p w 20.0 h 20.0}
     ring_n_rect  {type n w 20.0 h 20.0}
+    npn18_n8     {n 8 ratio 8 dummies 1}
     niso_casc    {type n w 2.0 l 0.45 nf 2}
     cmim_cc      {rows 2 cols 4 w 12.86 l 12.86}
     cmim_cs      {rows 4 cols 8 w 12.86 l 12.86}

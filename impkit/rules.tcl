@@ -18,6 +18,8 @@ namespace eval impkit {
         NBL.a   1.00  nmosi.b 1.24  nmosi.c 0.39  nmosi.d 0.62 \
         MIM.a   1.14  MIM.b   0.60  MIM.c   0.60  MIM.f   1.30  MIM.g   5625.0 \
         TM1.a   1.64 \
+        M1.e    0.22  M2.e    0.24  M3.c1   0.05  M3.e    0.24  V2.a    0.19 \
+        npnG2.e 0.27 \
         LU.a    20.0 ]
 }
 
