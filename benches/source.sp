@@ -3,8 +3,10 @@
 * and RFN, centre-tapped at VSS (node 0), R_S/2 in each leg (tests/pcebench.test holds these
 * lines equal to rf.tcl's). Into R_L = R_S across RFP and RFN it must give the available power
 * V_S^2/(8 R_S), the hand calculation this bench is compared with, here 1 mW (0 dBm) from
-* R_S = 50 Ohm. The deck measures the mean of v*i over whole periods and the fundamentals; its
-* post step (benches/source_post.tcl) prints pav_err_pct, the worse of the two methods.
+* R_S = 50 Ohm. The deck writes the samples of the last periods; its post step
+* (benches/source_post.tcl) takes from them the mean of v*i over the last 16 of 100 periods, the
+* tail a pce953 point measures over, and 1/2 V1 I1 cos(phi) from the fundamentals over the same,
+* and prints pav_err_pct, the worse of the two.
 .param rs=50 vs=0.632455532
 VSP sp 0 sin(0 {vs/2} 953e6)
 VSN sn 0 sin(0 {-vs/2} 953e6)
@@ -16,14 +18,14 @@ RLOAD rfp rfn {rs}
 * signoff asks every deck to instantiate a cell of its configuration: the block sits idle here,
 * its RF ports and rails at VSS, apart from the source and the resistor
 XIDLE 0 0 0 0 0 rect_ldcf
-.tran 52.4659e-12 41.9727e-9 0 52.4659e-12
+.tran 52.4659e-12 104.9318e-9 0 52.4659e-12
 .control
 set num_threads=1
-set polydegree=3
 run
-let pvi = v(rfp)*i(vip) + v(rfn)*i(vin)
-* the last 4 of 40 periods
-meas tran pvi avg pvi from=37.7755e-9 to=41.9727e-9
-fourier 953e6 v(rfp) i(vip) v(rfn) i(vin)
+* the samples, for the post step: the RF benches measure from the same (benches/lib/power.tcl)
+set wr_singlescale
+set wr_vecnames
+option numdgt=12
+wrdata source.tail v(rfp) i(vip) v(rfn) i(vin)
 .endc
 .end

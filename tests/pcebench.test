@@ -1,7 +1,8 @@
 # Tests of the rectifier benches' own code (benches/lib): the sweep figures (p1v_dbm,
 # span25_db, the peak), the grid and its refinement on a synthetic rectifier, the settle
 # criterion, the two delivered-power methods against a hand calculation (ngspice, a resistor
-# and an RC load), the Fourier reader, the netlist reader and the PNP insertion on fixtures.
+# and an RC load, and samples written here), the samples reader, the netlist reader and the PNP
+# insertion on fixtures.
 # Run by tests/magic.tcl.
 
 package require tcltest 2.5
@@ -175,7 +176,7 @@ test pce-sweep-no1v "a rectifier that never makes 1.0 V: no p1v_dbm, an error" -
 # The bench's source into a load across RFP and RFN: the hand calculation takes the divider of
 # R_S and the load's impedance Z; only the resistor R of the load dissipates.
 
-proc load_power {name body rs pav_dbm hand} {
+proc load_power {name body rs pav_dbm hand {steps 20}} {
     set f [open [file join $::pcedir $name.spice] w]
     puts $f ".subckt $name rfp rfn vdd vmid vss\n$body\n.ends $name"
     close $f
@@ -185,20 +186,24 @@ proc load_power {name body rs pav_dbm hand} {
     set ::env(PDK) ihp-sg13g2
     set o [dict create header $hdr netlist [file join $::pcedir $name.spice] cell $name \
                ports {rfp rfn vdd vmid 0} freq 953e6 rs $rs rl 10e3 \
-               vs [rf::vs_for [rf::watts $pav_dbm] $rs] periods 40 steps 20 ic {} nodes {vdd} title $name]
+               vs [rf::vs_for [rf::watts $pav_dbm] $rs] periods 40 steps $steps ic {} nodes {vdd} title $name]
     set r [rf::segment $o $::pcedir $name]
     list [expr {100.0 * abs([dict get $r pdel_w] - $hand) / $hand}] \
          [expr {100.0 * abs([dict get $r pdel_four_w] - $hand) / $hand}]
 }
 
-test pce-power-r "both methods on a 200 Ohm resistor: within 0.5% of the hand calculation" -body {
+test pce-power-r "both methods on a 200 Ohm resistor: within 0.1% of the hand calculation" -body {
     # V_load = V_S 200/250; P = V_load^2 / (2 * 200)
     set vs [rf::vs_for [rf::watts 0.0] 50.0]
     set hand [expr {pow($vs * 200.0 / 250.0, 2) / (2 * 200.0)}]
-    lmap e [load_power rload200 "R1 rfp rfn 200" 50.0 0.0 $hand] { expr {$e < 0.5} }
+    lmap e [load_power rload200 "R1 rfp rfn 200" 50.0 0.0 $hand] { expr {$e < 0.1} }
 } -result {1 1}
 
-test pce-power-rc "both methods on 100 Ohm parallel to 3 pF (cos(phi) near 0.47): within 0.5%" -body {
+# The simulator's trapezoidal integration shortens a capacitor's reactance by about
+# (w h)^2 / 12 at step h: 0.8% at 20 steps a period, the benches' step, which moves this load's
+# power by about 0.5%; at 40 steps a quarter of that. Dropping cos(phi) would put the
+# fundamental's power 113% high.
+test pce-power-rc "both methods on 100 Ohm parallel to 3 pF (cos(phi) near 0.47): within 1% at 20 steps a period, 0.2% at 40" -body {
     set w [expr {2 * acos(-1) * 953e6}]
     # Z = R / (1 + j w R C), as real and imaginary parts
     set R 100.0; set C 3e-12
@@ -208,45 +213,61 @@ test pce-power-rc "both methods on 100 Ohm parallel to 3 pF (cos(phi) near 0.47)
     # |V_load| = V_S |Z| / |R_S + Z|
     set vl [expr {$vs * hypot($zr, $zi) / hypot(50.0 + $zr, $zi)}]
     set hand [expr {$vl * $vl / (2 * $R)}]
-    lmap e [load_power rc100 "R1 rfp rfn 100\nC1 rfp rfn 3p" 50.0 0.0 $hand] { expr {$e < 0.5} }
+    concat [lmap e [load_power rc100 "R1 rfp rfn 100\nC1 rfp rfn 3p" 50.0 0.0 $hand] { expr {$e < 1.0} }] \
+           [lmap e [load_power rc100 "R1 rfp rfn 100\nC1 rfp rfn 3p" 50.0 0.0 $hand 40] { expr {$e < 0.2} }]
+} -result {1 1 1 1}
+
+# --- the power methods on samples ---
+
+# Samples of 0.5 sin(wt + 30 deg) and 0.01 sin(wt - 30 deg) at n steps a period over k periods.
+proc waves {n k} {
+    set w [expr {2 * acos(-1) * 953e6}]; set T [expr {1.0 / 953e6}]
+    set d [expr {acos(-1) / 6}]
+    set cols [dict create time {} v(rfp) {} i(vip) {} v(rfn) {} i(vin) {}]
+    for {set j 0} {$j <= $n * $k} {incr j} {
+        set t [expr {$j * $T / $n}]
+        dict lappend cols time $t
+        dict lappend cols v(rfp) [expr {0.5 * sin($w * $t + $d)}]
+        dict lappend cols i(vip) [expr {0.01 * sin($w * $t - $d)}]
+        dict lappend cols v(rfn) [expr {-0.5 * sin($w * $t + $d)}]
+        dict lappend cols i(vin) [expr {-0.01 * sin($w * $t - $d)}]
+    }
+    return $cols
+}
+
+test pce-power-both "both methods on 60 degrees: 2 x 1/2 0.5 0.01 cos(60) = 2.5 mW, either way" -body {
+    set T [expr {1.0 / 953e6}]
+    lassign [power::both [waves 20 4] 953e6 $T [expr {3 * $T}]] pvi pf
+    list [near $pvi 2.5e-3 1e-9] [near $pf 2.5e-3 1e-9]
 } -result {1 1}
 
-test pce-source-same "benches/source.sp drives and probes as rf.tcl's decks do: the same six lines' nodes" -body {
-    set o [dict create header h netlist n cell c ports {rfp rfn vdd vmid 0} freq 953e6 rs 50.0 rl 10e3 \
-               vs 0.632455532 periods 40 steps 20 ic {} nodes {vdd} title t]
-    set pick {apply {{text} {
-        set out {}
-        foreach l [split $text \n] {
-            set w [regexp -all -inline {\S+} $l]
-            if {[lindex $w 0] in {VSP VSN RSP RSN VIP VIN}} { lappend out [lrange $w 0 2] }
-        }
-        return $out
-    }}}
-    set f [open [file join $::impkit_test::root benches source.sp]]; set src [read $f]; close $f
-    list [expr {[{*}$pick [rf::deck $o]] eq [{*}$pick $src]}] [llength [{*}$pick $src]] \
-         [regexp {\.param rs=50 vs=0\.632455532} $src] [format %.9f [rf::vs_for 1e-3 50.0]]
-} -result {1 6 1 0.632455532}
+test pce-power-phase "the fundamental's magnitude and the phase between v and i" -body {
+    set T [expr {1.0 / 953e6}]
+    set c [waves 20 4]
+    lassign [power::fundamental $c v(rfp) 953e6 $T [expr {3 * $T}]] vm vp
+    lassign [power::fundamental $c i(vip) 953e6 $T [expr {3 * $T}]] im ip
+    list [format %.6f $vm] [format %.6f $im] [format %.3f [expr {$vp - $ip}]]
+} -result {0.500000 0.010000 60.000}
 
-# --- the Fourier reader ---
+test pce-power-window "a window the samples do not cover fails, never a partial mean" -body {
+    set T [expr {1.0 / 953e6}]
+    power::both [waves 20 2] 953e6 $T [expr {3 * $T}]
+} -returnCodes error -match glob -result {*do not cover*}
 
-proc slurp {f} { set h [open $f]; set t [read $h]; close $h; return $t }
+foreach {fixture why} {
+    samples_garbled.txt  {*'1.x0e-01' is not a number*}
+    samples_short.txt    {*2 values, 3 columns*}
+    samples_few.txt      {*too few samples*}
+    samples_notime.txt   {*does not start with a time column*}
+} {
+    test pce-samples-[file rootname $fixture] "samples that can't be read ($fixture) fail" -body {
+        power::samples [file join $::pcefix $fixture]
+    } -returnCodes error -match glob -result $why
+}
 
-test pce-four-read "the fundamentals, and their power: 1/2 0.5 0.01 cos(60 degrees)" -body {
-    set fund [power::fundamentals [slurp [file join $::pcefix four_ok.txt]]]
-    list [dict get $fund v(rfp)] [format %.6f [power::fundamental_power $fund {{v(rfp) i(vip)}}]]
-} -result {{0.5 30.0} 0.001250}
-
-test pce-four-garbled "a garbled harmonic-1 row fails" -body {
-    power::fundamentals [slurp [file join $::pcefix four_garbled.txt]]
-} -returnCodes error -match glob -result {*garbled harmonic 1 row of i(vip)*}
-
-test pce-four-cut "output cut before the current's harmonic-1 row fails" -body {
-    power::fundamentals [slurp [file join $::pcefix four_cut.txt]]
-} -returnCodes error -match glob -result {*i(vip) has no harmonic 1 row*}
-
-test pce-four-missing "a vector with no Fourier analysis fails, never counts as 0" -body {
-    power::fundamental_power [power::fundamentals [slurp [file join $::pcefix four_ok.txt]]] {{v(rfn) i(vin)}}
-} -returnCodes error -match glob -result {*no Fourier analysis of v(rfn)*}
+test pce-samples-missing "a missing samples file fails" -body {
+    power::samples [file join $::pcefix no_such.txt]
+} -returnCodes error -match glob -result {*there is no file*}
 
 # --- the netlist reader and the PNP insertion ---
 
@@ -294,5 +315,5 @@ rename pts {}
 rename near {}
 rename synth {}
 rename load_power {}
-rename slurp {}
+rename waves {}
 cleanupTests

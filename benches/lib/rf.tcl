@@ -4,10 +4,8 @@
 # an EMF of peak vs between RFP and RFN, each leg carrying half of it and half of R_S. R_L sits
 # from VDD to VSS. A point starts from the state of the point before (.ic on the rails and the
 # coupled nodes) and runs segments of a fixed count of RF periods until V_DC has settled; V_DC
-# and v*i are the means over the last tenth of the last segment, the Fourier fundamentals those
-# of its last period, interpolated onto the Fourier grid with cubics (polydegree 3): ngspice's
-# default, linear, takes about 0.8% off each fundamental at 20 steps a period, the sinc^2 of
-# linear interpolation.
+# and v*i are the means over the last tenth of the last segment, the fundamentals Fourier
+# integrals over the same periods, both from the samples the run writes (benches/lib/power.tcl).
 
 source [file join [file dirname [info script]] power.tcl]
 
@@ -26,8 +24,9 @@ proc rf::watts {dbm} { return [expr {1e-3 * pow(10.0, $dbm / 10.0)}] }
 # port order as nets of the deck, VSS as 0), freq, rs, rl, vs, periods, steps (time steps per
 # period), ic (a dict node -> volts, may be empty), nodes (the state nodes: each one's mean is
 # reported over the last tenth and over one period at each of three times D apart, D a
-# quarter of the segment, for the extrapolation), title. Returns the deck's text.
-proc rf::deck {o} {
+# quarter of the segment, for the extrapolation), title. The samples of RFP, RFN and VDD go to
+# the file tag.tail in the run folder. Returns the deck's text.
+proc rf::deck {o {tag run}} {
     dict with o {}
     set T [expr {1.0 / $freq}]
     set tstop [expr {$periods * $T}]
@@ -46,14 +45,12 @@ proc rf::deck {o} {
         lappend lines ".ic [join [lmap {n v} $ic { format {v(%s)=%.6g} $n $v }]]"
     }
     lappend lines ".tran [format %.6g $tmax] [format %.12g $tstop] 0 [format %.6g $tmax]"
-    lappend lines .control "set num_threads=1" "set polydegree=3" \
+    lappend lines .control "set num_threads=1" \
         "save v(rfp) v(rfn) i(vip) i(vin) v(vdd) [join [lmap n $nodes { format v(%s) $n }]]" \
-        run \
-        "let pvi = v(rfp)*i(vip) + v(rfn)*i(vin)" \
-        [format "meas tran vdc avg v(vdd) from=%.12g to=%.12g" $t_tail $tstop] \
+        run "set wr_singlescale" "set wr_vecnames" "option numdgt=12" \
+        "wrdata $tag.tail v(rfp) i(vip) v(rfn) i(vin) v(vdd)" \
         [format "meas tran vdc_last avg v(vdd) from=%.12g to=%.12g" [expr {$tstop - $T}] $tstop] \
-        [format "meas tran vdc_before avg v(vdd) from=%.12g to=%.12g" [expr {$t_tail - $T}] $t_tail] \
-        [format "meas tran pvi avg pvi from=%.12g to=%.12g" $t_tail $tstop]
+        [format "meas tran vdc_before avg v(vdd) from=%.12g to=%.12g" [expr {$t_tail - $T}] $t_tail]
     set k 0
     foreach n $nodes {
         lappend lines [format "meas tran node%d avg v(%s) from=%.12g to=%.12g" $k $n $t_tail $tstop]
@@ -63,7 +60,7 @@ proc rf::deck {o} {
         }
         incr k
     }
-    lappend lines "fourier $freq v(rfp) i(vip) v(rfn) i(vin)" .endc .end
+    lappend lines .endc .end
     return [join $lines \n]\n
 }
 
@@ -119,15 +116,19 @@ proc rf::aitken {x1 x2 x3} {
 # where V_DC is less: near zero output the ratio is noise), err_pct, ic (each state node's mean
 # over the last tenth) and next (each node extrapolated, the start of a further segment).
 proc rf::segment {o dir tag} {
-    set out [run $dir $tag [deck $o]]
+    set out [run $dir $tag [deck $o $tag]]
     set nodes [dict get $o nodes]
-    set names {vdc vdc_last vdc_before pvi}
+    set names {vdc_last vdc_before}
     for {set k 0} {$k < [llength $nodes]} {incr k} {
         lappend names node$k node${k}_w1 node${k}_w2 node${k}_w3
     }
     set m [measures $out $names]
-    set pfour [power::fundamental_power [power::fundamentals $out] {{v(rfp) i(vip)} {v(rfn) i(vin)}}]
-    set pvi [dict get $m pvi]
+    set T [expr {1.0 / [dict get $o freq]}]
+    set tstop [expr {[dict get $o periods] * $T}]
+    set t_tail [expr {$tstop - max(1, [dict get $o periods] / 10) * $T}]
+    set cols [power::samples [file join $dir $tag.tail]]
+    lassign [power::both $cols [dict get $o freq] $t_tail $tstop] pvi pfour
+    dict set m vdc [power::mean [dict get $cols time] [dict get $cols v(vdd)] $t_tail $tstop]
     if {$pvi <= 0 || $pfour <= 0} {
         error "rf: $tag: delivered power is not positive (v*i $pvi W, Fourier $pfour W)"
     }
