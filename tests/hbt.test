@@ -386,7 +386,7 @@ proc hbt_figures {case netlist {temp 27}} {
     return $figures
 }
 
-# (kT/q) ln 8 in mV at temp, by hand.
+# (kT/q) ln 8 in mV at temp, computed here in Tcl apart from the bench.
 proc hbt_ideal_mv {temp} {
     expr {1e3 * 1.380649e-23 * ($temp + 273.15) / 1.602176634e-19 * log(8)}
 }
