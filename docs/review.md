@@ -9,7 +9,7 @@ build it. A row names a run only where that run was made.
 | R1 | the monitor spans the whole storage rail, which nothing held to 4.2 V | to build | rows rail_10dbm (rectifier) and vpair_rail, vce_hbt (monitor), on signoff/pending until their benches run |
 | R2 | a hysteresis switch in R_top never turns on; one that lowers the tap oscillates | to build | bod_monitor: hv NMOS across the lowest R_bot segment, source at VSS, gated by the complement of PG_raw; hand check of both trips with the trip bench |
 | R3 | xpair_n on the shared substrate shorts the rails | fixed | `xpair_n_rect` is an NBL-isolated pair (ports B, ISO) with its own substrate ring (VSS); `signoff run signoff/primitives.toml` passes drc, lvs and pex on it, and the planted fault tests/faults/nbl_dropped.patch makes lvs fail with "the ports B and VSS are shorted (that net is the substrate's)"; an open nwell ring over the NBL, which extraction can't see, is caught by the ring-closure check `make isoring` (impkit/isoring.tcl, tests/isoring.test), and the planted fault tests/faults/nbl_ring_side_deleted.patch fails it in `signoff run signoff/primitives.toml --only faults` ("open to the substrate") |
-| R4 | one HBT unit on the 1x side gives a trip sigma near 2.5% | to build | `npn18_n8` (N = 8 against 64 units, design review R22) and the Monte Carlo rows trip_rise_mc, hyst_mc; listed in signoff/primitives.toml, its drc, lvs and pex on signoff/pending until drawn |
+| R4 | one HBT unit on the 1x side gives a trip sigma near 2.5% | fixed in part | `npn18_n8`: 8 npn13G2 units against 64, common centroid, a ring of 38 dummies (impkit::npn_pair); passes drc, lvs and pex in `signoff run signoff/primitives.toml --only drc,lvs,pex`; tests hbt-n-under and hbt-cc-*; the fault tests/faults/npn_unit_missing.patch is caught by lvs; trip_rise_mc and hyst_mc wait for the monitor |
 | R5 | a ramp that starts near the trip never sees the zero-current state | to build | the trip bench ramps 0 to 4.2 V and back with no .ic or .nodeset on monitor nodes; start-up path and its release fault |
 | R6 | extraction has no vertical PNP of the LDCF junctions | to build | pce953 and stress add pnpMPA per PMOS p+ terminal (next issues), see also case 3 |
 | R7 | corners by sweeps overrun the CI budget | to build | pce953's bounded 1 dB grid and each bench's measured core-minutes in docs/budget.md |
@@ -22,4 +22,4 @@ build it. A row names a run only where that run was made.
 | S2 | tile ground undefined: GND-grounded neighbours short the negative rail, VSS-referenced RF overstresses C_c | not built yet | README, section Ground: the tile's ground and the substrate are VSS, GND an internal midpoint; the stress bench drives RFP and RFN DC-referenced to VSS, and C_c is stacked where one MIM would exceed 3.3 V; listed under rectifier:spec:vpair_10dbm |
 | S3 | an added pnpMPA doubles the clamp junction the PMOS model has, which eases rail_10dbm | not built yet | rule for stress: rail_10dbm and vpair_10dbm hold with and without the added PNPs and report the worse figure (with the PNP's junction current kept apart from the model's where the kit allows); listed under rectifier:spec:rail_10dbm and vpair_10dbm |
 | R19 | the rail limiter brings npn13G2 onto a 4 V rail, and only the monitor held V_CE to 1.6 V | to build | locked row rectifier:spec:vce_10dbm (stress.vce_max_v at most 1.6 V) and lim_rail's drc, lvs and pex, listed in signoff/rectifier.toml and on signoff/pending until lim_rail and the stress bench exist |
-| R22 | N = 2 against 16 gives a trip sigma near 2% before resistor and mirror mismatch | to build | the npn pair is `npn18_n8` in signoff/primitives.toml (N = 8), pending until drawn |
+| R22 | N = 2 against 16 gives a trip sigma near 2% before resistor and mirror mismatch | fixed in part | N = 8 in `npn18_n8`; the generator refuses N under 8 naming R22 (test hbt-n-under); the trip's Monte Carlo waits for the monitor |
