@@ -269,6 +269,22 @@ test pce-samples-missing "a missing samples file fails" -body {
     power::samples [file join $::pcefix no_such.txt]
 } -returnCodes error -match glob -result {*there is no file*}
 
+# --- why the midpoint is VMID: ngspice grounds any node named gnd, a subcircuit's port too ---
+
+# the source's current: 1 mA when the port is ground (R2 shorted), 0.5 mA through both resistors
+test pce-gnd-trap "a 1 kOhm divider through a subcircuit port draws 1 mA when the port is gnd, 0.5 mA when vmid" -body {
+    set out {}
+    foreach port {gnd vmid} {
+        set f [open [file join $::pcedir gnd_$port.sp] w]
+        puts $f "* port $port\n.subckt dut a $port\nR1 a $port 1k\n.ends\nX1 n1 n2 dut\nV1 n1 0 1\nR2 n2 0 1k\n.op\n.control\nrun\nlet ma = -1000*i(v1)\nprint ma\n.endc\n.end"
+        close $f
+        set log [exec sh -c "cd [list $::pcedir] && ngspice -b gnd_$port.sp 2>&1"]
+        if {![regexp -line {^ma\s+=\s+(\S+)} $log -> v]} { error "no current in the output" }
+        lappend out [format %.3f $v]
+    }
+    set out
+} -result {1.000 0.500}
+
 # --- the netlist reader and the PNP insertion ---
 
 test pce-netlist-flatten "the fixture block: its devices flattened, nodes as ngspice names them" -body {

@@ -11,11 +11,11 @@ build it. A row names a run only where that run was made.
 | R3 | xpair_n on the shared substrate shorts the rails | fixed | `xpair_n_rect` is an NBL-isolated pair (ports B, ISO) with its own substrate ring (VSS); `signoff run signoff/primitives.toml` passes drc, lvs and pex on it, and the planted fault tests/faults/nbl_dropped.patch makes lvs fail with "the ports B and VSS are shorted (that net is the substrate's)"; an open nwell ring over the NBL, which extraction can't see, is caught by the ring-closure check `make isoring` (impkit/isoring.tcl, tests/isoring.test), and the planted fault tests/faults/nbl_ring_side_deleted.patch fails it in `signoff run signoff/primitives.toml --only faults` ("open to the substrate") |
 | R4 | one HBT unit on the 1x side gives a trip sigma near 2.5% | fixed in part | `npn18_n8`: 8 npn13G2 units against 64, common centroid, a ring of 38 dummies (impkit::npn_pair); passes drc, lvs and pex in `signoff run signoff/primitives.toml --only drc,lvs,pex`; tests hbt-n-under and hbt-cc-*; the fault tests/faults/npn_unit_missing.patch is caught by lvs; trip_rise_mc and hyst_mc wait for the monitor |
 | R5 | a ramp that starts near the trip never sees the zero-current state | to build | the trip bench ramps 0 to 4.2 V and back with no .ic or .nodeset on monitor nodes; start-up path and its release fault |
-| R6 | extraction has no vertical PNP of the LDCF junctions | to build | pce953 and stress add pnpMPA per PMOS p+ terminal (next issues), see also case 3 |
-| R7 | corners by sweeps overrun the CI budget | to build | pce953's bounded 1 dB grid and each bench's measured core-minutes in docs/budget.md |
+| R6 | extraction has no vertical PNP of the LDCF junctions | built | pce953 reads $SIGNOFF_NETLIST and adds the kit's pnpMPA for each PMOS p+ terminal, emitter at the terminal, base at the body, collector at VSS, area and perimeter those the PSP model takes there (benches/lib/netlist.tcl, with_pnps); test pce-pnp-insert on the fixture tests/fixtures/pcebench/pair.spice; the schematic run `signoff sim signoff/rectifier.toml pce953 --schematic --corner tt_27` added 24; stress (with and without, case 3) is still to build |
+| R7 | corners by sweeps overrun the CI budget | measured in part | pce953 steps available power on a fixed 1 dB grid extended a bounded count of steps (max_up 45, max_down 6), refines each crossing by at most 6 bisections and the peak by at most 8 points, every count fixed (benches/lib/pcesweep.tcl); tests pce-sweep-synth, pce-sweep-nospan, pce-sweep-no1v; docs/budget.md gives the core-minutes of source and pce953 on the schematic; the extracted rectifier is not drawn yet |
 | R8 | narrow fingers make about 240 extracted instances and 100 s a point | measured | 8 fingers of 8 um (R12); docs/budget.md, section "Extraction cost", run `tclsh benches/extcost/run.tcl 3`: one extracted DDCC cell holds 36 MOS and 308 R and C, 9.44 core-s for 400 ns against 0.96 on the schematic; scaled to six cells and 100 periods, 14.9 s a point at period/40 and 8.5 s at period/20 (`--step-div 20`), both over the 6 s target; at most 40 or 70 periods fit, so pce953 sets its period count and step from its own measured runs |
 | R12 | hv fingers of 16 um lie outside the models' valid width, 0.30 to 10 um | fixed | impkit::mos_check refuses w over the model bound hv_finger_w_max (impkit/rules.tcl, the kit's hv MOS parameter file); tests lib-{xpair,mos}-w-over-model and -w-on-model-drc; xpair_n_rect, xpair_p_rect and pbody_rect drawn as 8 fingers of 8 um pass drc, lvs and pex in `signoff run signoff/primitives.toml --only drc,lvs,pex` |
-| R9 | one ngspice process keeps every vector of a sweep | to build | benches save only what they measure and destroy each plot (pce953, stress) |
+| R9 | one ngspice process keeps every vector of a sweep | built | each RF point runs its own single-threaded ngspice process that saves only RFP, RFN, their currents, VDD and the state nodes, and ends with the point (benches/lib/rf.tcl); no plot outlives its point |
 | R10 | 64/96 um and 3 pF fall short after extraction at ss_0 with the wcs MIM | to build | the sizing script (impkit:sizing:rectifier) sizes at the worst corners with the extraction loss measured on one drawn cell |
 | R11 | `make layout` built only cells/, and the twin had an impkit row | fixed in part | `make layout` builds every cells/NAME.tcl (all five drawn cells in 1.5 s wall time on this machine, `time make layout` from an empty build/mag); blocks and `lef write` join it when drawn; the twin stays under monitor:spec:twin on signoff/pending |
 | S1 | PG_raw may drop out on a full rail while rise_v, hyst_mv and false_pg all pass | not built yet | locked row monitor:spec:pg_single (trip.pg_raw_bad_edges at most 0), on signoff/pending until the trip bench counts every PG_raw edge, read before the debounce, other than one rise and one fall in each full ramp from 0 V to 4.2 V and back (a missing edge counts) |
@@ -23,3 +23,4 @@ build it. A row names a run only where that run was made.
 | S3 | an added pnpMPA doubles the clamp junction the PMOS model has, which eases rail_10dbm | not built yet | rule for stress: rail_10dbm and vpair_10dbm hold with and without the added PNPs and report the worse figure (with the PNP's junction current kept apart from the model's where the kit allows); listed under rectifier:spec:rail_10dbm and vpair_10dbm |
 | R19 | the rail limiter brings npn13G2 onto a 4 V rail, and only the monitor held V_CE to 1.6 V | to build | locked row rectifier:spec:vce_10dbm (stress.vce_max_v at most 1.6 V) and lim_rail's drc, lvs and pex, listed in signoff/rectifier.toml and on signoff/pending until lim_rail and the stress bench exist |
 | R22 | N = 2 against 16 gives a trip sigma near 2% before resistor and mirror mismatch | fixed in part | N = 8 in `npn18_n8`; the generator refuses N under 8 naming R22 (test hbt-n-under); the trip's Monte Carlo waits for the monitor |
+| P1 | (found building the benches) ngspice takes any node named gnd as its ground, node 0, even a port of a subcircuit: the storage rail's midpoint, GND in the architecture, would be shorted to VSS in every simulation | fixed | the midpoint port is named VMID in rectifier/rect_ldcf.spice and rect_sb.spice; test pce-gnd-trap: a 1 kOhm divider through a subcircuit port draws 1 mA from 1 V when the port is gnd (its lower resistor shorted) and 0.5 mA when it is vmid |
