@@ -6,7 +6,8 @@ rdiv: divider ratios of rdiv_rhigh_trip and rdiv_rppd_ptat against the ratio dra
 * The same measurement runs on twins made of ideal resistors in segment counts, wired the same
 * way: their worst error, ref_err_pct, must be nil (a tap measured against the wrong count, or
 * a swapped tap, gives several percent), or the run stops with an error.
-* The PTAT divider sees about 1 V, the upper end of what the delta-Vbe cell puts across it.
+* The PTAT divider takes 1 V: its segments are equal and carry one current, so the ratio
+* hardly moves with the level.
 
 Vtrip top 0 4.2
 Xtrip top tap hys 0 rdiv_rhigh_trip

@@ -7,6 +7,12 @@
 # MIM arrays: square cap_cmim units of one size, 12.86 um, each 250.13 fF by the kit's formula
 # (1.5 fF/um2 x w l + 40 aF/um of perimeter), so cmim_cc (C_c) is 8 units, 2.001 pF, and
 # cmim_cs (one half of C_S) is 32 units, 8.004 pF; C_c moves in steps of one unit.
+# Dividers of equal segments (impkit::rdiv), n segments with a dummy at each end.
+# rdiv_rhigh_trip: 28 rhigh segments of 0.5 x 145 um, about 470 kOhm each at tt_27 and 308 kOhm
+# at ff_85 (the kit's bcs sheet and its -2300 ppm/K), so the divider is 8.6 MOhm or more and
+# draws at most 0.5 uA from 4.2 V at every corner: 0.32 uA at tt_27, 0.49 uA at ff_85 (itrip_ua
+# of `signoff sim signoff/primitives.toml rdiv`). rdiv_rppd_ptat: 8 rppd segments of
+# 1 x 77.5 um, about 20 kOhm each at tt_27.
 # npn18_n8: 8 npn13G2 units (side A) against 64 (side B), common centroid in 8 rows of 9, in a
 # ring of 38 dummy units (impkit::npn_pair says why).
 set impkit_sizes {
@@ -16,6 +22,8 @@ set impkit_sizes {
     ring_p_rect  {type p w 20.0 h 20.0}
     ring_n_rect  {type n w 20.0 h 20.0}
     npn18_n8     {n 8 ratio 8 dummies 1}
+    rdiv_rhigh_trip {type rhigh w 0.50 l 145.0 n 28 space 0.48}
+    rdiv_rppd_ptat  {type rppd w 1.00 l 77.5 n 8 space 0.48}
     niso_casc    {type n w 2.0 l 0.45 nf 2}
     cmim_cc      {rows 2 cols 4 w 12.86 l 12.86}
     cmim_cs      {rows 4 cols 8 w 12.86 l 12.86}

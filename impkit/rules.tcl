@@ -13,6 +13,9 @@ namespace eval impkit {
         M2.a    0.20  M2.b    0.21  M2.c    0.005 M2.c1   0.05 \
         V1.a    0.19  V1.b    0.22  V1.c    0.01  V1.c1   0.05 \
         pSD.j1  0.40  pSD.d   0.18 \
+        pSD.b   0.31  Sal.c   0.20  Sal.d   0.20 \
+        Rhi.a   0.50  Rhi.c   0.18  Rhi.d   0.20  Rhi.e   0.18  Rhi.f   0.50 \
+        Rppd.a  0.50  Rppd.b  0.18  Rppd.c  0.20  Rppd.d  0.18  Rppd.e  0.50 \
         TGO.a   0.27  TGO.f   0.86 \
         NW.a    0.62  NW.b    0.62  NW.c1   0.62  NW.d1   0.62  NW.e1   0.62  NW.f1   0.62 \
         NBL.a   1.00  nmosi.b 1.24  nmosi.c 0.39  nmosi.d 0.62 \
