@@ -120,6 +120,26 @@ test pce-aitken "Aitken's extrapolation of 1 - e^-t/tau: the limit; a stalled tr
     list [near $xinf 2.0 1e-9] [lindex [rf::aitken 1.0 1.1 1.2] 1] [lindex [rf::aitken 1.0 1.1 1.0] 0]
 } -result {1 Inf 1.0}
 
+# --- the midpoint's slow mode: the secant on its drift, and the nodes that follow it ---
+
+test pce-mid-secant "the secant through two drifts finds the zero, whichever segment drifted more" -body {
+    # rate = -2e6 (v - 0.5) V/s: zero at 0.5 V
+    set h1 {{0.3 400000.0} {0.35 300000.0}}
+    set h2 {{0.35 300000.0} {0.3 400000.0}}
+    list [format %.4f [rf::mid_next $h1 1e-8 2.0]] [format %.4f [rf::mid_next $h2 1e-8 2.0]]
+} -result {0.5000 0.5000}
+
+test pce-mid-probe "one segment: a probe step in the drift's direction, at least 1% and at most 5% of the top rail" -body {
+    list [format %.3f [rf::mid_next {{0.5 1e3}} 1e-8 2.0]] [format %.3f [rf::mid_next {{0.5 -1e3}} 1e-8 2.0]] \
+         [format %.3f [rf::mid_next {{0.5 1e9}} 1e-8 2.0]] [format %.3f [rf::mid_next {{1.79 1e9}} 1e-8 2.0]]
+} -result {0.520 0.480 0.600 1.800}
+
+test pce-mid-recentre "nodes keep their share of each half when the midpoint moves" -body {
+    set st [dict create vdd 2.0 vmid 0.8 a 1.4 c 0.4]
+    set r [rf::recentre $st vmid vdd 1.0]
+    lmap n {vdd vmid a c} { format %.3f [dict get $r $n] }
+} -result {2.000 1.000 1.500 0.500}
+
 # --- the grid and its refinement, on a synthetic rectifier in place of ngspice ---
 # delivered power rises 2 dB a step of available power; PCE = 60% exp(-((x - 3)/7)^2) at x dBm
 # delivered, so 25% is crossed at 3 -/+ 7 sqrt(ln 2.4) dBm; V_DC = sqrt(PCE R_L P_del).

@@ -14,7 +14,7 @@ namespace eval pcesweep {
         start_dbm -2.0 step_db 1.0 max_down 6 max_up 45
         periods 160 max_seg 6 steps 20 settle_pct 0.5
         tol_db 0.25 max_bisect 6 max_peak 8
-        ports {rfp rfn vdd vmid 0}
+        ports {rfp rfn vdd vmid 0} mid vmid
         rails {vdd vmid xdut.a xdut.b xdut.c xdut.d xdut.x_p1 xdut.y_p1 xdut.x_p2 xdut.y_p2
                xdut.x_p3 xdut.y_p3 xdut.x_n1 xdut.y_n1 xdut.x_n2 xdut.y_n2 xdut.x_n3 xdut.y_n3}
         pnp 1 figures {pce_peak_pct p1v_dbm span25_db pdel_err_pct}
@@ -70,7 +70,7 @@ proc pcesweep::point {p e dut tag pav_dbm ic} {
     set o [dict create header [dict get $e header] netlist $dut cell [dict get $p cell] \
                ports [dict get $p ports] freq [dict get $p freq] rs [dict get $p rs] rl [dict get $p rl] \
                vs [rf::vs_for [rf::watts $pav_dbm] [dict get $p rs]] periods [dict get $p periods] \
-               steps [dict get $p steps] ic $ic nodes [dict get $p rails] \
+               steps [dict get $p steps] ic $ic nodes [dict get $p rails] mid [dict get $p mid] \
                title "[dict get $p cell] at [format %.3f $pav_dbm] dBm available"]
     set r [rf::point $o [dict get $e dir] $tag [dict get $p settle_pct] [dict get $p max_seg]]
     dict set r pav_dbm $pav_dbm

@@ -134,11 +134,12 @@ proc rf::segment {o dir tag} {
     }
     set vdc [dict get $m vdc]
     set scale [expr {max(abs([dict get $m vdc_last]), 0.1)}]
-    set ic [dict create]; set next [dict create]
+    set ic [dict create]; set next [dict create]; set win [dict create]
     set k 0
     set remain Inf
     foreach n $nodes {
         dict set ic $n [dict get $m node$k]
+        dict set win $n [list [dict get $m node${k}_w1] [dict get $m node${k}_w2] [dict get $m node${k}_w3]]
         lassign [aitken [dict get $m node${k}_w1] [dict get $m node${k}_w2] [dict get $m node${k}_w3]] xinf r
         dict set next $n $xinf
         if {$n eq "vdd"} { set remain [expr {$r eq "Inf" ? "Inf" : 100.0 * $r / $scale}] }
@@ -150,7 +151,49 @@ proc rf::segment {o dir tag} {
                 vdc $vdc pdel_w $pvi pdel_four_w $pfour pdel_dbm [dbm $pvi] \
                 pce_pct [expr {100.0 * $vdc * $vdc / $rl / $pvi}] \
                 moved_pct [expr {100.0 * abs([dict get $m vdc_last] - [dict get $m vdc_before]) / $scale}] \
-                remain_pct $remain err_pct [expr {100.0 * abs($pfour - $pvi) / $pvi}] ic $ic next $next]
+                remain_pct $remain err_pct [expr {100.0 * abs($pfour - $pvi) / $pvi}] ic $ic next $next \
+                win $win D [expr {max(1, [dict get $o periods] / 4) * $T}]]
+}
+
+# The state with the storage rail's midpoint moved to vm: every node between the midpoint and
+# the top rail keeps its share of that half, every node between VSS (0) and the midpoint its
+# share of the lower half, as the stacked cells share each half of the rail.
+proc rf::recentre {state mid top vm} {
+    set v0 [dict get $state $mid]
+    set vt [dict get $state $top]
+    if {$v0 <= 0 || $vt <= $v0} { return $state }
+    set out [dict create]
+    dict for {n v} $state {
+        if {$n eq $top} {
+            dict set out $n $v
+        } elseif {$v >= $v0} {
+            dict set out $n [expr {$vm + ($v - $v0) * ($vt - $vm) / ($vt - $v0)}]
+        } else {
+            dict set out $n [expr {$v * $vm / $v0}]
+        }
+    }
+    return $out
+}
+
+# The next start of the midpoint: where its drift rate, measured over the windows of the
+# segments run so far (hist: a list of {mean rate}), is zero, by the secant through the last
+# two; after one segment, a probe step in the drift's direction, of the drift over four window
+# spacings but at least a hundredth and at most a twentieth of the top rail. The result lies
+# within a tenth and nine tenths of the top rail.
+proc rf::mid_next {hist D top} {
+    lassign [lindex $hist end] v r
+    set lim [expr {0.05 * $top}]
+    if {[llength $hist] >= 2} {
+        lassign [lindex $hist end-1] v1 r1
+        if {$r != $r1 && $v != $v1} {
+            set vm [expr {$v - $r * ($v - $v1) / ($r - $r1)}]
+            return [expr {min(max($vm, 0.1 * $top), 0.9 * $top)}]
+        }
+    }
+    # the drift over four spacings, at least a hundredth of the top rail so that the two rates
+    # differ by more than their noise
+    set step [expr {($r < 0 ? -1 : 1) * min(max(abs($r * 4 * $D), 0.01 * $top), $lim)}]
+    return [expr {min(max($v + $step, 0.1 * $top), 0.9 * $top)}]
 }
 
 # Has a segment settled: moved under limit over the last tenth, and less than limit to come?
@@ -163,19 +206,32 @@ proc rf::settled {r limit} {
 # tenth (architecture, section 6) and, stricter, less than limit still to come by Aitken's
 # extrapolation. Each further segment starts from the extrapolated state of the one before; a
 # segment whose approach is too slow for the extrapolation (a ratio over 0.9) makes the next one
-# twice as long, up to four times the count given, so that its windows lie further apart. At
-# most max_seg segments; a point that has not settled then is an error. Returns the last
-# segment's record with segs (the count run) and periods (the periods simulated in all).
+# twice as long, up to four times the count given, so that its windows lie further apart. The
+# storage rail's midpoint (o's key mid, when given) is the slowest state of all: only the
+# difference of the two rails' currents moves it, through both halves of C_S, for microseconds
+# at the low end of the range. Its next start is where its drift rate is zero (rf::mid_next),
+# the other nodes following it (rf::recentre). At most max_seg segments; a point that has not
+# settled then is an error. Returns the last segment's record with segs (the count run) and
+# periods (the periods simulated in all).
 proc rf::point {o dir tag limit max_seg} {
     set base [dict get $o periods]
+    set mid [expr {[dict exists $o mid] ? [dict get $o mid] : ""}]
     set total 0
+    set hist {}
     for {set s 1} {$s <= $max_seg} {incr s} {
         set r [segment $o $dir ${tag}_s$s]
         incr total [dict get $o periods]
         dict set r segs $s
         dict set r periods $total
         if {[settled $r $limit]} { return $r }
-        dict set o ic [dict get $r next]
+        set next [dict get $r next]
+        if {$mid ne ""} {
+            lassign [dict get $r win $mid] w1 w2 w3
+            lappend hist [list $w2 [expr {($w3 - $w1) / (2.0 * [dict get $r D])}]]
+            set top [dict get $next vdd]
+            set next [recentre $next $mid vdd [mid_next $hist [dict get $r D] $top]]
+        }
+        dict set o ic $next
         if {[dict get $r remain_pct] eq "Inf"} {
             dict set o periods [expr {min(2 * [dict get $o periods], 4 * $base)}]
         }
