@@ -212,11 +212,21 @@ proc pcesweep::figures {p pts} {
     return $fig
 }
 
-# The whole sweep and its figures. Returns {figures points pnps}.
+# The whole sweep and its figures, in signoff's environment. Returns {figures points pnps}.
 proc pcesweep::run {given} {
+    return [run_in $given [env]]
+}
+
+# The same for a caller that names the netlist, the corner's header and the run folder itself
+# (the sizing study): e is a dict {netlist PATH header PATH dir PATH}; PDK_ROOT must be set.
+proc pcesweep::run_in {given e} {
     variable defaults
     set p [dict merge $defaults $given]
-    set e [env]
+    foreach k {netlist header dir} {
+        if {![dict exists $e $k]} { error "pcesweep: no $k given" }
+    }
+    if {![info exists ::env(PDK_ROOT)]} { error "pcesweep: PDK_ROOT is not set" }
+    set ::env(PDK) ihp-sg13g2
     lassign [prepare $p $e] dut pnps
     set pts [sweep $p $e $dut]
     return [list [figures $p $pts] $pts $pnps]
