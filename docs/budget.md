@@ -85,3 +85,44 @@ was the same. The figures above come from the later runs A to C, whose ranges ar
 
 Before R12 the extracted pair (4 fingers of 16 um, commit ab6fa8c) held 20 MOS, 109 R, 95 C and
 79 nodes. Its timings came from another machine (AMD EPYC) and are not compared here.
+
+## RF benches on the schematic (design review R7)
+
+What was run: `signoff sim signoff/rectifier.toml pce953 --schematic` and `signoff sim
+signoff/rectifier.toml source --schematic` on 2026-12-22 (21:48 to 21:54 UTC for pce953), from
+the project root, with the committed benches/lib (the RF point of benches/lib/rf.tcl: 20 steps a
+period, segments of 160 periods restarted from the extrapolated state, settle limit 0.5%),
+on this machine with `nproc` = 8; signoff ran eight corners at a time, each ngspice process on
+one thread. rect_ldcf is not drawn yet, so these are schematic runs (64 um pairs in 8 fingers,
+C_c 2.0 pF, C_S halves 8.0 pF); the extracted block will cost more (section above: about ten
+times the PSP instances of the schematic for the same pairs).
+
+A corner's time is its sweep's wall time (the run folder's netlist to its points table), one
+single-threaded process, so about its core time; the whole run took 38.8 core-minutes of user
+time (GNU `time` on the signoff command) for 11 corners.
+
+| corner | wall s | segments | points | RF periods | pce_peak % | p1v dBm | span25 dB | pdel_err % |
+|---|---|---|---|---|---|---|---|---|
+| tt_27 | 206 | 65 | 31 | 11680 | 60.20 | -3.38 | 10.44 | 3.12 |
+| tt_0 | 233 | 65 | 33 | 13120 | 63.00 | -3.29 | 10.94 | 3.42 |
+| tt_85 | 189 | 60 | 32 | 9920 | 52.31 | -3.58 | 9.25 | 2.68 |
+| ss_0 | 265 | 70 | 32 | 15040 | 59.59 | -2.90 | 10.10 | 3.37 |
+| ss_85 | 254 | 74 | 33 | 14080 | 48.17 | -3.17 | 8.30 | 2.77 |
+| ff_0 | 216 | 61 | 31 | 11840 | 66.01 | -3.70 | 11.98 | 3.73 |
+| ff_85 | 184 | 55 | 30 | 9600 | 56.34 | -4.03 | 10.47 | 2.63 |
+| sf_0 | 219 | 63 | 32 | 12160 | 61.76 | -3.20 | 10.96 | 3.50 |
+| sf_85 | 212 | 61 | 31 | 11520 | 50.99 | -3.45 | 9.27 | 2.78 |
+| fs_0 | 201 | 57 | 31 | 11200 | 63.93 | -3.31 | 10.85 | 3.42 |
+| fs_85 | 204 | 61 | 31 | 11200 | 52.51 | -3.68 | 9.16 | 2.65 |
+
+- pce953: about 3.5 core-minutes a corner, 39 core-minutes for the 11 corners, on the schematic;
+  the worst run, ss_0, 265 s, so the bench's `minutes` is 10 (twice that, rounded up). Against
+  the plan's target of 3 minutes a sweep on the extracted netlist it is over already on the
+  schematic; scaled by the extraction cost above it would pass signoff's 30-minute limit for a
+  run, so the rectifier's drawn pairs, period count and step must be weighed again when it is
+  drawn (the sizing study, issue of the rectifier's sizes, reports its own core-minutes).
+- source: one run of 100 periods per corner, under a second each (0.0088% at tt_27 from `signoff
+  sim signoff/rectifier.toml source --schematic --corner tt_27`); `minutes` = 1.
+- About 70% of a sweep's periods go to the low end and to the p1v crossing, where the storage
+  rail's midpoint settles over microseconds (benches/lib/rf.tcl restarts it where its drift is
+  zero).
