@@ -120,7 +120,7 @@ time (GNU `time` on the signoff command) for 11 corners.
   the plan's target of 3 minutes a sweep on the extracted netlist it is over already on the
   schematic; scaled by the extraction cost above it would pass signoff's 30-minute limit for a
   run, so the rectifier's drawn pairs, period count and step must be weighed again when it is
-  drawn (the sizing study, issue of the rectifier's sizes, reports its own core-minutes).
+  drawn; the sizing study reports its own core-minutes.
 - source: one run of 100 periods per corner, under a second each (0.0088% at tt_27 from `signoff
   sim signoff/rectifier.toml source --schematic --corner tt_27`); `minutes` = 1.
 - About 70% of a sweep's periods go to the low end and to the p1v crossing, where the storage
