@@ -114,6 +114,27 @@ test pce-settled "moved and still to come: just under 0.5% settles, just past or
     }
 } -result {1 0 0 0}
 
+test pce-measure-missing "a measure missing from ngspice's output fails the point, never a 0" -body {
+    rf::measures "vdc_last = 1.0\nvdc_before = 0.99\n" {vdc_last vdc_before node0}
+} -returnCodes error -match glob -result {*no measure node0*}
+
+test pce-measure-failed "a measure ngspice could not make (printed as failed) fails the point" -body {
+    rf::measures "vdc_last = failed\n" {vdc_last}
+} -returnCodes error -match glob -result {*no measure vdc_last*}
+
+test pce-point-unsettled "a point whose V_DC still moves after max_seg segments is an error naming its figures" -setup {
+    rename ::rf::segment ::rf::segment_kept
+    proc ::rf::segment {o dir tag} {
+        dict create vdc 1.0 moved_pct 0.6 remain_pct 0.2 next {vdd 1.0} ic {vdd 1.0} \
+            win {vdd {1 1 1}} D 1e-8
+    }
+} -body {
+    rf::point [dict create periods 160 nodes {vdd}] . x 0.5 3
+} -cleanup {
+    rename ::rf::segment {}
+    rename ::rf::segment_kept ::rf::segment
+} -returnCodes error -match glob -result {*x did not settle in 3 segments (480 periods): V_DC moved 0.600% over the last tenth, 0.200% still to come*}
+
 test pce-aitken "Aitken's extrapolation of 1 - e^-t/tau: the limit; a stalled trend gives Inf" -body {
     set x [lmap t {1 2 3} { expr {2.0 * (1 - exp(-$t / 2.0))} }]
     lassign [rf::aitken {*}$x] xinf r

@@ -236,7 +236,8 @@ proc rf::point {o dir tag limit max_seg} {
             dict set o periods [expr {min(2 * [dict get $o periods], 4 * $base)}]
         }
     }
-    error [format "rf: %s did not settle in %d segments (%d periods): V_DC moved %.3f%% over the last tenth, %s%% still to come (limit %.3g%%)" \
-               $tag $max_seg $total [dict get $r moved_pct] \
-               [expr {[dict get $r remain_pct] eq "Inf" ? "an unknown" : [format %.3f [dict get $r remain_pct]]}] $limit]
+    set q [dict get $r remain_pct]
+    set q [expr {$q eq "Inf" ? "an unknown" : [format %.3f%% $q]}]
+    error [format "rf: %s did not settle in %d segments (%d periods): V_DC moved %.3f%% over the last tenth, %s still to come (limit %.3g%%)" \
+               $tag $max_seg $total [dict get $r moved_pct] $q $limit]
 }
