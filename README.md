@@ -14,7 +14,8 @@ inside Magic started with the kit's magicrc); no kit cell or macro is used.
 Both need PDK_ROOT set to the folder that holds the ihp-sg13g2 kit; the Makefile sets
 PDK=ihp-sg13g2.
 `.ci/run` installs what the project uses and calls `make test`. Other views: `make layout`
-(build/mag/*.mag), `make signoff`.
+(build/mag/*.mag), `make signoff`, `make sizing`, `make isoring`; `make suite T=NAME.test` runs
+one tcltest file.
 
 ## Tools the project needs
 
@@ -29,14 +30,20 @@ built yet; `make test` prints it, and no release is cut while it holds a row.
 
 The tile's ground and the p-substrate are VSS, the rectifier's most negative node; GND is an
 internal midpoint of the storage rail (between the two C_S halves), not the tile's ground. A
-neighbour that shares the substrate grounds at VSS.
+neighbour that shares the substrate grounds at VSS. In every netlist the midpoint is the port
+VMID: ngspice takes any node named gnd as its own ground, node 0, even a subcircuit's port, so a
+port named GND would short the midpoint to VSS in simulation (test pce-gnd-trap).
 
 ## Layout
 
     impkit/     the library: impkit.tcl (microns, 5 nm grid, paint, ports), rules.tcl (kit rule
-                values by rule name), mos.tcl, well.tcl, route.tcl
+                values by rule name), mos.tcl, well.tcl, cap.tcl, res.tcl, hbt.tcl, route.tcl;
+                isoring.tcl, the ring-closure check of NBL tubs (`make isoring`)
     cells/      NAME.tcl draws build/mag/NAME.mag; NAME.spice is its schematic; sizes.tcl
+    rectifier/  rect_ldcf.spice, rect_sb.spice: the blocks' schematics from the primitive cells
+    sizing/     the body-effect fit of sg13_hv (`make sizing`) and its results
     signoff/    the three configurations, the locked limits and corners, pending
-    benches/    ngspice decks and tclsh drivers
+    benches/    ngspice decks and tclsh drivers; lib/ holds the RF benches' code (netlist
+                reader and PNP insertion, one RF point, the PCE sweep, the power methods)
     tests/      tcltest suites, faults/*.patch (planted faults), fixtures
     docs/       review.md (the design review's findings and what shows each fixed), budget.md
