@@ -152,8 +152,13 @@ test pce-mid-secant "the secant through two drifts finds the zero, whichever seg
 
 test pce-mid-probe "one segment: a probe step in the drift's direction, at least 1% and at most 5% of the top rail" -body {
     list [format %.3f [rf::mid_next {{0.5 1e3}} 1e-8 2.0]] [format %.3f [rf::mid_next {{0.5 -1e3}} 1e-8 2.0]] \
-         [format %.3f [rf::mid_next {{0.5 1e9}} 1e-8 2.0]] [format %.3f [rf::mid_next {{1.79 1e9}} 1e-8 2.0]]
-} -result {0.520 0.480 0.600 1.800}
+         [format %.3f [rf::mid_next {{0.5 1e9}} 1e-8 2.0]] [format %.3f [rf::mid_next {{1.97 1e9}} 1e-8 2.0]]
+} -result {0.520 0.480 0.600 1.980}
+
+test pce-mid-low "a midpoint whose zero lies near VSS is reached, not held at a tenth of the rail" -body {
+    # rate = -1e6 (v - 0.05): zero at 0.05 V on a 2 V rail
+    format %.4f [rf::mid_next {{0.3 -250000.0} {0.2 -150000.0}} 1e-8 2.0]
+} -result 0.0500
 
 test pce-mid-recentre "nodes keep their share of each half when the midpoint moves" -body {
     set st [dict create vdd 2.0 vmid 0.8 a 1.4 c 0.4]

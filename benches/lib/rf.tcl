@@ -179,7 +179,8 @@ proc rf::recentre {state mid top vm} {
 # segments run so far (hist: a list of {mean rate}), is zero, by the secant through the last
 # two; after one segment, a probe step in the drift's direction, of the drift over four window
 # spacings but at least a hundredth and at most a twentieth of the top rail. The result lies
-# within a tenth and nine tenths of the top rail.
+# within a hundredth and 99 hundredths of the top rail: a rail that collapses at high power
+# (a sizing run at ss_0 settled its midpoint near 0.15 V on a 2.3 V rail) must be reached.
 proc rf::mid_next {hist D top} {
     lassign [lindex $hist end] v r
     set lim [expr {0.05 * $top}]
@@ -187,13 +188,13 @@ proc rf::mid_next {hist D top} {
         lassign [lindex $hist end-1] v1 r1
         if {$r != $r1 && $v != $v1} {
             set vm [expr {$v - $r * ($v - $v1) / ($r - $r1)}]
-            return [expr {min(max($vm, 0.1 * $top), 0.9 * $top)}]
+            return [expr {min(max($vm, 0.01 * $top), 0.99 * $top)}]
         }
     }
     # the drift over four spacings, at least a hundredth of the top rail so that the two rates
     # differ by more than their noise
     set step [expr {($r < 0 ? -1 : 1) * min(max(abs($r * 4 * $D), 0.01 * $top), $lim)}]
-    return [expr {min(max($v + $step, 0.1 * $top), 0.9 * $top)}]
+    return [expr {min(max($v + $step, 0.01 * $top), 0.99 * $top)}]
 }
 
 # Has a segment settled: moved under limit over the last tenth, and less than limit to come?
