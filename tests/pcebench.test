@@ -135,6 +135,39 @@ test pce-point-unsettled "a point whose V_DC still moves after max_seg segments 
     rename ::rf::segment_kept ::rf::segment
 } -returnCodes error -match glob -result {*x did not settle in 3 segments (480 periods): V_DC moved 0.600% over the last tenth, 0.200% still to come*}
 
+test pce-point-repeat "a creep too slow to extrapolate settles when two segments end within a fifth of the limit" -setup {
+    rename ::rf::segment ::rf::segment_kept
+    set ::ends {2.6487 2.64557 2.64575}
+    proc ::rf::segment {o dir tag} {
+        set e [lindex $::ends 0]; set ::ends [lrange $::ends 1 end]
+        dict create vdc $e moved_pct 0.01 remain_pct Inf next [dict create vdd $e] ic [dict create vdd $e] \
+            win [dict create vdd [list [expr {$e - 0.0006}] [expr {$e - 0.0003}] $e]] D 1e-8
+    }
+} -body {
+    set r [rf::point [dict create periods 160 nodes {vdd}] . x 0.5 6]
+    list [dict get $r segs] [format %.4f [dict get $r remain_pct]]
+} -cleanup {
+    rename ::rf::segment {}
+    rename ::rf::segment_kept ::rf::segment
+    unset ::ends
+} -result {3 0.0068}
+
+test pce-point-repeat-far "two ends further apart than a fifth of the limit do not settle it" -setup {
+    rename ::rf::segment ::rf::segment_kept
+    set ::ends {2.60 2.64 2.68}
+    proc ::rf::segment {o dir tag} {
+        set e [lindex $::ends 0]; set ::ends [lrange $::ends 1 end]
+        dict create vdc $e moved_pct 0.01 remain_pct Inf next [dict create vdd $e] ic [dict create vdd $e] \
+            win [dict create vdd [list $e $e $e]] D 1e-8
+    }
+} -body {
+    rf::point [dict create periods 160 nodes {vdd}] . x 0.5 3
+} -cleanup {
+    rename ::rf::segment {}
+    rename ::rf::segment_kept ::rf::segment
+    unset ::ends
+} -returnCodes error -match glob -result {*did not settle in 3 segments*an unknown still to come*}
+
 test pce-aitken "Aitken's extrapolation of 1 - e^-t/tau: the limit; a stalled trend gives Inf" -body {
     set x [lmap t {1 2 3} { expr {2.0 * (1 - exp(-$t / 2.0))} }]
     lassign [rf::aitken {*}$x] xinf r

@@ -207,7 +207,9 @@ proc rf::settled {r limit} {
 # tenth (architecture, section 6) and, stricter, less than limit still to come by Aitken's
 # extrapolation. Each further segment starts from the extrapolated state of the one before; a
 # segment whose approach is too slow for the extrapolation (a ratio over 0.9) makes the next one
-# twice as long, up to four times the count given, so that its windows lie further apart. The
+# twice as long, up to four times the count given, so that its windows lie further apart; and
+# where the approach stays too slow for it but a segment ends within a fifth of the limit of the
+# one before, which started from another state, that difference stands for the drift to come. The
 # storage rail's midpoint (o's key mid, when given) is the slowest state of all: only the
 # difference of the two rails' currents moves it, through both halves of C_S, for microseconds
 # at the low end of the range. Its next start is where its drift rate is zero (rf::mid_next),
@@ -219,11 +221,21 @@ proc rf::point {o dir tag limit max_seg} {
     set mid [expr {[dict exists $o mid] ? [dict get $o mid] : ""}]
     set total 0
     set hist {}
+    set last ""
     for {set s 1} {$s <= $max_seg} {incr s} {
         set r [segment $o $dir ${tag}_s$s]
         incr total [dict get $o periods]
         dict set r segs $s
         dict set r periods $total
+        # too slow for the extrapolation, yet the same end as the segment before, which started
+        # from another state: the drift still to come is at most that difference, when it is
+        # under a fifth of the limit
+        set end [lindex [dict get $r win vdd] 2]
+        if {[dict get $r remain_pct] eq "Inf" && $last ne ""} {
+            set rep [expr {100.0 * abs($end - $last) / max(abs($end), 0.1)}]
+            if {$rep < $limit / 5.0} { dict set r remain_pct $rep }
+        }
+        set last $end
         if {[settled $r $limit]} { return $r }
         set next [dict get $r next]
         if {$mid ne ""} {
