@@ -1,0 +1,50 @@
+* rect_ldcf_fb3: rect_ldcf (rectifier/rect_ldcf.spice) with each NMOS pair's body (its pwell,
+* B) on its own net NB, held at one third of the cell's DC above the pair's source by a chain
+* of rhigh segments, nbody_div3, for the p_1v study (sizing/p1v_study.tcl, attempt b). Everything
+* else as rect_ldcf: the pwell-NBL junction stands two thirds of the cell's DC.
+.include ../../cells/xpair_n_rect.spice
+.include ../../cells/xpair_p_rect.spice
+.include ../../cells/cmim_cc.spice
+.include ../../cells/cmim_cs.spice
+.include nbody_div3.spice
+
+.subckt rect_ldcf_fb3 RFP RFN VDD VMID VSS
+* cell p1: L = VMID, H = A
+XCX_p1 X_p1 RFP cmim_cc
+XCY_p1 Y_p1 RFN cmim_cc
+XMN_p1 X_p1 Y_p1 VMID NB_p1 A VSS xpair_n_rect
+XDV_p1 A VMID NB_p1 nbody_div3
+XMP_p1 X_p1 Y_p1 A VMID xpair_p_rect
+* cell p2: L = A, H = B
+XCX_p2 X_p2 RFP cmim_cc
+XCY_p2 Y_p2 RFN cmim_cc
+XMN_p2 X_p2 Y_p2 A NB_p2 B VSS xpair_n_rect
+XDV_p2 B A NB_p2 nbody_div3
+XMP_p2 X_p2 Y_p2 B A xpair_p_rect
+* cell p3: L = B, H = VDD
+XCX_p3 X_p3 RFP cmim_cc
+XCY_p3 Y_p3 RFN cmim_cc
+XMN_p3 X_p3 Y_p3 B NB_p3 VDD VSS xpair_n_rect
+XDV_p3 VDD B NB_p3 nbody_div3
+XMP_p3 X_p3 Y_p3 VDD B xpair_p_rect
+* cell n1: L = VSS, H = C
+XCX_n1 X_n1 RFP cmim_cc
+XCY_n1 Y_n1 RFN cmim_cc
+XMN_n1 X_n1 Y_n1 VSS NB_n1 C VSS xpair_n_rect
+XDV_n1 C VSS NB_n1 nbody_div3
+XMP_n1 X_n1 Y_n1 C VSS xpair_p_rect
+* cell n2: L = C, H = D
+XCX_n2 X_n2 RFP cmim_cc
+XCY_n2 Y_n2 RFN cmim_cc
+XMN_n2 X_n2 Y_n2 C NB_n2 D VSS xpair_n_rect
+XDV_n2 D C NB_n2 nbody_div3
+XMP_n2 X_n2 Y_n2 D C xpair_p_rect
+* cell n3: L = D, H = VMID
+XCX_n3 X_n3 RFP cmim_cc
+XCY_n3 Y_n3 RFN cmim_cc
+XMN_n3 X_n3 Y_n3 D NB_n3 VMID VSS xpair_n_rect
+XDV_n3 VMID D NB_n3 nbody_div3
+XMP_n3 X_n3 Y_n3 VMID D xpair_p_rect
+XCS_top VDD VMID cmim_cs
+XCS_bot VMID VSS cmim_cs
+.ends rect_ldcf_fb3
