@@ -199,6 +199,12 @@ test pce-mid-recentre "nodes keep their share of each half when the midpoint mov
     lmap n {vdd vmid a c} { format %.3f [dict get $r $n] }
 } -result {2.000 1.000 1.500 0.500}
 
+test pce-mid-recentre-reversed "a node under VSS, or a midpoint near a rail: only the midpoint moves" -body {
+    set a [rf::recentre [dict create vdd 2.0 vmid 0.05 a 1.4 c -0.36] vmid vdd 0.2]
+    set b [rf::recentre [dict create vdd 2.0 vmid 0.03 a 1.4 c 0.01] vmid vdd 0.2]
+    list [lmap n {vdd vmid a c} { format %.3f [dict get $a $n] }] [lmap n {vdd vmid a c} { format %.3f [dict get $b $n] }]
+} -result {{2.000 0.200 1.400 -0.360} {2.000 0.200 1.400 0.010}}
+
 # --- the grid and its refinement, on a synthetic rectifier in place of ngspice ---
 # delivered power rises 2 dB a step of available power; PCE = 60% exp(-((x - 3)/7)^2) at x dBm
 # delivered, so 25% is crossed at 3 -/+ 7 sqrt(ln 2.4) dBm; V_DC = sqrt(PCE R_L P_del).
