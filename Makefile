@@ -12,7 +12,7 @@ LIB     := $(wildcard impkit/*.tcl)
 CELLS   := $(filter-out sizes,$(basename $(notdir $(wildcard cells/*.tcl))))
 CONFIGS := primitives rectifier monitor
 
-.PHONY: all layout isoring signoff sizing test suite clean
+.PHONY: all layout isoring signoff sizing p1v test suite clean
 all: layout signoff
 
 layout: $(CELLS:%=build/mag/%.mag)
@@ -32,6 +32,12 @@ isoring: $(ISO_CELLS:%=build/mag/%.mag)
 sizing:
 	tclsh sizing/vth_sweep.tcl
 	tclsh sizing/bodyfit.tcl
+
+# the p_1v sensitivity study of the rectifier at ss_0 (sizing/results/p1v_study.md): about 31
+# core-minutes on two ngspice processes; it reuses a run whose code, netlist and corner are
+# unchanged
+p1v:
+	tclsh sizing/p1v_study.tcl
 
 # each sign-off prints its verdict; only a last line SIGNOFF PASS is signed off
 signoff: layout

@@ -69,28 +69,6 @@ source [file join $::p1v::root benches lib pcesweep.tcl]
 source [file join $::p1v::root sizing vth_sweep.tcl]
 source [file join $::p1v::root sizing bodyfit.tcl]
 
-# A work-around of rf::recentre, for this study's runs only (the change benches/lib/rf.tcl
-# needs is named in the report): it scales every node under the storage rail's midpoint by
-# vm / v0. Near the low end of an own-gate sweep with the tub bipolars, the midpoint sat at
-# 0.08 mV and the cells rectified backwards, xdut.a at -0.36 V: the scaling put xdut.a at
-# -5.66 V and ngspice failed on the next segment (run dtbj.ss_0, point g1). The state is moved
-# only when it is a rectifier's: no node below VSS and the midpoint within the hundredth and
-# the 99 hundredths of the top rail that rf::mid_next allows; else it is left as rf::point
-# extrapolated it.
-namespace eval ::p1v { variable recentre_body {
-    set v0 [dict get $state $mid]
-    set vt [dict get $state $top]
-    if {[tcl::mathfunc::min {*}[dict values $state]] < 0 || $v0 < 0.01 * $vt || $v0 > 0.99 * $vt} { return $state }
-    return [::rf::recentre_bench $state $mid $top $vm]
-} }
-# Put the work-around in place: the jobs and the main process do; sourcing (the tests) does not.
-proc ::p1v::patch_bench {} {
-    variable recentre_body
-    if {[info procs ::rf::recentre_bench] ne ""} return
-    rename ::rf::recentre ::rf::recentre_bench
-    proc ::rf::recentre {state mid top vm} $recentre_body
-}
-
 # The study's NPN (sizing/p1v_npn.lib, included by each run's header) is a device the netlist
 # reader must know to accept the tub lines: c b e, counted as an HBT.
 dict set ::netlist::kit p1v_npn {hbt {c b e}}
@@ -213,8 +191,7 @@ proc ::p1v::inputs {name} {
     set hdr [header $corner]
     set code ""
     foreach f [lsort [glob [file join $root benches lib *.tcl]]] { append code [slurp $f] }
-    variable recentre_body
-    append code [slurp [file join $root sizing p1v_npn.lib]] $recentre_body
+    append code [slurp [file join $root sizing p1v_npn.lib]]
     variable sweep_params
     set sum [string tolower [md5::md5 -hex "$text\n$hdr\n[dict get $def cell]\n$sweep_params\n$code"]]
     return [dict create text $text header $hdr cell [dict get $def cell] md5 $sum tubbj $nbj]
@@ -722,9 +699,8 @@ proc ::p1v::report {results ans order} {
         "\`tclsh sizing/p1v_study.tcl --run NAME\` (a pce953 sweep, pcesweep::run_in, on the schematic," \
         "the substrate PNP of each PMOS p+ terminal added) or \`--analysis an.NAME\`, in build/sizing/p1v/NAME/," \
         "dated in the tables below; the study allows a point 12 segments to settle (pce953: 6), the" \
-        "settling limit staying 0.5%, starts its grid at 0 dBm available (pce953: -2 dBm), and moves a" \
-        "point's state to its midpoint's next start (rf::recentre) only when no node lies under VSS" \
-        "(the script says why). Corners as signoff/corners.toml sets them (ss_0: mos_ss, res," \
+        "settling limit staying 0.5%, and starts its grid at 0 dBm available (pce953: -2 dBm)." \
+        "Corners as signoff/corners.toml sets them (ss_0: mos_ss, res," \
         "cap and hbt wcs, 0 C). The row is the rectifier's p_1v, limit $p1v_limit dBm delivered; no limit moves." \
         "Every run in this report used the same bench code and netlists as its job names them (the md5" \
         "of benches/lib/*.tcl, the netlist, the header and the parameters, checked before a run is reused)." \
@@ -1056,7 +1032,6 @@ proc ::p1v::main {fresh} {
 if {[info exists ::argv0] && [file normalize $::argv0] eq $::p1v::script} {
     set ::env(PDK) ihp-sg13g2
     set ::env(OMP_NUM_THREADS) 1
-    ::p1v::patch_bench
     if {[catch {
         switch -- [lindex $::argv 0] {
             --run      { ::p1v::run_one [lindex $::argv 1] }

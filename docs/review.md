@@ -22,13 +22,13 @@ build it. A row names a run only where that run was made.
 | S2 | tile ground undefined: GND-grounded neighbours short the negative rail, VSS-referenced RF overstresses C_c | not built yet | README, section Ground: the tile's ground and the substrate are VSS, GND an internal midpoint; the stress bench drives RFP and RFN DC-referenced to VSS, and C_c is stacked where one MIM would exceed 3.3 V; listed under rectifier:spec:vpair_10dbm |
 | S3 | an added pnpMPA doubles the clamp junction the PMOS model has, which eases rail_10dbm | not built yet | rule for stress: rail_10dbm and vpair_10dbm hold with and without the added PNPs and report the worse figure (with the PNP's junction current kept apart from the model's where the kit allows); listed under rectifier:spec:rail_10dbm and vpair_10dbm |
 | R13 | without a limiter the LDCF rail sits near 5 V at +10 dBm at ss_0, and no size of the pairs moves it | to build | lim_rail is listed in signoff/rectifier.toml, its drc, lvs and pex on signoff/pending; the sizing study reports the block's own V_DC at +10 dBm per corner (sizing/results/size_rect.md) |
-| R14 | P for 1.0 V stalls at ss_0 and sizing alone may not reach -4 dBm | measured in part | pce953 on the schematic gives -2.90 dBm at ss_0 (docs/budget.md, RF benches on the schematic); the sensitivity study with three recorded attempts is sizing/results/p1v_study.md |
+| R14 | P for 1.0 V stalls at ss_0 and sizing alone may not reach -4 dBm | measured | sizing/results/p1v_study.md (`make p1v`): at V_DC = 1.0 V at ss_0 the channels' forward conduction takes 71% of the delivered power, set by gate drive (0.20 V over V_th for the NMOS, 0.30 V for the PMOS, at the peak of the current), reverse conduction about 1e-7; three attempts: own-gate NMOS with the tub bipolars -3.36 dBm, NMOS body at a third of the cell's DC -3.46 dBm (the best), NMOS twice as wide -2.66 dBm, against the base -2.87 dBm; the row stays unmet at ss_0 |
 | R15 | one 1 dB step of available power moves delivered power by up to 5 dB, so crossings interpolated across it are coarse | fixed | pce953 bisects each crossing of 1.0 V and 25% and refines the peak until the bracket spans at most 0.25 dB delivered (benches/lib/pcesweep.tcl); test pce-sweep-synth; in the schematic runs of docs/budget.md (RF benches on the schematic) each 1 dB grid step moved delivered power by 1.23 to 3.69 dB (the grid points of the 11 corners' points tables) |
 | R16 | on thick-oxide devices the SB peer peaks above LDCF and its rail reaches 8 V | to build | rect_sb's schematic is written (rectifier/rect_sb.spice); peer953 and limit, and each block's lim_rail, are still to build |
 | R17 | a comparator on the rail swings it by volts | to build | lim_rail as a linear shunt regulator with a stated dominant pole and phase margin; rail_10dbm reads the largest instantaneous rail (locked text), on signoff/pending |
 | R18 | no bench starts cold at +10 dBm, and a dead "shunt on" state would stop a -15 dBm cold start | to build | stress with RF switched on from 0 V, and the limiter's start-up fault, come with lim_rail |
 | R20 | with one limiter in both blocks vlim_below_peer measures the limiter's slope | to build | one identical lim_rail, the row reported as built with the cores' figures beside it |
-| R21 | the own-gate NMOS forward-biases its pwell/NBL junction and its n+/pwell/NBL NPN, which no bench models | measured in part | scored only with per-tub parasitic bipolars added, with and without, the worse reported: attempt a of the p_1v study (sizing/results/p1v_study.md) |
+| R21 | the own-gate NMOS forward-biases its pwell/NBL junction and its n+/pwell/NBL NPN, which no bench models | measured | attempt a of the p_1v study, scored with the tub PNP (the kit's pnpMPA scaled to the tub) and the n+/pwell/NBL NPN (sizing/p1v_npn.lib, a stated gain of 10) added: -3.36 dBm with them, -3.43 without, the worse reported; peak PCE falls from 59.1% to 45.9% with them (runs dt.ss_0, dtbj.ss_0 in sizing/results/p1v_study.md); not taken into the block |
 | R19 | the rail limiter brings npn13G2 onto a 4 V rail, and only the monitor held V_CE to 1.6 V | to build | locked row rectifier:spec:vce_10dbm (stress.vce_max_v at most 1.6 V) and lim_rail's drc, lvs and pex, listed in signoff/rectifier.toml and on signoff/pending until lim_rail and the stress bench exist |
 | R22 | N = 2 against 16 gives a trip sigma near 2% before resistor and mirror mismatch | fixed in part | N = 8 in `npn18_n8`; the generator refuses N under 8 naming R22 (test hbt-n-under); the trip's Monte Carlo waits for the monitor |
 | P1 | (found building the benches) ngspice takes any node named gnd as its ground, node 0, even a port of a subcircuit: the storage rail's midpoint, GND in the architecture, would be shorted to VSS in every simulation | fixed | the midpoint port is named VMID in rectifier/rect_ldcf.spice and rect_sb.spice; test pce-gnd-trap: a 1 kOhm divider through a subcircuit port draws 1 mA from 1 V when the port is gnd (its lower resistor shorted) and 0.5 mA when it is vmid |
