@@ -199,11 +199,13 @@ test pce-mid-recentre "nodes keep their share of each half when the midpoint mov
     lmap n {vdd vmid a c} { format %.3f [dict get $r $n] }
 } -result {2.000 1.000 1.500 0.500}
 
-test pce-mid-recentre-reversed "a node under VSS, or a midpoint near a rail: only the midpoint moves" -body {
+test pce-mid-recentre-reversed "a node under VSS, or a midpoint within 1% of a rail: the state stays" -body {
     set a [rf::recentre [dict create vdd 2.0 vmid 0.05 a 1.4 c -0.36] vmid vdd 0.2]
-    set b [rf::recentre [dict create vdd 2.0 vmid 0.03 a 1.4 c 0.01] vmid vdd 0.2]
-    list [lmap n {vdd vmid a c} { format %.3f [dict get $a $n] }] [lmap n {vdd vmid a c} { format %.3f [dict get $b $n] }]
-} -result {{2.000 0.200 1.400 -0.360} {2.000 0.200 1.400 0.010}}
+    set b [rf::recentre [dict create vdd 2.0 vmid 0.015 a 1.4 c 0.01] vmid vdd 0.2]
+    set c [rf::recentre [dict create vdd 2.0 vmid 0.025 a 1.4 c 0.01] vmid vdd 0.2]
+    list [lmap n {vdd vmid a c} { format %.3f [dict get $a $n] }] [lmap n {vdd vmid a c} { format %.3f [dict get $b $n] }] \
+         [format %.3f [dict get $c vmid]]
+} -result {{2.000 0.050 1.400 -0.360} {2.000 0.015 1.400 0.010} 0.200}
 
 # --- the grid and its refinement, on a synthetic rectifier in place of ngspice ---
 # delivered power rises 2 dB a step of available power; PCE = 60% exp(-((x - 3)/7)^2) at x dBm

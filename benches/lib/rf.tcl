@@ -161,13 +161,11 @@ proc rf::segment {o dir tag} {
 proc rf::recentre {state mid top vm} {
     set v0 [dict get $state $mid]
     set vt [dict get $state $top]
-    # the shares hold only for cells the right way round: where a node lies outside VSS..top, or
-    # the midpoint within a fiftieth of either rail, scaling would blow up (a sweep of the p_1v
-    # study went from -0.36 V to -5.66 V), so only the midpoint moves
-    set inside 1
-    dict for {n v} $state { if {$v < 0 || $v > $vt} { set inside 0 } }
-    if {!$inside || $v0 <= 0.02 * $vt || $v0 >= 0.98 * $vt} {
-        dict set state $mid $vm
+    # the shares hold only for cells the right way round: where a node lies under VSS, or the
+    # midpoint outside a hundredth of either rail, scaling would blow up (a sweep of the p_1v
+    # study went from -0.36 V to -5.66 V), and moving the midpoint alone kept a sweep with a
+    # reversed cell from settling (fb3.ss_0), so the state stays as extrapolated
+    if {[tcl::mathfunc::min {*}[dict values $state]] < 0 || $v0 < 0.01 * $vt || $v0 > 0.99 * $vt} {
         return $state
     }
     set out [dict create]
