@@ -12,7 +12,7 @@ LIB     := $(wildcard impkit/*.tcl)
 CELLS   := $(filter-out sizes,$(basename $(notdir $(wildcard cells/*.tcl))))
 CONFIGS := primitives rectifier monitor
 
-.PHONY: all layout isoring signoff sizing p1v test suite clean
+.PHONY: all layout isoring signoff sizing size-study p1v test suite clean
 all: layout signoff
 
 layout: $(CELLS:%=build/mag/%.mag)
@@ -28,10 +28,19 @@ isoring: $(ISO_CELLS:%=build/mag/%.mag)
 	tclsh impkit/isoring.tcl $^
 
 # the body-effect fit: ngspice V_th sweeps of sg13_hv_pmos and sg13_hv_nmos against V_sb
-# (sizing/results/vth_*.csv), then the fit and its report, sizing/results/bodyfit.md
+# (sizing/results/vth_*.csv), then the fit and its report, sizing/results/bodyfit.md; then the
+# sizing study's report and rectifier/sizes.tcl from its committed results (make size-study
+# runs the study)
 sizing:
 	tclsh sizing/vth_sweep.tcl
 	tclsh sizing/bodyfit.tcl
+	tclsh sizing/size_rect.tcl --report
+
+# the sizing study of the rectifier itself (sizing/results/size_rect.csv, then the report and
+# rectifier/sizes.tcl): pce953 sweeps of the candidates on the schematic at seven corners,
+# about 90 core-minutes on three ngspice processes
+size-study:
+	tclsh sizing/size_rect.tcl --jobs 3
 
 # the p_1v sensitivity study of the rectifier at ss_0 (sizing/results/p1v_study.md): about 31
 # core-minutes on two ngspice processes; it reuses a run whose code, netlist and corner are

@@ -16,13 +16,13 @@ build it. A row names a run only where that run was made.
 | R8 | narrow fingers make about 240 extracted instances and 100 s a point | measured | 8 fingers of 8 um (R12); docs/budget.md, section "Extraction cost", run `tclsh benches/extcost/run.tcl 3`: one extracted DDCC cell holds 36 MOS and 308 R and C, 9.44 core-s for 400 ns against 0.96 on the schematic; scaled to six cells and 100 periods, 14.9 s a point at period/40 and 8.5 s at period/20 (`--step-div 20`), both over the 6 s target; at most 40 or 70 periods fit, so pce953 sets its period count and step from its own measured runs |
 | R12 | hv fingers of 16 um lie outside the models' valid width, 0.30 to 10 um | fixed | impkit::mos_check refuses w over the model bound hv_finger_w_max (impkit/rules.tcl, the kit's hv MOS parameter file); tests lib-{xpair,mos}-w-over-model and -w-on-model-drc; xpair_n_rect, xpair_p_rect and pbody_rect drawn as 8 fingers of 8 um pass drc, lvs and pex in `signoff run signoff/primitives.toml --only drc,lvs,pex` |
 | R9 | one ngspice process keeps every vector of a sweep | built | each RF point runs its own single-threaded ngspice process that saves only RFP, RFN, their currents, VDD and the state nodes, and ends with the point (benches/lib/rf.tcl); no plot outlives its point |
-| R10 | 64/96 um and 3 pF fall short after extraction at ss_0 with the wcs MIM | to build | the sizing script (impkit:sizing:rectifier) sizes at the worst corners with the extraction loss measured on one drawn cell |
+| R10 | 64/96 um and 3 pF fall short after extraction at ss_0 with the wcs MIM | measured | the sizing study (sizing/results/size_rect.md, `make size-study`) ran W_n and W_p from 32 to 96 um and C_c from 1 to 3 pF at ss_0, ss_85, ff_0, ff_85, sf_0, fs_85 and tt_27 with the wcs and bcs MIM; the extraction cost measured on one drawn cell is a gain of 0.03 dB of V_DC, so no loss is taken off and none credited; the baseline 64/64 um, 2 pF stays best, least margin -1.10 dB (p_1v at ss_0) |
 | R11 | `make layout` built only cells/, and the twin had an impkit row | fixed in part | `make layout` builds every cells/NAME.tcl (all five drawn cells in 1.5 s wall time on this machine, `time make layout` from an empty build/mag); blocks and `lef write` join it when drawn; the twin stays under monitor:spec:twin on signoff/pending |
 | S1 | PG_raw may drop out on a full rail while rise_v, hyst_mv and false_pg all pass | not built yet | locked row monitor:spec:pg_single (trip.pg_raw_bad_edges at most 0), on signoff/pending until the trip bench counts every PG_raw edge, read before the debounce, other than one rise and one fall in each full ramp from 0 V to 4.2 V and back (a missing edge counts) |
 | S2 | tile ground undefined: GND-grounded neighbours short the negative rail, VSS-referenced RF overstresses C_c | not built yet | README, section Ground: the tile's ground and the substrate are VSS, GND an internal midpoint; the stress bench drives RFP and RFN DC-referenced to VSS, and C_c is stacked where one MIM would exceed 3.3 V; listed under rectifier:spec:vpair_10dbm |
 | S3 | an added pnpMPA doubles the clamp junction the PMOS model has, which eases rail_10dbm | not built yet | rule for stress: rail_10dbm and vpair_10dbm hold with and without the added PNPs and report the worse figure (with the PNP's junction current kept apart from the model's where the kit allows); listed under rectifier:spec:rail_10dbm and vpair_10dbm |
-| R13 | without a limiter the LDCF rail sits near 5 V at +10 dBm at ss_0, and no size of the pairs moves it | to build | lim_rail is listed in signoff/rectifier.toml, its drc, lvs and pex on signoff/pending; the sizing study reports the block's own V_DC at +10 dBm per corner (sizing/results/size_rect.md) |
-| R14 | P for 1.0 V stalls at ss_0 and sizing alone may not reach -4 dBm | measured | sizing/results/p1v_study.md (`make p1v`): at V_DC = 1.0 V at ss_0 the channels' forward conduction takes 71% of the delivered power, set by gate drive (0.20 V over V_th for the NMOS, 0.30 V for the PMOS, at the peak of the current), reverse conduction about 1e-7; three attempts: own-gate NMOS with the tub bipolars -3.36 dBm, NMOS body at a third of the cell's DC -3.46 dBm (the best), NMOS twice as wide -2.66 dBm, against the base -2.87 dBm; the row stays unmet at ss_0 |
+| R13 | without a limiter the LDCF rail sits near 5 V at +10 dBm at ss_0, and no size of the pairs moves it | measured, limiter to build | the sizing study: V_DC at +10 dBm on the schematic without the substrate PNPs 5.30 V at ss_0 (4.02 V with them), 4.63 to 5.35 V over the seven corners, the largest instantaneous rail 5.39 V (ff_0), the largest voltage across a C_c 5.25 V (XCX_p3, ff_0), so C_c must be stacked; lim_rail is listed in signoff/rectifier.toml, its drc, lvs and pex on signoff/pending |
+| R14 | P for 1.0 V stalls at ss_0 and sizing alone may not reach -4 dBm | measured | sizing/results/p1v_study.md (`make p1v`): at V_DC = 1.0 V at ss_0 the channels' forward conduction takes 71% of the delivered power, set by gate drive (0.20 V over V_th for the NMOS, 0.30 V for the PMOS, at the peak of the current), reverse conduction about 1e-7; three attempts: own-gate NMOS with the tub bipolars -3.36 dBm, NMOS body at a third of the cell's DC -3.46 dBm (the best), NMOS twice as wide -2.66 dBm, against the base -2.87 dBm; the row stays unmet at ss_0; the sizing study's one-at-a-time moves of W and C_c moved p_1v at ss_0 by at most 0.004 dB for the better, and the row stays at -2.90 dBm for the chosen sizes |
 | R15 | one 1 dB step of available power moves delivered power by up to 5 dB, so crossings interpolated across it are coarse | fixed | pce953 bisects each crossing of 1.0 V and 25% and refines the peak until the bracket spans at most 0.25 dB delivered (benches/lib/pcesweep.tcl); test pce-sweep-synth; in the schematic runs of docs/budget.md (RF benches on the schematic) each 1 dB grid step moved delivered power by 1.23 to 3.69 dB (the grid points of the 11 corners' points tables) |
 | R16 | on thick-oxide devices the SB peer peaks above LDCF and its rail reaches 8 V | to build | rect_sb's schematic is written (rectifier/rect_sb.spice); peer953 and limit, and each block's lim_rail, are still to build |
 | R17 | a comparator on the rail swings it by volts | to build | lim_rail as a linear shunt regulator with a stated dominant pole and phase margin; rail_10dbm reads the largest instantaneous rail (locked text), on signoff/pending |
