@@ -55,32 +55,15 @@ proc ::bodyfit::vth {pol vth0 gamma phi2 vsb} {
 proc ::bodyfit::read_csv {file} {
     variable columns
     variable min_points
-    if {![file isfile $file]} { error "bodyfit: $file: no such file" }
-    set h [open $file]
-    set text [read $h]
-    close $h
-    set lines [split [string trimright $text \n] \n]
-    if {[string trim $text] eq ""} { error "bodyfit: $file: empty file" }
-    set header [csv::split [lindex $lines 0]]
-    if {$header ne $columns} {
-        error "bodyfit: $file: header is '[join $header ,]', not '[join $columns ,]'"
-    }
+    # the CSV itself (file, header, field counts, numbers) as read_table reads every table
+    set rows [read_table $file $columns 0]
     set keys {vsb vth ibody id vds w l}
     set data [dict create]
     foreach k $keys { dict set data $k {} }
     set n 1
-    foreach line [lrange $lines 1 end] {
+    foreach f $rows {
         incr n
-        set f [csv::split $line]
-        if {[llength $f] != [llength $columns]} {
-            error "bodyfit: $file: line $n has [llength $f] fields, not [llength $columns]"
-        }
-        foreach k $keys c $columns v $f {
-            if {![string is double -strict $v] || $v != $v || abs($v) > 1e30} {
-                error "bodyfit: $file: line $n, column $c: '$v' is not a number"
-            }
-            dict lappend data $k [expr {double($v)}]
-        }
+        foreach k $keys v $f { dict lappend data $k [expr {double($v)}] }
         if {$n > 2 && [lindex [dict get $data vsb] end] <= [lindex [dict get $data vsb] end-1]} {
             error "bodyfit: $file: line $n: V_sb does not rise from the line before"
         }
@@ -277,8 +260,8 @@ proc ::bodyfit::mdrow {cells} {
     return "| [join [lmap c $cells { string map {| \\|} $c }] { | }] |"
 }
 
-# Read a small CSV of the sweep's (vth_check.csv, vth_maxgm.csv) with its header: a list of
-# rows; the columns from `numeric` on must be numbers.
+# Read a CSV of the sweep's (vth_*.csv through read_csv, vth_check.csv, vth_maxgm.csv) with its
+# header: a list of rows; the columns from `numeric` on must be numbers.
 proc ::bodyfit::read_table {file header numeric} {
     if {![file isfile $file]} { error "bodyfit: $file: no such file" }
     set h [open $file]; set text [string trim [read $h]]; close $h
@@ -295,9 +278,9 @@ proc ::bodyfit::read_table {file header numeric} {
         if {[llength $f] != [llength $header]} {
             error "bodyfit: $file: line $n has [llength $f] fields, not [llength $header]"
         }
-        foreach v [lrange $f $numeric end] {
-            if {![string is double -strict $v] || $v != $v} {
-                error "bodyfit: $file: line $n: '$v' is not a number"
+        foreach c [lrange $header $numeric end] v [lrange $f $numeric end] {
+            if {![string is double -strict $v] || $v != $v || abs($v) > 1e30} {
+                error "bodyfit: $file: line $n, column $c: '$v' is not a number"
             }
         }
         lappend out $f

@@ -353,7 +353,7 @@ test bodyfit-main-4 {the report generator refuses a garbled check file} -body {
     set dir [bf_copy_results garbled]
     set h [open [file join $dir vth_check.csv] a]; puts $h "tt_27,pmos,0.2,n/a,1e-15"; close $h
     bodyfit::main $dir
-} -output {*} -match glob -returnCodes error -result {*vth_check.csv: line 17: 'n/a' is not a number}
+} -output {*} -match glob -returnCodes error -result {*vth_check.csv: line 17, column vth_v: 'n/a' is not a number}
 
 # --- the sweep driver's readers ---
 
