@@ -110,9 +110,43 @@ test pce-err-order "pdel_err_pct is the worst point's, first or last" -body {
 
 test pce-settled "moved and still to come: just under 0.5% settles, just past or unknown does not" -body {
     lmap {m q} {0.499 0.499 0.501 0.1 0.1 0.501 0.1 Inf} {
-        rf::settled [dict create moved_pct $m remain_pct $q] 0.5
+        rf::settled [dict create moved_pct $m remain_pct $q remain_mid_pct 0.0] 0.5
     }
 } -result {1 0 0 0}
+
+test pce-settled-mid "V_DC settled but its drift along the midpoint's mode just past 0.5%, or unknown: not settled" -body {
+    lmap q {0.499 0.501 Inf} {
+        rf::settled [dict create moved_pct 0.1 remain_pct 0.1 remain_mid_pct $q] 0.5
+    }
+} -result {1 0 0}
+
+test pce-slow-remain "V_DC's last step carried along the midpoint's ratio; no trend adds nothing; steps that do not shrink are unknown" -body {
+    # midpoint steps 0.2 then 0.1 V (ratio 0.5): a V_DC step of 2 mV has 2 mV still to come
+    list [format %.4f [rf::slow_remain {1.0 1.2 1.3} 0.002]] [format %.4f [rf::slow_remain {1.0 1.2 1.3} -0.002]] \
+         [rf::slow_remain {1.0 1.2 1.1} 0.002] [rf::slow_remain {1.0 1.0 1.1} 0.002] \
+         [format %.4f [rf::slow_remain {0.0 1.0 1.99} 0.002]] [rf::slow_remain {0.0 0.5 1.0} 0.002] \
+         [rf::slow_remain {0.0 0.5 1.25} 0.002] [rf::slow_remain {0.0 0.5 1.25} 0.0]
+} -result {0.0020 0.0020 0.0 0.0 0.1980 Inf Inf 0.0}
+
+test pce-window-short "V_DC flat to 0.01% a window while the midpoint creeps with a ratio of 0.99: not settled" -setup {
+    rename ::rf::segment ::rf::segment_kept
+    set ::k 0
+    proc ::rf::segment {o dir tag} {
+        # each segment from a new start, so no two end alike
+        incr ::k
+        set m [expr {0.5 + 0.01 * $::k}]
+        set w [dict create vdd {1.0 1.0001 1.0002} vmid [list $m [expr {$m + 0.001}] [expr {$m + 0.00199}]]]
+        dict create vdc 1.0 moved_pct 0.01 remain_pct 0.01 \
+            remain_mid_pct [expr {100.0 * [rf::slow_remain [dict get $w vmid] 0.0001]}] \
+            next [dict create vdd 1.0 vmid $m] ic [dict create vdd 1.0 vmid $m] win $w D 1e-8
+    }
+} -body {
+    rf::point [dict create periods 160 nodes {vdd vmid} mid vmid] . x 0.5 3
+} -cleanup {
+    rename ::rf::segment {}
+    rename ::rf::segment_kept ::rf::segment
+    unset ::k
+} -returnCodes error -match glob -result {*did not settle in 3 segments*the midpoint 0.990%*}
 
 test pce-measure-missing "a measure missing from ngspice's output fails the point, never a 0" -body {
     rf::measures "vdc_last = 1.0\nvdc_before = 0.99\n" {vdc_last vdc_before node0}
@@ -125,7 +159,7 @@ test pce-measure-failed "a measure ngspice could not make (printed as failed) fa
 test pce-point-unsettled "a point whose V_DC still moves after max_seg segments is an error naming its figures" -setup {
     rename ::rf::segment ::rf::segment_kept
     proc ::rf::segment {o dir tag} {
-        dict create vdc 1.0 moved_pct 0.6 remain_pct 0.2 next {vdd 1.0} ic {vdd 1.0} \
+        dict create vdc 1.0 moved_pct 0.6 remain_pct 0.2 remain_mid_pct 0.0 next {vdd 1.0} ic {vdd 1.0} \
             win {vdd {1 1 1}} D 1e-8
     }
 } -body {
@@ -133,14 +167,14 @@ test pce-point-unsettled "a point whose V_DC still moves after max_seg segments 
 } -cleanup {
     rename ::rf::segment {}
     rename ::rf::segment_kept ::rf::segment
-} -returnCodes error -match glob -result {*x did not settle in 3 segments (480 periods): V_DC moved 0.600% over the last tenth, 0.200% still to come*}
+} -returnCodes error -match glob -result {*x did not settle in 3 segments (480 periods): V_DC moved 0.600% over the last tenth, 0.200% still to come, the midpoint 0.000%*}
 
 test pce-point-repeat "a creep too slow to extrapolate settles when two segments end within a fifth of the limit" -setup {
     rename ::rf::segment ::rf::segment_kept
     set ::ends {2.6487 2.64557 2.64575}
     proc ::rf::segment {o dir tag} {
         set e [lindex $::ends 0]; set ::ends [lrange $::ends 1 end]
-        dict create vdc $e moved_pct 0.01 remain_pct Inf next [dict create vdd $e] ic [dict create vdd $e] \
+        dict create vdc $e moved_pct 0.01 remain_pct Inf remain_mid_pct 0.0 next [dict create vdd $e] ic [dict create vdd $e] \
             win [dict create vdd [list [expr {$e - 0.0006}] [expr {$e - 0.0003}] $e]] D 1e-8
     }
 } -body {
@@ -157,7 +191,7 @@ test pce-point-repeat-far "two ends further apart than a fifth of the limit do n
     set ::ends {2.60 2.64 2.68}
     proc ::rf::segment {o dir tag} {
         set e [lindex $::ends 0]; set ::ends [lrange $::ends 1 end]
-        dict create vdc $e moved_pct 0.01 remain_pct Inf next [dict create vdd $e] ic [dict create vdd $e] \
+        dict create vdc $e moved_pct 0.01 remain_pct Inf remain_mid_pct 0.0 next [dict create vdd $e] ic [dict create vdd $e] \
             win [dict create vdd [list $e $e $e]] D 1e-8
     }
 } -body {
@@ -207,6 +241,168 @@ test pce-mid-recentre-reversed "a node under VSS, or a midpoint within 1% of a r
          [format %.3f [dict get $c vmid]]
 } -result {{2.000 0.050 1.400 -0.360} {2.000 0.015 1.400 0.010} 0.200}
 
+# --- valid states: a point whose cell is reversed is run again along the tag's path ---
+
+set ::cells {{n1 0 xdut.c} {n2 xdut.c xdut.d} {n3 xdut.d vmid} {p1 vmid xdut.a} {p2 xdut.a xdut.b} {p3 xdut.b vdd}}
+
+# rf::point in place of ngspice: a start from a given state settles in the fixture's state, a
+# run along the tag's path (o holds ramp) in state_valid.state, or fails when ::ramp_fails is set
+proc stub_point {fixture} {
+    rename ::rf::point ::rf::point_kept
+    set ::stub_fixture $fixture
+    set ::ramp_fails 0
+    proc ::rf::point {o dir tag limit max_seg} {
+        if {[dict exists $o ramp]} {
+            if {$::ramp_fails} { error "rf: ${tag} did not settle in $max_seg segments" }
+            set st [rf::read_state [file join $::pcefix state_valid.state]]
+        } else {
+            set st [rf::read_state [file join $::pcefix $::stub_fixture]]
+        }
+        dict create vdc [dict get $st vdd] ic $st tag $tag ramp_seen [dict exists $o ramp]
+    }
+}
+proc unstub_point {} {
+    rename ::rf::point {}
+    rename ::rf::point_kept ::rf::point
+}
+
+test pce-valid-reversed "a state with a reversed cell (n2) is flagged and replaced by the run along the tag's path" -setup {
+    stub_point state_reversed.state
+} -body {
+    set count 0
+    set r [rf::valid_point [dict create cells $::cells ramp 160 valid_from 0.1] . x 0.5 6 count 2]
+    list $count [dict get $r ramped] [dict get $r ramp_seen] [dict get $r tag] [format %.2f [dict get $r vdc]] \
+         [rf::steps_text [dict get $r replaced]] [rf::reversed [dict get $r steps]]
+} -cleanup unstub_point -result {1 1 1 x_ramp 1.00 {0.600 -1.130 1.900 / 0.380 0.380 1.150} {}}
+
+test pce-valid-kept "a state with every step above zero stands as settled, no run along the path" -setup {
+    stub_point state_valid.state
+} -body {
+    set count 0
+    set r [rf::valid_point [dict create cells $::cells ramp 160 valid_from 0.1] . x 0.5 6 count 2]
+    list $count [dict get $r ramped] [dict get $r ramp_seen] [rf::steps_text [dict get $r steps]]
+} -cleanup unstub_point -result {0 0 0 {0.110 0.120 0.140 / 0.200 0.210 0.220}}
+
+test pce-valid-floor "a reversed cell at V_DC just under 0.1 V stands (leakage sets the steps there); at 0.1 V it is replaced" -setup {
+    stub_point state_reversed.state
+    rename ::rf::point ::rf::point_fixture
+    proc ::rf::point {o dir tag limit max_seg} {
+        set r [rf::point_fixture $o $dir $tag $limit $max_seg]
+        if {![dict get $r ramp_seen]} { dict set r vdc $::floor_vdc }
+        return $r
+    }
+} -body {
+    set out {}
+    foreach ::floor_vdc {0.0999 0.1} {
+        set count 0
+        set r [rf::valid_point [dict create cells $::cells ramp 160 valid_from 0.1] . x 0.5 6 count 2]
+        lappend out [dict get $r ramped] $count
+    }
+    set out
+} -cleanup {
+    rename ::rf::point {}
+    rename ::rf::point_fixture ::rf::point
+    unstub_point
+} -result {0 0 1 1}
+
+test pce-valid-order "steps of 0.11 V and -0.02 V, in both orders: only the -0.02 V cell is reversed" -body {
+    list [rf::reversed [rf::cell_steps {c 0.11 d 0.09} {{n1 0 c} {n2 c d}}]] \
+         [rf::reversed [rf::cell_steps {c -0.02 d 0.09} {{n1 0 c} {n2 c d}}]] \
+         [rf::reversed [rf::cell_steps {c 0.11 d 0.11} {{n1 0 c} {n2 c d}}]]
+} -result {n2 n1 {}}
+
+test pce-valid-third "a third reversed point in one corner fails the run; two are replaced" -setup {
+    stub_point state_reversed.state
+} -body {
+    set count 0
+    set o [dict create cells $::cells ramp 160 valid_from 0.1]
+    set a [rf::valid_point $o . g1 0.5 6 count 2]
+    set b [rf::valid_point $o . g2 0.5 6 count 2]
+    list [dict get $a ramped] [dict get $b ramped] $count [catch {rf::valid_point $o . g3 0.5 6 count 2} m] $m
+} -cleanup unstub_point -match glob -result {1 1 2 1 {*g3 settled with cells n2 reversed*runs along the tag's path are spent*}}
+
+test pce-valid-ramp-unsettled "a run along the tag's path that does not settle fails the point" -setup {
+    stub_point state_reversed.state
+    set ::ramp_fails 1
+} -body {
+    set count 0
+    rf::valid_point [dict create cells $::cells ramp 160 valid_from 0.1] . x 0.5 6 count 2
+} -cleanup unstub_point -returnCodes error -match glob -result {*x_ramp did not settle*}
+
+test pce-valid-no-node "a cell whose node the state lacks fails, never a step of 0" -body {
+    rf::cell_steps [rf::read_state [file join $::pcefix state_valid.state]] {{n1 0 xdut.c} {n4 xdut.c xdut.e}}
+} -returnCodes error -match glob -result {*no node xdut.e (cell n4)*}
+
+foreach {fixture why} {
+    state_garbled.state {*state_garbled.state:2: 'vmid 0.3x7' is not a node and its volts*}
+    state_twice.state   {*state_twice.state:3: node vdd twice*}
+    state_short.state   {*state_short.state:2: 'vmid' is not a node and its volts*}
+    state_empty.state   {*state_empty.state holds no node*}
+    no_such.state       {*there is no state file*}
+} {
+    test pce-state-[file rootname $fixture] "a state file that can't be read ($fixture) fails" -body {
+        rf::read_state [file join $::pcefix $fixture]
+    } -returnCodes error -match glob -result $why
+}
+
+test pce-state-roundtrip "a state written and read back holds the same nodes and volts" -body {
+    set st [rf::read_state [file join $::pcefix state_reversed.state]]
+    rf::write_state [file join $::pcedir rt.state] $st
+    set back [rf::read_state [file join $::pcedir rt.state]]
+    list [expr {[dict keys $back] eq [dict keys $st]}] [lmap {n v} $back { expr {$v == [dict get $st $n]} }]
+} -result {1 {1 1 1 1 1 1}}
+
+test pce-ramp-deck "the run along the tag's path ramps the EMF from 0 over its periods; a plain run switches it on" -body {
+    set o [dict create header h.spice netlist n.spice cell c ports {rfp rfn vdd vmid 0} freq 1e9 rs 50.0 \
+               rl 10e3 vs 0.8 periods 100 steps 20 ic {} nodes {vdd} title t]
+    set plain [rf::deck $o]
+    dict set o ramp 50
+    set ramped [rf::deck $o]
+    list [regexp -line {^VSP sp 0 sin\(0 0.4 1e9\)$} $plain] [regexp {BSP} $plain] \
+         [regexp -line {^BSP sp 0 V = 0.4 \* min\(time / 5e-08, 1\) \* sin\(6283185307.18 \* time\)$} $ramped] \
+         [regexp -line {^BSN sn 0 V = -0.4 } $ramped] [regexp {VSP} $ramped] [regexp -line {^VIL vdd vload 0$} $plain]
+} -result {1 0 1 1 0 1}
+
+# --- the load's power through its own probe against V_DC^2 / R_L (row pout_agree) ---
+
+test pce-pout-r "an R load: v*i through the probe equals V_DC^2 / R_L within rounding" -body {
+    set cols [power::samples [file join $::pcefix load_r.txt]]
+    set t [dict get $cols time]
+    lassign [power::load $cols 10e3 [lindex $t 0] [lindex $t end]] p v e
+    list [format %.6f $v] [format %.3f [expr {1e6 * $p}]] [expr {$e < 1e-3}]
+} -result {1.200000 144.000 1}
+
+test pce-pout-probe "a probe that reads 2% more current: 2%" -body {
+    set cols [power::samples [file join $::pcefix load_probe2.txt]]
+    set t [dict get $cols time]
+    format %.3f [lindex [power::load $cols 10e3 [lindex $t 0] [lindex $t end]] 2]
+} -result 2.000
+
+test pce-pout-wrong-rl "R_L taken twice too large in the formula: the load's power reads 100% over it" -body {
+    set cols [power::samples [file join $::pcefix load_r.txt]]
+    set t [dict get $cols time]
+    format %.1f [lindex [power::load $cols 20e3 [lindex $t 0] [lindex $t end]] 2]
+} -result 100.0
+
+foreach {fixture why} {
+    load_garbled.txt   {*'x.200587785252e+00' is not a number*}
+    load_nocurrent.txt {*no column i(vil)*}
+    no_such.txt        {*there is no file*}
+} {
+    test pce-pout-[file rootname $fixture] "load samples that can't be used ($fixture) fail" -body {
+        set cols [power::samples [file join $::pcefix $fixture]]
+        set t [dict get $cols time]
+        power::load $cols 10e3 [lindex $t 0] [lindex $t end]
+    } -returnCodes error -match glob -result $why
+}
+
+test pce-pout-order "pout_err_pct is the worst point's, first or last" -body {
+    set p [dict create lo_dbm -15 hi_dbm 10 figures pout_err_pct]
+    set a [list [dict create pout_err_pct 0.3] [dict create pout_err_pct 0.1]]
+    set b [list [dict create pout_err_pct 0.1] [dict create pout_err_pct 0.3]]
+    list [dict get [pcesweep::figures $p $a] pout_err_pct] [dict get [pcesweep::figures $p $b] pout_err_pct]
+} -result {0.3 0.3}
+
 # --- the grid and its refinement, on a synthetic rectifier in place of ngspice ---
 # delivered power rises 2 dB a step of available power; PCE = 60% exp(-((x - 3)/7)^2) at x dBm
 # delivered, so 25% is crossed at 3 -/+ 7 sqrt(ln 2.4) dBm; V_DC = sqrt(PCE R_L P_del).
@@ -217,7 +413,7 @@ proc synth {scale top} {
         set pce [expr {60.0 * exp(-pow(($x - 3.0) / 7.0, 2))}]
         set pw [expr {1e-3 * pow(10, $x / 10.0)}]
         set v [expr {@S * sqrt($pce / 100.0 * [dict get $p rl] * $pw)}]
-        return [dict create pav_dbm $pav pdel_dbm $x vdc $v pce_pct $pce err_pct 0.0 ic {} tag $tag \
+        return [dict create pav_dbm $pav pdel_dbm $x vdc $v pce_pct $pce err_pct 0.0 pout_err_pct 0.0 ic {} tag $tag \
                     segs 1 periods 1 moved_pct 0 remain_pct 0]
     }]
 }
@@ -265,7 +461,8 @@ test pce-sweep-no1v "a rectifier that never makes 1.0 V: no p1v_dbm, an error" -
 
 proc load_power {name body rs pav_dbm hand {steps 20}} {
     set f [open [file join $::pcedir $name.spice] w]
-    puts $f ".subckt $name rfp rfn vdd vmid vss\n$body\n.ends $name"
+    # a fixed 1 V on VDD gives the load probe a V_DC to compare
+    puts $f ".subckt $name rfp rfn vdd vmid vss\n$body\nVDCL vdd vss 1.0\n.ends $name"
     close $f
     set hdr [file join $::pcedir empty_header.spice]
     set f [open $hdr w]; puts $f "* no models: the loads are ideal elements of the test"; close $f

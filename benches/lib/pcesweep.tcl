@@ -1,9 +1,4 @@
-# The PCE sweep of a rectifier block over delivered power (architecture, section 6, pce953):
-# available power steps on a fixed grid, extended a bounded count of steps until delivered
-# power spans the range; each point starts from the previous point's rail voltages; each
-# crossing of V_DC = 1.0 V and of PCE = 25% and the peak are refined by a bounded bisection of
-# available power until their bracket spans at most tol_db of delivered power. Everything is
-# counted, nothing timed.
+# PCE sweep over delivered power
 
 foreach f {netlist rf sweep} { source [file join [file dirname [info script]] $f.tcl] }
 
@@ -17,8 +12,13 @@ namespace eval pcesweep {
         ports {rfp rfn vdd vmid 0} mid vmid
         rails {vdd vmid xdut.a xdut.b xdut.c xdut.d xdut.x_p1 xdut.y_p1 xdut.x_p2 xdut.y_p2
                xdut.x_p3 xdut.y_p3 xdut.x_n1 xdut.y_n1 xdut.x_n2 xdut.y_n2 xdut.x_n3 xdut.y_n3}
-        pnp 1 figures {pce_peak_pct p1v_dbm span25_db pdel_err_pct}
+        cells {{n1 0 xdut.c} {n2 xdut.c xdut.d} {n3 xdut.d vmid}
+               {p1 vmid xdut.a} {p2 xdut.a xdut.b} {p3 xdut.b vdd}}
+        ramp_periods 160 max_ramps 2 valid_from 0.1
+        pnp 1 figures {pce_peak_pct p1v_dbm span25_db pdel_err_pct pout_err_pct}
     }
+    # runs along the tag's path so far in this sweep (one corner)
+    variable ramps 0
 }
 
 # The environment that signoff's command form sets, checked.
@@ -64,17 +64,22 @@ proc pcesweep::prepare {p e} {
     return [list $out $count]
 }
 
-# One point at available power pav_dbm, started from ic: its record (rf::point), or an error
+# One point at available power pav_dbm, started from ic, under the valid-state rule
+# (rf::valid_point): its record, its state written to tag.state in the run folder, or an error
 # when it did not settle.
 proc pcesweep::point {p e dut tag pav_dbm ic} {
+    variable ramps
     set o [dict create header [dict get $e header] netlist $dut cell [dict get $p cell] \
                ports [dict get $p ports] freq [dict get $p freq] rs [dict get $p rs] rl [dict get $p rl] \
                vs [rf::vs_for [rf::watts $pav_dbm] [dict get $p rs]] periods [dict get $p periods] \
                steps [dict get $p steps] ic $ic nodes [dict get $p rails] mid [dict get $p mid] \
+               cells [dict get $p cells] ramp [dict get $p ramp_periods] valid_from [dict get $p valid_from] \
                title "[dict get $p cell] at [format %.3f $pav_dbm] dBm available"]
-    set r [rf::point $o [dict get $e dir] $tag [dict get $p settle_pct] [dict get $p max_seg]]
+    set r [rf::valid_point $o [dict get $e dir] $tag [dict get $p settle_pct] [dict get $p max_seg] \
+               ramps [dict get $p max_ramps]]
     dict set r pav_dbm $pav_dbm
     dict set r tag $tag
+    rf::write_state [file join [dict get $e dir] $tag.state] [dict get $r ic]
     return $r
 }
 
@@ -206,6 +211,7 @@ proc pcesweep::figures {p pts} {
             p1v_dbm      { dict set fig $f [sweep::p_at $pts vdc [dict get $p vlevel]] }
             span25_db    { dict set fig $f [sweep::widest [sweep::regions $pts pce_pct [dict get $p pcelevel] $lo $hi]] }
             pdel_err_pct { dict set fig $f [tcl::mathfunc::max {*}[lmap q $pts {dict get $q err_pct}]] }
+            pout_err_pct { dict set fig $f [tcl::mathfunc::max {*}[lmap q $pts {dict get $q pout_err_pct}]] }
             default      { error "pcesweep: no figure named $f" }
         }
     }
@@ -221,6 +227,7 @@ proc pcesweep::run {given} {
 # (the sizing study): e is a dict {netlist PATH header PATH dir PATH}; PDK_ROOT must be set.
 proc pcesweep::run_in {given e} {
     variable defaults
+    variable ramps 0
     set p [dict merge $defaults $given]
     foreach k {netlist header dir} {
         if {![dict exists $e $k]} { error "pcesweep: no $k given" }
@@ -234,11 +241,14 @@ proc pcesweep::run_in {given e} {
 
 # A short Markdown table of the points, for the run folder.
 proc pcesweep::table {pts} {
-    set out "| point | P_av dBm | P_del dBm | V_DC V | PCE % | segments | periods | moved % | to come % | Fourier err % |\n|---|---|---|---|---|---|---|---|---|---|\n"
+    set out "| point | P_av dBm | P_del dBm | V_DC V | PCE % | segments | periods | moved % | to come % | midpoint to come % | Fourier err % | load err % | cell steps n1 n2 n3 / p1 p2 p3 V | tag's path |\n|---|---|---|---|---|---|---|---|---|---|---|---|---|---|\n"
     foreach q $pts {
-        append out [format "| %s | %.3f | %.3f | %.4f | %.2f | %d | %d | %.3f | %.3f | %.2f |\n" [dict get $q tag] \
+        set path [expr {[dict get $q ramped] ? "replaced [rf::steps_text [dict get $q replaced]]" : "-"}]
+        append out [format "| %s | %.3f | %.3f | %.4f | %.2f | %d | %d | %.3f | %.3f | %.3f | %.2f | %.3f | %s | %s |\n" [dict get $q tag] \
                         [dict get $q pav_dbm] [dict get $q pdel_dbm] [dict get $q vdc] [dict get $q pce_pct] \
-                        [dict get $q segs] [dict get $q periods] [dict get $q moved_pct] [dict get $q remain_pct] [dict get $q err_pct]]
+                        [dict get $q segs] [dict get $q periods] [dict get $q moved_pct] [dict get $q remain_pct] \
+                        [dict get $q remain_mid_pct] [dict get $q err_pct] [dict get $q pout_err_pct] \
+                        [rf::steps_text [dict get $q steps]] $path]
     }
     return $out
 }

@@ -1,13 +1,12 @@
-# Delivered RF power, both ways, from the samples a run writes (ngspice's wrdata of time, the
-# voltage and the current at each input terminal): the mean of v times i over whole periods,
+# Delivered and load power from a run's samples
+
+# Delivered RF power is taken two ways from the samples a run writes (ngspice's wrdata of time,
+# the voltage and the current at each input terminal): the mean of v times i over whole periods,
 # and 1/2 V1 I1 cos(phi) summed over the terminals from the fundamentals' Fourier integrals over
-# the same periods, phi being the voltage's phase less the current's. Both integrate the
-# simulated points by the trapezoidal rule, each end of the window interpolated, so a periodic
-# band-limited wave on even steps comes out exact. Neither ngspice's meas avg nor its `fourier`
-# serves: on a 50 Ohm run at 20 steps a period meas avg put the mean of a sine's square 0.3%
-# high, `fourier`'s linear interpolation takes 0.8% off each fundamental, and its cubic one
-# failed on a rectifier's unequal steps (a pce953 run gave -6.2e10 W). The bench compares the two
-# powers (pce953.pdel_err_pct): they differ by the power at the harmonics.
+# the same periods. Both integrate by the trapezoidal rule, each end of the window interpolated.
+# Neither ngspice's meas avg nor its `fourier` serves: on a 50 Ohm run at 20 steps a period meas
+# avg put the mean of a sine's square 0.3% high, `fourier`'s linear interpolation takes 0.8% off
+# each fundamental, and its cubic one failed on a rectifier's unequal steps.
 
 namespace eval power {}
 
@@ -107,4 +106,16 @@ proc power::both {cols freq t1 t2} {
     set fund [dict create]
     foreach c {v(rfp) i(vip) v(rfn) i(vin)} { dict set fund $c [fundamental $cols $c $freq $t1 $t2] }
     return [list [vi $cols $pairs $t1 $t2] [fundamental_power $fund $pairs]]
+}
+
+# Load power through its own probe against V_DC^2 / R_L: {p_vi vdc err_pct}
+proc power::load {cols rl t1 t2} {
+    foreach c {v(vdd) i(vil)} { if {![dict exists $cols $c]} { error "power: no column $c" } }
+    if {![string is double -strict $rl] || $rl <= 0} { error "power: R_L '$rl' is not a positive number" }
+    set t [dict get $cols time]
+    set vdc [mean $t [dict get $cols v(vdd)] $t1 $t2]
+    set pvi [vi $cols {{v(vdd) i(vil)}} $t1 $t2]
+    set pr [expr {$vdc * $vdc / $rl}]
+    if {$pr <= 0} { error "power: V_DC is 0, so V_DC^2 / R_L gives no power to compare" }
+    return [list $pvi $vdc [expr {100.0 * abs($pvi - $pr) / $pr}]]
 }

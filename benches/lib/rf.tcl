@@ -1,11 +1,4 @@
-# One RF point of a rectifier bench: decks of its own in the run folder, one single-threaded
-# ngspice process each, the figures read back from their output. The block is driven from a
-# source centre-tapped at VSS, node 0 of the deck (the tile's ground, architecture section 1):
-# an EMF of peak vs between RFP and RFN, each leg carrying half of it and half of R_S. R_L sits
-# from VDD to VSS. A point starts from the state of the point before (.ic on the rails and the
-# coupled nodes) and runs segments of a fixed count of RF periods until V_DC has settled; V_DC
-# and v*i are the means over the last tenth of the last segment, the fundamentals Fourier
-# integrals over the same periods, both from the samples the run writes (benches/lib/power.tcl).
+# RF point runner
 
 source [file join [file dirname [info script]] power.tcl]
 
@@ -20,12 +13,15 @@ proc rf::dbm {w} {
 }
 proc rf::watts {dbm} { return [expr {1e-3 * pow(10.0, $dbm / 10.0)}] }
 
-# The deck of one segment of a point. o: a dict with header, netlist, cell, ports (the block's
-# port order as nets of the deck, VSS as 0), freq, rs, rl, vs, periods, steps (time steps per
-# period), ic (a dict node -> volts, may be empty), nodes (the state nodes: each one's mean is
-# reported over the last tenth and over one period at each of three times D apart, D a
-# quarter of the segment, for the extrapolation), title. The samples of RFP, RFN and VDD go to
-# the file tag.tail in the run folder. Returns the deck's text.
+# The deck of one segment of a point. The block is driven from a source centre-tapped at VSS,
+# node 0 (the tile's ground): an EMF of peak vs between RFP and RFN, each leg carrying half of it
+# and half of R_S. R_L sits from VDD to VSS behind its own current probe, VIL. o: a dict with
+# header, netlist, cell, ports (the block's port order as nets of the deck, VSS as 0), freq, rs,
+# rl, vs, periods, steps (time steps per period), ic (a dict node -> volts, may be empty), nodes
+# (the state nodes: each one's mean is reported over the last tenth and over one period at each
+# of three times D apart, D a quarter of the segment, for the extrapolation), title, and
+# optionally ramp (periods over which the EMF rises from 0, the tag's path). The samples of RFP,
+# RFN, VDD and the load current go to the file tag.tail in the run folder.
 proc rf::deck {o {tag run}} {
     dict with o {}
     set T [expr {1.0 / $freq}]
@@ -34,21 +30,29 @@ proc rf::deck {o {tag run}} {
     set t_tail [expr {$tstop - $tail * $T}]
     set D [expr {max(1, $periods / 4) * $T}]
     set tmax [expr {$T / $steps}]
-    set lines [list "* $title" ".include $header" ".include $netlist" \
-        "XDUT [join $ports] $cell" \
-        "VSP sp 0 sin(0 [expr {$vs / 2.0}] $freq)" \
-        "VSN sn 0 sin(0 [expr {-$vs / 2.0}] $freq)" \
-        "RSP sp rfpi [expr {$rs / 2.0}]" "RSN sn rfni [expr {$rs / 2.0}]" \
-        "VIP rfpi rfp 0" "VIN rfni rfn 0" \
-        "RL vdd 0 $rl"]
+    set lines [list "* $title" ".include $header" ".include $netlist" "XDUT [join $ports] $cell"]
+
+    # source: switched on at t = 0, or its EMF ramped from 0 over ramp periods
+    set ramp [expr {[info exists ramp] ? $ramp : 0}]
+    if {$ramp > 0} {
+        set tr [format %.12g [expr {$ramp * $T}]]
+        foreach {name node sign} {BSP sp 1 BSN sn -1} {
+            lappend lines [format "%s %s 0 V = %.12g * min(time / %s, 1) * sin(%.12g * time)" \
+                               $name $node [expr {$sign * $vs / 2.0}] $tr [expr {2.0 * acos(-1) * $freq}]]
+        }
+    } else {
+        lappend lines "VSP sp 0 sin(0 [expr {$vs / 2.0}] $freq)" "VSN sn 0 sin(0 [expr {-$vs / 2.0}] $freq)"
+    }
+    lappend lines "RSP sp rfpi [expr {$rs / 2.0}]" "RSN sn rfni [expr {$rs / 2.0}]" \
+        "VIP rfpi rfp 0" "VIN rfni rfn 0" "VIL vdd vload 0" "RL vload 0 $rl"
     if {[dict size $ic]} {
         lappend lines ".ic [join [lmap {n v} $ic { format {v(%s)=%.6g} $n $v }]]"
     }
     lappend lines ".tran [format %.6g $tmax] [format %.12g $tstop] 0 [format %.6g $tmax]"
     lappend lines .control "set num_threads=1" \
-        "save v(rfp) v(rfn) i(vip) i(vin) v(vdd) [join [lmap n $nodes { format v(%s) $n }]]" \
+        "save v(rfp) v(rfn) i(vip) i(vin) v(vdd) i(vil) [join [lmap n $nodes { format v(%s) $n }]]" \
         run "set wr_singlescale" "set wr_vecnames" "option numdgt=12" \
-        "wrdata $tag.tail v(rfp) i(vip) v(rfn) i(vin) v(vdd)" \
+        "wrdata $tag.tail v(rfp) i(vip) v(rfn) i(vin) v(vdd) i(vil)" \
         [format "meas tran vdc_last avg v(vdd) from=%.12g to=%.12g" [expr {$tstop - $T}] $tstop] \
         [format "meas tran vdc_before avg v(vdd) from=%.12g to=%.12g" [expr {$t_tail - $T}] $t_tail]
     set k 0
@@ -110,14 +114,37 @@ proc rf::aitken {x1 x2 x3} {
     return [list [expr {$x3 + $r}] [expr {abs($r)}]]
 }
 
+# The drift of a node still to come along the mode of another, slower one: step is the node's
+# last change between windows, slow the three window means of the slow node. A slow node
+# without a trend (a step of 0, or steps of opposite sign) adds nothing; one whose steps do not
+# shrink gives Inf. Its ratio q stands for a time constant of D / ln(1/q), about q / (1 - q)
+# windows near 1, so a ratio as close to 1 as 0.99 still gives a figure: the node's own step
+# is small there, and is what gets multiplied.
+proc rf::slow_remain {slow step} {
+    lassign $slow x1 x2 x3
+    set d1 [expr {$x2 - $x1}]
+    set d2 [expr {$x3 - $x2}]
+    if {$d1 == 0.0 || $d2 == 0.0 || $step == 0.0} { return 0.0 }
+    set q [expr {$d2 / $d1}]
+    if {$q <= 0.0} { return 0.0 }
+    if {$q >= 1.0} { return Inf }
+    return [expr {abs($step) * $q / (1.0 - $q)}]
+}
+
 # One segment: run it and return a dict with vs, pav_dbm, vdc, pdel_w (v*i), pdel_four_w,
-# pdel_dbm, pce_pct, moved_pct (V_DC's move over the last tenth), remain_pct (the drift of
-# V_DC still to come, by Aitken's extrapolation, Inf when unknown), both in % of V_DC (of 0.1 V
-# where V_DC is less: near zero output the ratio is noise), err_pct, ic (each state node's mean
-# over the last tenth) and next (each node extrapolated, the start of a further segment).
+# pdel_dbm, pce_pct, pout_w (v*i of the load through its probe), pout_err_pct (that against
+# V_DC^2 / R_L), moved_pct (V_DC's move over the last tenth), remain_pct (the drift of V_DC still
+# to come, by Aitken's extrapolation, Inf when unknown), remain_mid_pct (V_DC's drift still to
+# come along the mode of the midpoint, o's key mid, by rf::slow_remain; 0 without one), both in
+# % of V_DC (of 0.1 V where V_DC is less: near zero output
+# the ratio is noise), err_pct, ic (each state node's mean over the last tenth) and next (each
+# node extrapolated, the start of a further segment).
 proc rf::segment {o dir tag} {
     set out [run $dir $tag [deck $o $tag]]
     set nodes [dict get $o nodes]
+    if {"vdd" ni $nodes} { error "rf: the state nodes must hold vdd" }
+    set mid [expr {[dict exists $o mid] ? [dict get $o mid] : ""}]
+    if {$mid ne "" && $mid ni $nodes} { error "rf: the midpoint $mid is not a state node" }
     set names {vdc_last vdc_before}
     for {set k 0} {$k < [llength $nodes]} {incr k} {
         lappend names node$k node${k}_w1 node${k}_w2 node${k}_w3
@@ -126,32 +153,43 @@ proc rf::segment {o dir tag} {
     set T [expr {1.0 / [dict get $o freq]}]
     set tstop [expr {[dict get $o periods] * $T}]
     set t_tail [expr {$tstop - max(1, [dict get $o periods] / 10) * $T}]
+
+    # powers from the samples
     set cols [power::samples [file join $dir $tag.tail]]
     lassign [power::both $cols [dict get $o freq] $t_tail $tstop] pvi pfour
-    dict set m vdc [power::mean [dict get $cols time] [dict get $cols v(vdd)] $t_tail $tstop]
+    lassign [power::load $cols [dict get $o rl] $t_tail $tstop] pout vdc pout_err
     if {$pvi <= 0 || $pfour <= 0} {
         error "rf: $tag: delivered power is not positive (v*i $pvi W, Fourier $pfour W)"
     }
-    set vdc [dict get $m vdc]
     set scale [expr {max(abs([dict get $m vdc_last]), 0.1)}]
+
+    # state, windows and extrapolation of each node
     set ic [dict create]; set next [dict create]; set win [dict create]
+    set remain Inf; set remain_mid 0.0
     set k 0
-    set remain Inf
     foreach n $nodes {
         dict set ic $n [dict get $m node$k]
-        dict set win $n [list [dict get $m node${k}_w1] [dict get $m node${k}_w2] [dict get $m node${k}_w3]]
-        lassign [aitken [dict get $m node${k}_w1] [dict get $m node${k}_w2] [dict get $m node${k}_w3]] xinf r
+        set w [list [dict get $m node${k}_w1] [dict get $m node${k}_w2] [dict get $m node${k}_w3]]
+        dict set win $n $w
+        lassign [aitken {*}$w] xinf r
         dict set next $n $xinf
         if {$n eq "vdd"} { set remain [expr {$r eq "Inf" ? "Inf" : 100.0 * $r / $scale}] }
         incr k
     }
-    if {"vdd" ni $nodes} { error "rf: the state nodes must hold vdd" }
+
+    # V_DC's last step carried on along the midpoint's own ratio, its slowest mode
+    if {$mid ne ""} {
+        lassign [dict get $win vdd] v1 v2 v3
+        set r [slow_remain [dict get $win $mid] [expr {$v3 - $v2}]]
+        set remain_mid [expr {$r eq "Inf" ? "Inf" : 100.0 * $r / $scale}]
+    }
     set rl [dict get $o rl]
     return [dict create vs [dict get $o vs] pav_dbm [dbm [pav [dict get $o vs] [dict get $o rs]]] \
                 vdc $vdc pdel_w $pvi pdel_four_w $pfour pdel_dbm [dbm $pvi] \
-                pce_pct [expr {100.0 * $vdc * $vdc / $rl / $pvi}] \
+                pce_pct [expr {100.0 * $vdc * $vdc / $rl / $pvi}] pout_w $pout pout_err_pct $pout_err \
                 moved_pct [expr {100.0 * abs([dict get $m vdc_last] - [dict get $m vdc_before]) / $scale}] \
-                remain_pct $remain err_pct [expr {100.0 * abs($pfour - $pvi) / $pvi}] ic $ic next $next \
+                remain_pct $remain remain_mid_pct $remain_mid \
+                err_pct [expr {100.0 * abs($pfour - $pvi) / $pvi}] ic $ic next $next \
                 win $win D [expr {max(1, [dict get $o periods] / 4) * $T}]]
 }
 
@@ -203,46 +241,63 @@ proc rf::mid_next {hist D top} {
     return [expr {min(max($v + $step, 0.01 * $top), 0.99 * $top)}]
 }
 
-# Has a segment settled: moved under limit over the last tenth, and less than limit to come?
+# Has a segment settled: V_DC moved under limit over the last tenth, and both V_DC and the
+# midpoint have less than limit still to come
 proc rf::settled {r limit} {
-    set m [dict get $r moved_pct]; set q [dict get $r remain_pct]
-    return [expr {$m < $limit && $q ne "Inf" && $q < $limit}]
+    set m [dict get $r moved_pct]
+    foreach k {remain_pct remain_mid_pct} {
+        set q [dict get $r $k]
+        if {$q eq "Inf" || $q >= $limit} { return 0 }
+    }
+    return [expr {$m < $limit}]
 }
 
-# One point: segments from the start ic until V_DC has settled: moved under limit over the last
-# tenth (architecture, section 6) and, stricter, less than limit still to come by Aitken's
-# extrapolation. Each further segment starts from the extrapolated state of the one before; a
-# segment whose approach is too slow for the extrapolation (a ratio over 0.9) makes the next one
-# twice as long, up to four times the count given, so that its windows lie further apart; and
-# where the approach stays too slow for it but a segment ends within a fifth of the limit of the
-# one before, which started from another state, that difference stands for the drift to come. The
-# storage rail's midpoint (o's key mid, when given) is the slowest state of all: only the
-# difference of the two rails' currents moves it, through both halves of C_S, for microseconds
-# at the low end of the range. Its next start is where its drift rate is zero (rf::mid_next),
-# the other nodes following it (rf::recentre). At most max_seg segments; a point that has not
-# settled then is an error. Returns the last segment's record with segs (the count run) and
-# periods (the periods simulated in all).
+# One point: segments from the start ic until it has settled (rf::settled). Each further segment
+# starts from the extrapolated state of the one before; a segment whose approach is too slow for
+# the extrapolation (a ratio over 0.9) makes the next one twice as long, up to four times the
+# count given, so that its windows lie further apart; and where the approach stays too slow for
+# it but a segment ends within a fifth of the limit of the one before, which started from
+# another state, that difference stands for the drift to come (V_DC's, for the midpoint too). The storage rail's midpoint (o's
+# key mid, when given) is the slowest state of all: only the difference of the two rails'
+# currents moves it, through both halves of C_S, for microseconds at the low end of the range.
+# It is judged by its own extrapolated drift, so a window too short to see it settles nothing,
+# and its next start is where its drift rate is zero (rf::mid_next), the other nodes following
+# it (rf::recentre). A ramp in o applies to the first segment only, which then runs ramp more
+# periods. At most max_seg segments; a point that has not settled then is an error. Returns the
+# last segment's record with segs (the count run) and periods (the periods simulated in all).
 proc rf::point {o dir tag limit max_seg} {
     set base [dict get $o periods]
     set mid [expr {[dict exists $o mid] ? [dict get $o mid] : ""}]
+    set ramp [expr {[dict exists $o ramp] ? [dict get $o ramp] : 0}]
+    if {$ramp > 0} { dict set o periods [expr {$base + $ramp}] }
     set total 0
     set hist {}
-    set last ""
+    set last [dict create]
     for {set s 1} {$s <= $max_seg} {incr s} {
         set r [segment $o $dir ${tag}_s$s]
         incr total [dict get $o periods]
         dict set r segs $s
         dict set r periods $total
-        # too slow for the extrapolation, yet the same end as the segment before, which started
-        # from another state: the drift still to come is at most that difference, when it is
-        # under a fifth of the limit
-        set end [lindex [dict get $r win vdd] 2]
-        if {[dict get $r remain_pct] eq "Inf" && $last ne ""} {
-            set rep [expr {100.0 * abs($end - $last) / max(abs($end), 0.1)}]
-            if {$rep < $limit / 5.0} { dict set r remain_pct $rep }
+
+        # take a repeated end for the drift still to come
+        set ends [dict create]
+        foreach n [list vdd $mid] {
+            if {$n ne ""} { dict set ends $n [lindex [dict get $r win $n] 2] }
         }
-        set last $end
+        if {[dict size $last]} {
+            set scale [expr {max(abs([dict get $ends vdd]), 0.1)}]
+            set rep [dict map {n v} $ends { expr {100.0 * abs($v - [dict get $last $n]) / $scale} }]
+            if {[dict get $r remain_pct] eq "Inf" && [dict get $rep vdd] < $limit / 5.0} {
+                dict set r remain_pct [dict get $rep vdd]
+            }
+            if {$mid ne "" && [dict get $r remain_mid_pct] eq "Inf" && [dict get $rep $mid] < $limit / 5.0} {
+                dict set r remain_mid_pct [dict get $rep vdd]
+            }
+        }
+        set last $ends
         if {[settled $r $limit]} { return $r }
+
+        # start the next segment
         set next [dict get $r next]
         if {$mid ne ""} {
             lassign [dict get $r win $mid] w1 w2 w3
@@ -251,12 +306,116 @@ proc rf::point {o dir tag limit max_seg} {
             set next [recentre $next $mid vdd [mid_next $hist [dict get $r D] $top]]
         }
         dict set o ic $next
-        if {[dict get $r remain_pct] eq "Inf"} {
+        if {$s == 1 && $ramp > 0} {
+            dict unset o ramp
+            dict set o periods $base
+        }
+        if {[dict get $r remain_pct] eq "Inf" || [dict get $r remain_mid_pct] eq "Inf"} {
             dict set o periods [expr {min(2 * [dict get $o periods], 4 * $base)}]
         }
     }
     set q [dict get $r remain_pct]
     set q [expr {$q eq "Inf" ? "an unknown" : [format %.3f%% $q]}]
-    error [format "rf: %s did not settle in %d segments (%d periods): V_DC moved %.3f%% over the last tenth, %s still to come (limit %.3g%%)" \
-               $tag $max_seg $total [dict get $r moved_pct] $q $limit]
+    set qm [dict get $r remain_mid_pct]
+    set qm [expr {$qm eq "Inf" ? "an unknown" : [format %.3f%% $qm]}]
+    error [format "rf: %s did not settle in %d segments (%d periods): V_DC moved %.3f%% over the last tenth, %s still to come, the midpoint %s (limit %.3g%%)" \
+               $tag $max_seg $total [dict get $r moved_pct] $q $qm $limit]
+}
+
+# Each cell's DC step in a state (a dict node -> volts): cells is a list of {name lo hi}, node 0
+# being VSS at 0 V. Returns a dict name -> volts, in the order given.
+proc rf::cell_steps {state cells} {
+    set out [dict create]
+    foreach c $cells {
+        if {[llength $c] != 3} { error "rf: a cell is {name lo hi}, not '$c'" }
+        lassign $c name lo hi
+        set v {}
+        foreach n [list $lo $hi] {
+            if {$n eq "0"} { lappend v 0.0; continue }
+            if {![dict exists $state $n]} { error "rf: the state has no node $n (cell $name)" }
+            set x [dict get $state $n]
+            if {![string is double -strict $x]} { error "rf: node $n is '$x', not a number" }
+            lappend v $x
+        }
+        dict set out $name [expr {[lindex $v 1] - [lindex $v 0]}]
+    }
+    return $out
+}
+
+# The cells whose step is below zero
+proc rf::reversed {steps} {
+    set out {}
+    dict for {name v} $steps { if {$v < 0} { lappend out $name } }
+    return $out
+}
+
+# Steps as text, the negative rail's cells first: "n1 n2 n3 / p1 p2 p3"
+proc rf::steps_text {steps} {
+    set v [lmap {name x} $steps { format %.3f $x }]
+    set h [expr {[llength $v] / 2}]
+    return "[join [lrange $v 0 $h-1]] / [join [lrange $v $h end]]"
+}
+
+# Write and read a state file: a line "node volts" for each node, # for comments
+proc rf::write_state {path state} {
+    set f [open $path w]
+    dict for {n v} $state { puts $f [format "%s %.9g" $n $v] }
+    close $f
+}
+
+proc rf::read_state {path} {
+    if {![file isfile $path]} { error "rf: there is no state file $path" }
+    set f [open $path]; set lines [split [read $f] \n]; close $f
+    set state [dict create]
+    set k 0
+    foreach l $lines {
+        incr k
+        set l [string trim $l]
+        if {$l eq "" || [string index $l 0] eq "#"} continue
+        set w [regexp -all -inline {\S+} $l]
+        if {[llength $w] != 2 || ![string is double -strict [lindex $w 1]]} {
+            error "rf: $path:$k: '$l' is not a node and its volts"
+        }
+        if {[dict exists $state [lindex $w 0]]} { error "rf: $path:$k: node [lindex $w 0] twice" }
+        dict set state {*}$w
+    }
+    if {![dict size $state]} { error "rf: $path holds no node" }
+    return $state
+}
+
+# One point under the valid-state rule. A point settled from a given start may land in a steady
+# state that RF switched on from 0 V never reaches, seen as a cell whose DC step is reversed.
+# Such a point is replaced by one run along the tag's path: RF on from 0 V, the EMF ramped to
+# the point's over ramp periods within the run, then settled. That run stands whatever its
+# cells do. countVar counts the replacements of the corner; one past max_ramps fails the run.
+# o must hold cells (rf::cell_steps), ramp and valid_from. The record gains steps, ramped (0 or
+# 1) and, when replaced, the steps of the state it replaced.
+#
+# Cells are judged only where V_DC is at least valid_from: below it each cell's step is a few
+# mV, under the thermal voltage, so the devices do not rectify and junction leakage alone sets
+# the inner nodes (an ss_0 point at 0.6 mV had a step of -11 mV, and so had the same point run
+# along the tag's path).
+proc rf::valid_point {o dir tag limit max_seg countVar max_ramps} {
+    upvar 1 $countVar count
+    set ramp [dict get $o ramp]
+    dict unset o ramp
+    set r [point $o $dir $tag $limit $max_seg]
+    set steps [cell_steps [dict get $r ic] [dict get $o cells]]
+    dict set r steps $steps
+    dict set r ramped 0
+    set bad [reversed $steps]
+    if {![llength $bad] || [dict get $r vdc] < [dict get $o valid_from]} { return $r }
+
+    # run it again along the tag's path
+    if {$count >= $max_ramps} {
+        error "rf: $tag settled with cells [join $bad {, }] reversed (steps [steps_text $steps] V), and the corner's $max_ramps runs along the tag's path are spent"
+    }
+    incr count
+    dict set o ic {}
+    dict set o ramp $ramp
+    set q [point $o $dir ${tag}_ramp $limit $max_seg]
+    dict set q steps [cell_steps [dict get $q ic] [dict get $o cells]]
+    dict set q ramped 1
+    dict set q replaced $steps
+    return $q
 }
