@@ -1,19 +1,5 @@
 #!/usr/bin/env tclsh
-# p1v_study: why P for 1.0 V stalls at ss_0 (issue 11's sensitivity study, design review R14)
-# and three recorded attempts on it. It runs the pce953 sweep (benches/lib/pcesweep.tcl,
-# pcesweep::run_in, the substrate PNP of each PMOS p+ terminal added) on the schematic of
-# rect_ldcf and of its variants under rectifier/variants/, one run folder each under
-# build/sizing/p1v/, at most two at once (each one ngspice process, one thread); on each
-# sweep at ss_0, one analysis point at V_DC = 1.0 V that accounts for the delivered power; and
-# writes sizing/results/p1v_study.md. No limit moves: the report prints the row's limit.
-# About 31 core-minutes in all (the report's Cost section gives the figure of its runs).
-#   tclsh sizing/p1v_study.tcl            every run not already in build/ with the same inputs
-#   tclsh sizing/p1v_study.tcl --fresh    every run again
-#   tclsh sizing/p1v_study.tcl --run VARIANT.CORNER | --analysis an.VARIANT.CORNER
-#                                         one job (what the main process starts)
-# A run that fails (ngspice, a point that does not settle, a figure it can't make) fails the
-# script, after the report names it (its row reads "failed"). Sourced (tests/p1v.test), it
-# only defines the namespace p1v and adds the study's NPN to the netlist reader's devices.
+# P for 1.0 V sensitivity study
 
 package require md5
 
@@ -21,7 +7,7 @@ namespace eval ::p1v {
     variable root [file normalize [file join [file dirname [info script]] ..]]
     variable script [file normalize [info script]]
     variable build build/sizing/p1v
-    # the brief: at most two ngspice processes at once (another worker runs the main sweep)
+    # ngspice processes at once, one thread each (--jobs N)
     variable jobs 2
     # The variants, each a schematic of the block (paths from the project root). tub 1 adds
     # the parasitic bipolars of each own-gate NMOS tub (add_tub_bipolars).
@@ -426,10 +412,13 @@ proc ::p1v::analysis {name} {
                ports [dict get $p ports] freq [dict get $p freq] rs [dict get $p rs] rl [dict get $p rl] \
                vs [rf::vs_for [rf::watts $pav] [dict get $p rs]] periods [dict get $p periods] \
                steps [dict get $p steps] ic [dict get $a ic] nodes [dict get $p rails] mid [dict get $p mid] \
+               cells [dict get $p cells] ramp [dict get $p ramp_periods] rectifies_from [dict get $p rectifies_from] \
                title "$cell at [format %.3f $pav] dBm available, the p1v analysis"]
     spew $dir/probed.spice [probe_mos [slurp $bdir/dut.spice]]
     dict set o netlist $dir/probed.spice
-    set pt [rf::point $o $dir settle [dict get $p settle_pct] [dict get $p max_seg]]
+    set ramps 0
+    set pt [rf::valid_point $o $dir settle [dict get $p settle_pct] [dict get $p max_seg] ramps [dict get $p max_ramps]]
+    dict unset o ramp
     # the devices and the vectors to save
     set devs [netlist::flatten [netlist::read $bdir/dut.spice] $cell [dict get $p ports] xdut]
     set vecs {}; set nodes [dict create rfp 1 rfn 1 vdd 1]
@@ -1033,12 +1022,17 @@ if {[info exists ::argv0] && [file normalize $::argv0] eq $::p1v::script} {
     set ::env(PDK) ihp-sg13g2
     set ::env(OMP_NUM_THREADS) 1
     if {[catch {
+        if {[lindex $::argv 0] eq "--jobs"} {
+            set ::p1v::jobs [lindex $::argv 1]
+            if {![string is integer -strict $::p1v::jobs] || $::p1v::jobs < 1} { error "p1v: --jobs takes a count, not '$::p1v::jobs'" }
+            set ::argv [lrange $::argv 2 end]
+        }
         switch -- [lindex $::argv 0] {
             --run      { ::p1v::run_one [lindex $::argv 1] }
             --analysis { ::p1v::analysis [lindex $::argv 1] }
             --fresh    { ::p1v::main 1 }
             ""         { ::p1v::main 0 }
-            default    { error "p1v: usage: tclsh sizing/p1v_study.tcl ?--fresh | --run NAME | --analysis an.NAME?" }
+            default    { error "p1v: usage: tclsh sizing/p1v_study.tcl ?--jobs N? ?--fresh | --run NAME | --analysis an.NAME?" }
         }
     } msg]} {
         puts stderr $msg

@@ -1,9 +1,4 @@
-# Tests of the rectifier benches' own code (benches/lib): the sweep figures (p1v_dbm,
-# span25_db, the peak), the grid and its refinement on a synthetic rectifier, the settle
-# criterion, the two delivered-power methods against a hand calculation (ngspice, a resistor
-# and an RC load, and samples written here), the samples reader, the netlist reader and the PNP
-# insertion on fixtures.
-# Run by tests/magic.tcl.
+# Rectifier bench tests
 
 package require tcltest 2.5
 namespace import -force ::tcltest::*
@@ -110,43 +105,15 @@ test pce-err-order "pdel_err_pct is the worst point's, first or last" -body {
 
 test pce-settled "moved and still to come: just under 0.5% settles, just past or unknown does not" -body {
     lmap {m q} {0.499 0.499 0.501 0.1 0.1 0.501 0.1 Inf} {
-        rf::settled [dict create moved_pct $m remain_pct $q remain_mid_pct 0.0] 0.5
+        rf::settled [dict create vdc 1.0 moved_pct $m remain_pct $q] 0.5
     }
 } -result {1 0 0 0}
 
-test pce-settled-mid "V_DC settled but its drift along the midpoint's mode just past 0.5%, or unknown: not settled" -body {
-    lmap q {0.499 0.501 Inf} {
-        rf::settled [dict create moved_pct 0.1 remain_pct 0.1 remain_mid_pct $q] 0.5
+test pce-settled-floor "under the floor only the move counts: 0.0999 V with an unknown drift settles, 0.1 V does not" -body {
+    lmap v {0.0999 0.1} {
+        rf::settled [dict create vdc $v moved_pct 0.1 remain_pct Inf] 0.5 0.1
     }
-} -result {1 0 0}
-
-test pce-slow-remain "V_DC's last step carried along the midpoint's ratio; no trend adds nothing; steps that do not shrink are unknown" -body {
-    # midpoint steps 0.2 then 0.1 V (ratio 0.5): a V_DC step of 2 mV has 2 mV still to come
-    list [format %.4f [rf::slow_remain {1.0 1.2 1.3} 0.002]] [format %.4f [rf::slow_remain {1.0 1.2 1.3} -0.002]] \
-         [rf::slow_remain {1.0 1.2 1.1} 0.002] [rf::slow_remain {1.0 1.0 1.1} 0.002] \
-         [format %.4f [rf::slow_remain {0.0 1.0 1.99} 0.002]] [rf::slow_remain {0.0 0.5 1.0} 0.002] \
-         [rf::slow_remain {0.0 0.5 1.25} 0.002] [rf::slow_remain {0.0 0.5 1.25} 0.0]
-} -result {0.0020 0.0020 0.0 0.0 0.1980 Inf Inf 0.0}
-
-test pce-window-short "V_DC flat to 0.01% a window while the midpoint creeps with a ratio of 0.99: not settled" -setup {
-    rename ::rf::segment ::rf::segment_kept
-    set ::k 0
-    proc ::rf::segment {o dir tag} {
-        # each segment from a new start, so no two end alike
-        incr ::k
-        set m [expr {0.5 + 0.01 * $::k}]
-        set w [dict create vdd {1.0 1.0001 1.0002} vmid [list $m [expr {$m + 0.001}] [expr {$m + 0.00199}]]]
-        dict create vdc 1.0 moved_pct 0.01 remain_pct 0.01 \
-            remain_mid_pct [expr {100.0 * [rf::slow_remain [dict get $w vmid] 0.0001]}] \
-            next [dict create vdd 1.0 vmid $m] ic [dict create vdd 1.0 vmid $m] win $w D 1e-8
-    }
-} -body {
-    rf::point [dict create periods 160 nodes {vdd vmid} mid vmid] . x 0.5 3
-} -cleanup {
-    rename ::rf::segment {}
-    rename ::rf::segment_kept ::rf::segment
-    unset ::k
-} -returnCodes error -match glob -result {*did not settle in 3 segments*the midpoint 0.990%*}
+} -result {1 0}
 
 test pce-measure-missing "a measure missing from ngspice's output fails the point, never a 0" -body {
     rf::measures "vdc_last = 1.0\nvdc_before = 0.99\n" {vdc_last vdc_before node0}
@@ -159,7 +126,7 @@ test pce-measure-failed "a measure ngspice could not make (printed as failed) fa
 test pce-point-unsettled "a point whose V_DC still moves after max_seg segments is an error naming its figures" -setup {
     rename ::rf::segment ::rf::segment_kept
     proc ::rf::segment {o dir tag} {
-        dict create vdc 1.0 moved_pct 0.6 remain_pct 0.2 remain_mid_pct 0.0 next {vdd 1.0} ic {vdd 1.0} \
+        dict create vdc 1.0 moved_pct 0.6 remain_pct 0.2 next {vdd 1.0} ic {vdd 1.0} \
             win {vdd {1 1 1}} D 1e-8
     }
 } -body {
@@ -167,14 +134,14 @@ test pce-point-unsettled "a point whose V_DC still moves after max_seg segments 
 } -cleanup {
     rename ::rf::segment {}
     rename ::rf::segment_kept ::rf::segment
-} -returnCodes error -match glob -result {*x did not settle in 3 segments (480 periods): V_DC moved 0.600% over the last tenth, 0.200% still to come, the midpoint 0.000%*}
+} -returnCodes error -match glob -result {*x did not settle in 3 segments (480 periods): V_DC moved 0.600% over the last tenth, 0.200% still to come*}
 
 test pce-point-repeat "a creep too slow to extrapolate settles when two segments end within a fifth of the limit" -setup {
     rename ::rf::segment ::rf::segment_kept
     set ::ends {2.6487 2.64557 2.64575}
     proc ::rf::segment {o dir tag} {
         set e [lindex $::ends 0]; set ::ends [lrange $::ends 1 end]
-        dict create vdc $e moved_pct 0.01 remain_pct Inf remain_mid_pct 0.0 next [dict create vdd $e] ic [dict create vdd $e] \
+        dict create vdc $e moved_pct 0.01 remain_pct Inf next [dict create vdd $e] ic [dict create vdd $e] \
             win [dict create vdd [list [expr {$e - 0.0006}] [expr {$e - 0.0003}] $e]] D 1e-8
     }
 } -body {
@@ -191,7 +158,7 @@ test pce-point-repeat-far "two ends further apart than a fifth of the limit do n
     set ::ends {2.60 2.64 2.68}
     proc ::rf::segment {o dir tag} {
         set e [lindex $::ends 0]; set ::ends [lrange $::ends 1 end]
-        dict create vdc $e moved_pct 0.01 remain_pct Inf remain_mid_pct 0.0 next [dict create vdd $e] ic [dict create vdd $e] \
+        dict create vdc $e moved_pct 0.01 remain_pct Inf next [dict create vdd $e] ic [dict create vdd $e] \
             win [dict create vdd [list $e $e $e]] D 1e-8
     }
 } -body {
@@ -270,7 +237,7 @@ test pce-valid-reversed "a state with a reversed cell (n2) is flagged and replac
     stub_point state_reversed.state
 } -body {
     set count 0
-    set r [rf::valid_point [dict create cells $::cells ramp 160 valid_from 0.1] . x 0.5 6 count 2]
+    set r [rf::valid_point [dict create cells $::cells ramp 160 rectifies_from 0.1] . x 0.5 6 count 2]
     list $count [dict get $r ramped] [dict get $r ramp_seen] [dict get $r tag] [format %.2f [dict get $r vdc]] \
          [rf::steps_text [dict get $r replaced]] [rf::reversed [dict get $r steps]]
 } -cleanup unstub_point -result {1 1 1 x_ramp 1.00 {0.600 -1.130 1.900 / 0.380 0.380 1.150} {}}
@@ -279,7 +246,7 @@ test pce-valid-kept "a state with every step above zero stands as settled, no ru
     stub_point state_valid.state
 } -body {
     set count 0
-    set r [rf::valid_point [dict create cells $::cells ramp 160 valid_from 0.1] . x 0.5 6 count 2]
+    set r [rf::valid_point [dict create cells $::cells ramp 160 rectifies_from 0.1] . x 0.5 6 count 2]
     list $count [dict get $r ramped] [dict get $r ramp_seen] [rf::steps_text [dict get $r steps]]
 } -cleanup unstub_point -result {0 0 0 {0.110 0.120 0.140 / 0.200 0.210 0.220}}
 
@@ -295,7 +262,7 @@ test pce-valid-floor "a reversed cell at V_DC just under 0.1 V stands (leakage s
     set out {}
     foreach ::floor_vdc {0.0999 0.1} {
         set count 0
-        set r [rf::valid_point [dict create cells $::cells ramp 160 valid_from 0.1] . x 0.5 6 count 2]
+        set r [rf::valid_point [dict create cells $::cells ramp 160 rectifies_from 0.1] . x 0.5 6 count 2]
         lappend out [dict get $r ramped] $count
     }
     set out
@@ -315,7 +282,7 @@ test pce-valid-third "a third reversed point in one corner fails the run; two ar
     stub_point state_reversed.state
 } -body {
     set count 0
-    set o [dict create cells $::cells ramp 160 valid_from 0.1]
+    set o [dict create cells $::cells ramp 160 rectifies_from 0.1]
     set a [rf::valid_point $o . g1 0.5 6 count 2]
     set b [rf::valid_point $o . g2 0.5 6 count 2]
     list [dict get $a ramped] [dict get $b ramped] $count [catch {rf::valid_point $o . g3 0.5 6 count 2} m] $m
@@ -326,7 +293,7 @@ test pce-valid-ramp-unsettled "a run along the tag's path that does not settle f
     set ::ramp_fails 1
 } -body {
     set count 0
-    rf::valid_point [dict create cells $::cells ramp 160 valid_from 0.1] . x 0.5 6 count 2
+    rf::valid_point [dict create cells $::cells ramp 160 rectifies_from 0.1] . x 0.5 6 count 2
 } -cleanup unstub_point -returnCodes error -match glob -result {*x_ramp did not settle*}
 
 test pce-valid-no-node "a cell whose node the state lacks fails, never a step of 0" -body {

@@ -7,14 +7,14 @@ namespace eval pcesweep {
         cell rect_ldcf freq 953e6 rl 10e3 rs 50.0
         lo_dbm -15.0 hi_dbm 10.0 vlevel 1.0 pcelevel 25.0
         start_dbm -2.0 step_db 1.0 max_down 6 max_up 45
-        periods 160 max_seg 6 steps 20 settle_pct 0.5
+        periods 160 max_seg 12 steps 20 settle_pct 0.5
         tol_db 0.25 max_bisect 6 max_peak 8
         ports {rfp rfn vdd vmid 0} mid vmid
         rails {vdd vmid xdut.a xdut.b xdut.c xdut.d xdut.x_p1 xdut.y_p1 xdut.x_p2 xdut.y_p2
                xdut.x_p3 xdut.y_p3 xdut.x_n1 xdut.y_n1 xdut.x_n2 xdut.y_n2 xdut.x_n3 xdut.y_n3}
         cells {{n1 0 xdut.c} {n2 xdut.c xdut.d} {n3 xdut.d vmid}
                {p1 vmid xdut.a} {p2 xdut.a xdut.b} {p3 xdut.b vdd}}
-        ramp_periods 160 max_ramps 2 valid_from 0.1
+        ramp_periods 160 max_ramps 2 rectifies_from 0.1
         pnp 1 figures {pce_peak_pct p1v_dbm span25_db pdel_err_pct pout_err_pct}
     }
     # runs along the tag's path so far in this sweep (one corner)
@@ -73,7 +73,7 @@ proc pcesweep::point {p e dut tag pav_dbm ic} {
                ports [dict get $p ports] freq [dict get $p freq] rs [dict get $p rs] rl [dict get $p rl] \
                vs [rf::vs_for [rf::watts $pav_dbm] [dict get $p rs]] periods [dict get $p periods] \
                steps [dict get $p steps] ic $ic nodes [dict get $p rails] mid [dict get $p mid] \
-               cells [dict get $p cells] ramp [dict get $p ramp_periods] valid_from [dict get $p valid_from] \
+               cells [dict get $p cells] ramp [dict get $p ramp_periods] rectifies_from [dict get $p rectifies_from] \
                title "[dict get $p cell] at [format %.3f $pav_dbm] dBm available"]
     set r [rf::valid_point $o [dict get $e dir] $tag [dict get $p settle_pct] [dict get $p max_seg] \
                ramps [dict get $p max_ramps]]
@@ -241,13 +241,13 @@ proc pcesweep::run_in {given e} {
 
 # A short Markdown table of the points, for the run folder.
 proc pcesweep::table {pts} {
-    set out "| point | P_av dBm | P_del dBm | V_DC V | PCE % | segments | periods | moved % | to come % | midpoint to come % | Fourier err % | load err % | cell steps n1 n2 n3 / p1 p2 p3 V | tag's path |\n|---|---|---|---|---|---|---|---|---|---|---|---|---|---|\n"
+    set out "| point | P_av dBm | P_del dBm | V_DC V | PCE % | segments | periods | moved % | to come % | Fourier err % | load err % | cell steps n1 n2 n3 / p1 p2 p3 V | tag's path |\n|---|---|---|---|---|---|---|---|---|---|---|---|---|\n"
     foreach q $pts {
         set path [expr {[dict get $q ramped] ? "replaced [rf::steps_text [dict get $q replaced]]" : "-"}]
-        append out [format "| %s | %.3f | %.3f | %.4f | %.2f | %d | %d | %.3f | %.3f | %.3f | %.2f | %.3f | %s | %s |\n" [dict get $q tag] \
+        append out [format "| %s | %.3f | %.3f | %.4f | %.2f | %d | %d | %.3f | %.3f | %.2f | %.3f | %s | %s |\n" [dict get $q tag] \
                         [dict get $q pav_dbm] [dict get $q pdel_dbm] [dict get $q vdc] [dict get $q pce_pct] \
                         [dict get $q segs] [dict get $q periods] [dict get $q moved_pct] [dict get $q remain_pct] \
-                        [dict get $q remain_mid_pct] [dict get $q err_pct] [dict get $q pout_err_pct] \
+                        [dict get $q err_pct] [dict get $q pout_err_pct] \
                         [rf::steps_text [dict get $q steps]] $path]
     }
     return $out

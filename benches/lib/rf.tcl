@@ -114,37 +114,17 @@ proc rf::aitken {x1 x2 x3} {
     return [list [expr {$x3 + $r}] [expr {abs($r)}]]
 }
 
-# The drift of a node still to come along the mode of another, slower one: step is the node's
-# last change between windows, slow the three window means of the slow node. A slow node
-# without a trend (a step of 0, or steps of opposite sign) adds nothing; one whose steps do not
-# shrink gives Inf. Its ratio q stands for a time constant of D / ln(1/q), about q / (1 - q)
-# windows near 1, so a ratio as close to 1 as 0.99 still gives a figure: the node's own step
-# is small there, and is what gets multiplied.
-proc rf::slow_remain {slow step} {
-    lassign $slow x1 x2 x3
-    set d1 [expr {$x2 - $x1}]
-    set d2 [expr {$x3 - $x2}]
-    if {$d1 == 0.0 || $d2 == 0.0 || $step == 0.0} { return 0.0 }
-    set q [expr {$d2 / $d1}]
-    if {$q <= 0.0} { return 0.0 }
-    if {$q >= 1.0} { return Inf }
-    return [expr {abs($step) * $q / (1.0 - $q)}]
-}
-
 # One segment: run it and return a dict with vs, pav_dbm, vdc, pdel_w (v*i), pdel_four_w,
 # pdel_dbm, pce_pct, pout_w (v*i of the load through its probe), pout_err_pct (that against
 # V_DC^2 / R_L), moved_pct (V_DC's move over the last tenth), remain_pct (the drift of V_DC still
-# to come, by Aitken's extrapolation, Inf when unknown), remain_mid_pct (V_DC's drift still to
-# come along the mode of the midpoint, o's key mid, by rf::slow_remain; 0 without one), both in
-# % of V_DC (of 0.1 V where V_DC is less: near zero output
+# to come, by Aitken's extrapolation over windows a quarter of the segment apart, Inf when
+# unknown), both in % of V_DC (of 0.1 V where V_DC is less: near zero output
 # the ratio is noise), err_pct, ic (each state node's mean over the last tenth) and next (each
 # node extrapolated, the start of a further segment).
 proc rf::segment {o dir tag} {
     set out [run $dir $tag [deck $o $tag]]
     set nodes [dict get $o nodes]
     if {"vdd" ni $nodes} { error "rf: the state nodes must hold vdd" }
-    set mid [expr {[dict exists $o mid] ? [dict get $o mid] : ""}]
-    if {$mid ne "" && $mid ni $nodes} { error "rf: the midpoint $mid is not a state node" }
     set names {vdc_last vdc_before}
     for {set k 0} {$k < [llength $nodes]} {incr k} {
         lappend names node$k node${k}_w1 node${k}_w2 node${k}_w3
@@ -165,7 +145,7 @@ proc rf::segment {o dir tag} {
 
     # state, windows and extrapolation of each node
     set ic [dict create]; set next [dict create]; set win [dict create]
-    set remain Inf; set remain_mid 0.0
+    set remain Inf
     set k 0
     foreach n $nodes {
         dict set ic $n [dict get $m node$k]
@@ -177,18 +157,12 @@ proc rf::segment {o dir tag} {
         incr k
     }
 
-    # V_DC's last step carried on along the midpoint's own ratio, its slowest mode
-    if {$mid ne ""} {
-        lassign [dict get $win vdd] v1 v2 v3
-        set r [slow_remain [dict get $win $mid] [expr {$v3 - $v2}]]
-        set remain_mid [expr {$r eq "Inf" ? "Inf" : 100.0 * $r / $scale}]
-    }
     set rl [dict get $o rl]
     return [dict create vs [dict get $o vs] pav_dbm [dbm [pav [dict get $o vs] [dict get $o rs]]] \
                 vdc $vdc pdel_w $pvi pdel_four_w $pfour pdel_dbm [dbm $pvi] \
                 pce_pct [expr {100.0 * $vdc * $vdc / $rl / $pvi}] pout_w $pout pout_err_pct $pout_err \
                 moved_pct [expr {100.0 * abs([dict get $m vdc_last] - [dict get $m vdc_before]) / $scale}] \
-                remain_pct $remain remain_mid_pct $remain_mid \
+                remain_pct $remain \
                 err_pct [expr {100.0 * abs($pfour - $pvi) / $pvi}] ic $ic next $next \
                 win $win D [expr {max(1, [dict get $o periods] / 4) * $T}]]
 }
@@ -241,12 +215,14 @@ proc rf::mid_next {hist D top} {
     return [expr {min(max($v + $step, 0.01 * $top), 0.99 * $top)}]
 }
 
-# Has a segment settled: V_DC moved under limit over the last tenth, and both V_DC and the
-# midpoint have less than limit still to come
-proc rf::settled {r limit} {
+# Has a segment settled: V_DC moved under limit over the last tenth, and has less than limit
+# still to come by its extrapolation to zero drift. Under floor volts of V_DC only the move
+# counts: the block does not rectify there, its inner nodes creep as junction leakage sets them,
+# and none of its figures leans on such a point beyond its lying under the levels.
+proc rf::settled {r limit {floor 0.0}} {
     set m [dict get $r moved_pct]
-    foreach k {remain_pct remain_mid_pct} {
-        set q [dict get $r $k]
+    if {[dict get $r vdc] >= $floor} {
+        set q [dict get $r remain_pct]
         if {$q eq "Inf" || $q >= $limit} { return 0 }
     }
     return [expr {$m < $limit}]
@@ -257,22 +233,23 @@ proc rf::settled {r limit} {
 # the extrapolation (a ratio over 0.9) makes the next one twice as long, up to four times the
 # count given, so that its windows lie further apart; and where the approach stays too slow for
 # it but a segment ends within a fifth of the limit of the one before, which started from
-# another state, that difference stands for the drift to come (V_DC's, for the midpoint too). The storage rail's midpoint (o's
-# key mid, when given) is the slowest state of all: only the difference of the two rails'
-# currents moves it, through both halves of C_S, for microseconds at the low end of the range.
-# It is judged by its own extrapolated drift, so a window too short to see it settles nothing,
-# and its next start is where its drift rate is zero (rf::mid_next), the other nodes following
-# it (rf::recentre). A ramp in o applies to the first segment only, which then runs ramp more
-# periods. At most max_seg segments; a point that has not settled then is an error. Returns the
-# last segment's record with segs (the count run) and periods (the periods simulated in all).
+# another state, that difference stands for the drift to come. The storage rail's midpoint (o's
+# key mid, when given) is the slowest state at the low end of the range: only the difference of
+# the two rails' currents moves it, through both halves of C_S. Its next start is where its
+# drift rate is zero (rf::mid_next), the other nodes following it (rf::recentre). A ramp in o
+# applies to the first segment only, which then runs ramp more periods; o's rectifies_from is
+# the floor of rf::settled. At most max_seg segments; a point that has not settled then is an
+# error. Returns the last segment's record with segs (the count run) and periods (the periods
+# simulated in all).
 proc rf::point {o dir tag limit max_seg} {
     set base [dict get $o periods]
     set mid [expr {[dict exists $o mid] ? [dict get $o mid] : ""}]
     set ramp [expr {[dict exists $o ramp] ? [dict get $o ramp] : 0}]
+    set floor [expr {[dict exists $o rectifies_from] ? [dict get $o rectifies_from] : 0.0}]
     if {$ramp > 0} { dict set o periods [expr {$base + $ramp}] }
     set total 0
     set hist {}
-    set last [dict create]
+    set last ""
     for {set s 1} {$s <= $max_seg} {incr s} {
         set r [segment $o $dir ${tag}_s$s]
         incr total [dict get $o periods]
@@ -280,22 +257,13 @@ proc rf::point {o dir tag limit max_seg} {
         dict set r periods $total
 
         # take a repeated end for the drift still to come
-        set ends [dict create]
-        foreach n [list vdd $mid] {
-            if {$n ne ""} { dict set ends $n [lindex [dict get $r win $n] 2] }
+        set end [lindex [dict get $r win vdd] 2]
+        if {[dict get $r remain_pct] eq "Inf" && $last ne ""} {
+            set rep [expr {100.0 * abs($end - $last) / max(abs($end), 0.1)}]
+            if {$rep < $limit / 5.0} { dict set r remain_pct $rep }
         }
-        if {[dict size $last]} {
-            set scale [expr {max(abs([dict get $ends vdd]), 0.1)}]
-            set rep [dict map {n v} $ends { expr {100.0 * abs($v - [dict get $last $n]) / $scale} }]
-            if {[dict get $r remain_pct] eq "Inf" && [dict get $rep vdd] < $limit / 5.0} {
-                dict set r remain_pct [dict get $rep vdd]
-            }
-            if {$mid ne "" && [dict get $r remain_mid_pct] eq "Inf" && [dict get $rep $mid] < $limit / 5.0} {
-                dict set r remain_mid_pct [dict get $rep vdd]
-            }
-        }
-        set last $ends
-        if {[settled $r $limit]} { return $r }
+        set last $end
+        if {[settled $r $limit $floor]} { return $r }
 
         # start the next segment
         set next [dict get $r next]
@@ -310,16 +278,14 @@ proc rf::point {o dir tag limit max_seg} {
             dict unset o ramp
             dict set o periods $base
         }
-        if {[dict get $r remain_pct] eq "Inf" || [dict get $r remain_mid_pct] eq "Inf"} {
+        if {[dict get $r remain_pct] eq "Inf"} {
             dict set o periods [expr {min(2 * [dict get $o periods], 4 * $base)}]
         }
     }
     set q [dict get $r remain_pct]
     set q [expr {$q eq "Inf" ? "an unknown" : [format %.3f%% $q]}]
-    set qm [dict get $r remain_mid_pct]
-    set qm [expr {$qm eq "Inf" ? "an unknown" : [format %.3f%% $qm]}]
-    error [format "rf: %s did not settle in %d segments (%d periods): V_DC moved %.3f%% over the last tenth, %s still to come, the midpoint %s (limit %.3g%%)" \
-               $tag $max_seg $total [dict get $r moved_pct] $q $qm $limit]
+    error [format "rf: %s did not settle in %d segments (%d periods): V_DC moved %.3f%% over the last tenth, %s still to come (limit %.3g%%)" \
+               $tag $max_seg $total [dict get $r moved_pct] $q $limit]
 }
 
 # Each cell's DC step in a state (a dict node -> volts): cells is a list of {name lo hi}, node 0
@@ -388,10 +354,10 @@ proc rf::read_state {path} {
 # Such a point is replaced by one run along the tag's path: RF on from 0 V, the EMF ramped to
 # the point's over ramp periods within the run, then settled. That run stands whatever its
 # cells do. countVar counts the replacements of the corner; one past max_ramps fails the run.
-# o must hold cells (rf::cell_steps), ramp and valid_from. The record gains steps, ramped (0 or
+# o must hold cells (rf::cell_steps), ramp and rectifies_from. The record gains steps, ramped (0 or
 # 1) and, when replaced, the steps of the state it replaced.
 #
-# Cells are judged only where V_DC is at least valid_from: below it each cell's step is a few
+# Cells are judged only where V_DC is at least rectifies_from: below it each cell's step is a few
 # mV, under the thermal voltage, so the devices do not rectify and junction leakage alone sets
 # the inner nodes (an ss_0 point at 0.6 mV had a step of -11 mV, and so had the same point run
 # along the tag's path).
@@ -404,7 +370,7 @@ proc rf::valid_point {o dir tag limit max_seg countVar max_ramps} {
     dict set r steps $steps
     dict set r ramped 0
     set bad [reversed $steps]
-    if {![llength $bad] || [dict get $r vdc] < [dict get $o valid_from]} { return $r }
+    if {![llength $bad] || [dict get $r vdc] < [dict get $o rectifies_from]} { return $r }
 
     # run it again along the tag's path
     if {$count >= $max_ramps} {
