@@ -353,7 +353,8 @@ proc rf::read_state {path} {
 # state that RF switched on from 0 V never reaches, seen as a cell whose DC step is reversed.
 # Such a point is replaced by one run along the tag's path: RF on from 0 V, the EMF ramped to
 # the point's over ramp periods within the run, then settled. That run stands whatever its
-# cells do. countVar counts the replacements of the corner; one past max_ramps fails the run.
+# cells do, and so does a point whose reversed cells were already reversed in its start: that
+# start lies on the tag's path (at +10 dBm at ss_85 the path itself reverses cell n1). countVar counts the replacements of the corner; one past max_ramps fails the run.
 # o must hold cells (rf::cell_steps), ramp and rectifies_from. The record gains steps, ramped (0 or
 # 1) and, when replaced, the steps of the state it replaced.
 #
@@ -370,7 +371,16 @@ proc rf::valid_point {o dir tag limit max_seg countVar max_ramps} {
     dict set r steps $steps
     dict set r ramped 0
     set bad [reversed $steps]
-    if {![llength $bad] || [dict get $r vdc] < [dict get $o rectifies_from]} { return $r }
+
+    # cells reversed in the start state itself, reached along the tag's path before
+    set floor [dict get $o rectifies_from]
+    set inherited {}
+    set ic [dict get $o ic]
+    if {[dict size $ic] && [dict exists $ic vdd] && [dict get $ic vdd] >= $floor} {
+        set inherited [reversed [cell_steps $ic [dict get $o cells]]]
+    }
+    set anew [lmap c $bad { if {$c in $inherited} continue; set c }]
+    if {![llength $anew] || [dict get $r vdc] < $floor} { return $r }
 
     # run it again along the tag's path
     if {$count >= $max_ramps} {
