@@ -413,6 +413,7 @@ proc ::p1v::analysis {name} {
                vs [rf::vs_for [rf::watts $pav] [dict get $p rs]] periods [dict get $p periods] \
                steps [dict get $p steps] ic [dict get $a ic] nodes [dict get $p rails] mid [dict get $p mid] \
                cells [dict get $p cells] ramp [dict get $p ramp_periods] rectifies_from [dict get $p rectifies_from] \
+               settle_from [dict get $p settle_from] \
                title "$cell at [format %.3f $pav] dBm available, the p1v analysis"]
     spew $dir/probed.spice [probe_mos [slurp $bdir/dut.spice]]
     dict set o netlist $dir/probed.spice
@@ -708,7 +709,7 @@ proc ::p1v::report {results ans order} {
         "dated in the tables below; the study allows a point 12 segments to settle, as pce953 does, the" \
         "settling limit staying 0.5%, and starts its grid at 0 dBm available (pce953: -2 dBm)." \
         "Every point, the analysis points too, goes through the valid-state rule (rf::valid_point): a point" \
-        "that settles with a cell's DC step below zero at V_DC of 0.1 V or more is replaced by a run along" \
+        "that settles with a cell's DC step below zero, not reversed in its start, at V_DC of 0.3 V or more, is replaced by a run along" \
         "the tag's path (RF on from 0 V, the EMF ramped to the point's over 160 periods, then settled)," \
         "whose state and figures stand whatever its cells do, at most two such runs a sweep." \
         "Corners as signoff/corners.toml sets them (ss_0: mos_ss, res," \

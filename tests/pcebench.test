@@ -237,7 +237,7 @@ test pce-valid-reversed "a state with a reversed cell (n2) is flagged and replac
     stub_point state_reversed.state
 } -body {
     set count 0
-    set r [rf::valid_point [dict create cells $::cells ramp 160 rectifies_from 0.1 ic {}] . x 0.5 6 count 2]
+    set r [rf::valid_point [dict create cells $::cells ramp 160 rectifies_from 0.3 ic {}] . x 0.5 6 count 2]
     list $count [dict get $r ramped] [dict get $r ramp_seen] [dict get $r tag] [format %.2f [dict get $r vdc]] \
          [rf::steps_text [dict get $r replaced]] [rf::reversed [dict get $r steps]]
 } -cleanup unstub_point -result {1 1 1 x_ramp 1.00 {0.600 -1.130 1.900 / 0.380 0.380 1.150} {}}
@@ -246,11 +246,11 @@ test pce-valid-kept "a state with every step above zero stands as settled, no ru
     stub_point state_valid.state
 } -body {
     set count 0
-    set r [rf::valid_point [dict create cells $::cells ramp 160 rectifies_from 0.1 ic {}] . x 0.5 6 count 2]
+    set r [rf::valid_point [dict create cells $::cells ramp 160 rectifies_from 0.3 ic {}] . x 0.5 6 count 2]
     list $count [dict get $r ramped] [dict get $r ramp_seen] [rf::steps_text [dict get $r steps]]
 } -cleanup unstub_point -result {0 0 0 {0.110 0.120 0.140 / 0.200 0.210 0.220}}
 
-test pce-valid-floor "a reversed cell at V_DC just under 0.1 V stands (leakage sets the steps there); at 0.1 V it is replaced" -setup {
+test pce-valid-floor "a reversed cell at V_DC just under 0.3 V stands (leakage sets the steps there); at 0.3 V it is replaced" -setup {
     stub_point state_reversed.state
     rename ::rf::point ::rf::point_fixture
     proc ::rf::point {o dir tag limit max_seg} {
@@ -260,9 +260,9 @@ test pce-valid-floor "a reversed cell at V_DC just under 0.1 V stands (leakage s
     }
 } -body {
     set out {}
-    foreach ::floor_vdc {0.0999 0.1} {
+    foreach ::floor_vdc {0.2999 0.3} {
         set count 0
-        set r [rf::valid_point [dict create cells $::cells ramp 160 rectifies_from 0.1 ic {}] . x 0.5 6 count 2]
+        set r [rf::valid_point [dict create cells $::cells ramp 160 rectifies_from 0.3 ic {}] . x 0.5 6 count 2]
         lappend out [dict get $r ramped] $count
     }
     set out
@@ -283,18 +283,18 @@ test pce-valid-inherited "a point whose start had the same cell reversed stands;
 } -body {
     set count 0
     set rev [rf::read_state [file join $::pcefix state_reversed.state]]
-    set a [rf::valid_point [dict create cells $::cells ramp 160 rectifies_from 0.1 ic $rev] . x 0.5 6 count 2]
-    set b [rf::valid_point [dict create cells $::cells ramp 160 rectifies_from 0.1 \
+    set a [rf::valid_point [dict create cells $::cells ramp 160 rectifies_from 0.3 ic $rev] . x 0.5 6 count 2]
+    set b [rf::valid_point [dict create cells $::cells ramp 160 rectifies_from 0.3 \
                ic [rf::read_state [file join $::pcefix state_valid.state]]] . y 0.5 6 count 2]
     list [dict get $a ramped] [dict get $b ramped] $count
 } -cleanup unstub_point -result {0 1 1}
 
-test pce-valid-inherited-floor "a start under 0.1 V whose cell was reversed by leakage passes nothing on" -setup {
+test pce-valid-inherited-floor "a start under 0.3 V whose cell was reversed by leakage passes nothing on" -setup {
     stub_point state_reversed.state
 } -body {
     set count 0
-    set rev [dict replace [rf::read_state [file join $::pcefix state_reversed.state]] vdd 0.0999]
-    set a [rf::valid_point [dict create cells $::cells ramp 160 rectifies_from 0.1 ic $rev] . x 0.5 6 count 2]
+    set rev [dict replace [rf::read_state [file join $::pcefix state_reversed.state]] vdd 0.2999]
+    set a [rf::valid_point [dict create cells $::cells ramp 160 rectifies_from 0.3 ic $rev] . x 0.5 6 count 2]
     list [dict get $a ramped] $count
 } -cleanup unstub_point -result {1 1}
 
@@ -302,7 +302,7 @@ test pce-valid-third "a third point reversed anew in one corner fails the run; t
     stub_point state_reversed.state
 } -body {
     set count 0
-    set o [dict create cells $::cells ramp 160 rectifies_from 0.1 ic {}]
+    set o [dict create cells $::cells ramp 160 rectifies_from 0.3 ic {}]
     set a [rf::valid_point $o . g1 0.5 6 count 2]
     set b [rf::valid_point $o . g2 0.5 6 count 2]
     list [dict get $a ramped] [dict get $b ramped] $count [catch {rf::valid_point $o . g3 0.5 6 count 2} m] $m
@@ -313,7 +313,7 @@ test pce-valid-ramp-unsettled "a run along the tag's path that does not settle f
     set ::ramp_fails 1
 } -body {
     set count 0
-    rf::valid_point [dict create cells $::cells ramp 160 rectifies_from 0.1 ic {}] . x 0.5 6 count 2
+    rf::valid_point [dict create cells $::cells ramp 160 rectifies_from 0.3 ic {}] . x 0.5 6 count 2
 } -cleanup unstub_point -returnCodes error -match glob -result {*x_ramp did not settle*}
 
 test pce-valid-no-node "a cell whose node the state lacks fails, never a step of 0" -body {

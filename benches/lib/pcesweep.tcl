@@ -14,7 +14,7 @@ namespace eval pcesweep {
                xdut.x_p3 xdut.y_p3 xdut.x_n1 xdut.y_n1 xdut.x_n2 xdut.y_n2 xdut.x_n3 xdut.y_n3}
         cells {{n1 0 xdut.c} {n2 xdut.c xdut.d} {n3 xdut.d vmid}
                {p1 vmid xdut.a} {p2 xdut.a xdut.b} {p3 xdut.b vdd}}
-        ramp_periods 160 max_ramps 2 rectifies_from 0.1
+        ramp_periods 160 max_ramps 2 rectifies_from 0.3 settle_from 0.1
         pnp 1 figures {pce_peak_pct p1v_dbm span25_db pdel_err_pct pout_err_pct}
     }
     # runs along the tag's path so far in this sweep (one corner)
@@ -74,6 +74,7 @@ proc pcesweep::point {p e dut tag pav_dbm ic} {
                vs [rf::vs_for [rf::watts $pav_dbm] [dict get $p rs]] periods [dict get $p periods] \
                steps [dict get $p steps] ic $ic nodes [dict get $p rails] mid [dict get $p mid] \
                cells [dict get $p cells] ramp [dict get $p ramp_periods] rectifies_from [dict get $p rectifies_from] \
+               settle_from [dict get $p settle_from] \
                title "[dict get $p cell] at [format %.3f $pav_dbm] dBm available"]
     set r [rf::valid_point $o [dict get $e dir] $tag [dict get $p settle_pct] [dict get $p max_seg] \
                ramps [dict get $p max_ramps]]

@@ -237,7 +237,7 @@ proc rf::settled {r limit {floor 0.0}} {
 # key mid, when given) is the slowest state at the low end of the range: only the difference of
 # the two rails' currents moves it, through both halves of C_S. Its next start is where its
 # drift rate is zero (rf::mid_next), the other nodes following it (rf::recentre). A ramp in o
-# applies to the first segment only, which then runs ramp more periods; o's rectifies_from is
+# applies to the first segment only, which then runs ramp more periods; o's settle_from is
 # the floor of rf::settled. At most max_seg segments; a point that has not settled then is an
 # error. Returns the last segment's record with segs (the count run) and periods (the periods
 # simulated in all).
@@ -245,7 +245,7 @@ proc rf::point {o dir tag limit max_seg} {
     set base [dict get $o periods]
     set mid [expr {[dict exists $o mid] ? [dict get $o mid] : ""}]
     set ramp [expr {[dict exists $o ramp] ? [dict get $o ramp] : 0}]
-    set floor [expr {[dict exists $o rectifies_from] ? [dict get $o rectifies_from] : 0.0}]
+    set floor [expr {[dict exists $o settle_from] ? [dict get $o settle_from] : 0.0}]
     if {$ramp > 0} { dict set o periods [expr {$base + $ramp}] }
     set total 0
     set hist {}
@@ -358,10 +358,10 @@ proc rf::read_state {path} {
 # o must hold cells (rf::cell_steps), ramp and rectifies_from. The record gains steps, ramped (0 or
 # 1) and, when replaced, the steps of the state it replaced.
 #
-# Cells are judged only where V_DC is at least rectifies_from: below it each cell's step is a few
-# mV, under the thermal voltage, so the devices do not rectify and junction leakage alone sets
-# the inner nodes (an ss_0 point at 0.6 mV had a step of -11 mV, and so had the same point run
-# along the tag's path).
+# Cells are judged only where V_DC is at least rectifies_from: below about six steps of 2 kT/q
+# (0.3 V) junction leakage, not rectification, sets the inner nodes. In the schematic sweeps of
+# every corner, each point from 0.10 to 0.15 V that settled with a reversed cell gave the same
+# steps within 20 mV when run along the tag's path.
 proc rf::valid_point {o dir tag limit max_seg countVar max_ramps} {
     upvar 1 $countVar count
     set ramp [dict get $o ramp]
