@@ -88,41 +88,71 @@ Before R12 the extracted pair (4 fingers of 16 um, commit ab6fa8c) held 20 MOS, 
 
 ## RF benches on the schematic (design review R7)
 
-What was run: `signoff sim signoff/rectifier.toml pce953 --schematic` and `signoff sim
-signoff/rectifier.toml source --schematic` on 2026-12-22 (21:48 to 21:54 UTC for pce953), from
-the project root, with the committed benches/lib (the RF point of benches/lib/rf.tcl: 20 steps a
-period, segments of 160 periods restarted from the extrapolated state, settle limit 0.5%),
-on this machine with `nproc` = 8; signoff ran eight corners at a time, each ngspice process on
-one thread. rect_ldcf is not drawn yet, so these are schematic runs (64 um pairs in 8 fingers,
-C_c 2.0 pF, C_S halves 8.0 pF); the extracted block will cost more (section above: about ten
-times the PSP instances of the schematic for the same pairs).
+What was run: `signoff sim signoff/rectifier.toml pce953 --schematic` on 2026-12-23, from the
+project root, with the benches/lib of commit "valid states: cells judged from 0.3 V of V_DC"
+(the RF point of benches/lib/rf.tcl: 20 steps a period, segments of 160 periods restarted from
+the extrapolated state, at most 12 a point, settle limit 0.5%, every point under the valid-state
+rule), on this machine with `nproc` = 8; signoff ran eight corners at a time, each ngspice
+process on one thread. rect_ldcf is not drawn yet, so these are schematic runs (64 um pairs in
+8 fingers, C_c 2.0 pF, C_S halves 8.0 pF). The whole run took 22.4 core-minutes of user time
+(1343.5 s, GNU `time -v` on the signoff command) and 4 min 38 s of wall time for 11 corners.
 
-A corner's time is its sweep's wall time (the run folder's netlist to its points table), one
-single-threaded process, so about its core time; the whole run took 38.8 core-minutes of user
-time (GNU `time` on the signoff command) for 11 corners.
+A corner's time is the wall time from its run folder's netlist to its points table, one
+single-threaded process. "Replaced" counts the points that settled with a cell reversed anew at
+V_DC of 0.3 V or more and were run again along the tag's path; the bound is two a corner.
 
-| corner | wall s | segments | points | RF periods | pce_peak % | p1v dBm | span25 dB | pdel_err % |
-|---|---|---|---|---|---|---|---|---|
-| tt_27 | 206 | 65 | 31 | 11680 | 60.20 | -3.38 | 10.44 | 3.12 |
-| tt_0 | 233 | 65 | 33 | 13120 | 63.00 | -3.29 | 10.94 | 3.42 |
-| tt_85 | 189 | 60 | 32 | 9920 | 52.31 | -3.58 | 9.25 | 2.68 |
-| ss_0 | 265 | 70 | 32 | 15040 | 59.59 | -2.90 | 10.10 | 3.37 |
-| ss_85 | 254 | 74 | 33 | 14080 | 48.17 | -3.17 | 8.30 | 2.77 |
-| ff_0 | 216 | 61 | 31 | 11840 | 66.01 | -3.70 | 11.98 | 3.73 |
-| ff_85 | 184 | 55 | 30 | 9600 | 56.34 | -4.03 | 10.47 | 2.63 |
-| sf_0 | 219 | 63 | 32 | 12160 | 61.76 | -3.20 | 10.96 | 3.50 |
-| sf_85 | 212 | 61 | 31 | 11520 | 50.99 | -3.45 | 9.27 | 2.78 |
-| fs_0 | 201 | 57 | 31 | 11200 | 63.93 | -3.31 | 10.85 | 3.42 |
-| fs_85 | 204 | 61 | 31 | 11200 | 52.51 | -3.68 | 9.16 | 2.65 |
+| corner | wall s | points | segments | RF periods | replaced | pce_peak % | p1v dBm | span25 dB | pdel_err % | pout_err % |
+|---|---|---|---|---|---|---|---|---|---|---|
+| tt_27 | 113 | 30 | 57 | 9920 | 0 | 60.20 | -3.38 | 10.44 | 3.12 | 0.019 |
+| tt_0 | 114 | 32 | 58 | 10080 | 0 | 63.00 | -3.29 | 10.93 | 3.42 | 0.040 |
+| tt_85 | 112 | 29 | 54 | 9280 | 1 | 52.31 | -3.58 | 9.32 | 2.68 | 0.004 |
+| ss_0 | 118 | 31 | 58 | 10400 | 0 | 59.59 | -2.90 | 10.07 | 3.37 | 0.185 |
+| ss_85 | 151 | 32 | 70 | 12800 | 1 | 48.17 | -3.17 | 8.25 | 2.77 | 0.012 |
+| ff_0 | 115 | 30 | 56 | 10080 | 0 | 66.01 | -3.72 | 11.98 | 3.73 | 0.006 |
+| ff_85 | 114 | 29 | 53 | 9440 | 1 | 56.34 | -4.03 | 10.47 | 2.65 | 0.005 |
+| sf_0 | 118 | 31 | 59 | 10400 | 0 | 61.76 | -3.19 | 10.97 | 3.51 | 0.060 |
+| sf_85 | 116 | 30 | 57 | 10240 | 0 | 50.99 | -3.45 | 9.28 | 2.78 | 0.007 |
+| fs_0 | 137 | 30 | 56 | 11200 | 1 | 63.93 | -3.33 | 10.84 | 3.42 | 0.132 |
+| fs_85 | 163 | 30 | 62 | 11680 | 2 | 52.51 | -3.68 | 9.15 | 2.65 | 0.004 |
 
-- pce953: about 3.5 core-minutes a corner, 39 core-minutes for the 11 corners, on the schematic;
-  the worst run, ss_0, 265 s, so the bench's `minutes` is 10 (twice that, rounded up). Against
-  the plan's target of 3 minutes a sweep on the extracted netlist it is over already on the
-  schematic; scaled by the extraction cost above it would pass signoff's 30-minute limit for a
-  run, so the rectifier's drawn pairs, period count and step must be weighed again when it is
-  drawn; the sizing study reports its own core-minutes.
-- source: one run of 100 periods per corner, under a second each (0.0088% at tt_27 from `signoff
-  sim signoff/rectifier.toml source --schematic --corner tt_27`); `minutes` = 1.
-- About 70% of a sweep's periods go to the low end and to the p1v crossing, where the storage
-  rail's midpoint settles over microseconds (benches/lib/rf.tcl restarts it where its drift is
-  zero).
+- pce953: about 2 core-minutes a corner on the schematic, 22.4 for the 11; the earlier bench
+  (commit 6e38b9a) took 38.8, because its low-end points now settle under the 0.1 V floor by
+  their move alone. The extracted block will cost about ten times as much a period (section
+  above), which is what the short form must answer.
+- Six points were run again along the tag's path. The five at the top of the range at 85 C
+  (tt_85, ss_85, ff_85, fs_85 twice) gave the cell steps of the settled start they replaced
+  within 10 mV: there the path itself reverses cell n1, by up to 0.35 V (review table, F1).
+  The sixth, fs_0's g4 at 0.32 V, moved cell p1 from -0.021 to +0.072 V and V_DC from 0.314 to
+  0.318 V; it lies under the 1.0 V crossing and the 25% crossings.
+- pout_err_pct is largest at the lowest point of a sweep, where V_DC is a few mV and the ripple's
+  share of v times i is largest; at the 1.0 V crossing it is under 0.001%.
+- 39% of the sweeps' periods go to the points under 1.0 V, where the storage rail's midpoint
+  and the inner nodes settle over microseconds (benches/lib/rf.tcl restarts the midpoint where
+  its drift is zero).
+
+**pout_agree by hand.** The point b1_1 of tt_27 (3.750 dBm available, its last segment,
+b1_1_s4): V_DC = 1.094011 V over the last tenth, so V_DC^2 / R_L = 1.094011^2 / 10 kOhm =
+119.686 uW. The mean of v(vdd) times i(vil) over the same window is 119.6864 uW and the mean
+probe current 109.40109 uA, equal to V_DC / R_L; pout_err_pct there is 0.00035%. A load twice
+R_L would read 50% low, as the test pce-pout-wrong-rl shows for the formula's side.
+
+## Bench guards
+
+A bench's `minutes` is a guard against a hang: at least five times its measured worst run, and
+never under one minute. The deck benches were measured by running every corner's command that
+signoff wrote (`run.log.cmd` in each run folder of `signoff sim`) under GNU `time`, all corners of
+a bench at once, as signoff starts them, on 2026-12-23 with `nproc` = 8:
+
+    for d in build/signoff/primitives.sim.rdiv/spec/rdiv/*/; do /usr/bin/time -f "%e %U $d" sh -c "$(cat $d/run.log.cmd)" & done; wait
+
+| bench | runs | worst run (wall s) | where | minutes |
+|---|---|---|---|---|
+| cmim | 1 corner | 0.16 | tt_27 | 1 |
+| npn18 | 11 corners | 0.81 | ss_85 | 1 |
+| rdiv | 11 corners | 0.33 | sf_85 | 1 |
+| source | 11 corners (schematic) | 0.28 | fs_0 | 1 |
+| pce953 | 11 corners (schematic) | 163 | fs_85 | 14 |
+
+pce953's worst run comes from the table above. Its guard follows the schematic run until the
+block is drawn: the extracted netlist costs about ten times as much, and its short form must set
+the guard again from its own worst run.

@@ -23,7 +23,7 @@ build it. A row names a run only where that run was made.
 | S3 | an added pnpMPA doubles the clamp junction the PMOS model has, which eases rail_10dbm | not built yet | rule for stress: rail_10dbm and vpair_10dbm hold with and without the added PNPs and report the worse figure (with the PNP's junction current kept apart from the model's where the kit allows); listed under rectifier:spec:rail_10dbm and vpair_10dbm |
 | R13 | without a limiter the LDCF rail sits near 5 V at +10 dBm at ss_0, and no size of the pairs moves it | measured, limiter to build | the sizing study: V_DC at +10 dBm on the schematic without the substrate PNPs 5.30 V at ss_0 (4.02 V with them), 4.63 to 5.35 V over the seven corners, the largest instantaneous rail 5.39 V (ff_0), the largest voltage across a C_c 5.25 V (XCX_p3, ff_0), so C_c must be stacked; lim_rail is listed in signoff/rectifier.toml, its drc, lvs and pex on signoff/pending |
 | R14 | P for 1.0 V stalls at ss_0 and sizing alone may not reach -4 dBm | measured | sizing/results/p1v_study.md (`make p1v`): at V_DC = 1.0 V at ss_0 the channels' forward conduction takes 71% of the delivered power, set by gate drive (0.20 V over V_th for the NMOS, 0.30 V for the PMOS, at the peak of the current), reverse conduction about 1e-7; three attempts: own-gate NMOS with the tub bipolars -3.36 dBm, NMOS body at a third of the cell's DC -3.46 dBm (the best), NMOS twice as wide -2.66 dBm, against the base -2.87 dBm; the row stays unmet at ss_0; the sizing study's one-at-a-time moves of W and C_c moved p_1v at ss_0 by at most 0.004 dB for the better, and the row stays at -2.90 dBm for the chosen sizes |
-| R15 | one 1 dB step of available power moves delivered power by up to 5 dB, so crossings interpolated across it are coarse | fixed | pce953 bisects each crossing of 1.0 V and 25% and refines the peak until the bracket spans at most 0.25 dB delivered (benches/lib/pcesweep.tcl); test pce-sweep-synth; in the schematic runs of docs/budget.md (RF benches on the schematic) each 1 dB grid step moved delivered power by 1.23 to 3.69 dB (the grid points of the 11 corners' points tables) |
+| R15 | one 1 dB step of available power moves delivered power by up to 5 dB, so crossings interpolated across it are coarse | fixed | pce953 bisects each crossing of 1.0 V and 25% and refines the peak until the bracket spans at most 0.25 dB delivered (benches/lib/pcesweep.tcl); test pce-sweep-synth; in the schematic runs of docs/budget.md (RF benches on the schematic) each 1 dB grid step moved delivered power by 1.23 to 3.68 dB (the grid points of the 11 corners' points tables, 2026-12-23) |
 | R16 | on thick-oxide devices the SB peer peaks above LDCF and its rail reaches 8 V | to build | rect_sb's schematic is written (rectifier/rect_sb.spice); peer953 and limit, and each block's lim_rail, are still to build |
 | R17 | a comparator on the rail swings it by volts | to build | lim_rail as a linear shunt regulator with a stated dominant pole and phase margin; rail_10dbm reads the largest instantaneous rail (locked text), on signoff/pending |
 | R18 | no bench starts cold at +10 dBm, and a dead "shunt on" state would stop a -15 dBm cold start | to build | stress with RF switched on from 0 V, and the limiter's start-up fault, come with lim_rail |
@@ -32,3 +32,15 @@ build it. A row names a run only where that run was made.
 | R19 | the rail limiter brings npn13G2 onto a 4 V rail, and only the monitor held V_CE to 1.6 V | to build | locked row rectifier:spec:vce_10dbm (stress.vce_max_v at most 1.6 V) and lim_rail's drc, lvs and pex, listed in signoff/rectifier.toml and on signoff/pending until lim_rail and the stress bench exist |
 | R22 | N = 2 against 16 gives a trip sigma near 2% before resistor and mirror mismatch | fixed in part | N = 8 in `npn18_n8`; the generator refuses N under 8 naming R22 (test hbt-n-under); the trip's Monte Carlo waits for the monitor |
 | P1 | (found building the benches) ngspice takes any node named gnd as its ground, node 0, even a port of a subcircuit: the storage rail's midpoint, GND in the architecture, would be shorted to VSS in every simulation | fixed | the midpoint port is named VMID in rectifier/rect_ldcf.spice and rect_sb.spice; test pce-gnd-trap: a 1 kOhm divider through a subcircuit port draws 1 mA from 1 V when the port is gnd (its lower resistor shorted) and 0.5 mA when it is vmid |
+| R24 | coupling capacitors cut tenfold hardly move PCE against delivered power, so spec:pce_peak may not catch the fault | listed | the [[fault]] cc_tenfold (signoff/rectifier.toml, fails spec:pce_peak) and its pending row; the patch waits for the drawn rectifier; if the row can't see it, the entry stays listed with its figures and the reason, and neither the design nor the row changes |
+| R25 | one pair's gates on the wrong phase is caught only where the clean peak is lowest | listed | the [[fault]] entries gates_wrong_phase_pce and gates_wrong_phase_p1v and their pending rows; the faults check runs every corner; the patch waits for the drawn rectifier |
+| R26 | attempts a and b of the p_1v study scored states with a reversed cell | fixed | the valid-state rule in benches/lib/rf.tcl (rf::valid_point): every settled point reports its six cell steps; a point with a cell reversed anew at V_DC of 0.3 V or more is replaced by a run along the tag's path (RF on from 0 V, the EMF ramped over 160 periods within the run, then settled), whose state stands; at most two a corner; tests pce-valid-*; pce953, the sizing study and the p_1v study go through it; attempts a and b run again under it: @P1V@ |
+| R27 | rdiv's `minutes = 0.01` timed out under load | fixed | every bench's `minutes` is at least five times its measured worst run and at least 1 (signoff/primitives.toml, signoff/rectifier.toml); the worst runs and the commands that measured them are in docs/budget.md, section "Bench guards" |
+| R28 | the full sweep on the extracted rectifier would cost about ten times the schematic | to build | the short form of pce953, guided by a committed schematic sweep, comes with the drawn rectifier (its own issue); on the schematic the full sweep now costs about 2 core-minutes a corner, 22.4 for the 11 corners (docs/budget.md) |
+| R29 | the benches' targets leave no room in CI's budget | to build | the budgets are measured when the extracted short form runs; docs/budget.md states that a 2-core machine would not fit |
+| R30 | a short settle window passes a drift that the midpoint's time constant hides | built for the full sweep | a point settles only when V_DC's extrapolation to zero drift (Aitken over three windows a quarter of the segment apart, 40 to 160 periods) leaves under 0.5% to come, the segment doubling while the approach is too slow to extrapolate, and the midpoint restarted where its drift is zero (rf::point; tests pce-settled, pce-point-*, pce-aitken, pce-mid-*); under 0.1 V of V_DC, where the block does not rectify, only the move over the last tenth counts (pce-settled-floor); the short form's check with a stale guide comes with the short form |
+| R31 | a really reversed cell makes every point rerun until a time-out | built in part | a run along the tag's path stands whatever its cells do, and a point whose reversed cells were already reversed in its start stands without a rerun (pce-valid-inherited), so a reversed block is measured; the runs are bounded at two a corner, a third fails the run at once (pce-valid-third); a crossing outside the range printed as the range's end comes with the short form |
+| R32 | a rerun at the point's power that disagreed failed a healthy block | fixed | the run along the tag's path ramps the EMF from 0 V within the run (test pce-ramp-deck) and replaces the point; the bench fails only when that run does not settle (pce-valid-ramp-unsettled); every corner of `signoff sim signoff/rectifier.toml pce953 --schematic` completes under the rule (docs/budget.md) |
+| R33 | the short form's pdel_agree never sees the ends of the range | to build | the short form always runs -15 and +10 dBm delivered; the full sweep on the schematic covers the whole range (its grid runs past +10 dBm) |
+| R34 | no row held the load's power against V_DC^2 / R_L | built | locked row pout_agree: pce953 prints pout_err_pct, the worst point's difference between the mean of v times i through the load's own probe (VIL) and V_DC^2 / R_L (power::load); tests pce-pout-r (0 within rounding), pce-pout-probe (2%), pce-pout-wrong-rl (100%) and the unreadable samples; on the schematic worst 0.185% at ss_0 (its lowest point, V_DC 0.6 mV), under 0.001% at the 1.0 V crossing; the hand calculation at one point is in docs/budget.md |
+| F1 | (found running the valid-state rule) at the top of the range at 85 C the negative rail's lowest cell n1 runs reversed on the tag's path too, its node C up to 0.35 V below VSS | measured, to build | the schematic sweeps of docs/budget.md (RF benches on the schematic) at tt_85, ss_85, ff_85 and fs_85: the run along the tag's path gives the settled start's steps within 10 mV (n1 from -0.02 to -0.35 V, at fs_85 n2 -0.013 V too); n1's NBL tub (ISO at C) then stands forward-biased against its pwell and the substrate at VSS; the stress bench (vpair_10dbm, rail_10dbm) and lim_rail, which holds the rail under that power, are to show it gone or harmless |
