@@ -617,6 +617,15 @@ proc ::p1v::replaced_text {r} {
     return [expr {[llength $out] ? [join $out {; }] : "none"}]
 }
 
+# What a gain in P for 1.0 V before the rule (old, dB, below zero for a gain) and under it
+# (new) says of the reversed state it came from
+proc ::p1v::gain_verdict {old new} {
+    if {$old >= 0} { return "there was no gain before the rule to explain" }
+    if {$new >= 0} { return "the reversed state gave all of its earlier gain; under the rule the variant is [format %.2f $new] dB worse than the base" }
+    if {$new > 0.5 * $old} { return "the reversed state, not the body bias, gave most of its earlier gain" }
+    return "the body bias, not the reversed state, gives most of its gain"
+}
+
 # Each attempt's figure before the valid-state rule: the study's report as regenerated on
 # 2026-12-22 (commit d7d1c84), from states that the rule did not check
 proc ::p1v::before_rule {} {
@@ -878,7 +887,8 @@ proc ::p1v::report {results ans order} {
     foreach v {base dt dtbj fb3 wn} {
         set r [expr {[dict exists $results $v.ss_0] ? [dict get $results $v.ss_0] : ""}]
         set now [expr {$r ne "" && [dict get $r status] eq "ok" ? [dict get $r figures p1v_dbm] : ""}]
-        set dnow [expr {$now ne "" && $base_p ne "" ? [format %+.2f [expr {$now - $base_p}]] : "-"}]
+        set dnow -
+        if {$now ne "" && $base_p ne ""} { set dnow [format %+.2f [expr {$now - $base_p}]] }
         lappend L "| $v.ss_0 | [format %.2f [dict get $old $v]] | [format %+.2f [expr {[dict get $old $v] - [dict get $old base]}]] | [f %.2f $now] | $dnow |"
     }
     lappend L ""
@@ -887,12 +897,7 @@ proc ::p1v::report {results ans order} {
         set gain_old [expr {[dict get $old fb3] - [dict get $old base]}]
         set gain_new [expr {[dict get $fr figures p1v_dbm] - $base_p}]
         set line [format "Attempt b gave %+.2f dB against the base before the rule, from a state whose cell n2 was reversed (a DC step of -1.131 V at its 1.0 V point); under the rule it gives %+.2f dB (fb3.ss_0)" $gain_old $gain_new]
-        if {abs($gain_new) < 0.5 * abs($gain_old)} {
-            append line ", so the reversed state, not the body bias, gave most of its earlier gain."
-        } else {
-            append line ", so the body bias, not the reversed state, gives most of its gain."
-        }
-        lappend L $line ""
+        lappend L "$line, so [gain_verdict $gain_old $gain_new]." ""
     }
     if {$bk ne ""} {
         lappend L "The best attempt at ss_0 (by its worse run) is $bk; it and the base also at tt_27 and ff_85:" ""

@@ -1,9 +1,4 @@
-# Tests of the p_1v study's own procedures, sizing/p1v_study.tcl (sourced: nothing runs, the
-# bench is not patched): how an attempt's figure is taken from its runs ("worse" and "best",
-# unequal figures in both orders, a failed run never chosen and never read as a figure), the
-# choice of the best attempt, the crossing of V_DC = 1.0 V, a result file missing or garbled,
-# the own-gate tub bipolars and the terminal probes added to a netlist, and an include that
-# is not there. Run by tests/magic.tcl (`make suite T=p1v.test`).
+# p_1v study tests
 
 package require tcltest 2.5
 namespace import -force ::tcltest::*
@@ -134,10 +129,16 @@ test p1v-include {an include that is not there is an error, not a block without 
     removeFile p1v_inc.spice
 } -returnCodes error -match glob -result {*includes nowhere.spice, which is not there*}
 
+test p1v-verdict {the reversed state's share of attempt b's gain, in both orders and either sign} -body {
+    list [p1v::gain_verdict -0.59 1.17] [p1v::gain_verdict -0.59 -0.2] [p1v::gain_verdict -0.59 -0.5] \
+         [p1v::gain_verdict -0.2 -0.59] [p1v::gain_verdict 0.3 -0.1]
+} -result {{the reversed state gave all of its earlier gain; under the rule the variant is 1.17 dB worse than the base} {the reversed state, not the body bias, gave most of its earlier gain} {the body bias, not the reversed state, gives most of its gain} {the body bias, not the reversed state, gives most of its gain} {there was no gain before the rule to explain}}
+
 rename p1v_res {}
 unset ::p1v_dt
 dict unset ::netlist::kit p1v_npn
 namespace delete ::p1v
 namespace delete ::bodyfit
 namespace delete ::vth_sweep
+
 cleanupTests

@@ -22,19 +22,19 @@ build it. A row names a run only where that run was made.
 | S2 | tile ground undefined: GND-grounded neighbours short the negative rail, VSS-referenced RF overstresses C_c | not built yet | README, section Ground: the tile's ground and the substrate are VSS, GND an internal midpoint; the stress bench drives RFP and RFN DC-referenced to VSS, and C_c is stacked where one MIM would exceed 3.3 V; listed under rectifier:spec:vpair_10dbm |
 | S3 | an added pnpMPA doubles the clamp junction the PMOS model has, which eases rail_10dbm | not built yet | rule for stress: rail_10dbm and vpair_10dbm hold with and without the added PNPs and report the worse figure (with the PNP's junction current kept apart from the model's where the kit allows); listed under rectifier:spec:rail_10dbm and vpair_10dbm |
 | R13 | without a limiter the LDCF rail sits near 5 V at +10 dBm at ss_0, and no size of the pairs moves it | measured, limiter to build | the sizing study: V_DC at +10 dBm on the schematic without the substrate PNPs 5.30 V at ss_0 (4.02 V with them), 4.63 to 5.35 V over the seven corners, the largest instantaneous rail 5.39 V (ff_0), the largest voltage across a C_c 5.25 V (XCX_p3, ff_0), so C_c must be stacked; lim_rail is listed in signoff/rectifier.toml, its drc, lvs and pex on signoff/pending |
-| R14 | P for 1.0 V stalls at ss_0 and sizing alone may not reach -4 dBm | measured | sizing/results/p1v_study.md (`make p1v`): at V_DC = 1.0 V at ss_0 the channels' forward conduction takes 71% of the delivered power, set by gate drive (0.20 V over V_th for the NMOS, 0.30 V for the PMOS, at the peak of the current), reverse conduction about 1e-7; three attempts: own-gate NMOS with the tub bipolars -3.36 dBm, NMOS body at a third of the cell's DC -3.46 dBm (the best), NMOS twice as wide -2.66 dBm, against the base -2.87 dBm; the row stays unmet at ss_0; the sizing study's one-at-a-time moves of W and C_c moved p_1v at ss_0 by at most 0.004 dB for the better, and the row stays at -2.90 dBm for the chosen sizes |
+| R14 | P for 1.0 V stalls at ss_0 and sizing alone may not reach -4 dBm | measured | sizing/results/p1v_study.md (`make p1v`, 2026-12-23, every point under the valid-state rule): at V_DC = 1.0 V at ss_0 the channels' forward conduction takes 71% of the delivered power, set by gate drive (0.20 V over V_th for the NMOS, 0.30 V for the PMOS, at the peak of the current); three attempts: own-gate NMOS -3.36 dBm with the tub bipolars (-3.44 without, the worse counts), NMOS body at a third of the cell's DC -1.73 dBm, NMOS twice as wide -2.66 dBm, against the base -2.90 dBm; the best, a, is 0.64 dB short and its 1.0 V point holds cells n1, n3 and p1 reversed by about 0.05 V along the tag's path; the row stays unmet at ss_0; the sizing study's one-at-a-time moves of W and C_c are in sizing/results/size_rect.md |
 | R15 | one 1 dB step of available power moves delivered power by up to 5 dB, so crossings interpolated across it are coarse | fixed | pce953 bisects each crossing of 1.0 V and 25% and refines the peak until the bracket spans at most 0.25 dB delivered (benches/lib/pcesweep.tcl); test pce-sweep-synth; in the schematic runs of docs/budget.md (RF benches on the schematic) each 1 dB grid step moved delivered power by 1.23 to 3.68 dB (the grid points of the 11 corners' points tables, 2026-12-23) |
 | R16 | on thick-oxide devices the SB peer peaks above LDCF and its rail reaches 8 V | to build | rect_sb's schematic is written (rectifier/rect_sb.spice); peer953 and limit, and each block's lim_rail, are still to build |
 | R17 | a comparator on the rail swings it by volts | to build | lim_rail as a linear shunt regulator with a stated dominant pole and phase margin; rail_10dbm reads the largest instantaneous rail (locked text), on signoff/pending |
 | R18 | no bench starts cold at +10 dBm, and a dead "shunt on" state would stop a -15 dBm cold start | to build | stress with RF switched on from 0 V, and the limiter's start-up fault, come with lim_rail |
 | R20 | with one limiter in both blocks vlim_below_peer measures the limiter's slope | to build | one identical lim_rail, the row reported as built with the cores' figures beside it |
-| R21 | the own-gate NMOS forward-biases its pwell/NBL junction and its n+/pwell/NBL NPN, which no bench models | measured | attempt a of the p_1v study, scored with the tub PNP (the kit's pnpMPA scaled to the tub) and the n+/pwell/NBL NPN (sizing/p1v_npn.lib, a stated gain of 10) added: -3.36 dBm with them, -3.43 without, the worse reported; peak PCE falls from 59.1% to 45.9% with them (runs dt.ss_0, dtbj.ss_0 in sizing/results/p1v_study.md); not taken into the block |
+| R21 | the own-gate NMOS forward-biases its pwell/NBL junction and its n+/pwell/NBL NPN, which no bench models | measured | attempt a of the p_1v study, scored with the tub PNP (the kit's pnpMPA scaled to the tub) and the n+/pwell/NBL NPN (sizing/p1v_npn.lib, a stated gain of 10) added: -3.36 dBm with them, -3.44 without, the worse reported; peak PCE falls from 59.1% to 45.9% with them (runs dt.ss_0, dtbj.ss_0 of 2026-12-23 in sizing/results/p1v_study.md); not taken into the block |
 | R19 | the rail limiter brings npn13G2 onto a 4 V rail, and only the monitor held V_CE to 1.6 V | to build | locked row rectifier:spec:vce_10dbm (stress.vce_max_v at most 1.6 V) and lim_rail's drc, lvs and pex, listed in signoff/rectifier.toml and on signoff/pending until lim_rail and the stress bench exist |
 | R22 | N = 2 against 16 gives a trip sigma near 2% before resistor and mirror mismatch | fixed in part | N = 8 in `npn18_n8`; the generator refuses N under 8 naming R22 (test hbt-n-under); the trip's Monte Carlo waits for the monitor |
 | P1 | (found building the benches) ngspice takes any node named gnd as its ground, node 0, even a port of a subcircuit: the storage rail's midpoint, GND in the architecture, would be shorted to VSS in every simulation | fixed | the midpoint port is named VMID in rectifier/rect_ldcf.spice and rect_sb.spice; test pce-gnd-trap: a 1 kOhm divider through a subcircuit port draws 1 mA from 1 V when the port is gnd (its lower resistor shorted) and 0.5 mA when it is vmid |
 | R24 | coupling capacitors cut tenfold hardly move PCE against delivered power, so spec:pce_peak may not catch the fault | listed | the [[fault]] cc_tenfold (signoff/rectifier.toml, fails spec:pce_peak) and its pending row; the patch waits for the drawn rectifier; if the row can't see it, the entry stays listed with its figures and the reason, and neither the design nor the row changes |
 | R25 | one pair's gates on the wrong phase is caught only where the clean peak is lowest | listed | the [[fault]] entries gates_wrong_phase_pce and gates_wrong_phase_p1v and their pending rows; the faults check runs every corner; the patch waits for the drawn rectifier |
-| R26 | attempts a and b of the p_1v study scored states with a reversed cell | fixed | the valid-state rule in benches/lib/rf.tcl (rf::valid_point): every settled point reports its six cell steps; a point with a cell reversed anew at V_DC of 0.3 V or more is replaced by a run along the tag's path (RF on from 0 V, the EMF ramped over 160 periods within the run, then settled), whose state stands; at most two a corner; tests pce-valid-*; pce953, the sizing study and the p_1v study go through it; attempts a and b run again under it: @P1V@ |
+| R26 | attempts a and b of the p_1v study scored states with a reversed cell | fixed | the valid-state rule in benches/lib/rf.tcl (rf::valid_point): every settled point reports its six cell steps; a point with a cell reversed anew at V_DC of 0.3 V or more is replaced by a run along the tag's path (RF on from 0 V, the EMF ramped over 160 periods within the run, then settled), whose state stands; at most two a corner; tests pce-valid-*; pce953, the sizing study and the p_1v study go through it; attempts a and b run again under it: sizing/results/p1v_study.md (`make p1v`, 2026-12-23): a gives -3.36 dBm (dtbj.ss_0, the worse of -3.44 without the tub bipolars and -3.36 with them, as before the rule), b gives -1.73 dBm, 1.17 dB worse than the base's -2.90 dBm, so its earlier -3.46 dBm came from the reversed state; along the tag's path b's cell p1 runs reversed by 2.56 V at its 1.0 V point |
 | R27 | rdiv's `minutes = 0.01` timed out under load | fixed | every bench's `minutes` is at least five times its measured worst run and at least 1 (signoff/primitives.toml, signoff/rectifier.toml); the worst runs and the commands that measured them are in docs/budget.md, section "Bench guards" |
 | R28 | the full sweep on the extracted rectifier would cost about ten times the schematic | to build | the short form of pce953, guided by a committed schematic sweep, comes with the drawn rectifier (its own issue); on the schematic the full sweep now costs about 2 core-minutes a corner, 22.4 for the 11 corners (docs/budget.md) |
 | R29 | the benches' targets leave no room in CI's budget | to build | the budgets are measured when the extracted short form runs; docs/budget.md states that a 2-core machine would not fit |

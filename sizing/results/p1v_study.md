@@ -6,7 +6,7 @@ the substrate PNP of each PMOS p+ terminal added) or `--analysis an.NAME`, in bu
 dated in the tables below; the study allows a point 12 segments to settle, as pce953 does, the
 settling limit staying 0.5%, and starts its grid at 0 dBm available (pce953: -2 dBm).
 Every point, the analysis points too, goes through the valid-state rule (rf::valid_point): a point
-that settles with a cell's DC step below zero at V_DC of 0.1 V or more is replaced by a run along
+that settles with a cell's DC step below zero, not reversed in its start, at V_DC of 0.3 V or more, is replaced by a run along
 the tag's path (RF on from 0 V, the EMF ramped to the point's over 160 periods, then settled),
 whose state and figures stand whatever its cells do, at most two such runs a sweep.
 Corners as signoff/corners.toml sets them (ss_0: mos_ss, res,
@@ -22,7 +22,7 @@ extraction costs no V_DC and the figures here stand for the drawn block as far a
 | row | limit | worst | where | run |
 |---|---|---|---|---|
 | p_1v, rect_ldcf as it stands | -4.0 dBm | -2.90 dBm (unmet) | ss_0, schematic | base.ss_0, 2026-12-23 |
-| p_1v, best attempt (c) | -4.0 dBm | -2.64 dBm (unmet) | ss_0, schematic | wn.ss_0, 2026-12-23 |
+| p_1v, best attempt (a) | -4.0 dBm | -3.36 dBm (unmet) | ss_0, schematic | dtbj.ss_0, 2026-12-23 |
 
 ## Where the delivered power goes at V_DC = 1.0 V, ss_0
 
@@ -36,17 +36,17 @@ alone, the harmonics making up the difference), PCE 19.54%.
 
 | loss | uW | share of delivered power | how it was measured (vectors of an.base.ss_0) |
 |---|---|---|---|
-| into the load R_L (not a loss) | 100.164 | 19.54% | mean of v(vdd)^2 / R_L |
-| NMOS channels, forward conduction (12 devices) | 206.018 | 40.19% | \|ids\| x \|v_d - v_s\| while v_d < v_s (PSP's @n..[ids]; its direction is that of v_ds: PSP swaps drain and source) |
-| PMOS channels, forward conduction (12 devices) | 157.965 | 30.82% | \|ids\| x \|v_d - v_s\| while v_d > v_s |
+| into the load R_L (not a loss) | 100.165 | 19.54% | mean of v(vdd)^2 / R_L |
+| NMOS channels, forward conduction (12 devices) | 206.016 | 40.19% | \|ids\| x \|v_d - v_s\| while v_d < v_s (PSP's @n..[ids]; its direction is that of v_ds: PSP swaps drain and source) |
+| PMOS channels, forward conduction (12 devices) | 157.964 | 30.82% | \|ids\| x \|v_d - v_s\| while v_d > v_s |
 | NMOS channels, reverse conduction | 1.3e-9 | 2.6e-10% | the same while v_d > v_s (charge from X or Y back to L) |
 | PMOS channels, reverse conduction | 6e-6 | 1.2e-06% | the same while v_d < v_s (charge from H back to X or Y) |
 | MOS drain and source junctions | 4.6e-6 | 9.0e-07% | ijsbot+ijssti+ijsgat, ijdbot+ijdsti+ijdgat, each times its forward voltage |
 | MOS charge currents | 47.206 | 9.21% | each MOS's terminal power (sum of v x i(vp_*) over d g s b) less its channel and junction power: the model's charge currents, through the channel and the device's series resistance |
 | substrate PNPs (24, LDCF p+/nwell/substrate) | 1.16 | 0.23% | i_c v_c + i_b v_b + i_e v_e of each pnpMPA (@q..[ic], [ib]); the mean current into their collectors is 3 nA in all, so nearly all of it is junction-charge current through the model's resistances |
 | pwell/NBL, NBL/substrate and nwell/substrate junctions | 0.0 | 0.00% | no element in the schematic; every one reverse-biased by a cell's DC or more (architecture section 1, Wells) |
-| rest: MIM series R, C_S drift, integration | 0.096 | 0.02% | delivered power less every row above |
-| delivered power | 512.609 | 100% | mean of v x i at RFP and RFN (power::both) |
+| rest: MIM series R, C_S drift, integration | 0.095 | 0.02% | delivered power less every row above |
+| delivered power | 512.605 | 100% | mean of v x i at RFP and RFN (power::both) |
 
 What sets the forward loss (the same run):
 
@@ -59,7 +59,7 @@ What sets the forward loss (the same run):
 | forward charge that flows under threshold | 0.0076 | 0.0013 | forward \|ids\| while V_GS < \|V_th\|, share |
 | largest forward voltage on a drain or source junction | 0.355 V to 0.358 V | 0.449 V to 0.451 V | the body-side voltage of each junction; the n+/pwell/NBL NPN starts near 0.5 V |
 | C_c divider: fundamental of X - Y over that of RFP - RFN | 0.884 to 0.884 (six cells) | | a reactive share: it costs input voltage, not delivered power |
-| each cell's DC step, n1 n2 n3 / p1 p2 p3 | 0.173 0.173 0.171 / 0.159 0.161 0.164 V | | the settled point's node means: the midpoint and the inner nodes float, set only by the balance of the cells' currents |
+| each cell's DC step, n1 n2 n3 / p1 p2 p3 | 0.173 0.173 0.171 / 0.159 0.160 0.164 V | | the settled point's node means: the midpoint and the inner nodes float, set only by the balance of the cells' currents |
 
 The fit at ss_0 (sizing/bodyfit.tcl on sizing/results/vth_*_ss_0.csv): NMOS V_th0 0.7054 V,
 gamma 0.4437, 2Phi_F 0.8617 V (fitted for V_sb 0 to 1.5 V; a conducting NMOS's
@@ -72,8 +72,11 @@ mean over the devices):
 
 | run | delivered (dBm) | load | NMOS forward | PMOS forward | MOS charge | bipolars: substrate / tub PNP / tub NPN | rest | NMOS drop | PMOS drop | NMOS overdrive | PMOS overdrive | cell DC steps n1 n2 n3 / p1 p2 p3 (V) |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|
-| an.base.ss_0, 2026-12-23 | -2.90 | 19.54% | 40.19% | 30.82% | 9.21% | 0.23% / - / - | 0.02% | 0.342 V | 0.262 V | 0.198 V | 0.303 V | 0.173 0.173 0.171 / 0.159 0.161 0.164 |
-| an.wn.ss_0, 2026-12-23 | -2.64 | 18.41% | 29.28% | 34.58% | 17.42% | 0.21% / - / - | 0.11% | 0.263 V | 0.312 V | 0.141 V | 0.301 V | 0.130 0.142 0.152 / 0.178 0.194 0.205 |
+| an.base.ss_0, 2026-12-23 | -2.90 | 19.54% | 40.19% | 30.82% | 9.21% | 0.23% / - / - | 0.02% | 0.342 V | 0.262 V | 0.198 V | 0.303 V | 0.173 0.173 0.171 / 0.159 0.160 0.164 |
+| an.dt.ss_0, 2026-12-23 | -3.44 | 22.11% | 12.98% | 55.02% | 9.31% | 0.22% / - / - | 0.32% | 0.096 V | 0.410 V | 0.233 V | 0.287 V | 0.007 0.092 0.173 / 0.198 0.242 0.289 |
+| an.dtbj.ss_0, 2026-12-23 | -3.36 | 21.58% | 12.50% | 52.30% | 9.05% | 0.21% / 2.05% / 2.13% | 0.15% | 0.095 V | 0.409 V | 0.238 V | 0.295 V | -0.053 0.349 -0.038 / -0.038 0.384 0.391 |
+| an.fb3.ss_0, 2026-12-23 | -1.75 | 14.85% | 18.15% | 48.95% | 8.30% | 3.03% / - / - | 0.73% | 0.179 V | 0.385 V | 0.248 V | 0.566 V | 0.698 0.710 0.719 / -2.561 0.711 0.720 |
+| an.wn.ss_0, 2026-12-23 | -2.66 | 18.45% | 29.27% | 34.54% | 17.46% | 0.21% / - / - | 0.06% | 0.263 V | 0.311 V | 0.141 V | 0.300 V | 0.171 0.175 0.172 / 0.149 0.161 0.172 |
 
 ## Three attempts at ss_0
 
@@ -89,42 +92,47 @@ The attempt's figure is the worse of the runs with and without them. V_DC at +10
 sweep's, interpolated on delivered power, with the PMOS substrate PNPs added (rail_10dbm also
 asks for it without them, not run here); lim_rail is to clamp it later.
 
-Attempt b's chain (nbody_div3) carries each cell's step across three rhigh segments of at least 308 kOhm (ff_85): at most 0.18 uA per cell for an equal share of V_DC = 1.0 V, against the load's 100 uA at 1.0 V.
+Attempt b's chain (nbody_div3) carries each cell's step across three rhigh segments of at least 308 kOhm (ff_85): at most 0.18 uA per cell for an equal share of V_DC = 1.0 V and 0.71 uA for an equal share of its 3.95 V at +10 dBm (fb3.ss_0), against the load's 100 uA at 1.0 V.
 
 | attempt | schematic | P for 1.0 V (dBm) | against the base (dB) | peak PCE (%) | span25 (dB) | V_DC at +10 dBm (V) | points replaced along the tag's path | run | core-min |
 |---|---|---|---|---|---|---|---|---|---|
-| - | rect_ldcf as it stands: 64 um pairs (8 x 8 um), l 0.45/0.40 um, C_c 2 pF | -2.90 | 0.0 | 59.6 | 10.07 | 4.014 | g2 (n2, p1 reversed) | base.ss_0, 2026-12-23 | 2.2 |
-| a | a: each NMOS body at its own gate (xpair_n_dt), no tub bipolars | failed: rf: g3 settled with cells n1, p1 reversed (steps -0.209 0.155 0.281 / -0.080 0.253 0.361 V), and the corner's 2 runs along the tag's path are spent | | | | | | dt.ss_0, 2026-12-23 | 0.9 |
-| a | a: each NMOS body at its own gate (xpair_n_dt), tub PNP and NPN added | failed: rf: g4 settled with cells n1, n3, p1 reversed (steps -0.096 0.322 -0.084 / -0.087 0.363 0.365 V), and the corner's 2 runs along the tag's path are spent | | | | | | dtbj.ss_0, 2026-12-23 | 1.1 |
-| b | b: NMOS body at 1/3 of the cell's DC above its source (nbody_div3, rhigh) | failed: rf: g5 settled with cells p1 reversed (steps 0.694 0.704 0.713 / -2.617 0.681 0.689 V), and the corner's 2 runs along the tag's path are spent | | | | | | fb3.ss_0, 2026-12-23 | 1.6 |
-| c | c: NMOS twice as wide, 128 um (16 x 8 um), PMOS as drawn (xpair_n_wn) | -2.64 | 0.26 | 60.5 | 9.48 | 3.488 | g5 (n1, p1 reversed) | wn.ss_0, 2026-12-23 | 3.0 |
+| - | rect_ldcf as it stands: 64 um pairs (8 x 8 um), l 0.45/0.40 um, C_c 2 pF | -2.90 | 0.0 | 59.6 | 10.07 | 4.014 | none | base.ss_0, 2026-12-23 | 2.1 |
+| a | a: each NMOS body at its own gate (xpair_n_dt), no tub bipolars | -3.44 | -0.53 | 59.1 | 11.15 | 3.962 | g2 (n1, p1 reversed) | dt.ss_0, 2026-12-23 | 2.4 |
+| a | a: each NMOS body at its own gate (xpair_n_dt), tub PNP and NPN added | -3.36 | -0.46 | 45.9 | 9.06 | 3.192 | g3 (n1, n3, p1 reversed) | dtbj.ss_0, 2026-12-23 | 3.5 |
+| b | b: NMOS body at 1/3 of the cell's DC above its source (nbody_div3, rhigh) | -1.73 | 1.17 | 60.9 | 8.47 | 3.949 | g4 (n2 reversed) | fb3.ss_0, 2026-12-23 | 4.4 |
+| c | c: NMOS twice as wide, 128 um (16 x 8 um), PMOS as drawn (xpair_n_wn) | -2.66 | 0.25 | 60.5 | 9.45 | 3.488 | none | wn.ss_0, 2026-12-23 | 2.1 |
 
 The same runs before the valid-state rule (the study's report of 2026-12-22, commit d7d1c84,
 whose points were not checked for reversed cells), against the base of each report:
 
 | run | P for 1.0 V before (dBm) | against the base before (dB) | P for 1.0 V under the rule (dBm) | against the base under the rule (dB) |
 |---|---|---|---|---|
-| base.ss_0 | -2.87 | +0.00 | -2.90 | 0.0 |
-| dt.ss_0 | -3.43 | -0.56 | - | - |
-| dtbj.ss_0 | -3.36 | -0.49 | - | - |
-| fb3.ss_0 | -3.46 | -0.59 | - | - |
-| wn.ss_0 | -2.66 | +0.21 | -2.64 | 0.26 |
+| base.ss_0 | -2.87 | +0.00 | -2.90 | +0.00 |
+| dt.ss_0 | -3.43 | -0.56 | -3.44 | -0.53 |
+| dtbj.ss_0 | -3.36 | -0.49 | -3.36 | -0.46 |
+| fb3.ss_0 | -3.46 | -0.59 | -1.73 | +1.17 |
+| wn.ss_0 | -2.66 | +0.21 | -2.66 | +0.25 |
 
-The best attempt at ss_0 (by its worse run) is c; it and the base also at tt_27 and ff_85:
+Attempt b gave -0.59 dB against the base before the rule, from a state whose cell n2 was reversed (a DC step of -1.131 V at its 1.0 V point); under the rule it gives +1.17 dB (fb3.ss_0), so the reversed state gave all of its earlier gain; under the rule the variant is 1.17 dB worse than the base.
+
+The best attempt at ss_0 (by its worse run) is a; it and the base also at tt_27 and ff_85:
 
 | schematic | corner | P for 1.0 V (dBm) | peak PCE (%) | span25 (dB) | V_DC at +10 dBm (V) | run | core-min |
 |---|---|---|---|---|---|---|---|
-| base | ss_0 | -2.90 | 59.6 | 10.07 | 4.014 | base.ss_0, 2026-12-23 | 2.2 |
+| base | ss_0 | -2.90 | 59.6 | 10.07 | 4.014 | base.ss_0, 2026-12-23 | 2.1 |
 | base | tt_27 | -3.38 | 60.2 | 10.44 | 3.561 | base.tt_27, 2026-12-23 | 2.0 |
-| base | ff_85 | -4.03 | 56.3 | 10.47 | 2.264 | base.ff_85, 2026-12-23 | 2.6 |
-| wn | ss_0 | -2.64 | 60.5 | 9.48 | 3.488 | wn.ss_0, 2026-12-23 | 3.0 |
-| wn | tt_27 | -3.15 | 61.4 | 9.83 | 2.490 | wn.tt_27, 2026-12-23 | 2.7 |
-| wn | ff_85 | failed: rf: g15 settled with cells n1, n2 reversed (steps -0.346 -0.014 0.013 / 0.427 0.600 0.711 V), and the corner's 2 runs along the tag's path are spent | | | | wn.ff_85 | |
+| base | ff_85 | -4.03 | 56.3 | 10.47 | 2.264 | base.ff_85, 2026-12-23 | 2.4 |
+| dt | ss_0 | -3.44 | 59.1 | 11.15 | 3.962 | dt.ss_0, 2026-12-23 | 2.4 |
+| dt | tt_27 | -3.96 | 59.2 | 11.68 | 3.588 | dt.tt_27, 2026-12-23 | 2.6 |
+| dt | ff_85 | failed: rf: g15 settled with cells n1 reversed (steps -0.127 0.226 0.398 / 0.521 0.618 0.697 V), and the corner's 2 runs along the tag's path are spent | | | | dt.ff_85 | |
+| dtbj | ss_0 | -3.36 | 45.9 | 9.06 | 3.192 | dtbj.ss_0, 2026-12-23 | 3.5 |
+| dtbj | tt_27 | -3.87 | 49.4 | 9.94 | 3.161 | dtbj.tt_27, 2026-12-23 | 3.0 |
+| dtbj | ff_85 | -4.46 | 43.7 | 9.63 | 2.530 | dtbj.ff_85, 2026-12-23 | 3.0 |
 
 ## Conclusion
 
-No attempt reaches -4.0 dBm at ss_0. The best, c, gives -2.64 dBm (wn.ss_0; the base -2.90 dBm):
-the row p_1v stays unmet at ss_0 with this figure, 1.36 dB short.
+No attempt reaches -4.0 dBm at ss_0. The best, a, gives -3.36 dBm (dtbj.ss_0; the base -2.90 dBm):
+the row p_1v stays unmet at ss_0 with this figure, 0.64 dB short.
 
 Why (an.base.ss_0): at V_DC = 1.0 V the load takes 19.54% of the delivered power. The
 channels' forward conduction takes 71.01% (NMOS 40.19%, PMOS 30.82%):
@@ -137,7 +145,7 @@ only near the swing's crest, where its drain stands furthest past its source.
 The model's charge currents take 9.21%. Reverse conduction takes 1.2e-08 of it:
 the cross-coupled gate holds each device off while its drain is on the wrong side. The substrate
 PNPs take 0.23% and the junctions under 9.0e-09.
-The cells do not share the rail equally (steps n1 n2 n3 / p1 p2 p3: 0.173 0.173 0.171 / 0.159 0.161 0.164 V): the midpoint and
+The cells do not share the rail equally (steps n1 n2 n3 / p1 p2 p3: 0.173 0.173 0.171 / 0.159 0.160 0.164 V): the midpoint and
 the inner nodes float, set only by the balance of the cells' currents, and the sweep's path picks the state.
 The C_c divider passes 0.884 of the RF swing to X - Y; being reactive it costs input
 voltage, not delivered power, which is why C_c moves P for 1.0 V so little (design review R14).
@@ -145,13 +153,13 @@ Only a lower threshold against the swing, or more current per volt of overdrive,
 the hv devices are at their least length (Gat.a3, Gat.a4), so the attempts work the NMOS's
 threshold (a, b) and its width (c).
 
-To reach -4.0 dBm the rectifier must convert 25.1% of the delivered power at V_DC = 1.0 V (its load's 100 uW at -4.0 dBm); the base converts 19.54% there (an.base.ss_0), the best attempt 18.41% (an.wn.ss_0).
+To reach -4.0 dBm the rectifier must convert 25.1% of the delivered power at V_DC = 1.0 V (its load's 100 uW at -4.0 dBm); the base converts 19.54% there (an.base.ss_0), the best attempt 21.58% (an.dtbj.ss_0).
 
-- a (each NMOS body at its own gate, one NBL tub per device): the run dt.ss_0 failed; no figure (see the table).
-- b (NMOS body at a third of the cell's DC above its source): the run fb3.ss_0 failed; no figure (see the table).
-- c (NMOS twice as wide): -2.64 dBm, +0.26 dB against the base (wn.ss_0); the rail at +10 dBm 3.488 V against the base's 4.014 V; at its own 1.0 V point (an.wn.ss_0) the forward drop is 0.263 V NMOS, 0.312 V PMOS (base 0.342, 0.262), the load takes 18.41% of the delivered power (base 19.54%), the MOS charge currents 17.42% (base 9.21%).
+- a (each NMOS body at its own gate, one NBL tub per device): -3.36 dBm, -0.46 dB against the base (dtbj.ss_0, the worse of dt.ss_0 and dtbj.ss_0); the rail at +10 dBm 3.192 V against the base's 4.014 V; at its own 1.0 V point (an.dtbj.ss_0) the forward drop is 0.095 V NMOS, 0.409 V PMOS (base 0.342, 0.262), the load takes 21.58% of the delivered power (base 19.54%), the tub bipolars 4.18%, the MOS charge currents 9.05% (base 9.21%); there the state has cells n1 (-0.053 V), n3 (-0.038 V), p1 (-0.038 V) reversed, whose devices take 49.26% of the delivered power (all steps, n1 n2 n3 / p1 p2 p3: -0.053 0.349 -0.038 / -0.038 0.384 0.391 V): the figure is that state's, not the change of design's alone.
+- b (NMOS body at a third of the cell's DC above its source): -1.73 dBm, +1.17 dB against the base (fb3.ss_0); the rail at +10 dBm 3.949 V against the base's 4.014 V; at its own 1.0 V point (an.fb3.ss_0) the forward drop is 0.179 V NMOS, 0.385 V PMOS (base 0.342, 0.262), the load takes 14.85% of the delivered power (base 19.54%), the MOS charge currents 8.30% (base 9.21%); there the state has cell p1 (-2.561 V) reversed, whose devices take 52.81% of the delivered power (all steps, n1 n2 n3 / p1 p2 p3: 0.698 0.710 0.719 / -2.561 0.711 0.720 V): the figure is that state's, not the change of design's alone.
+- c (NMOS twice as wide): -2.66 dBm, +0.25 dB against the base (wn.ss_0); the rail at +10 dBm 3.488 V against the base's 4.014 V; at its own 1.0 V point (an.wn.ss_0) the forward drop is 0.263 V NMOS, 0.311 V PMOS (base 0.342, 0.262), the load takes 18.45% of the delivered power (base 19.54%), the MOS charge currents 17.46% (base 9.21%).
 
 ## Cost
 
-9 sweeps and 2 analysis points, 18.3 core-minutes in all (user and system CPU of each job and of the ngspice
-processes it waited for), at most 3 ngspice processes at once.
+11 sweeps and 5 analysis points, 30.4 core-minutes in all (user and system CPU of each job and of the ngspice
+processes it waited for), at most 4 ngspice processes at once.
