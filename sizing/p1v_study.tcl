@@ -718,7 +718,7 @@ proc ::p1v::report {results ans order} {
         "dated in the tables below; the study allows a point 12 segments to settle, as pce953 does, the" \
         "settling limit staying 0.5%, and starts its grid at 0 dBm available (pce953: -2 dBm)." \
         "Every point, the analysis points too, goes through the valid-state rule (rf::valid_point): a point" \
-        "that settles with a cell's DC step below zero, not reversed in its start, at V_DC of 0.3 V or more, is replaced by a run along" \
+        "that settles with a cell's DC step below -10 mV, not reversed in its start, at V_DC of 0.3 V or more, is replaced by a run along" \
         "the tag's path (RF on from 0 V, the EMF ramped to the point's over 160 periods, then settled)," \
         "whose state and figures stand whatever its cells do, at most two such runs a sweep." \
         "Corners as signoff/corners.toml sets them (ss_0: mos_ss, res," \

@@ -272,6 +272,10 @@ test pce-valid-floor "a reversed cell at V_DC just under 0.3 V stands (leakage s
     unstub_point
 } -result {0 0 1 1}
 
+test pce-valid-tolerance "a step just past -10 mV is reversed; one at -10 mV or over is not" -body {
+    list [rf::reversed {n1 -0.0101 n2 0.2}] [rf::reversed {n1 -0.01 n2 0.2}] [rf::reversed {n1 -0.003 n2 0.2}]
+} -result {n1 {} {}}
+
 test pce-valid-order "steps of 0.11 V and -0.02 V, in both orders: only the -0.02 V cell is reversed" -body {
     list [rf::reversed [rf::cell_steps {c 0.11 d 0.09} {{n1 0 c} {n2 c d}}]] \
          [rf::reversed [rf::cell_steps {c -0.02 d 0.09} {{n1 0 c} {n2 c d}}]] \

@@ -308,10 +308,12 @@ proc rf::cell_steps {state cells} {
     return $out
 }
 
-# The cells whose step is below zero
+# The cells whose step is below zero by more than 10 mV. A cell within 10 mV of zero carries no
+# charge either way: at ss_85 one candidate's n1 went from +2 mV to -3 mV between neighbouring
+# points while the midpoint sank.
 proc rf::reversed {steps} {
     set out {}
-    dict for {name v} $steps { if {$v < 0} { lappend out $name } }
+    dict for {name v} $steps { if {$v < -0.01} { lappend out $name } }
     return $out
 }
 
