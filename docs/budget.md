@@ -89,13 +89,15 @@ Before R12 the extracted pair (4 fingers of 16 um, commit ab6fa8c) held 20 MOS, 
 ## RF benches on the schematic (design review R7)
 
 What was run: `signoff sim signoff/rectifier.toml pce953 --schematic` on 2026-12-23, from the
-project root, with the benches/lib of commit "valid states: cells judged from 0.3 V of V_DC"
+project root, with the benches/lib of commit "valid states: a cell is reversed past -10 mV"
 (the RF point of benches/lib/rf.tcl: 20 steps a period, segments of 160 periods restarted from
 the extrapolated state, at most 12 a point, settle limit 0.5%, every point under the valid-state
 rule), on this machine with `nproc` = 8; signoff ran eight corners at a time, each ngspice
 process on one thread. rect_ldcf is not drawn yet, so these are schematic runs (64 um pairs in
-8 fingers, C_c 2.0 pF, C_S halves 8.0 pF). The whole run took 22.4 core-minutes of user time
-(1343.5 s, GNU `time -v` on the signoff command) and 4 min 38 s of wall time for 11 corners.
+8 fingers, C_c 2.0 pF, C_S halves 8.0 pF). The whole run took 26.5 core-minutes of user time
+(1587.1 s, GNU `time -v` on the signoff command) and 5 min 40 s of wall time for 11 corners. The
+same sweeps one commit earlier gave the same figures and points in 22.4 core-minutes, its worst
+corner 163 s against 208 s here: the machine's load moves a run by about a quarter.
 
 A corner's time is the wall time from its run folder's netlist to its points table, one
 single-threaded process. "Replaced" counts the points that settled with a cell reversed anew at
@@ -103,21 +105,21 @@ V_DC of 0.3 V or more and were run again along the tag's path; the bound is two 
 
 | corner | wall s | points | segments | RF periods | replaced | pce_peak % | p1v dBm | span25 dB | pdel_err % | pout_err % |
 |---|---|---|---|---|---|---|---|---|---|---|
-| tt_27 | 113 | 30 | 57 | 9920 | 0 | 60.20 | -3.38 | 10.44 | 3.12 | 0.019 |
-| tt_0 | 114 | 32 | 58 | 10080 | 0 | 63.00 | -3.29 | 10.93 | 3.42 | 0.040 |
-| tt_85 | 112 | 29 | 54 | 9280 | 1 | 52.31 | -3.58 | 9.32 | 2.68 | 0.004 |
-| ss_0 | 118 | 31 | 58 | 10400 | 0 | 59.59 | -2.90 | 10.07 | 3.37 | 0.185 |
-| ss_85 | 151 | 32 | 70 | 12800 | 1 | 48.17 | -3.17 | 8.25 | 2.77 | 0.012 |
-| ff_0 | 115 | 30 | 56 | 10080 | 0 | 66.01 | -3.72 | 11.98 | 3.73 | 0.006 |
-| ff_85 | 114 | 29 | 53 | 9440 | 1 | 56.34 | -4.03 | 10.47 | 2.65 | 0.005 |
-| sf_0 | 118 | 31 | 59 | 10400 | 0 | 61.76 | -3.19 | 10.97 | 3.51 | 0.060 |
-| sf_85 | 116 | 30 | 57 | 10240 | 0 | 50.99 | -3.45 | 9.28 | 2.78 | 0.007 |
-| fs_0 | 137 | 30 | 56 | 11200 | 1 | 63.93 | -3.33 | 10.84 | 3.42 | 0.132 |
-| fs_85 | 163 | 30 | 62 | 11680 | 2 | 52.51 | -3.68 | 9.15 | 2.65 | 0.004 |
+| tt_27 | 125 | 30 | 57 | 9920 | 0 | 60.20 | -3.38 | 10.44 | 3.12 | 0.019 |
+| tt_0 | 129 | 32 | 58 | 10080 | 0 | 63.00 | -3.29 | 10.93 | 3.42 | 0.040 |
+| tt_85 | 130 | 29 | 54 | 9280 | 1 | 52.31 | -3.58 | 9.32 | 2.68 | 0.004 |
+| ss_0 | 133 | 31 | 58 | 10400 | 0 | 59.59 | -2.90 | 10.07 | 3.37 | 0.185 |
+| ss_85 | 179 | 32 | 70 | 12800 | 1 | 48.17 | -3.17 | 8.25 | 2.77 | 0.012 |
+| ff_0 | 131 | 30 | 56 | 10080 | 0 | 66.01 | -3.72 | 11.98 | 3.73 | 0.006 |
+| ff_85 | 135 | 29 | 53 | 9440 | 1 | 56.34 | -4.03 | 10.47 | 2.65 | 0.005 |
+| sf_0 | 134 | 31 | 59 | 10400 | 0 | 61.76 | -3.19 | 10.97 | 3.51 | 0.060 |
+| sf_85 | 147 | 30 | 57 | 10240 | 0 | 50.99 | -3.45 | 9.28 | 2.78 | 0.007 |
+| fs_0 | 168 | 30 | 56 | 11200 | 1 | 63.93 | -3.33 | 10.84 | 3.42 | 0.132 |
+| fs_85 | 208 | 30 | 62 | 11680 | 2 | 52.51 | -3.68 | 9.15 | 2.65 | 0.004 |
 
-- pce953: about 2 core-minutes a corner on the schematic, 22.4 for the 11; the earlier bench
-  (commit 6e38b9a) took 38.8, because its low-end points now settle under the 0.1 V floor by
-  their move alone. The extracted block will cost about ten times as much a period (section
+- pce953: about 2.4 core-minutes a corner on the schematic, 26.5 for the 11; the bench before
+  the valid-state rule (commit 6e38b9a) took 38.8, because the low-end points now settle under
+  the 0.1 V floor by their move alone. The extracted block will cost about ten times as much a period (section
   above), which is what the short form must answer.
 - Six points were run again along the tag's path. The five at the top of the range at 85 C
   (tt_85, ss_85, ff_85, fs_85 twice) gave the cell steps of the settled start they replaced
@@ -151,7 +153,7 @@ a bench at once, as signoff starts them, on 2026-12-23 with `nproc` = 8:
 | npn18 | 11 corners | 0.81 | ss_85 | 1 |
 | rdiv | 11 corners | 0.33 | sf_85 | 1 |
 | source | 11 corners (schematic) | 0.28 | fs_0 | 1 |
-| pce953 | 11 corners (schematic) | 163 | fs_85 | 14 |
+| pce953 | 11 corners (schematic) | 208 | fs_85 | 18 |
 
 pce953's worst run comes from the table above. Its guard follows the schematic run until the
 block is drawn: the extracted netlist costs about ten times as much, and its short form must set

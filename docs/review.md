@@ -36,7 +36,7 @@ build it. A row names a run only where that run was made.
 | R25 | one pair's gates on the wrong phase is caught only where the clean peak is lowest | listed | the [[fault]] entries gates_wrong_phase_pce and gates_wrong_phase_p1v and their pending rows; the faults check runs every corner; the patch waits for the drawn rectifier |
 | R26 | attempts a and b of the p_1v study scored states with a reversed cell | fixed | the valid-state rule in benches/lib/rf.tcl (rf::valid_point): every settled point reports its six cell steps; a point with a cell reversed anew at V_DC of 0.3 V or more is replaced by a run along the tag's path (RF on from 0 V, the EMF ramped over 160 periods within the run, then settled), whose state stands; at most two a corner; tests pce-valid-*; pce953, the sizing study and the p_1v study go through it; attempts a and b run again under it: sizing/results/p1v_study.md (`make p1v`, 2026-12-23): a gives -3.36 dBm (dtbj.ss_0, the worse of -3.44 without the tub bipolars and -3.36 with them, as before the rule), b gives -1.73 dBm, 1.17 dB worse than the base's -2.90 dBm, so its earlier -3.46 dBm came from the reversed state; along the tag's path b's cell p1 runs reversed by 2.56 V at its 1.0 V point |
 | R27 | rdiv's `minutes = 0.01` timed out under load | fixed | every bench's `minutes` is at least five times its measured worst run and at least 1 (signoff/primitives.toml, signoff/rectifier.toml); the worst runs and the commands that measured them are in docs/budget.md, section "Bench guards" |
-| R28 | the full sweep on the extracted rectifier would cost about ten times the schematic | to build | the short form of pce953, guided by a committed schematic sweep, comes with the drawn rectifier (its own issue); on the schematic the full sweep now costs about 2 core-minutes a corner, 22.4 for the 11 corners (docs/budget.md) |
+| R28 | the full sweep on the extracted rectifier would cost about ten times the schematic | to build | the short form of pce953, guided by a committed schematic sweep, comes with the drawn rectifier (its own issue); on the schematic the full sweep now costs about 2.4 core-minutes a corner, 26.5 for the 11 corners (docs/budget.md) |
 | R29 | the benches' targets leave no room in CI's budget | to build | the budgets are measured when the extracted short form runs; docs/budget.md states that a 2-core machine would not fit |
 | R30 | a short settle window passes a drift that the midpoint's time constant hides | built for the full sweep | a point settles only when V_DC's extrapolation to zero drift (Aitken over three windows a quarter of the segment apart, 40 to 160 periods) leaves under 0.5% to come, the segment doubling while the approach is too slow to extrapolate, and the midpoint restarted where its drift is zero (rf::point; tests pce-settled, pce-point-*, pce-aitken, pce-mid-*); under 0.1 V of V_DC, where the block does not rectify, only the move over the last tenth counts (pce-settled-floor); the short form's check with a stale guide comes with the short form |
 | R31 | a really reversed cell makes every point rerun until a time-out | built in part | a run along the tag's path stands whatever its cells do, and a point whose reversed cells were already reversed in its start stands without a rerun (pce-valid-inherited), so a reversed block is measured; the runs are bounded at two a corner, a third fails the run at once (pce-valid-third); a crossing outside the range printed as the range's end comes with the short form |
