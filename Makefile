@@ -15,10 +15,17 @@ CONFIGS := primitives rectifier monitor
 .PHONY: all layout isoring signoff sizing size-study p1v test suite clean
 all: layout signoff
 
-layout: $(CELLS:%=build/mag/%.mag)
+# the blocks, from the primitives' views: rectifier/NAME.tcl draws build/mag/NAME.mag
+BLOCKS  := rect_ldcf rect_sb
+
+layout: $(CELLS:%=build/mag/%.mag) $(BLOCKS:%=build/mag/%.mag)
 
 build/mag/%.mag: cells/%.tcl cells/sizes.tcl $(LIB)
 	@mkdir -p build/mag
+	IMPKIT_DRIVER=$< $(MAGIC) impkit/drive.tcl > build/mag/$*.out 2>&1 || { cat build/mag/$*.out; exit 1; }
+
+$(BLOCKS:%=build/mag/%.mag): build/mag/%.mag: rectifier/%.tcl rectifier/block.tcl rectifier/cc_volts.tcl \
+		$(CELLS:%=build/mag/%.mag) $(LIB)
 	IMPKIT_DRIVER=$< $(MAGIC) impkit/drive.tcl > build/mag/$*.out 2>&1 || { cat build/mag/$*.out; exit 1; }
 
 # NBL-isolated tubs: every NBL region closed by an nwell ring tied to one net, read from the

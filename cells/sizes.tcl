@@ -5,8 +5,9 @@
 # centroid.
 # niso_casc, a cascode of the monitor, carries tens of uA: 2 fingers of 2 um.
 # MIM arrays: square cap_cmim units of one size, 12.86 um, each 250.13 fF by the kit's formula
-# (1.5 fF/um2 x w l + 40 aF/um of perimeter), so cmim_cc (C_c) is 8 units, 2.001 pF, and
-# cmim_cs (one half of C_S) is 32 units, 8.004 pF; C_c moves in steps of one unit.
+# (1.5 fF/um2 x w l + 40 aF/um of perimeter), so cmim_cc (C_c) is 4 units, 1.001 pF; cmim_ccs,
+# 8 units, 2.001 pF, is one unit of a stacked C_c (two in series, 1.001 pF); cmim_cs (one half
+# of C_S) is 32 units, 8.004 pF.
 # Dividers of equal segments (impkit::rdiv), n segments with a dummy at each end.
 # rdiv_rhigh_trip: 28 rhigh segments of 0.5 x 145 um, about 470 kOhm each at tt_27 and 308 kOhm
 # at ff_85 (the kit's bcs sheet and its -2300 ppm/K), so the divider is 8.6 MOhm or more and
@@ -25,6 +26,7 @@ set impkit_sizes {
     rdiv_rhigh_trip {type rhigh w 0.50 l 145.0 n 28 space 0.48}
     rdiv_rppd_ptat  {type rppd w 1.00 l 77.5 n 8 space 0.48}
     niso_casc    {type n w 2.0 l 0.45 nf 2}
-    cmim_cc      {rows 2 cols 4 w 12.86 l 12.86}
+    cmim_cc      {rows 2 cols 2 w 12.86 l 12.86}
+    cmim_ccs     {rows 4 cols 2 w 12.86 l 12.86}
     cmim_cs      {rows 4 cols 8 w 12.86 l 12.86}
 }

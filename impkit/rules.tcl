@@ -22,6 +22,12 @@ namespace eval impkit {
         MIM.a   1.14  MIM.b   0.60  MIM.c   0.60  MIM.f   1.30  MIM.g   5625.0 \
         TM1.a   1.64 \
         M1.e    0.22  M2.e    0.24  M3.c1   0.05  M3.e    0.24  V2.a    0.19 \
+        M3.a    0.20  M3.b    0.21  M4.a    0.20  M4.b    0.21  M5.a    0.20  M5.b    0.21 \
+        M1.f    0.60  M2.f    0.60  M3.f    0.60  M4.f    0.60  M5.f    0.60 \
+        V2.b    0.22  V3.a    0.19  V3.b    0.22  V4.a    0.19  V4.b    0.22 \
+        TV1.a   0.42  TV1.b   0.42  TV1.c   0.10  TV1.d   0.42 \
+        TV2.a   0.90  TV2.b   1.06  TV2.c   0.50  TV2.d   0.50 \
+        TM1.b   1.64  TM2.a   2.00  TM2.b   2.00  MIM.d   0.36  MIM.i   0.81 \
         npnG2.e 0.27 \
         LU.a    20.0 ]
 }

@@ -13,6 +13,7 @@
 .include ../cells/xpair_n_rect.spice
 .include ../cells/xpair_p_rect.spice
 .include ../cells/cmim_cc.spice
+.include ../cells/cmim_ccs.spice
 .include ../cells/cmim_cs.spice
 
 .subckt rect_sb RFP RFN VDD VMID VSS
@@ -22,13 +23,17 @@ XCY_p1 Y_p1 RFN cmim_cc
 XMN_p1 X_p1 Y_p1 VMID VMID A VSS xpair_n_rect
 XMP_p1 X_p1 Y_p1 A A xpair_p_rect
 * cell p2: L = A, H = B
-XCX_p2 X_p2 RFP cmim_cc
-XCY_p2 Y_p2 RFN cmim_cc
+XCXA_p2 X_p2 MX_p2 cmim_ccs
+XCXB_p2 MX_p2 RFP cmim_ccs
+XCYA_p2 Y_p2 MY_p2 cmim_ccs
+XCYB_p2 MY_p2 RFN cmim_ccs
 XMN_p2 X_p2 Y_p2 A A B VSS xpair_n_rect
 XMP_p2 X_p2 Y_p2 B B xpair_p_rect
 * cell p3: L = B, H = VDD
-XCX_p3 X_p3 RFP cmim_cc
-XCY_p3 Y_p3 RFN cmim_cc
+XCXA_p3 X_p3 MX_p3 cmim_ccs
+XCXB_p3 MX_p3 RFP cmim_ccs
+XCYA_p3 Y_p3 MY_p3 cmim_ccs
+XCYB_p3 MY_p3 RFN cmim_ccs
 XMN_p3 X_p3 Y_p3 B B VDD VSS xpair_n_rect
 XMP_p3 X_p3 Y_p3 VDD VDD xpair_p_rect
 * cell n1: L = VSS, H = C

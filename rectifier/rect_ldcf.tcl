@@ -1,0 +1,3 @@
+# rect_ldcf layout
+source [file join [pwd] rectifier block.tcl]
+rect_block rect_ldcf ldcf
