@@ -139,6 +139,25 @@ proc ::rectsize::cmim_cc_text {n} {
     return [join $lines \n]\n
 }
 
+# The schematic of cmim_ccs, one unit of a stacked C_c, with n units, as cells/cmim_ccs.spice
+# writes it.
+proc ::rectsize::cmim_ccs_text {n} {
+    variable cc_unit_um
+    grid_of $n
+    set u [fmt_um $cc_unit_um]
+    set lines [list \
+        "* cmim_ccs: one unit of a stacked coupling capacitor, written apart from the layout. Two in" \
+        "* series make a C_c whose node stands over 3.3 V against VSS (architecture section 1)." \
+        "* Equal cap_cmim units in parallel, top plates (TopMetal1) PLUS, bottom plates (Metal5) MINUS." \
+        [format "* %d units of %s x %s um, %.2f fF each by the kit's formula: %.3f pF." $n $u $u \
+             [expr {[cc_unit_f] * 1e15}] [expr {$n * [cc_unit_f] * 1e12}]] \
+        "* Sizes match cells/sizes.tcl." \
+        ".subckt cmim_ccs PLUS MINUS"]
+    for {set k 1} {$k <= $n} {incr k} { lappend lines "XC$k PLUS MINUS cap_cmim w=${u}u l=${u}u" }
+    lappend lines .ends
+    return [join $lines \n]\n
+}
+
 # The text of a file with its .include lines taken out (the netlist a bench reads holds every
 # subcircuit itself, as signoff's netlists do).
 proc ::rectsize::no_includes {text} {
@@ -155,6 +174,8 @@ proc ::rectsize::dut_text {cand {root ""}} {
     lappend parts [xpair_text [slurp $root/cells/xpair_n_rect.spice] [dict get $cand wn] [dict get $cand nf_n]]
     lappend parts [xpair_text [slurp $root/cells/xpair_p_rect.spice] [dict get $cand wp] [dict get $cand nf_p]]
     lappend parts [cmim_cc_text [dict get $cand units]]
+    # a stacked C_c is two units in series, each twice the candidate's C_c
+    lappend parts [cmim_ccs_text [expr {2 * [dict get $cand units]}]]
     lappend parts [slurp $root/cells/cmim_cs.spice]
     lappend parts [no_includes [slurp $root/rectifier/rect_ldcf.spice]]
     return [join $parts \n]\n
@@ -310,24 +331,35 @@ proc ::rectsize::scores {rowsl lim want {loss 0.0}} {
     return $out
 }
 
-# The chosen candidate: of the complete ones, the largest least margin; one within tie_db of
-# the largest, earlier in the order, is kept instead. A failed candidate is never chosen; none
-# complete is an error; so is a partial candidate whose bound lies over the chosen one's least
-# margin by more than tie_db (the search stopped before it could rule that candidate out).
+# The chosen candidate: of the complete ones within tie_db of the largest least margin, the one
+# with the fewest C_c units (the MIM arrays are most of the block's area), then the narrowest
+# pairs, then the earliest. A failed candidate is never chosen; none complete is an error; so
+# is a partial candidate whose bound lies over the largest least margin by more than tie_db (the
+# search stopped before it could rule that candidate out).
 proc ::rectsize::choose {sc} {
     variable tie_db
-    set best ""; set bl ""
+    set top ""
     dict for {n s} $sc {
         if {[dict get $s state] ne "complete"} continue
         set l [dict get $s least]
         if {![isnum $l]} { error "rectsize: candidate $n is complete without a margin" }
-        if {$best eq "" || $l > $bl + $tie_db} { set best $n; set bl $l }
+        if {$top eq "" || $l > $top} { set top $l }
     }
-    if {$best eq ""} { error "rectsize: no candidate ran at every corner without a failure" }
+    if {$top eq ""} { error "rectsize: no candidate ran at every corner without a failure" }
+    set best ""; set bkey ""
     dict for {n s} $sc {
-        if {[dict get $s state] eq "partial" && [dict get $s least] ne "" && [dict get $s least] > $bl + $tie_db} {
-            error [format "rectsize: candidate %s bounds at %.3f dB over the chosen %s's %.3f dB but did not run at every corner" \
-                       $n [dict get $s least] $best $bl]
+        if {[dict get $s state] ne "complete" || [dict get $s least] < $top - $tie_db} continue
+        set z [dict get $s sizes]
+        set key [list [dict get $z cc_units] [expr {[dict get $z wn_um] + [dict get $z wp_um]}]]
+        if {$best eq "" || [lindex $key 0] < [lindex $bkey 0] ||
+            ([lindex $key 0] == [lindex $bkey 0] && [lindex $key 1] < [lindex $bkey 1])} {
+            set best $n; set bkey $key
+        }
+    }
+    dict for {n s} $sc {
+        if {[dict get $s state] eq "partial" && [dict get $s least] ne "" && [dict get $s least] > $top + $tie_db} {
+            error [format "rectsize: candidate %s bounds at %.3f dB over the best complete one's %.3f dB but did not run at every corner" \
+                       $n [dict get $s least] $top]
         }
     }
     return $best
@@ -528,7 +560,7 @@ proc ::rectsize::report {rowsl run lim cut vlims} {
         "of bound, every candidate that could still win run at every corner." ""
     lappend L "Margins, in dB so that the rows compare: p_1v [lindex [dict get $lim p_1v] 1] dBm - p1v; span_25 span - [lindex [dict get $lim span_25] 1] dB;" \
         "pce_peak 10 log10(pce / [lindex [dict get $lim pce_peak] 1]%). A candidate's figure of merit is its least margin over" \
-        "the rows and corners; the largest wins, a candidate within $tie_db dB of it and earlier in the list" \
+        "the rows and corners; of the candidates within $tie_db dB of the largest, the one with the fewest C_c units wins (the MIM arrays are most of the block's area), then the narrowest pairs, then the earliest in the list" \
         "kept instead (the figures are interpolated within 0.25 dB brackets). A candidate with a failed run is" \
         "never chosen and has no margin (not 0)." ""
     lappend L [format "Extraction: one extracted DDCC cell gave V_DC %.5f V against %.5f V on the schematic (the budget document, section \"Extraction cost\", run A): %+.3f dB of V_DC, a gain of the drawn pair, not a loss; the margins take %.3f dB off (a gain is not credited). That run is one cell with ideal C_c at tt_27: the block's wiring and its MIM parasitics are not in it." \

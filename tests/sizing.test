@@ -97,6 +97,18 @@ test sizing-choose-tie "within the tie of 0.02 dB the earlier is kept; 0.03 dB b
          [sz_choose [sz_rows a {60 -3.00 10}] [sz_rows b {60 -3.03 10}]]
 } -result {a b}
 
+# A candidate's rows with its C_c units set.
+proc sz_units {rows units} {
+    lmap r $rows { dict replace $r cc_units $units cc_pf [expr {$units * 0.25}] }
+}
+
+test sizing-choose-area "within the tie the fewer C_c units win, in either order; past the tie the better margin wins" -body {
+    list [sz_choose [sz_rows a {60 -3.00 10}] [sz_units [sz_rows b {60 -3.01 10}] 4]] \
+         [sz_choose [sz_units [sz_rows b {60 -3.01 10}] 4] [sz_rows a {60 -3.00 10}]] \
+         [sz_choose [sz_rows a {60 -3.00 10}] [sz_units [sz_rows b {60 -2.97 10}] 4]] \
+         [sz_choose [sz_units [sz_rows b {60 -2.97 10}] 4] [sz_rows a {60 -3.00 10}]]
+} -result {b b a a}
+
 test sizing-failed-never "a candidate with one failed run is never chosen, whatever its other corners" -body {
     list [sz_choose [sz_rows a {90 -8.0 20} {} {fs_85}] [sz_rows b {60 -3.0 10}]] \
          [sz_choose [sz_rows b {60 -3.0 10}] [sz_rows a {90 -8.0 20} {} {fs_85}]]
@@ -207,9 +219,10 @@ test sizing-grid "C_c arrays: 4 units 2 x 2, 8 units 2 x 4, 12 units 3 x 4; 0 un
     list [rectsize::grid_of 4] [rectsize::grid_of 8] [rectsize::grid_of 12] [catch {rectsize::grid_of 0}]
 } -result {{2 2} {2 4} {3 4} 1}
 
-test sizing-cmim-text "the cmim_cc schematic at 8 units is the committed one, word for word" -body {
-    expr {[rectsize::cmim_cc_text 8] eq [rectsize::slurp [file join $::impkit_test::root cells cmim_cc.spice]]}
-} -result 1
+test sizing-cmim-text "the cmim_cc schematic at 4 units and cmim_ccs at 8 are the committed ones, word for word" -body {
+    list [expr {[rectsize::cmim_cc_text 4] eq [rectsize::slurp [file join $::impkit_test::root cells cmim_cc.spice]]}] \
+         [expr {[rectsize::cmim_ccs_text 8] eq [rectsize::slurp [file join $::impkit_test::root cells cmim_ccs.spice]]}]
+} -result {1 1}
 
 test sizing-xpair-text "a pair at 96 um: both devices w=96u ng=12, l kept; a schematic with one device fails" -body {
     set t [rectsize::xpair_text [rectsize::slurp [file join $::impkit_test::root cells xpair_n_rect.spice]] 96 12]
@@ -217,7 +230,7 @@ test sizing-xpair-text "a pair at 96 um: both devices w=96u ng=12, l kept; a sch
     list [llength [regexp -all -inline {sg13_hv_nmos w=96u l=0.45u ng=12} $t]] [catch {rectsize::xpair_text $one 96 12} m] $m
 } -match glob -result {2 1 {*1 sg13_hv device lines*}}
 
-test sizing-dut "a candidate's netlist reads with the benches' reader: 12 NMOS at 96 um, 12 PMOS at 32 um, 72 MIM units at 3 pF" -body {
+test sizing-dut "a candidate's netlist reads with the benches' reader: 12 NMOS at 96 um, 12 PMOS at 32 um, 3 pF a C_c: 96 MIM units single, 192 stacked, 64 in C_S" -body {
     set c [rectsize::candidate x move 96 32 12]
     set f [makeFile [rectsize::dut_text $c] sz_dut.spice]
     set devs [netlist::flatten [netlist::read $f] rect_ldcf {rfp rfn vdd vmid 0} xdut]
@@ -232,7 +245,7 @@ test sizing-dut "a candidate's netlist reads with the benches' reader: 12 NMOS a
         }
     }
     list $n $p $m $other [format %.4f [dict get $c cc_pf]]
-} -result {12 12 208 {} 3.0015}
+} -result {12 12 352 {} 3.0015}
 
 test sizing-header "corner headers as signoff writes them: ss_0 wcs and dio_ss, sf_0 typical and dio_tt; a wrong process fails" -body {
     set t [dict create]
