@@ -6,7 +6,7 @@ the substrate PNP of each PMOS p+ terminal added) or `--analysis an.NAME`, in bu
 dated in the tables below; the study allows a point 12 segments to settle, as pce953 does, the
 settling limit staying 0.5%, and starts its grid at 0 dBm available (pce953: -2 dBm).
 Every point, the analysis points too, goes through the valid-state rule (rf::valid_point): a point
-that settles with a cell's DC step below zero, not reversed in its start, at V_DC of 0.3 V or more, is replaced by a run along
+that settles with a cell's DC step below -10 mV, not reversed in its start, at V_DC of 0.3 V or more, is replaced by a run along
 the tag's path (RF on from 0 V, the EMF ramped to the point's over 160 periods, then settled),
 whose state and figures stand whatever its cells do, at most two such runs a sweep.
 Corners as signoff/corners.toml sets them (ss_0: mos_ss, res,
@@ -96,11 +96,11 @@ Attempt b's chain (nbody_div3) carries each cell's step across three rhigh segme
 
 | attempt | schematic | P for 1.0 V (dBm) | against the base (dB) | peak PCE (%) | span25 (dB) | V_DC at +10 dBm (V) | points replaced along the tag's path | run | core-min |
 |---|---|---|---|---|---|---|---|---|---|
-| - | rect_ldcf as it stands: 64 um pairs (8 x 8 um), l 0.45/0.40 um, C_c 2 pF | -2.90 | 0.0 | 59.6 | 10.07 | 4.014 | none | base.ss_0, 2026-12-23 | 2.1 |
-| a | a: each NMOS body at its own gate (xpair_n_dt), no tub bipolars | -3.44 | -0.53 | 59.1 | 11.15 | 3.962 | g2 (n1, p1 reversed) | dt.ss_0, 2026-12-23 | 2.4 |
-| a | a: each NMOS body at its own gate (xpair_n_dt), tub PNP and NPN added | -3.36 | -0.46 | 45.9 | 9.06 | 3.192 | g3 (n1, n3, p1 reversed) | dtbj.ss_0, 2026-12-23 | 3.5 |
-| b | b: NMOS body at 1/3 of the cell's DC above its source (nbody_div3, rhigh) | -1.73 | 1.17 | 60.9 | 8.47 | 3.949 | g4 (n2 reversed) | fb3.ss_0, 2026-12-23 | 4.4 |
-| c | c: NMOS twice as wide, 128 um (16 x 8 um), PMOS as drawn (xpair_n_wn) | -2.66 | 0.25 | 60.5 | 9.45 | 3.488 | none | wn.ss_0, 2026-12-23 | 2.1 |
+| - | rect_ldcf as it stands: 64 um pairs (8 x 8 um), l 0.45/0.40 um, C_c 2 pF | -2.90 | 0.0 | 59.6 | 10.07 | 4.014 | none | base.ss_0, 2026-12-23 | 2.5 |
+| a | a: each NMOS body at its own gate (xpair_n_dt), no tub bipolars | -3.44 | -0.53 | 59.1 | 11.15 | 3.962 | g2 (n1, p1 reversed) | dt.ss_0, 2026-12-23 | 2.9 |
+| a | a: each NMOS body at its own gate (xpair_n_dt), tub PNP and NPN added | -3.36 | -0.46 | 45.9 | 9.06 | 3.192 | g3 (n1, n3, p1 reversed) | dtbj.ss_0, 2026-12-23 | 4.3 |
+| b | b: NMOS body at 1/3 of the cell's DC above its source (nbody_div3, rhigh) | -1.73 | 1.17 | 60.9 | 8.47 | 3.949 | g4 (n2 reversed) | fb3.ss_0, 2026-12-23 | 6.0 |
+| c | c: NMOS twice as wide, 128 um (16 x 8 um), PMOS as drawn (xpair_n_wn) | -2.66 | 0.25 | 60.5 | 9.45 | 3.488 | none | wn.ss_0, 2026-12-23 | 3.2 |
 
 The same runs before the valid-state rule (the study's report of 2026-12-22, commit d7d1c84,
 whose points were not checked for reversed cells), against the base of each report:
@@ -119,15 +119,15 @@ The best attempt at ss_0 (by its worse run) is a; it and the base also at tt_27 
 
 | schematic | corner | P for 1.0 V (dBm) | peak PCE (%) | span25 (dB) | V_DC at +10 dBm (V) | run | core-min |
 |---|---|---|---|---|---|---|---|
-| base | ss_0 | -2.90 | 59.6 | 10.07 | 4.014 | base.ss_0, 2026-12-23 | 2.1 |
-| base | tt_27 | -3.38 | 60.2 | 10.44 | 3.561 | base.tt_27, 2026-12-23 | 2.0 |
-| base | ff_85 | -4.03 | 56.3 | 10.47 | 2.264 | base.ff_85, 2026-12-23 | 2.4 |
-| dt | ss_0 | -3.44 | 59.1 | 11.15 | 3.962 | dt.ss_0, 2026-12-23 | 2.4 |
-| dt | tt_27 | -3.96 | 59.2 | 11.68 | 3.588 | dt.tt_27, 2026-12-23 | 2.6 |
+| base | ss_0 | -2.90 | 59.6 | 10.07 | 4.014 | base.ss_0, 2026-12-23 | 2.5 |
+| base | tt_27 | -3.38 | 60.2 | 10.44 | 3.561 | base.tt_27, 2026-12-23 | 2.6 |
+| base | ff_85 | -4.03 | 56.3 | 10.47 | 2.264 | base.ff_85, 2026-12-23 | 3.1 |
+| dt | ss_0 | -3.44 | 59.1 | 11.15 | 3.962 | dt.ss_0, 2026-12-23 | 2.9 |
+| dt | tt_27 | -3.96 | 59.2 | 11.68 | 3.588 | dt.tt_27, 2026-12-23 | 3.2 |
 | dt | ff_85 | failed: rf: g15 settled with cells n1 reversed (steps -0.127 0.226 0.398 / 0.521 0.618 0.697 V), and the corner's 2 runs along the tag's path are spent | | | | dt.ff_85 | |
-| dtbj | ss_0 | -3.36 | 45.9 | 9.06 | 3.192 | dtbj.ss_0, 2026-12-23 | 3.5 |
-| dtbj | tt_27 | -3.87 | 49.4 | 9.94 | 3.161 | dtbj.tt_27, 2026-12-23 | 3.0 |
-| dtbj | ff_85 | -4.46 | 43.7 | 9.63 | 2.530 | dtbj.ff_85, 2026-12-23 | 3.0 |
+| dtbj | ss_0 | -3.36 | 45.9 | 9.06 | 3.192 | dtbj.ss_0, 2026-12-23 | 4.3 |
+| dtbj | tt_27 | -3.87 | 49.4 | 9.94 | 3.161 | dtbj.tt_27, 2026-12-23 | 3.5 |
+| dtbj | ff_85 | -4.46 | 43.7 | 9.63 | 2.530 | dtbj.ff_85, 2026-12-23 | 3.4 |
 
 ## Conclusion
 
@@ -161,5 +161,5 @@ To reach -4.0 dBm the rectifier must convert 25.1% of the delivered power at V_D
 
 ## Cost
 
-11 sweeps and 5 analysis points, 30.4 core-minutes in all (user and system CPU of each job and of the ngspice
+11 sweeps and 5 analysis points, 38.3 core-minutes in all (user and system CPU of each job and of the ngspice
 processes it waited for), at most 4 ngspice processes at once.
