@@ -132,7 +132,7 @@ V_DC of 0.3 V or more and were run again along the tag's path; the bound is two 
   and the inner nodes settle over microseconds (benches/lib/rf.tcl restarts the midpoint where
   its drift is zero).
 
-**pout_agree by hand.** The point b1_1 of tt_27 (3.750 dBm available, its last segment,
+**pout_agree against a hand calculation.** The point b1_1 of tt_27 (3.750 dBm available, its last segment,
 b1_1_s4): V_DC = 1.094011 V over the last tenth, so V_DC^2 / R_L = 1.094011^2 / 10 kOhm =
 119.686 uW. The mean of v(vdd) times i(vil) over the same window is 119.6864 uW and the mean
 probe current 109.40109 uA, equal to V_DC / R_L; pout_err_pct there is 0.00035%. A load twice
