@@ -48,6 +48,10 @@ proc rf::deck {o {tag run}} {
     if {[dict size $ic]} {
         lappend lines ".ic [join [lmap {n v} $ic { format {v(%s)=%.6g} $n $v }]]"
     }
+    # KLU: the same V_DC, about 1.6 times faster on the extracted block than the default solver.
+    # rshunt: a stacked C_c's midpoint has no DC path, so the operating point needs 1 TOhm on
+    # every node (with 2 pF, 2 s: nothing a run of microseconds sees)
+    lappend lines ".options klu rshunt=1e12"
     lappend lines ".tran [format %.6g $tmax] [format %.12g $tstop] 0 [format %.6g $tmax]"
     lappend lines .control "set num_threads=1" \
         "save v(rfp) v(rfn) i(vip) i(vin) v(vdd) i(vil) [join [lmap n $nodes { format v(%s) $n }]]" \

@@ -1,0 +1,155 @@
+# pce953 short form tests
+
+package require tcltest 2.5
+namespace import -force ::tcltest::*
+if {[info commands ::impkit_test::known_miss] eq ""} {
+    error "short.test runs inside Magic through tests/magic.tcl"
+}
+
+source [file join $::impkit_test::root benches lib short.tcl]
+set ::gfix [file join $::impkit_test::root tests fixtures guide]
+
+# --- guide files ---
+
+test short-guide-read "a guide of three points: its keys, nodes and the middle point's state" -body {
+    set g [guide::read [file join $::gfix good.guide]]
+    list [dict get $g corner] [dict get $g nodes] [llength [dict get $g points]] [dict get [lindex [dict get $g points] 1] ic]
+} -result {tt_27 {vdd vmid} 3 {vdd 0.5 vmid 0.25}}
+
+foreach {fixture why} {
+    garbled.guide      {*'1x0' is not a number*}
+    short_row.guide    {*5 numbers, not 6*}
+    not_rising.guide   {*available power does not rise*}
+    no_md5.guide       {*has no md5 line*}
+    few.guide          {*2 points, at least 3*}
+    twice.guide        {*a second run line*}
+    unknown_line.guide {*a line this reader does not know*}
+    no_such.guide      {*there is no guide*}
+} {
+    test short-guide-[file rootname $fixture] "a guide that can't be read ($fixture) fails" -body {
+        guide::read [file join $::gfix $fixture]
+    } -returnCodes error -match glob -result $why
+}
+
+test short-guide-at "values between two points interpolate, outside the points the nearest end's" -body {
+    set g [guide::read [file join $::gfix good.guide]]
+    list [dict get [guide::at $g 1.0] vdc] [dict get [guide::at $g 1.0] ic vmid] [dict get [guide::at $g -5] vdc] [dict get [guide::at $g 9] pce_pct]
+} -result {1.0 0.5 0.1 40.0}
+
+test short-guide-crossing "rising and falling crossings of a key, interpolated; none gives empty" -body {
+    set g [guide::read [file join $::gfix good.guide]]
+    list [guide::crossing $g vdc 1.0 rising] [guide::crossing $g pce_pct 25 falling] [guide::crossing $g vdc 2.0 rising]
+} -result {1.0 {} {}}
+
+test short-guide-stale "a guide whose md5 differs from the tree's is stale" -body {
+    guide::check [file join $::gfix good.guide] $::impkit_test::root tt_27
+} -returnCodes error -match glob -result {*is stale*run make guide*}
+
+test short-guide-corner "a guide of another corner is refused for this one" -body {
+    guide::check [file join $::gfix good.guide] $::impkit_test::root ss_0
+} -returnCodes error -match glob -result {*is the guide of tt_27, not ss_0*}
+
+# every committed guide was made from the tree as it is
+foreach f [lsort [glob -nocomplain [file join $::impkit_test::root benches guide *.guide]]] {
+    test short-guide-fresh-[file rootname [file tail $f]] "the committed guide [file tail $f] matches the schematic and bench code" -body {
+        dict get [guide::check $f $::impkit_test::root [file rootname [file tail $f]]] corner
+    } -result [file rootname [file tail $f]]
+}
+
+# --- the search, on a synthetic rectifier in place of ngspice ---
+# delivered power rises 2 dB a dB of available power from -19 dBm at -2 dBm available, shifted
+# by ::shift dB of available power against the guide; PCE = 60% exp(-((x - 3)/7)^2) at x dBm
+# delivered; V_DC = sqrt(PCE R_L P_del) times ::vscale.
+
+proc model {pav} {
+    set x [expr {-19.0 + 2.0 * ($pav - $::shift + 2.0)}]
+    set pce [expr {60.0 * exp(-pow(($x - 3.0) / 7.0, 2))}]
+    set v [expr {$::vscale * sqrt($pce / 100.0 * 10e3 * 1e-3 * pow(10, $x / 10.0))}]
+    return [list $x $v $pce]
+}
+
+# A guide of the unshifted model on a 1 dB grid, with the model's figures as its one node.
+proc synth_guide {} {
+    set pts {}
+    set s $::shift; set ::shift 0.0
+    for {set a -3.0} {$a <= 14.0} {set a [expr {$a + 1.0}]} {
+        lassign [model $a] x v pce
+        lappend pts [dict create pav_dbm $a pdel_dbm $x vdc $v pce_pct $pce ic [dict create vdd $v]]
+    }
+    set ::shift $s
+    return [dict create corner tt_27 md5 x run synth nodes {vdd} points $pts]
+}
+
+proc stub_short {} {
+    rename ::pcesweep::point ::pcesweep::point_kept
+    set ::runs 0
+    proc ::pcesweep::point {p e dut tag pav ic} {
+        incr ::runs
+        lassign [model $pav] x v pce
+        dict create pav_dbm $pav pdel_dbm $x vdc $v pce_pct $pce err_pct 0.5 pout_err_pct 0.01 ic [dict create vdd $v] tag $tag
+    }
+}
+proc unstub_short {} {
+    rename ::pcesweep::point {}
+    rename ::pcesweep::point_kept ::pcesweep::point
+}
+
+set ::sp [dict merge $pcesweep::defaults $short::defaults {rails {vdd}}]
+
+test short-bracket-holds "the guide's estimate and one step by its slope hold V_DC = 1.0 V within 0.25 dB delivered" -setup {
+    set ::shift 0.3; set ::vscale 1.0; stub_short; set short::done {}
+} -body {
+    lassign [short::crossing $::sp {} {} [synth_guide] v1 vdc 1.0 rising] a b
+    list [expr {[dict get $a vdc] < 1.0}] [expr {[dict get $b vdc] >= 1.0}] \
+         [expr {abs([dict get $b pdel_dbm] - [dict get $a pdel_dbm]) <= 0.25}] [expr {$::runs <= 4}]
+} -cleanup unstub_short -result {1 1 1 1}
+
+test short-bracket-widens "a guide 3 dB stale: the first bracket does not hold and widens, then refines" -setup {
+    set ::shift 3.0; set ::vscale 1.0; stub_short; set short::done {}
+} -body {
+    lassign [short::crossing $::sp {} {} [synth_guide] v1 vdc 1.0 rising] a b
+    list [expr {[dict get $a vdc] < 1.0 && [dict get $b vdc] >= 1.0}] \
+         [expr {abs([dict get $b pdel_dbm] - [dict get $a pdel_dbm]) <= 0.25}] \
+         [llength [lsearch -all -glob [lmap q $short::done {dict get $q tag}] v1_w*]]
+} -cleanup unstub_short -match glob -result {1 1 [1-9]}
+
+test short-falling "the falling 25% crossing, the block's estimate early or late against the guide" -setup {
+    set ::vscale 1.0; stub_short
+} -body {
+    set out {}
+    foreach ::shift {-0.4 0.4} {
+        set short::done {}
+        lassign [short::crossing $::sp {} {} [synth_guide] f25 pce_pct 25.0 falling] a b
+        lappend out [expr {[dict get $a pce_pct] >= 25.0 && [dict get $b pce_pct] < 25.0 && [dict get $a pav_dbm] < [dict get $b pav_dbm]}]
+    }
+    set out
+} -cleanup unstub_short -result {1 1}
+
+test short-never "a block that never makes 1.0 V: no bracket, and p1v_dbm prints the range's end with a line" -setup {
+    set ::shift 0.0; set ::vscale 0.2; stub_short
+    rename ::pcesweep::prepare ::pcesweep::prepare_kept
+    proc ::pcesweep::prepare {p e} { list dut.spice 0 }
+} -body {
+    lassign [short::run_in {rails {vdd}} {} [synth_guide]] fig pts pnps notes
+    list [dict get $fig p1v_dbm] [string match "*stays under 1.0 V up to 10.0 dBm*range's end*" [lindex $notes 0]] \
+         [expr {[dict get [lindex $pts 0] pdel_dbm] <= -15.0}] [expr {[dict get [lindex $pts end] pdel_dbm] >= 10.0}]
+} -cleanup {
+    unstub_short
+    rename ::pcesweep::prepare {}
+    rename ::pcesweep::prepare_kept ::pcesweep::prepare
+} -result {10.0 1 1 1}
+
+test short-figures "the whole short form on the synthetic block: figures near the analytic ones, in at most 24 points" -setup {
+    set ::shift 0.3; set ::vscale 1.0; stub_short
+    rename ::pcesweep::prepare ::pcesweep::prepare_kept
+    proc ::pcesweep::prepare {p e} { list dut.spice 0 }
+} -body {
+    lassign [short::run_in {rails {vdd}} {} [synth_guide]] fig pts
+    set span [expr {2 * 7.0 * sqrt(log(2.4))}]
+    list [expr {abs([dict get $fig pce_peak_pct] - 60.0) < 0.1}] [expr {abs([dict get $fig span25_db] - $span) < 0.1}] \
+         [expr {[llength $pts] <= 24}] [dict get $fig pdel_err_pct] [dict get $fig pout_err_pct]
+} -cleanup {
+    unstub_short
+    rename ::pcesweep::prepare {}
+    rename ::pcesweep::prepare_kept ::pcesweep::prepare
+} -result {1 1 1 0.5 0.01}
