@@ -12,7 +12,7 @@ LIB     := $(wildcard impkit/*.tcl)
 CELLS   := $(filter-out sizes,$(basename $(notdir $(wildcard cells/*.tcl))))
 CONFIGS := primitives rectifier monitor
 
-.PHONY: all layout isoring signoff sizing size-study p1v test suite clean
+.PHONY: all layout isoring signoff sizing size-study guide p1v test suite clean
 all: layout signoff
 
 # the blocks, from the primitives' views: rectifier/NAME.tcl draws build/mag/NAME.mag
@@ -48,6 +48,12 @@ sizing:
 # about 90 core-minutes on three ngspice processes
 size-study:
 	tclsh sizing/size_rect.tcl --jobs 3
+
+# the guide of pce953's short form: the full sweep of the schematic at every corner
+# (benches/guide/CORNER.guide, about 26 core-minutes); a tcltest asks for it again when the
+# schematic or the sweep's code changes
+guide:
+	tclsh benches/sweep.tcl guide
 
 # the p_1v sensitivity study of the rectifier at ss_0 (sizing/results/p1v_study.md): about 31
 # core-minutes on two ngspice processes; it reuses a run whose code, netlist and corner are

@@ -1,18 +1,21 @@
-# pce953: the rectifier's PCE sweep at 953 MHz into 10 kOhm (architecture, section 6), a
-# command bench of signoff (cell rect_ldcf): it reads $SIGNOFF_NETLIST, adds the substrate PNP
-# of each PMOS p+ terminal, runs the sweep in $SIGNOFF_DIR and prints its four figures. The
-# table of points goes to $SIGNOFF_DIR/points.md. Any point or figure it can't make fails it.
-#   tclsh benches/pce953.tcl [key value ...]   (keys of pcesweep's defaults, for studies)
-source [file join [file dirname [info script]] lib pcesweep.tcl]
+# pce953 bench
+source [file join [file dirname [info script]] lib short.tcl]
 
+# The short form, guided by the schematic's full sweep of this corner (benches/guide, `make
+# guide`); `tclsh benches/sweep.tcl one CORNER full ...` runs the full sweep outside signoff.
 if {[catch {
-    lassign [pcesweep::run $argv] fig pts pnps
-    set f [open [file join $::env(SIGNOFF_DIR) points.md] w]
-    puts $f "# pce953 points, corner [expr {[info exists ::env(SIGNOFF_CORNER)] ? $::env(SIGNOFF_CORNER) : "?"}], $pnps substrate PNPs added\n"
+    set e [pcesweep::env]
+    set corner $::env(SIGNOFF_CORNER)
+    set g [guide::read [file join [file dirname [info script]] guide $corner.guide]]
+    lassign [short::run_in $argv $e $g] fig pts pnps notes
+    set f [open [file join [dict get $e dir] points.md] w]
+    puts $f "# pce953 points, corner $corner, short form, $pnps substrate PNPs added\n"
     puts -nonewline $f [pcesweep::table $pts]
+    foreach n $notes { puts $f "\n$n" }
     close $f
+    foreach n $notes { puts stderr "pce953: $n" }
     dict for {k v} $fig { puts [format "%s = %.6g" $k $v] }
-} msg opts]} {
+} msg]} {
     puts stderr "pce953: $msg"
     exit 1
 }
