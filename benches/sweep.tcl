@@ -74,9 +74,15 @@ proc guide_all {jobs} {
     }
     # a source changed while the sweeps ran would leave guides of no one tree
     if {[guide::md5 $root] ne $md5} { error "sweep: the guide's sources changed while it ran; run make guide again" }
+    write_guides $corners $md5
+}
+
+# The guide files from the sweeps' points in build/guide.
+proc write_guides {corners md5} {
+    global root
     set date [clock format [clock seconds] -format %Y-%m-%d -gmt 1]
     foreach c $corners {
-        set h [open [file join $out $c pts.txt]]; set pts [read $h]; close $h
+        set h [open [file join $root build guide $c pts.txt]]; set pts [read $h]; close $h
         guide::write [file join $root benches guide $c.guide] $c $md5 "make guide, $date" \
             [dict get $pcesweep::defaults rails] $pts
     }

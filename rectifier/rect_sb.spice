@@ -4,7 +4,9 @@
 * NMOS pair's source and body, and a high node H, the PMOS pair's source; the NMOS pair's NBL
 * tub (ISO) ties to H, so its pwell-NBL junction stands one cell's DC. Each PMOS body ties to its source H.
 * Positive rail VMID -> A -> B -> VDD, negative rail VSS -> C -> D -> VMID. C_c couples RFP to each
-* cell's X and RFN to its Y (bottom plate, MINUS, on the driven RF side); C_S is two equal halves,
+* cell's X and RFN to its Y (bottom plate, MINUS, on the driven RF side); in cells p2 and p3,
+* whose X and Y stand over 3.3 V at +10 dBm (rectifier/cc_volts.tcl), each C_c is two cmim_ccs in
+* series, the midpoint MX or MY set by the equal units; C_S is two equal halves,
 * VDD to VMID and VMID to VSS, so no MIM carries the whole V_DC. VSS is the substrate and the
 * tile's ground. VMID is the storage rail's midpoint, the net the architecture calls GND:
 * ngspice takes a node named gnd as its ground, node 0, even as a port of a subcircuit, so the

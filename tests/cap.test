@@ -175,7 +175,7 @@ proc cap_shared {} {
     close $f
     source [file join $::impkit_test::root cells sizes.tcl]
     set out [list bench $bench]
-    foreach cell {cmim_cc cmim_cs} {
+    foreach cell {cmim_cc cmim_ccs cmim_cs} {
         set s [dict get $impkit_sizes $cell]
         set f [open [file join $::impkit_test::root cells $cell.spice]]
         set units [regexp -all -inline -line {^XC\S+ PLUS MINUS cap_cmim w=(\S+)u l=(\S+)u$} [read $f]]
@@ -188,28 +188,28 @@ proc cap_shared {} {
     return $out
 }
 
-test cap-shared "one square unit for both arrays, the same in sizes.tcl, the schematics and the bench" -body {
+test cap-shared "one square unit for the three arrays, the same in sizes.tcl, the schematics and the bench" -body {
     set s [cap_shared]
     set b [dict get $s bench]
     set out {}
-    foreach {cell n} {cmim_cc n_cc cmim_cs n_cs} {
+    foreach {cell n} {cmim_cc n_cc cmim_ccs n_ccs cmim_cs n_cs} {
         set want [list [dict get $b $n] [dict get $b unit_w] [dict get $b unit_l]]
         lappend out [expr {[dict get $s $cell sizes] eq $want}] \
                     [expr {[dict get $s $cell schematic] eq $want}]
     }
     lappend out [expr {[dict get $b unit_w] == [dict get $b unit_l]}]
-} -result {1 1 1 1 1}
+} -result {1 1 1 1 1 1 1}
 
 test cap-unit-value "one unit's C by the kit's formula, and each array's first-cut value" -body {
     source [file join $::impkit_test::root cells sizes.tcl]
     set out [list [format %.3f [impkit::cmim_unit_ff 12.86 12.86]]]
-    foreach cell {cmim_cc cmim_cs} {
+    foreach cell {cmim_cc cmim_ccs cmim_cs} {
         set s [dict get $impkit_sizes $cell]
         lappend out [format %.3f [expr {[dict get $s rows] * [dict get $s cols] \
             * [impkit::cmim_unit_ff [dict get $s w] [dict get $s l]] / 1000.0}]]
     }
     set out
-} -result {250.127 2.001 8.004}
+} -result {250.127 1.001 2.001 8.004}
 
 # --- the cmim bench in ngspice ---
 
@@ -283,9 +283,11 @@ proc cap_bench {case netlist} {
     return [list $status $figures]
 }
 
-# The worst figure of a bench run that must pass, rounded to 0.001 %.
-proc cap_worst {case cc cs} {
-    lassign [cap_bench $case "$cc$cs"] status figures
+# The worst figure of a bench run that must pass, rounded to 0.001 %; cmim_ccs as drawn unless
+# given.
+proc cap_worst {case cc cs {ccs ""}} {
+    if {$ccs eq ""} { set ccs [cap_netlist cmim_ccs] }
+    lassign [cap_bench $case "$cc$ccs$cs"] status figures
     if {$status || ![dict exists $figures c_err_pct]} {
         error "cmim bench case $case: status $status, figures $figures"
     }
@@ -296,9 +298,10 @@ test cap-bench-schematic "the schematics against their design values: no error" 
     cap_worst schematic [cap_netlist cmim_cc] [cap_netlist cmim_cs]
 } -result 0.000
 
-test cap-bench-unit-missing "one unit of cmim_cc missing: 1/8 low" -body {
-    cap_worst cc_missing [cap_netlist cmim_cc drop] [cap_netlist cmim_cs]
-} -result 12.500
+test cap-bench-unit-missing "one unit of cmim_cc missing: 1/4 low; of cmim_ccs: 1/8 low" -body {
+    list [cap_worst cc_missing [cap_netlist cmim_cc drop] [cap_netlist cmim_cs]] \
+         [cap_worst ccs_missing [cap_netlist cmim_cc] [cap_netlist cmim_cs] [cap_netlist cmim_ccs drop]]
+} -result {25.000 12.500}
 
 test cap-bench-limit "a capacitor across cmim_cc 0.05 % past the row's limit, and 0.05 % under it" -body {
     set max [cap_limit]
@@ -311,17 +314,18 @@ test cap-bench-worst "the worse array is reported, whichever it is, high or low"
     list [cap_worst cc_worse [cap_netlist cmim_cc add 3.0] [cap_netlist cmim_cs add 1.0]] \
          [cap_worst cs_worse [cap_netlist cmim_cc add 1.0] [cap_netlist cmim_cs add 3.0]] \
          [cap_worst cc_low [cap_netlist cmim_cc drop] [cap_netlist cmim_cs add 3.0]] \
-         [cap_worst cs_low [cap_netlist cmim_cc add 1.0] [cap_netlist cmim_cs drop]]
-} -result {3.000 3.000 12.500 3.125}
+         [cap_worst cs_low [cap_netlist cmim_cc add 1.0] [cap_netlist cmim_cs drop]] \
+         [cap_worst ccs_worse [cap_netlist cmim_cc add 1.0] [cap_netlist cmim_cs add 1.0] [cap_netlist cmim_ccs add 3.0]]
+} -result {3.000 3.000 25.000 3.125 3.000}
 
 test cap-bench-cell-missing "a netlist without cmim_cs: the run fails and prints no figure" -body {
-    lassign [cap_bench cs_missing [cap_netlist cmim_cc]] status figures
+    lassign [cap_bench cs_missing "[cap_netlist cmim_cc][cap_netlist cmim_ccs]"] status figures
     list [expr {$status != 0}] [dict exists $figures c_err_pct]
 } -result {1 0}
 
 test cap-bench-garbled "a garbled unit line: the run fails and prints no figure" -body {
     set cc [string map {l=12.86u l=1x2.86u} [cap_netlist cmim_cc]]
-    lassign [cap_bench garbled "$cc[cap_netlist cmim_cs]"] status figures
+    lassign [cap_bench garbled "$cc[cap_netlist cmim_ccs][cap_netlist cmim_cs]"] status figures
     list [expr {$status != 0}] [dict exists $figures c_err_pct]
 } -result {1 0}
 

@@ -11,7 +11,8 @@ namespace eval guide {
     }
 }
 
-# The md5 of the guide's sources under root, each file's name and text in name order.
+# The md5 of the guide's sources under root, each file's name and text in name order; a SPICE
+# file's comment lines left out, so that a schematic's words do not make its guide stale.
 proc guide::md5 {root} {
     package require md5
     variable sources
@@ -19,7 +20,11 @@ proc guide::md5 {root} {
     foreach f [lsort $sources] {
         set path [file join $root $f]
         if {![file isfile $path]} { error "guide: a source of the guide is missing: $f" }
-        set h [open $path]; fconfigure $h -translation binary; append text "== $f\n" [::read $h]; close $h
+        set h [open $path]; fconfigure $h -translation binary; set t [::read $h]; close $h
+        if {[file extension $f] eq ".spice"} {
+            set t [join [lsearch -all -inline -not -regexp [split $t \n] {^\*}] \n]
+        }
+        append text "== $f\n" $t
     }
     return [string tolower [::md5::md5 -hex $text]]
 }
