@@ -331,6 +331,28 @@ proc ::rectsize::scores {rowsl lim want {loss 0.0}} {
     return $out
 }
 
+# The tie-break's key of a score: {C_c units, W_n + W_p}, the smaller the better.
+proc ::rectsize::tie_key {s} {
+    set z [dict get $s sizes]
+    return [list [dict get $z cc_units] [expr {[dict get $z wn_um] + [dict get $z wp_um]}]]
+}
+
+# Does key a come before key b?
+proc ::rectsize::key_before {a b} {
+    return [expr {[lindex $a 0] < [lindex $b 0] || ([lindex $a 0] == [lindex $b 0] && [lindex $a 1] < [lindex $b 1])}]
+}
+
+# Could a partial candidate's score s still be chosen over the chosen one's, whose least margin
+# top is the largest: a bound over top by more than tie_db, or one within the tie that the
+# tie-break prefers.
+proc ::rectsize::could_win {s chosen top} {
+    variable tie_db
+    set b [dict get $s least]
+    if {$b eq ""} { return 0 }
+    if {$b > $top + $tie_db} { return 1 }
+    return [expr {$b >= $top - $tie_db && [key_before [tie_key $s] [tie_key $chosen]]}]
+}
+
 # The chosen candidate: of the complete ones within tie_db of the largest least margin, the one
 # with the fewest C_c units (the MIM arrays are most of the block's area), then the narrowest
 # pairs, then the earliest. A failed candidate is never chosen; none complete is an error; so
@@ -346,19 +368,14 @@ proc ::rectsize::choose {sc} {
         if {$top eq "" || $l > $top} { set top $l }
     }
     if {$top eq ""} { error "rectsize: no candidate ran at every corner without a failure" }
-    set best ""; set bkey ""
+    set best ""
     dict for {n s} $sc {
         if {[dict get $s state] ne "complete" || [dict get $s least] < $top - $tie_db} continue
-        set z [dict get $s sizes]
-        set key [list [dict get $z cc_units] [expr {[dict get $z wn_um] + [dict get $z wp_um]}]]
-        if {$best eq "" || [lindex $key 0] < [lindex $bkey 0] ||
-            ([lindex $key 0] == [lindex $bkey 0] && [lindex $key 1] < [lindex $bkey 1])} {
-            set best $n; set bkey $key
-        }
+        if {$best eq "" || [key_before [tie_key $s] [tie_key [dict get $sc $best]]]} { set best $n }
     }
     dict for {n s} $sc {
-        if {[dict get $s state] eq "partial" && [dict get $s least] ne "" && [dict get $s least] > $top + $tie_db} {
-            error [format "rectsize: candidate %s bounds at %.3f dB over the best complete one's %.3f dB but did not run at every corner" \
+        if {[dict get $s state] eq "partial" && [could_win $s [dict get $sc $best] $top]} {
+            error [format "rectsize: candidate %s bounds at %.3f dB, against the best complete one's %.3f dB, and could still be chosen but did not run at every corner" \
                        $n [dict get $s least] $top]
         }
     }

@@ -423,12 +423,23 @@ proc ::size_rect::study {} {
         set sc [scores_now]
         set top [top_partial $sc]
         if {$top eq ""} break
-        set bl ""
+        set bl ""; set chosen ""
         dict for {n s} $sc {
             if {[dict get $s state] eq "complete" && ($bl eq "" || [dict get $s least] > $bl)} { set bl [dict get $s least] }
         }
-        if {$bl ne "" && [dict get $sc [dict get $top name] least] <= $bl + $::rectsize::tie_db} break
-        run_at [list $top] $::rectsize::corners
+        # of those within the tie, the one the tie-break takes
+        dict for {n s} $sc {
+            if {[dict get $s state] ne "complete" || [dict get $s least] < $bl - $::rectsize::tie_db} continue
+            if {$chosen eq "" || [rectsize::key_before [rectsize::tie_key $s] [rectsize::tie_key $chosen]]} { set chosen $s }
+        }
+        set next ""
+        foreach c $::size_rect::cands {
+            set s [dict get $sc [dict get $c name]]
+            if {[dict get $s state] ne "partial" || ![rectsize::could_win $s $chosen $bl]} continue
+            if {$next eq "" || [dict get $s least] > [dict get $sc [dict get $next name] least]} { set next $c }
+        }
+        if {$next eq ""} break
+        run_at [list $next] $::rectsize::corners
     }
     # the chosen sizes without the PNPs: the other half of rail_10dbm's worse of the two
     set best [rectsize::choose [scores_now]]

@@ -529,6 +529,11 @@ test pce-power-window "a window the samples do not cover fails, never a partial 
     power::both [waves 20 2] 953e6 $T [expr {3 * $T}]
 } -returnCodes error -match glob -result {*do not cover*}
 
+test pce-power-window-rounding "an end a ten-millionth of the window past the last sample is that sample; two millionths past fails" -body {
+    set t {0.0 1.0 2.0 3.0}; set x {1.0 1.0 1.0 1.0}
+    list [power::mean $t $x 1.0 [expr {3.0 + 2e-7}]] [catch {power::mean $t $x 1.0 [expr {3.0 + 4e-6}]} m] [string match *cover* $m]
+} -result {1.0 1 1}
+
 foreach {fixture why} {
     samples_garbled.txt  {*'1.x0e-01' is not a number*}
     samples_short.txt    {*2 values, 3 columns*}

@@ -97,7 +97,7 @@ proc unstub_short {} {
 set ::sp [dict merge $pcesweep::defaults $short::defaults {rails {vdd}}]
 
 test short-bracket-holds "the guide's estimate and one step by its slope hold V_DC = 1.0 V within 0.25 dB delivered" -setup {
-    set ::shift 0.3; set ::vscale 1.0; stub_short; set short::done {}
+    set ::shift 0.3; set ::vscale 1.0; stub_short; set short::done {}; set short::shift 0.0
 } -body {
     lassign [short::crossing $::sp {} {} [synth_guide] v1 vdc 1.0 rising] a b
     list [expr {[dict get $a vdc] < 1.0}] [expr {[dict get $b vdc] >= 1.0}] \
@@ -105,7 +105,7 @@ test short-bracket-holds "the guide's estimate and one step by its slope hold V_
 } -cleanup unstub_short -result {1 1 1 1}
 
 test short-bracket-widens "a guide 3 dB stale: the first bracket does not hold and widens, then refines" -setup {
-    set ::shift 3.0; set ::vscale 1.0; stub_short; set short::done {}
+    set ::shift 3.0; set ::vscale 1.0; stub_short; set short::done {}; set short::shift 0.0
 } -body {
     lassign [short::crossing $::sp {} {} [synth_guide] v1 vdc 1.0 rising] a b
     list [expr {[dict get $a vdc] < 1.0 && [dict get $b vdc] >= 1.0}] \
@@ -118,7 +118,7 @@ test short-falling "the falling 25% crossing, the block's estimate early or late
 } -body {
     set out {}
     foreach ::shift {-0.4 0.4} {
-        set short::done {}
+        set short::done {}; set short::shift 0.0
         lassign [short::crossing $::sp {} {} [synth_guide] f25 pce_pct 25.0 falling] a b
         lappend out [expr {[dict get $a pce_pct] >= 25.0 && [dict get $b pce_pct] < 25.0 && [dict get $a pav_dbm] < [dict get $b pav_dbm]}]
     }

@@ -109,6 +109,15 @@ test sizing-choose-area "within the tie the fewer C_c units win, in either order
          [sz_choose [sz_units [sz_rows b {60 -2.97 10}] 4] [sz_rows a {60 -3.00 10}]]
 } -result {b b a a}
 
+test sizing-could-win "a partial candidate within the tie could still win with fewer units, not with more; past the tie it could" -body {
+    set sc [rectsize::scores [concat [sz_rows a {60 -3.00 10}] [sz_units [lrange [sz_rows b {60 -3.01 10}] 0 1] 4] \
+                [sz_units [lrange [sz_rows c {60 -3.01 10}] 0 1] 12] [sz_units [lrange [sz_rows d {60 -3.03 10}] 0 1] 12]] \
+                $::sz_lim $::rectsize::corners]
+    set a [dict get $sc a]
+    list [rectsize::could_win [dict get $sc b] $a -1.0] [rectsize::could_win [dict get $sc c] $a -1.0] \
+         [rectsize::could_win [dict get $sc d] $a -1.0] [catch {rectsize::choose $sc} m] [string match "*candidate b*could still be chosen*" $m]
+} -result {1 0 1 1 1}
+
 test sizing-failed-never "a candidate with one failed run is never chosen, whatever its other corners" -body {
     list [sz_choose [sz_rows a {90 -8.0 20} {} {fs_85}] [sz_rows b {60 -3.0 10}]] \
          [sz_choose [sz_rows b {60 -3.0 10}] [sz_rows a {90 -8.0 20} {} {fs_85}]]

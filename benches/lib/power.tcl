@@ -40,9 +40,13 @@ proc power::samples {path} {
 # samples, the wave interpolated linearly at t1 and t2.
 proc power::mean {t x t1 t2} {
     if {$t2 <= $t1} { error "power: an empty window $t1 .. $t2" }
-    if {[lindex $t 0] > $t1 || [lindex $t end] < $t2} {
+    # the samples are written to 12 digits: an end within a millionth of the window is the end
+    set eps [expr {1e-6 * ($t2 - $t1)}]
+    if {[lindex $t 0] > $t1 + $eps || [lindex $t end] < $t2 - $eps} {
         error "power: the samples ([lindex $t 0] .. [lindex $t end] s) do not cover $t1 .. $t2 s"
     }
+    set t1 [expr {max($t1, [lindex $t 0])}]
+    set t2 [expr {min($t2, [lindex $t end])}]
     set sum 0.0
     set n [llength $t]
     for {set i 1} {$i < $n} {incr i} {

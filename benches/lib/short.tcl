@@ -3,14 +3,17 @@
 foreach f {pcesweep guide} { source [file join [file dirname [info script]] $f.tcl] }
 
 namespace eval short {
-    # segments of 80 periods: windows 20 periods apart see the block's slow part (a time
-    # constant of about 100 periods at mid-range) with a ratio near 0.8, which extrapolates
+    # segments of 60 periods: windows 15 periods apart see the block's slow part (a time
+    # constant of about 100 periods at mid-range) with a ratio near 0.86, which extrapolates
     variable defaults {
-        periods 80 max_seg 6 tol_db 0.25 max_steps 6 max_widen 4 widen_db 1.0 end_margin_db 0.3
+        periods 60 max_seg 8 tol_db 0.25 max_steps 6 max_widen 4 widen_db 1.0 end_margin_db 0.3
         max_ends 4 max_peak 4
     }
     variable done {}
     variable notes {}
+    # the block's offset in available power from the guide at the last crossing found: the
+    # extracted block settles a little off the schematic, and the next estimate takes it along
+    variable shift 0.0
 }
 
 # One point at available power pav. Its start is the nearest lower point already run, moved by
@@ -44,8 +47,10 @@ proc short::past {q key level dir} {
 # tol_db of delivered power; a first bracket that does not hold widens by widen_db a step. Returns
 # {a b} (the points either side), or "" when the crossing lies outside lo..hi delivered.
 proc short::crossing {p e dut g name key level dir} {
-    set x [guide::crossing $g $key $level $dir]
-    if {$x eq ""} { return "" }
+    variable shift
+    set xg [guide::crossing $g $key $level $dir]
+    if {$xg eq ""} { return "" }
+    set x [expr {$xg + $shift}]
     set q [point $p $e $dut $g ${name}_0 $x]
     set a ""; set b ""
     if {[past $q $key $level $dir]} { set b $q } else { set a $q }
@@ -80,7 +85,12 @@ proc short::crossing {p e dut g name key level dir} {
     for {set i 0} {1} {incr i} {
         set lo_p [expr {min([dict get $a pdel_dbm], [dict get $b pdel_dbm])}]
         set hi_p [expr {max([dict get $a pdel_dbm], [dict get $b pdel_dbm])}]
-        if {$hi_p - $lo_p <= [dict get $p tol_db]} { return [list $a $b] }
+        if {$hi_p - $lo_p <= [dict get $p tol_db]} {
+            set xa [dict get $a pav_dbm]; set xb [dict get $b pav_dbm]
+            set ya [dict get $a $key]; set yb [dict get $b $key]
+            set shift [expr {($ya == $yb ? ($xa + $xb) / 2.0 : $xa + ($level - $ya) * ($xb - $xa) / ($yb - $ya)) - $xg}]
+            return [list $a $b]
+        }
         if {$i >= [dict get $p max_steps]} {
             error [format "short: %s: after %d steps the crossing of %s = %s still spans %.3f dB delivered" \
                        $name [dict get $p max_steps] $key $level [expr {$hi_p - $lo_p}]]
@@ -110,8 +120,10 @@ proc short::guide_slope {g key pav} {
 # it as far as the steps allow.
 proc short::end {p e dut g name side} {
     set lvl [expr {$side eq "lo" ? [dict get $p lo_dbm] - [dict get $p end_margin_db] : [dict get $p hi_dbm] + [dict get $p end_margin_db]}]
+    variable shift
     set x [guide::crossing $g pdel_dbm $lvl rising]
     if {$x eq ""} { set x [dict get [lindex [dict get $g points] [expr {$side eq "lo" ? 0 : "end"}]] pav_dbm] }
+    set x [expr {$x + $shift}]
     for {set k 0} {$k < [dict get $p max_ends]} {incr k} {
         set q [point $p $e $dut $g ${name}_$k $x]
         set d [dict get $q pdel_dbm]
@@ -132,7 +144,8 @@ proc short::peak {p e dut g} {
         if {$best eq "" || [dict get $q pce_pct] > [dict get $best pce_pct]} { set best $q }
     }
     if {$best eq ""} { error "short: the guide holds no point within the range" }
-    set x [dict get $best pav_dbm]
+    variable shift
+    set x [expr {[dict get $best pav_dbm] + $shift}]
     # a step of available power that moves delivered power by 0.9 tol_db by the guide's slope
     set s [snap_db [expr {0.9 * [dict get $p tol_db] / max(1.0, [guide_slope $g pdel_dbm $x])}]]
     foreach {tag dx} [list pk_m [expr {-$s}] pk_c 0.0 pk_p $s] { point $p $e $dut $g $tag [expr {$x + $dx}] }
@@ -167,8 +180,9 @@ proc short::run_in {given e g} {
     variable defaults
     variable done {}
     variable notes {}
+    variable shift 0.0
     set p [dict merge $pcesweep::defaults $defaults $given]
-    if {[dict get $g nodes] ne [dict get $p rails]} {
+    if {[list {*}[dict get $g nodes]] ne [list {*}[dict get $p rails]]} {
         error "short: the guide's nodes are not the bench's state nodes"
     }
     set ::pcesweep::ramps 0
