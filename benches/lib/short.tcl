@@ -16,13 +16,13 @@ namespace eval short {
     variable shift 0.0
 }
 
-# One point at available power pav. Its start is the nearest lower point already run, moved by
-# the guide's change between the two powers, or the guide's own state when none lies below.
+# One point at available power pav. Its start is the nearest point already run, moved by the
+# guide's change between the two powers, or the guide's own state when none has run.
 proc short::point {p e dut g tag pav} {
     variable done
     set ref ""
     foreach q $done {
-        if {[dict get $q pav_dbm] <= $pav && ($ref eq "" || [dict get $q pav_dbm] > [dict get $ref pav_dbm])} { set ref $q }
+        if {$ref eq "" || abs([dict get $q pav_dbm] - $pav) < abs([dict get $ref pav_dbm] - $pav)} { set ref $q }
     }
     set gt [guide::at $g $pav]
     if {$ref eq ""} {
@@ -98,6 +98,11 @@ proc short::crossing {p e dut g name key level dir} {
         set xa [dict get $a pav_dbm]; set xb [dict get $b pav_dbm]
         set ya [dict get $a $key]; set yb [dict get $b $key]
         set xs [expr {$ya == $yb ? ($xa + $xb) / 2.0 : $xa + ($level - $ya) * ($xb - $xa) / ($yb - $ya)}]
+        # aim a little past the estimate toward the end further off in delivered power, so that
+        # the next point closes the bracket from that side
+        set far [expr {abs([dict get $b pdel_dbm] - [dict get $a pdel_dbm]) > 0 && \
+                       abs($xb - $xs) > abs($xs - $xa) ? $xb : $xa}]
+        set xs [expr {$xs + ($far > $xs ? 1 : -1) * 0.3 * [dict get $p tol_db] / max(1.0, [guide_slope $g pdel_dbm $xs])}]
         # keep a tenth of the bracket from either end, so that it always shrinks
         set m [expr {0.1 * ($xb - $xa)}]
         set xs [expr {min(max($xs, min($xa, $xb) + abs($m)), max($xa, $xb) - abs($m))}]
