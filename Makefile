@@ -12,7 +12,7 @@ LIB     := $(wildcard impkit/*.tcl)
 CELLS   := $(filter-out sizes,$(basename $(notdir $(wildcard cells/*.tcl))))
 CONFIGS := primitives rectifier monitor
 
-.PHONY: all layout isoring signoff sizing size-study guide p1v test suite clean
+.PHONY: all layout isoring signoff sizing size-study guide sweep p1v test suite clean
 all: layout signoff
 
 # the blocks, from the primitives' views: rectifier/NAME.tcl draws build/mag/NAME.mag
@@ -54,6 +54,12 @@ size-study:
 # schematic or the sweep's code changes
 guide:
 	tclsh benches/sweep.tcl guide
+
+# the full pce953 sweep of the extracted rect_ldcf at corner C (default tt_27), outside CI: the
+# datasheet's curves and the check of the short form; the netlist is signoff's extraction
+C ?= tt_27
+sweep:
+	tclsh benches/sweep.tcl one $(C) full build/signoff/rectifier/netlists/rect_ldcf.spice build/sweep/$(C)
 
 # the p_1v sensitivity study of the rectifier at ss_0 (sizing/results/p1v_study.md): about 31
 # core-minutes on two ngspice processes; it reuses a run whose code, netlist and corner are

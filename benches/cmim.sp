@@ -20,10 +20,9 @@ cmim: capacitance of each cap_cmim array against its design value
 * capacitance to the substrate is not: it loads PLUS or MINUS against VSS, not one port
 * against the other, so the block's own benches see it and this one does not. The 0 V source
 * on MINUS shorts MINUS to ground and the substrate is ground, so no current of the substrate
-* capacitors flows through it. On the first-cut arrays (`signoff run signoff/primitives.toml
-* --only pex`, Magic's "c" extraction) the capacitor across the ports is 6.5 fF on cmim_cc and
-* 23.8 fF on cmim_cs (0.32% and 0.30% of the design values, so c_err_pct is 0.32 at tt_27),
-* and to the substrate MINUS has 15.2 and 51.0 fF, PLUS 5.7 and 11.5 fF.
+* capacitors flows through it. With Magic's "c" extraction (`signoff sim signoff/primitives.toml
+* cmim`, 2026-12-23) the arrays measure 1.0039, 2.0075 and 8.0279 pF against 1.0005, 2.0010
+* and 8.0041 pF, so c_err_pct is 0.34 at tt_27, set by cmim_cc.
 
 .csparam unit_w = 12.86
 .csparam unit_l = 12.86

@@ -25,6 +25,9 @@ proc flat_schematic {path} {
 # points.md and result.txt there and returns {figures points notes}.
 proc one {corner form netlist dir {guide ""}} {
     global root
+    # the decks run in dir and include by these paths
+    set dir [file normalize $dir]
+    set netlist [file normalize $netlist]
     set c ""
     foreach x [::vth_sweep::read_corners [file join $root signoff corners.toml]] {
         if {[dict get $x name] eq $corner} { set c $x }

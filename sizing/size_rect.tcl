@@ -427,6 +427,7 @@ proc ::size_rect::study {} {
         dict for {n s} $sc {
             if {[dict get $s state] eq "complete" && ($bl eq "" || [dict get $s least] > $bl)} { set bl [dict get $s least] }
         }
+        if {$bl eq ""} break
         # of those within the tie, the one the tie-break takes
         dict for {n s} $sc {
             if {[dict get $s state] ne "complete" || [dict get $s least] < $bl - $::rectsize::tie_db} continue

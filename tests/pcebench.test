@@ -293,6 +293,21 @@ test pce-valid-inherited "a point whose start had the same cell reversed stands;
     list [dict get $a ramped] [dict get $b ramped] $count
 } -cleanup unstub_point -result {0 1 1}
 
+test pce-valid-idle "a cell at +9 mV in the start that goes reversed stands; one at +11 mV is replaced" -setup {
+    stub_point state_reversed.state
+} -body {
+    set out {}
+    foreach d {0.009 0.011} {
+        set count 0
+        set st [rf::read_state [file join $::pcefix state_valid.state]]
+        # cell n2 of the start: D - C = d
+        dict set st xdut.d [expr {[dict get $st xdut.c] + $d}]
+        set r [rf::valid_point [dict create cells $::cells ramp 160 rectifies_from 0.3 ic $st] . x 0.5 6 count 2]
+        lappend out [dict get $r ramped]
+    }
+    set out
+} -cleanup unstub_point -result {0 1}
+
 test pce-valid-inherited-floor "a start under 0.3 V whose cell was reversed by leakage passes nothing on" -setup {
     stub_point state_reversed.state
 } -body {

@@ -359,8 +359,8 @@ proc rf::read_state {path} {
 # state that RF switched on from 0 V never reaches, seen as a cell whose DC step is reversed.
 # Such a point is replaced by one run along the tag's path: RF on from 0 V, the EMF ramped to
 # the point's over ramp periods within the run, then settled. That run stands whatever its
-# cells do, and so does a point whose reversed cells were already reversed in its start: that
-# start lies on the tag's path (at +10 dBm at ss_85 the path itself reverses cell n1). countVar counts the replacements of the corner; one past max_ramps fails the run.
+# cells do, and so does a point whose reversed cells were not rectifying in its start already:
+# that start lies on the tag's path (at +10 dBm at ss_85 the path itself reverses cell n1). countVar counts the replacements of the corner; one past max_ramps fails the run.
 # o must hold cells (rf::cell_steps), ramp and rectifies_from. The record gains steps, ramped (0 or
 # 1) and, when replaced, the steps of the state it replaced.
 #
@@ -378,12 +378,14 @@ proc rf::valid_point {o dir tag limit max_seg countVar max_ramps} {
     dict set r ramped 0
     set bad [reversed $steps]
 
-    # cells reversed in the start state itself, reached along the tag's path before
+    # cells that were not rectifying in the start state itself (a step under +10 mV), reached
+    # along the tag's path before: one of them reversed now has not turned over from a healthy
+    # state (at fs_85 near +10 dBm cell n2 went from +4 mV to -13 mV while n1 stood reversed)
     set floor [dict get $o rectifies_from]
     set inherited {}
     set ic [dict get $o ic]
     if {[dict size $ic] && [dict exists $ic vdd] && [dict get $ic vdd] >= $floor} {
-        set inherited [reversed [cell_steps $ic [dict get $o cells]]]
+        dict for {c v} [cell_steps $ic [dict get $o cells]] { if {$v < 0.01} { lappend inherited $c } }
     }
     set anew [lmap c $bad { if {$c in $inherited} continue; set c }]
     if {![llength $anew] || [dict get $r vdc] < $floor} { return $r }

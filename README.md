@@ -14,8 +14,9 @@ inside Magic started with the kit's magicrc); no kit cell or macro is used.
 Both need PDK_ROOT set to the folder that holds the ihp-sg13g2 kit; the Makefile sets
 PDK=ihp-sg13g2.
 `.ci/run` installs what the project uses and calls `make test`. Other views: `make layout`
-(build/mag/*.mag), `make signoff`, `make sizing`, `make isoring`; `make suite T=NAME.test` runs
-one tcltest file.
+(build/mag/*.mag, the primitives, then rect_ldcf and rect_sb), `make signoff`, `make sizing`,
+`make guide` (after a change to the rectifier's schematic or the RF benches' code, which a test
+asks for), `make isoring`; `make suite T=NAME.test` runs one tcltest file.
 
 ## Tools the project needs
 
@@ -38,12 +39,16 @@ port named GND would short the midpoint to VSS in simulation (test pce-gnd-trap)
 
     impkit/     the library: impkit.tcl (microns, 5 nm grid, paint, ports), rules.tcl (kit rule
                 values by rule name), mos.tcl, well.tcl, cap.tcl, res.tcl, hbt.tcl, route.tcl;
+                block.tcl (the rectifier's floorplan and wiring from placed primitives);
                 isoring.tcl, the ring-closure check of NBL tubs (`make isoring`)
     cells/      NAME.tcl draws build/mag/NAME.mag; NAME.spice is its schematic; sizes.tcl
-    rectifier/  rect_ldcf.spice, rect_sb.spice: the blocks' schematics from the primitive cells
-    sizing/     the body-effect fit of sg13_hv (`make sizing`) and its results
+    rectifier/  rect_ldcf and rect_sb: .spice the schematics, .tcl the layout drivers (block.tcl,
+                shared); sizes.tcl and cc_volts.tcl, written by the sizing study
+    sizing/     the body-effect fit of sg13_hv (`make sizing`), the sizing study, its results
     signoff/    the three configurations, the locked limits and corners, pending
     benches/    ngspice decks and tclsh drivers; lib/ holds the RF benches' code (netlist
-                reader and PNP insertion, one RF point, the PCE sweep, the power methods)
+                reader and PNP insertion, one RF point, the PCE sweep and its short form, the
+                guide, the power methods); guide/ the short form's guides (`make guide`);
+                sweep.tcl runs either form outside signoff; feedr.tcl the RF feeds' resistance
     tests/      tcltest suites, faults/*.patch (planted faults), fixtures
     docs/       review.md (the design review's findings and what shows each fixed), budget.md

@@ -158,3 +158,27 @@ a bench at once, as signoff starts them, on 2026-12-23 with `nproc` = 8:
 pce953's worst run comes from the table above. Its guard follows the schematic run until the
 block is drawn: the extracted netlist costs about ten times as much, and its short form must set
 the guard again from its own worst run.
+
+## The drawn rectifier
+
+rect_ldcf and rect_sb share one floorplan (impkit::ddcc_block): the six cells in columns n1 to p3,
+the NMOS and PMOS pairs of each side by side in the middle row, the C_c of X below and of Y above,
+the two C_S halves to the right. C_c is 1.0 pF (four cap_cmim units). In cells p2 and p3, whose X
+and Y stand over 3.3 V against VSS at +10 dBm, each C_c is two cmim_ccs of 2.0 pF in series
+(rectifier/cc_volts.tcl: 3.49 V and 4.27 V at ff_0 in the sizing study's C_c check with the
+substrate PNPs, whose rail stays within 4.2 V; p1 2.78 V, n3 2.11 V). RFP and RFN come in on
+TopMetal2 buses, 6 um wide, under and over the block.
+
+| figure | rect_ldcf | rect_sb | run |
+|---|---|---|---|
+| area | @AREA@ | @AREA@ | `signoff run signoff/rectifier.toml`, @DATE@ |
+| wiring capacitance (`CELL.wiring_fF`) | @WLDCF@ | @WSB@ | same run |
+| resistors in the extracted netlist | @RLDCF@ | @RSB@ | same run |
+| RF feed, worst branch (port to a C_c's driven plate) | @FEED@ | | `tclsh benches/feedr.tcl build/signoff/rectifier/netlists/rect_ldcf.spice RFP` (and RFN) |
+| extraction (the pex check, both blocks at once) | @PEX@ | | same run |
+
+The MIM arrays are most of the area: 96 C_c units and 64 C_S units of 12.86 um with their spacing
+take about 29,000 um2 alone, the figure of the area stretch row, so that row is out of reach with
+this C_S and the stacked C_c. The feed's resistance is the node analysis of Magic's R network of
+each net (benches/feedr.tcl); a second computation, a nodal solve in Python of the same netlist,
+gave the same 0.412 Ohm.
