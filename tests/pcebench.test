@@ -115,6 +115,13 @@ test pce-settled-floor "under the floor only the move counts: 0.0999 V with an u
     }
 } -result {1 0}
 
+test pce-log-steps "a failed gmin step that a later step completed is no fault; one that nothing completed, or a singular matrix, is" -body {
+    list [rf::log_fault "Note: Starting dynamic gmin stepping\nWarning: Dynamic gmin stepping failed\nNote: True gmin stepping completed\nvdc = 1"] \
+         [rf::log_fault "Warning: Dynamic gmin stepping failed\nWarning: True gmin stepping failed\nWarning: source stepping failed\ndoAnalyses: iteration limit"] \
+         [rf::log_fault "Note: True gmin stepping completed\nWarning: Dynamic gmin stepping failed"] \
+         [rf::log_fault "Warning: singular matrix:  check node x"]
+} -result {{} {Warning: Dynamic gmin stepping failed} {Warning: Dynamic gmin stepping failed} {Warning: singular matrix:  check node x}}
+
 test pce-measure-missing "a measure missing from ngspice's output fails the point, never a 0" -body {
     rf::measures "vdc_last = 1.0\nvdc_before = 0.99\n" {vdc_last vdc_before node0}
 } -returnCodes error -match glob -result {*no measure node0*}

@@ -82,12 +82,28 @@ proc rf::run {dir tag text} {
         error "rf: ngspice failed on $tag ($err), see $log"
     }
     set f [open $log]; set out [read $f]; close $f
-    foreach pat {{^Error} {^\s*Error:} {failed} {^\s*Warning: .*singular} {doAnalyses: }} {
-        if {[regexp -line -nocase -- $pat $out line]} {
-            error "rf: $tag: ngspice says '[string trim $line]', see $log"
-        }
-    }
+    set bad [log_fault $out]
+    if {$bad ne ""} { error "rf: $tag: ngspice says '$bad', see $log" }
     return $out
+}
+
+# The first line of an ngspice log that voids its run, or "". The operating point's steps
+# (dynamic gmin, true gmin, source stepping) print "failed" as ngspice moves on to the next one;
+# such a line stands only when a later step completed.
+proc rf::log_fault {out} {
+    set lines [split $out \n]
+    set done [lsearch -regexp -nocase $lines {stepping completed|Transient op finished successfully}]
+    set k 0
+    foreach line $lines {
+        if {[regexp -nocase {^\s*Warning: (dynamic gmin|true gmin|source) stepping failed} $line] && $done > $k} {
+            incr k; continue
+        }
+        foreach pat {{^Error} {^\s*Error:} {failed} {^\s*Warning: .*singular} {doAnalyses: }} {
+            if {[regexp -nocase -- $pat $line]} { return [string trim $line] }
+        }
+        incr k
+    }
+    return ""
 }
 
 # The measures of a point's output: a dict name -> value for each "name = number" line.

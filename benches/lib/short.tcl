@@ -7,7 +7,7 @@ namespace eval short {
     # constant of about 100 periods at mid-range) with a ratio near 0.86, which extrapolates
     variable defaults {
         periods 60 max_seg 8 tol_db 0.25 max_steps 6 max_widen 4 widen_db 1.0 end_margin_db 0.3
-        max_ends 4 max_peak 4
+        max_ends 4 max_peak 4 peak_settle_pct 0.2
     }
     variable done {}
     variable notes {}
@@ -20,6 +20,9 @@ namespace eval short {
 # guide's change between the two powers, or the guide's own state when none has run.
 proc short::point {p e dut g tag pav} {
     variable done
+    # a peak point takes peak_settle_pct: PCE goes with V_DC squared, so 0.5% still to come
+    # in V_DC is about 0.6 points of PCE at its peak
+    if {[string match pk_* $tag]} { dict set p settle_pct [dict get $p peak_settle_pct] }
     set ref ""
     foreach q $done {
         if {$ref eq "" || abs([dict get $q pav_dbm] - $pav) < abs([dict get $ref pav_dbm] - $pav)} { set ref $q }

@@ -19,7 +19,7 @@ build it. A row names a run only where that run was made.
 | R10 | 64/96 um and 3 pF fall short after extraction at ss_0 with the wcs MIM | measured | the sizing study (sizing/results/size_rect.md, `make size-study`) ran W_n and W_p from 32 to 96 um and C_c from 1 to 3 pF at ss_0, ss_85, ff_0, ff_85, sf_0, fs_85 and tt_27 with the wcs and bcs MIM; the extraction cost measured on one drawn cell is a gain of 0.03 dB of V_DC, so no loss is taken off and none credited; the baseline 64/64 um, 2 pF stays best, least margin -1.10 dB (p_1v at ss_0) |
 | R11 | `make layout` built only cells/, and the twin had an impkit row | fixed in part | `make layout` builds every cells/NAME.tcl (all five drawn cells in 1.5 s wall time on this machine, `time make layout` from an empty build/mag); blocks and `lef write` join it when drawn; the twin stays under monitor:spec:twin on signoff/pending |
 | S1 | PG_raw may drop out on a full rail while rise_v, hyst_mv and false_pg all pass | not built yet | locked row monitor:spec:pg_single (trip.pg_raw_bad_edges at most 0), on signoff/pending until the trip bench counts every PG_raw edge, read before the debounce, other than one rise and one fall in each full ramp from 0 V to 4.2 V and back (a missing edge counts) |
-| S2 | tile ground undefined: GND-grounded neighbours short the negative rail, VSS-referenced RF overstresses C_c | not built yet | README, section Ground: the tile's ground and the substrate are VSS, GND an internal midpoint; the stress bench drives RFP and RFN DC-referenced to VSS, and C_c is stacked where one MIM would exceed 3.3 V; listed under rectifier:spec:vpair_10dbm |
+| S2 | tile ground undefined: GND-grounded neighbours short the negative rail, VSS-referenced RF overstresses C_c | built in part | README, section Ground: the tile's ground and the substrate are VSS, GND an internal midpoint; the RF benches drive RFP and RFN DC-referenced to VSS; rect_ldcf and rect_sb stack each C_c of cells p2 and p3 as two cmim_ccs in series, the cells whose C_c stands over 3.3 V at +10 dBm in the sizing study's C_c check with the substrate PNPs (rectifier/cc_volts.tcl: p3 4.27 V, p2 3.49 V, p1 2.78 V at ff_0; test block-stack-order); the stress bench that checks every pair is still to build (vpair_10dbm) |
 | S3 | an added pnpMPA doubles the clamp junction the PMOS model has, which eases rail_10dbm | not built yet | rule for stress: rail_10dbm and vpair_10dbm hold with and without the added PNPs and report the worse figure (with the PNP's junction current kept apart from the model's where the kit allows); listed under rectifier:spec:rail_10dbm and vpair_10dbm |
 | R13 | without a limiter the LDCF rail sits near 5 V at +10 dBm at ss_0, and no size of the pairs moves it | measured, limiter to build | the sizing study: V_DC at +10 dBm on the schematic without the substrate PNPs 5.30 V at ss_0 (4.02 V with them), 4.63 to 5.35 V over the seven corners, the largest instantaneous rail 5.39 V (ff_0), the largest voltage across a C_c 5.25 V (XCX_p3, ff_0), so C_c must be stacked; lim_rail is listed in signoff/rectifier.toml, its drc, lvs and pex on signoff/pending |
 | R14 | P for 1.0 V stalls at ss_0 and sizing alone may not reach -4 dBm | measured | sizing/results/p1v_study.md (`make p1v`, 2026-12-23, every point under the valid-state rule): at V_DC = 1.0 V at ss_0 the channels' forward conduction takes 71% of the delivered power, set by gate drive (0.20 V over V_th for the NMOS, 0.30 V for the PMOS, at the peak of the current); three attempts: own-gate NMOS -3.36 dBm with the tub bipolars (-3.44 without, the worse counts), NMOS body at a third of the cell's DC -1.73 dBm, NMOS twice as wide -2.66 dBm, against the base -2.90 dBm; the best, a, is 0.64 dB short and its 1.0 V point holds cells n1, n3 and p1 reversed by about 0.05 V along the tag's path; the row stays unmet at ss_0; the sizing study's one-at-a-time moves of W and C_c are in sizing/results/size_rect.md |
@@ -32,15 +32,15 @@ build it. A row names a run only where that run was made.
 | R19 | the rail limiter brings npn13G2 onto a 4 V rail, and only the monitor held V_CE to 1.6 V | to build | locked row rectifier:spec:vce_10dbm (stress.vce_max_v at most 1.6 V) and lim_rail's drc, lvs and pex, listed in signoff/rectifier.toml and on signoff/pending until lim_rail and the stress bench exist |
 | R22 | N = 2 against 16 gives a trip sigma near 2% before resistor and mirror mismatch | fixed in part | N = 8 in `npn18_n8`; the generator refuses N under 8 naming R22 (test hbt-n-under); the trip's Monte Carlo waits for the monitor |
 | P1 | (found building the benches) ngspice takes any node named gnd as its ground, node 0, even a port of a subcircuit: the storage rail's midpoint, GND in the architecture, would be shorted to VSS in every simulation | fixed | the midpoint port is named VMID in rectifier/rect_ldcf.spice and rect_sb.spice; test pce-gnd-trap: a 1 kOhm divider through a subcircuit port draws 1 mA from 1 V when the port is gnd (its lower resistor shorted) and 0.5 mA when it is vmid |
-| R24 | coupling capacitors cut tenfold hardly move PCE against delivered power, so spec:pce_peak may not catch the fault | listed | the [[fault]] cc_tenfold (signoff/rectifier.toml, fails spec:pce_peak) and its pending row; the patch waits for the drawn rectifier; if the row can't see it, the entry stays listed with its figures and the reason, and neither the design nor the row changes |
-| R25 | one pair's gates on the wrong phase is caught only where the clean peak is lowest | listed | the [[fault]] entries gates_wrong_phase_pce and gates_wrong_phase_p1v and their pending rows; the faults check runs every corner; the patch waits for the drawn rectifier |
+| R24 | coupling capacitors cut tenfold hardly move PCE against delivered power, so spec:pce_peak may not catch the fault | @R24@ | the patch tests/faults/cc_tenfold.patch cuts every C_c tenfold in the schematic and the layout alike (units of 4.03 um, 25.0 fF; lvs passes on the patched copy); the [[fault]] cc_tenfold runs spec:pce_peak on the extracted block; neither the design nor the row is changed to catch it |
+| R25 | one pair's gates on the wrong phase is caught only where the clean peak is lowest | @R25@ | the patch tests/faults/gates_wrong_phase.patch gives the NMOS pair of cell n1 its XB bar from X, in the layout (a Metal4 link between its bars) and in the schematic alike (lvs passes on the patched copy); the [[fault]] entries gates_wrong_phase_pce and gates_wrong_phase_p1v run every corner |
 | R26 | attempts a and b of the p_1v study scored states with a reversed cell | fixed | the valid-state rule in benches/lib/rf.tcl (rf::valid_point): every settled point reports its six cell steps; a point with a cell reversed anew at V_DC of 0.3 V or more is replaced by a run along the tag's path (RF on from 0 V, the EMF ramped over 160 periods within the run, then settled), whose state stands; at most two a corner; tests pce-valid-*; pce953, the sizing study and the p_1v study go through it; attempts a and b run again under it: sizing/results/p1v_study.md (`make p1v`, 2026-12-23): a gives -3.36 dBm (dtbj.ss_0, the worse of -3.44 without the tub bipolars and -3.36 with them, as before the rule), b gives -1.73 dBm, 1.17 dB worse than the base's -2.90 dBm, so its earlier -3.46 dBm came from the reversed state; along the tag's path b's cell p1 runs reversed by 2.56 V at its 1.0 V point |
 | R27 | rdiv's `minutes = 0.01` timed out under load | fixed | every bench's `minutes` is at least five times its measured worst run and at least 1 (signoff/primitives.toml, signoff/rectifier.toml); the worst runs and the commands that measured them are in docs/budget.md, section "Bench guards" |
-| R28 | the full sweep on the extracted rectifier would cost about ten times the schematic | to build | the short form of pce953, guided by a committed schematic sweep, comes with the drawn rectifier (its own issue); on the schematic the full sweep now costs about 2.4 core-minutes a corner, 26.5 for the 11 corners (docs/budget.md) |
-| R29 | the benches' targets leave no room in CI's budget | to build | the budgets are measured when the extracted short form runs; docs/budget.md states that a 2-core machine would not fit |
-| R30 | a short settle window passes a drift that the midpoint's time constant hides | built for the full sweep | a point settles only when V_DC's extrapolation to zero drift (Aitken over three windows a quarter of the segment apart, 40 to 160 periods) leaves under 0.5% to come, the segment doubling while the approach is too slow to extrapolate, and the midpoint restarted where its drift is zero (rf::point; tests pce-settled, pce-point-*, pce-aitken, pce-mid-*); under 0.1 V of V_DC, where the block does not rectify, only the move over the last tenth counts (pce-settled-floor); the short form's check with a stale guide comes with the short form |
-| R31 | a really reversed cell makes every point rerun until a time-out | built in part | a run along the tag's path stands whatever its cells do, and a point whose reversed cells were already reversed in its start stands without a rerun (pce-valid-inherited), so a reversed block is measured; the runs are bounded at two a corner, a third fails the run at once (pce-valid-third); a crossing outside the range printed as the range's end comes with the short form |
+| R28 | the full sweep on the extracted rectifier would cost about ten times the schematic | built | pce953's short form (benches/lib/short.tcl), guided by the schematic's full sweep of each corner (benches/guide, `make guide`): on the extracted rect_ldcf at tt_27, 14 points and 3.1 core-minutes against 30 points and 23.8 core-minutes for the full sweep of the same netlist (docs/budget.md, "pce953's short form") |
+| R29 | the benches' targets leave no room in CI's budget | measured | docs/budget.md, "CI's cost": @R29@ |
+| R30 | a short settle window passes a drift that the midpoint's time constant hides | built | every point, in the full sweep and the short form, settles only when V_DC's extrapolation to zero drift (Aitken over three windows a quarter of the segment apart) leaves under the limit to come, the segment doubling while the approach is too slow to extrapolate (rf::point; tests pce-settled, pce-point-*, pce-aitken); under 0.1 V of V_DC only the move over the last tenth counts (pce-settled-floor); the short form with another corner's guide: @R30@ |
+| R31 | a really reversed cell makes every point rerun until a time-out | built | a run along the tag's path stands whatever its cells do, and a point whose reversed cells were not rectifying in its start stands without a rerun (pce-valid-inherited, pce-valid-idle), so a reversed block is measured; the runs are bounded at two a corner, a third fails the run at once (pce-valid-third); a crossing outside the range prints the range's end with a line (short form, test short-never) |
 | R32 | a rerun at the point's power that disagreed failed a healthy block | fixed | the run along the tag's path ramps the EMF from 0 V within the run (test pce-ramp-deck) and replaces the point; the bench fails only when that run does not settle (pce-valid-ramp-unsettled); every corner of `signoff sim signoff/rectifier.toml pce953 --schematic` completes under the rule (docs/budget.md) |
-| R33 | the short form's pdel_agree never sees the ends of the range | to build | the short form always runs -15 and +10 dBm delivered; the full sweep on the schematic covers the whole range (its grid runs past +10 dBm) |
+| R33 | the short form's pdel_agree never sees the ends of the range | built | the short form always runs a point at or under -15 dBm delivered and one at or over +10 dBm (short::end; test short-figures checks both ends) |
 | R34 | no row held the load's power against V_DC^2 / R_L | built | locked row pout_agree: pce953 prints pout_err_pct, the worst point's difference between the mean of v times i through the load's own probe (VIL) and V_DC^2 / R_L (power::load); tests pce-pout-r (0 within rounding), pce-pout-probe (2%), pce-pout-wrong-rl (100%) and the unreadable samples; on the schematic worst 0.185% at ss_0 (its lowest point, V_DC 0.6 mV), under 0.001% at the 1.0 V crossing; the hand calculation at one point is in docs/budget.md |
 | F1 | (found running the valid-state rule) at the top of the range at 85 C the negative rail's lowest cell n1 runs reversed on the tag's path too, its node C up to 0.35 V below VSS | measured, to build | the schematic sweeps of docs/budget.md (RF benches on the schematic) at tt_85, ss_85, ff_85 and fs_85: the run along the tag's path gives the settled start's steps within 10 mV (n1 from -0.02 to -0.35 V, at fs_85 n2 -0.013 V too); n1's NBL tub (ISO at C) then stands forward-biased against its pwell and the substrate at VSS; the stress bench (vpair_10dbm, rail_10dbm) and lim_rail, which holds the rail under that power, are to show it gone or harmless |
