@@ -182,3 +182,25 @@ take about 29,000 um2 alone, the figure of the area stretch row, so that row is 
 this C_S and the stacked C_c. The feed's resistance is the node analysis of Magic's R network of
 each net (benches/feedr.tcl); a second computation, a nodal solve in Python of the same netlist,
 gave the same 0.412 Ohm.
+
+## pce953's short form
+
+signoff runs pce953 on the extracted rect_ldcf as its short form (benches/lib/short.tcl). The
+guide of each corner, the full sweep of the schematic at that corner (benches/guide, `make
+guide`), gives every point its first estimate and its start. The short form runs only the points
+the figures need, in rising power: one at or under -15 dBm delivered, the brackets of the 1.0 V
+crossing and of the rising 25% crossing, three points about the peak and more until the best one
+has a neighbour within 0.25 dB delivered on each side, the bracket of the falling 25% crossing,
+and one at or over +10 dBm. Each bracket is refined by secant steps until its two points lie
+within 0.25 dB of delivered power. Each point starts from the nearest point already run, moved by
+the guide's change between the two powers, and runs segments of 60 periods until V_DC's
+extrapolated drift is under 0.5% (0.2% for the peak's points, since PCE goes with V_DC squared).
+Every point goes through the valid-state rule.
+
+| run | corner | points | periods | core-s | pce_peak % | p1v dBm | span25 dB | pdel_err % | pout_err % |
+|---|---|---|---|---|---|---|---|---|---|
+@SHORTROWS@
+
+- The short form against the full sweep of the same extracted netlist (`tclsh benches/sweep.tcl
+  one CORNER full ...`, the form pcesweep runs on the schematic): @CMP@
+- The short form with a stale guide, that of ss_0 at tt_27: @STALE@
