@@ -273,6 +273,8 @@ proc impkit::ddcc_route {r} {
                 }
             }
             wire m3 [tcl::mathfunc::min {*}$xs_all] $t1 [tcl::mathfunc::max {*}$xs_all] $t2
+            # the trunk's net named as in the schematic, so that a fault's extraction keeps it
+            label ${side}_$c m3 [expr {$xc - 0.3}] $t1 [expr {$xc + 0.3}] $t2
         }
 
         # a stack's midpoint: the outer unit's TopMetal1 onto the inner unit's Metal5
@@ -315,6 +317,8 @@ proc impkit::ddcc_route {r} {
     foreach c $cells {
         lassign [{*}$at MN_$c S] sx1 - sx2 -
         wire m2 [expr {$xprev - 0.1}] $ys1 [expr {$sx1 + 0.1}] $ys2
+        set inner [dict get {n1 "" n2 C n3 D p1 "" p2 A p3 B} $c]
+        if {$inner ne ""} { label $inner m2 [expr {$sx1 - 1.0}] $ys1 [expr {$sx1 - 0.5}] $ys2 }
         lassign [{*}$at MN_$c B] bx1 by1 bx2 by2
         set w [expr {$by2 - $by1}]
         via 1 [expr {$bx1 - 0.25}] [expr {$ys1 + 0.2}] [expr {$bx1 + $w - 0.05}] [expr {$ys2 - 0.2}]

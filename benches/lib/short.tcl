@@ -6,7 +6,7 @@ namespace eval short {
     # segments of 60 periods: windows 15 periods apart see the block's slow part (a time
     # constant of about 100 periods at mid-range) with a ratio near 0.86, which extrapolates
     variable defaults {
-        periods 60 max_seg 8 tol_db 0.25 max_steps 6 max_widen 4 widen_db 1.0 end_margin_db 0.3
+        periods 60 max_seg 8 tol_db 0.25 max_steps 6 max_widen 5 widen_db 2.0 end_margin_db 0.3
         max_ends 4 max_peak 4 peak_settle_pct 0.2
     }
     variable done {}
@@ -78,8 +78,10 @@ proc short::crossing {p e dut g name key level dir} {
         set d [expr {$toward * min(max(abs($d) * 1.2, 0.1), [dict get $p widen_db] * $k)}]
         set nx [expr {[dict get $ref pav_dbm] + $d}]
         set q [point $p $e $dut $g ${name}_w$k $nx]
+        # still on the same side, and past the range's end in the search's direction: the
+        # crossing lies outside the range
         set same [expr {($a eq "" && [past $q $key $level $dir]) || ($b eq "" && ![past $q $key $level $dir])}]
-        set out [expr {[dict get $q pdel_dbm] < [dict get $p lo_dbm] || [dict get $q pdel_dbm] > [dict get $p hi_dbm]}]
+        set out [expr {$toward < 0 ? [dict get $q pdel_dbm] < [dict get $p lo_dbm] : [dict get $q pdel_dbm] > [dict get $p hi_dbm]}]
         if {$same && $out} { return "" }
         if {[past $q $key $level $dir]} { set b $q } else { set a $q }
     }
@@ -165,6 +167,7 @@ proc short::peak {p e dut g} {
             if {[dict get $q pdel_dbm] < [dict get $p lo_dbm] || [dict get $q pdel_dbm] > [dict get $p hi_dbm]} continue
             if {$k < 0 || [dict get $q pce_pct] > [dict get [lindex $all $k] pce_pct]} { set k $j }
         }
+        if {$k < 0} { error "short: no point within [dict get $p lo_dbm] to [dict get $p hi_dbm] dBm delivered about the peak" }
         set b [lindex $all $k]
         set need {}
         foreach {side j} [list lo [expr {$k - 1}] hi [expr {$k + 1}]] {
