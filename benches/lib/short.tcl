@@ -11,8 +11,9 @@ namespace eval short {
     }
     variable done {}
     variable notes {}
-    # the block's offset in available power from the guide at the last crossing found: the
-    # extracted block settles a little off the schematic, and the next estimate takes it along
+    # the block's offset in available power from the guide at the last point run, for the same
+    # delivered power: the extracted block settles a little off the schematic (a broken one far
+    # off), and the next estimate takes it along
     variable shift 0.0
 }
 
@@ -36,7 +37,24 @@ proc short::point {p e dut g tag pav} {
     }
     set q [pcesweep::point $p $e $dut $tag $pav $ic]
     lappend done $q
+
+    # the block's offset from the guide: the available power the guide needs for the delivered
+    # power this point measured, against the point's own
+    variable shift
+    set shift [expr {$pav - [guide_pav_for $g [dict get $q pdel_dbm]]}]
     return $q
+}
+
+# The guide's available power for a delivered power: interpolated, or past either end of the
+# guide extrapolated along its end segment.
+proc short::guide_pav_for {g pdel} {
+    set x [guide::crossing $g pdel_dbm $pdel rising]
+    if {$x ne ""} { return $x }
+    set pts [dict get $g points]
+    if {$pdel < [dict get [lindex $pts 0] pdel_dbm]} { set a [lindex $pts 0]; set b [lindex $pts 1] } else { set a [lindex $pts end-1]; set b [lindex $pts end] }
+    set d [expr {[dict get $b pdel_dbm] - [dict get $a pdel_dbm]}]
+    if {$d <= 0} { return [dict get $a pav_dbm] }
+    return [expr {[dict get $a pav_dbm] + ($pdel - [dict get $a pdel_dbm]) * ([dict get $b pav_dbm] - [dict get $a pav_dbm]) / $d}]
 }
 
 # Is a point on the far side of level (key rising with power: at or over it; falling: under it)?
@@ -86,16 +104,13 @@ proc short::crossing {p e dut g name key level dir} {
         if {[past $q $key $level $dir]} { set b $q } else { set a $q }
     }
 
-    # refine the bracket
+    # refine the bracket; a secant step that moves the same end twice running gives way to a
+    # bisection, as a secant on a curved crossing creeps from one side
+    set moved ""; set again 0
     for {set i 0} {1} {incr i} {
         set lo_p [expr {min([dict get $a pdel_dbm], [dict get $b pdel_dbm])}]
         set hi_p [expr {max([dict get $a pdel_dbm], [dict get $b pdel_dbm])}]
-        if {$hi_p - $lo_p <= [dict get $p tol_db]} {
-            set xa [dict get $a pav_dbm]; set xb [dict get $b pav_dbm]
-            set ya [dict get $a $key]; set yb [dict get $b $key]
-            set shift [expr {($ya == $yb ? ($xa + $xb) / 2.0 : $xa + ($level - $ya) * ($xb - $xa) / ($yb - $ya)) - $xg}]
-            return [list $a $b]
-        }
+        if {$hi_p - $lo_p <= [dict get $p tol_db]} { return [list $a $b] }
         if {$i >= [dict get $p max_steps]} {
             error [format "short: %s: after %d steps the crossing of %s = %s still spans %.3f dB delivered" \
                        $name [dict get $p max_steps] $key $level [expr {$hi_p - $lo_p}]]
@@ -111,8 +126,12 @@ proc short::crossing {p e dut g name key level dir} {
         # keep a tenth of the bracket from either end, so that it always shrinks
         set m [expr {0.1 * ($xb - $xa)}]
         set xs [expr {min(max($xs, min($xa, $xb) + abs($m)), max($xa, $xb) - abs($m))}]
+        if {$again} { set xs [expr {($xa + $xb) / 2.0}] }
         set q [point $p $e $dut $g ${name}_r$i $xs]
-        if {[past $q $key $level $dir]} { set b $q } else { set a $q }
+        set side [expr {[past $q $key $level $dir] ? "b" : "a"}]
+        set again [expr {$side eq $moved}]
+        set moved $side
+        if {$side eq "b"} { set b $q } else { set a $q }
     }
 }
 
@@ -126,8 +145,8 @@ proc short::guide_slope {g key pav} {
     return [expr {($y2 - $y1) / 0.5}]
 }
 
-# An end of the range: a point delivering at most lo (or at least hi), within end_margin_db past
-# it as far as the steps allow.
+# An end of the range: a point delivering at most lo (or at least hi) and within 3 dB of it,
+# aimed end_margin_db past it.
 proc short::end {p e dut g name side} {
     set lvl [expr {$side eq "lo" ? [dict get $p lo_dbm] - [dict get $p end_margin_db] : [dict get $p hi_dbm] + [dict get $p end_margin_db]}]
     variable shift
@@ -137,7 +156,9 @@ proc short::end {p e dut g name side} {
     for {set k 0} {$k < [dict get $p max_ends]} {incr k} {
         set q [point $p $e $dut $g ${name}_$k $x]
         set d [dict get $q pdel_dbm]
-        if {($side eq "lo" && $d <= [dict get $p lo_dbm]) || ($side eq "hi" && $d >= [dict get $p hi_dbm])} { return $q }
+        # past the end, and within 3 dB of it, so that pdel_agree sees the end itself
+        set lo [dict get $p lo_dbm]; set hi [dict get $p hi_dbm]
+        if {($side eq "lo" && $d <= $lo && $d >= $lo - 3.0) || ($side eq "hi" && $d >= $hi && $d <= $hi + 3.0)} { return $q }
         # delivered power moves 1 to 4 dB a dB of available power: step by the miss, past the margin
         set x [expr {$x + ($lvl - $d) / max(1.0, [guide_slope $g pdel_dbm $x])}]
     }
@@ -171,7 +192,8 @@ proc short::peak {p e dut g} {
         set b [lindex $all $k]
         set need {}
         foreach {side j} [list lo [expr {$k - 1}] hi [expr {$k + 1}]] {
-            if {$j < 0 || $j >= [llength $all]} { lappend need $side [expr {[dict get $b pav_dbm] + ($side eq "lo" ? -$s : $s)}]; continue }
+            # no point on that side yet: a step twice as long, as the peak lies further off
+            if {$j < 0 || $j >= [llength $all]} { lappend need $side [expr {[dict get $b pav_dbm] + ($side eq "lo" ? -2 : 2) * $s}]; continue }
             set n [lindex $all $j]
             if {abs([dict get $n pdel_dbm] - [dict get $b pdel_dbm]) > [dict get $p tol_db]} {
                 lappend need $side [expr {[dict get $b pav_dbm] + ($side eq "lo" ? -1 : 1) * min($s, abs([dict get $n pav_dbm] - [dict get $b pav_dbm]) / 2.0)}]
