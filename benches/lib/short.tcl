@@ -7,7 +7,7 @@ namespace eval short {
     # constant of about 100 periods at mid-range) with a ratio near 0.86, which extrapolates
     variable defaults {
         periods 60 max_seg 8 tol_db 0.25 max_steps 6 max_widen 5 widen_db 2.0 end_margin_db 0.3
-        max_ends 4 max_peak 4 peak_settle_pct 0.2
+        max_ends 6 max_peak 6 peak_settle_pct 0.2
     }
     variable done {}
     variable notes {}
@@ -153,14 +153,20 @@ proc short::end {p e dut g name side} {
     set x [guide::crossing $g pdel_dbm $lvl rising]
     if {$x eq ""} { set x [dict get [lindex [dict get $g points] [expr {$side eq "lo" ? 0 : "end"}]] pav_dbm] }
     set x [expr {$x + $shift}]
+    set prev ""
     for {set k 0} {$k < [dict get $p max_ends]} {incr k} {
         set q [point $p $e $dut $g ${name}_$k $x]
         set d [dict get $q pdel_dbm]
         # past the end, and within 3 dB of it, so that pdel_agree sees the end itself
         set lo [dict get $p lo_dbm]; set hi [dict get $p hi_dbm]
         if {($side eq "lo" && $d <= $lo && $d >= $lo - 3.0) || ($side eq "hi" && $d >= $hi && $d <= $hi + 3.0)} { return $q }
-        # delivered power moves 1 to 4 dB a dB of available power: step by the miss, past the margin
-        set x [expr {$x + ($lvl - $d) / max(1.0, [guide_slope $g pdel_dbm $x])}]
+        # step by the miss, past the margin: along the last two points' slope, or the guide's
+        set slope [guide_slope $g pdel_dbm $x]
+        if {$prev ne "" && [dict get $prev pav_dbm] != $x} {
+            set slope [expr {($d - [dict get $prev pdel_dbm]) / ($x - [dict get $prev pav_dbm])}]
+        }
+        set prev $q
+        set x [expr {$x + ($lvl - $d) / max(0.5, $slope)}]
     }
     error "short: $name: no point past [dict get $p ${side}_dbm] dBm delivered in [dict get $p max_ends] points"
 }
