@@ -12,13 +12,17 @@ LIB     := $(wildcard impkit/*.tcl)
 CELLS   := $(filter-out sizes,$(basename $(notdir $(wildcard cells/*.tcl))))
 CONFIGS := primitives rectifier monitor
 
-.PHONY: all layout isoring signoff sizing size-study guide sweep p1v test suite clean
+.PHONY: all layout blocks isoring signoff sizing size-study guide sweep p1v test suite clean
 all: layout signoff
 
-# the blocks, from the primitives' views: rectifier/NAME.tcl draws build/mag/NAME.mag
+# the blocks, from the primitives' views: rectifier/NAME.tcl draws build/mag/NAME.mag. `make
+# layout`, and so CI, leaves them out until pce953's short form and its spec faults on the
+# extracted block fit CI's 60 minutes (docs/budget.md); `make blocks` draws them.
 BLOCKS  := rect_ldcf rect_sb
 
-layout: $(CELLS:%=build/mag/%.mag) $(BLOCKS:%=build/mag/%.mag)
+layout: $(CELLS:%=build/mag/%.mag)
+
+blocks: $(BLOCKS:%=build/mag/%.mag)
 
 build/mag/%.mag: cells/%.tcl cells/sizes.tcl $(LIB)
 	@mkdir -p build/mag
