@@ -171,11 +171,11 @@ TopMetal2 buses, 6 um wide, under and over the block.
 
 | figure | rect_ldcf | rect_sb | run |
 |---|---|---|---|
-| area | @AREA@ | @AREA@ | `signoff run signoff/rectifier.toml`, @DATE@ |
-| wiring capacitance (`CELL.wiring_fF`) | @WLDCF@ | @WSB@ | same run |
-| resistors in the extracted netlist | @RLDCF@ | @RSB@ | same run |
-| RF feed, worst branch (port to a C_c's driven plate) | @FEED@ | | `tclsh benches/feedr.tcl build/signoff/rectifier/netlists/rect_ldcf.spice RFP` (and RFN) |
-| extraction (the pex check, both blocks at once) | @PEX@ | | same run |
+| area | 68,144 um2 | 68,144 um2 | `signoff run signoff/rectifier.toml`, 2026-12-23 (05:18 UTC, the blocks built by `make blocks`) |
+| wiring capacitance (`CELL.wiring_fF`) | 1111 fF | 1083 fF | same run |
+| resistors in the extracted netlist | 1963 | 1882 | same run |
+| RF feed, worst branch (port to a C_c's driven plate) | 0.412 Ohm on RFP and on RFN (12 cap terminals each) | | `tclsh benches/feedr.tcl build/signoff/rectifier/netlists/rect_ldcf.spice RFP` (and RFN) |
+| extraction (the pex check, both blocks at once) | 7 s wall | | same run |
 
 The MIM arrays are most of the area: 96 C_c units and 64 C_S units of 12.86 um with their spacing
 take about 29,000 um2 alone, the figure of the area stretch row, so that row is out of reach with
@@ -199,8 +199,35 @@ Every point goes through the valid-state rule.
 
 | run | corner | points | periods | core-s | pce_peak % | p1v dBm | span25 dB | pdel_err % | pout_err % |
 |---|---|---|---|---|---|---|---|---|---|
-@SHORTROWS@
+| signoff run (blocks built), short | tt_27 | 14 | 1260 | 144 | 59.82 | -3.536 | 10.98 | 2.52 | 0.005 |
+| same run, short | ss_0 | 15 | 2500 | 315 | 59.61 | -3.099 | 10.75 | 2.75 | 0.011 |
+| `sweep.tcl one tt_27 full`, extracted | tt_27 | 30 | 9280 | 1427 | 59.71 | -3.535 | 10.97 | 2.54 | 0.011 |
+| `sweep.tcl one ss_0 full`, extracted | ss_0 | 28 | 9920 | 1661 | 59.16 | -3.051 | 10.66 | 2.76 | 0.022 |
+| `sweep.tcl one tt_27 short` with the ss_0 guide | tt_27 | 16 | 2400 | 281 | 59.81 | -3.548 | 11.02 | 2.50 | 0.004 |
+| `sweep.tcl one tt_27 short`, cc_tenfold's netlist | tt_27 | 30 | 3700 | 506 | 59.87 | -3.526 | 10.97 | 0.75 | 348 |
+| the same, gates_wrong_phase's netlist | tt_27 | 23 | 2500 | 352 | 46.00 | -3.586 | 8.72 | 2.48 | 0.005 |
+| the same, gates_wrong_phase's netlist | ss_85 | 21 | 2560 | 378 | 38.74 | -3.313 | 6.54 | 2.14 | 0.008 |
 
-- The short form against the full sweep of the same extracted netlist (`tclsh benches/sweep.tcl
-  one CORNER full ...`, the form pcesweep runs on the schematic): @CMP@
-- The short form with a stale guide, that of ss_0 at tt_27: @STALE@
+The signoff run's rows were made with the bench code of commit 7a123d2 ("short form: a crossing
+lies outside the range only past the range's end"), the full sweeps with that of commit 6d48610
+(each replaced one low-end point, g3, under 0.5 V, which the later rule for idle cells may keep),
+the stale-guide and faulty rows with that of commit e1683a2 ("short form: ends step by the
+slope of their last two points"). The extracted netlists are the ones signoff wrote for the clean
+block and for each fault's copy. core-s is the wall time of the corner, one ngspice process on
+one thread.
+
+- Against the full sweep of the same extracted netlist the short form gives the same figures
+  within 0.1 dB and 0.5 points: at tt_27 0.11 points of peak, 0.001 dB of P for 1.0 V, 0.02 dB of
+  span; at ss_0 0.45 points, 0.048 dB and 0.094 dB. It costs 2.1 to 5.8 core-minutes a corner on
+  the clean block (34 in all for the 11 corners of the signoff run), about a tenth of the full
+  sweep.
+- With a stale guide (ss_0's at tt_27) it gives the same figures as with its own, 0.01 points of
+  peak, 0.012 dB of P for 1.0 V and 0.04 dB of span apart, at twice the cost (281 s against 144 s).
+- Points whose C_c voltage goes to about 0 V (cc_tenfold's lowest points) read pout_err_pct
+  in the hundreds of percent: at V_DC near 0 the ripple's power is all the load takes, so
+  V_DC^2 / R_L is no measure of it. Such a point lies far under the range, where the fault's
+  short form steps from; the clean block's lowest point stays at 0.005%.
+- A faulty block costs the short form 6 to 9 core-minutes a corner, since the guide's estimates
+  are off by several dB and the brackets must widen. With four spec faults of eleven corners,
+  each fault run with about one core, CI would pass 60 minutes: that is why `make layout` leaves
+  the blocks out for now (signoff/pending).
