@@ -122,40 +122,35 @@ proc ::rectsize::fmt_um {v} {
     return $s
 }
 
-# The schematic of cmim_cc with n units, as cells/cmim_cc.spice writes it.
-proc ::rectsize::cmim_cc_text {n} {
+# The schematic of a MIM array cell with n units as cells/CELL.spice writes it: its own
+# opening lines, then the unit's line, the units, the closing lines.
+proc ::rectsize::cmim_text {cell head n} {
     variable cc_unit_um
     grid_of $n
     set u [fmt_um $cc_unit_um]
-    set lines [list \
-        "* cmim_cc: the coupling capacitor C_c of one rectifier cell, written apart from the layout." \
-        "* Equal cap_cmim units in parallel, top plates (TopMetal1) PLUS, bottom plates (Metal5) MINUS." \
+    set lines [concat $head [list \
         [format "* %d units of %s x %s um, %.2f fF each by the kit's formula: %.3f pF." $n $u $u \
              [expr {[cc_unit_f] * 1e15}] [expr {$n * [cc_unit_f] * 1e12}]] \
         "* Sizes match cells/sizes.tcl." \
-        ".subckt cmim_cc PLUS MINUS"]
+        ".subckt $cell PLUS MINUS"]]
     for {set k 1} {$k <= $n} {incr k} { lappend lines "XC$k PLUS MINUS cap_cmim w=${u}u l=${u}u" }
     lappend lines .ends
     return [join $lines \n]\n
 }
 
-# The schematic of cmim_ccs, one unit of a stacked C_c, with n units, as cells/cmim_ccs.spice
-# writes it.
+# cmim_cc, the C_c of one cell, with n units.
+proc ::rectsize::cmim_cc_text {n} {
+    cmim_text cmim_cc [list \
+        "* cmim_cc: the coupling capacitor C_c of one rectifier cell, written apart from the layout." \
+        "* Equal cap_cmim units in parallel, top plates (TopMetal1) PLUS, bottom plates (Metal5) MINUS."] $n
+}
+
+# cmim_ccs, one unit of a stacked C_c, with n units.
 proc ::rectsize::cmim_ccs_text {n} {
-    variable cc_unit_um
-    grid_of $n
-    set u [fmt_um $cc_unit_um]
-    set lines [list \
+    cmim_text cmim_ccs [list \
         "* cmim_ccs: one unit of a stacked coupling capacitor, written apart from the layout. Two in" \
         "* series make a C_c whose node stands over 3.3 V against VSS (architecture section 1)." \
-        "* Equal cap_cmim units in parallel, top plates (TopMetal1) PLUS, bottom plates (Metal5) MINUS." \
-        [format "* %d units of %s x %s um, %.2f fF each by the kit's formula: %.3f pF." $n $u $u \
-             [expr {[cc_unit_f] * 1e15}] [expr {$n * [cc_unit_f] * 1e12}]] \
-        "* Sizes match cells/sizes.tcl." \
-        ".subckt cmim_ccs PLUS MINUS"]
-    for {set k 1} {$k <= $n} {incr k} { lappend lines "XC$k PLUS MINUS cap_cmim w=${u}u l=${u}u" }
-    lappend lines .ends
-    return [join $lines \n]\n
+        "* Equal cap_cmim units in parallel, top plates (TopMetal1) PLUS, bottom plates (Metal5) MINUS."] $n
 }
 
 # The text of a file with its .include lines taken out (the netlist a bench reads holds every
