@@ -120,8 +120,7 @@ proc short::crossing {p e dut g name key level dir} {
         set xs [expr {$ya == $yb ? ($xa + $xb) / 2.0 : $xa + ($level - $ya) * ($xb - $xa) / ($yb - $ya)}]
         # aim a little past the estimate toward the end further off in delivered power, so that
         # the next point closes the bracket from that side
-        set far [expr {abs([dict get $b pdel_dbm] - [dict get $a pdel_dbm]) > 0 && \
-                       abs($xb - $xs) > abs($xs - $xa) ? $xb : $xa}]
+        set far [expr {abs($xb - $xs) > abs($xs - $xa) ? $xb : $xa}]
         set xs [expr {$xs + ($far > $xs ? 1 : -1) * 0.3 * [dict get $p tol_db] / max(1.0, [guide_slope $g pdel_dbm $xs])}]
         # keep a tenth of the bracket from either end, so that it always shrinks
         set m [expr {0.1 * ($xb - $xa)}]

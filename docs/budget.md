@@ -153,11 +153,11 @@ a bench at once, as signoff starts them, on 2026-12-23 with `nproc` = 8:
 | npn18 | 11 corners | 0.81 | ss_85 | 1 |
 | rdiv | 11 corners | 0.33 | sf_85 | 1 |
 | source | 11 corners (schematic) | 0.28 | fs_0 | 1 |
-| pce953 | 11 corners (schematic) | 208 | fs_85 | 18 |
+| pce953 | 11 corners (extracted, short form) | 345 | fs_0 | 29 |
 
-pce953's worst run comes from the table above. Its guard follows the schematic run until the
-block is drawn: the extracted netlist costs about ten times as much, and its short form must set
-the guard again from its own worst run.
+pce953's worst run is the extracted short form's of the signoff run with the blocks built
+(2026-12-23, section "pce953's short form"); on the schematic its worst was 208 s (fs_85, the
+table above).
 
 ## The drawn rectifier
 
@@ -219,7 +219,7 @@ one thread.
 - Against the full sweep of the same extracted netlist the short form gives the same figures
   within 0.1 dB and 0.5 points: at tt_27 0.11 points of peak, 0.001 dB of P for 1.0 V, 0.02 dB of
   span; at ss_0 0.45 points, 0.048 dB and 0.094 dB. It costs 2.1 to 5.8 core-minutes a corner on
-  the clean block (34 in all for the 11 corners of the signoff run), about a tenth of the full
+  the clean block (36 in all for the 11 corners of the signoff run), about a tenth of the full
   sweep.
 - With a stale guide (ss_0's at tt_27) it gives the same figures as with its own, 0.01 points of
   peak, 0.012 dB of P for 1.0 V and 0.04 dB of span apart, at twice the cost (281 s against 144 s).
@@ -231,3 +231,8 @@ one thread.
   are off by several dB and the brackets must widen. With four spec faults of eleven corners,
   each fault run with about one core, CI would pass 60 minutes: that is why `make layout` leaves
   the blocks out for now (signoff/pending).
+
+CI as it stands, with the blocks left out of `make layout`, took 47 s and 44 s on two clean
+clones with an empty HOME (`bash .ci/run`, 2026-12-23, 8 cores). With the blocks built, the
+clean run's spec check alone took 505 s of wall time on 8 cores for 36 core-minutes of pce953, so
+on a 2-core machine it would take about 18 minutes before any fault ran.
