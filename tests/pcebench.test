@@ -191,6 +191,12 @@ test pce-mid-secant "the secant through two drifts finds the zero, whichever seg
     list [format %.4f [rf::mid_next $h1 1e-8 2.0]] [format %.4f [rf::mid_next $h2 1e-8 2.0]]
 } -result {0.5000 0.5000}
 
+test pce-mid-capped "a secant whose zero lies far off moves at most a tenth of the top rail, up or down" -body {
+    # two drifts that differ by a tenth: the zero lies 0.3 V past the last mean on a 2 V rail
+    list [format %.3f [rf::mid_next {{0.50 330000.0} {0.53 300000.0}} 1e-8 2.0]] \
+         [format %.3f [rf::mid_next {{0.50 -330000.0} {0.47 -300000.0}} 1e-8 2.0]]
+} -result {0.730 0.270}
+
 test pce-mid-probe "one segment: a probe step in the drift's direction, at least 1% and at most 5% of the top rail" -body {
     list [format %.3f [rf::mid_next {{0.5 1e3}} 1e-8 2.0]] [format %.3f [rf::mid_next {{0.5 -1e3}} 1e-8 2.0]] \
          [format %.3f [rf::mid_next {{0.5 1e9}} 1e-8 2.0]] [format %.3f [rf::mid_next {{1.97 1e9}} 1e-8 2.0]]

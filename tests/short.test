@@ -57,13 +57,15 @@ foreach f [lsort [glob -nocomplain [file join $::impkit_test::root benches guide
 }
 
 # --- the search, on a synthetic rectifier in place of ngspice ---
-# delivered power rises 2 dB a dB of available power from -19 dBm at -2 dBm available, shifted
-# by ::shift dB of available power against the guide; PCE = 60% exp(-((x - 3)/7)^2) at x dBm
-# delivered; V_DC = sqrt(PCE R_L P_del) times ::vscale.
+# delivered power rises 2 dB (times ::gain) a dB of available power from -19 dBm at -2 dBm
+# available, shifted by ::shift dB of available power against the guide; PCE = 60%
+# exp(-((x - ::x0)/7)^2) at x dBm delivered, ::x0 3 in the guide; V_DC = sqrt(PCE R_L P_del)
+# times ::vscale.
+set ::gain 1.0; set ::x0 3.0
 
 proc model {pav} {
-    set x [expr {-19.0 + 2.0 * ($pav - $::shift + 2.0)}]
-    set pce [expr {60.0 * exp(-pow(($x - 3.0) / 7.0, 2))}]
+    set x [expr {-19.0 + 2.0 * $::gain * ($pav - $::shift + 2.0)}]
+    set pce [expr {60.0 * exp(-pow(($x - $::x0) / 7.0, 2))}]
     set v [expr {$::vscale * sqrt($pce / 100.0 * 10e3 * 1e-3 * pow(10, $x / 10.0))}]
     return [list $x $v $pce]
 }
@@ -72,11 +74,13 @@ proc model {pav} {
 proc synth_guide {} {
     set pts {}
     set s $::shift; set ::shift 0.0
+    set kept [list $::gain $::x0]; set ::gain 1.0; set ::x0 3.0
     for {set a -3.0} {$a <= 14.0} {set a [expr {$a + 1.0}]} {
         lassign [model $a] x v pce
         lappend pts [dict create pav_dbm $a pdel_dbm $x vdc $v pce_pct $pce ic [dict create vdd $v]]
     }
     set ::shift $s
+    lassign $kept ::gain ::x0
     return [dict create corner tt_27 md5 x run synth nodes {vdd} points $pts]
 }
 
@@ -97,7 +101,7 @@ proc unstub_short {} {
 set ::sp [dict merge $pcesweep::defaults $short::defaults {rails {vdd}}]
 
 test short-bracket-holds "the guide's estimate and one step by its slope hold V_DC = 1.0 V within 0.25 dB delivered" -setup {
-    set ::shift 0.3; set ::vscale 1.0; stub_short; set short::done {}; set short::shift 0.0
+    set ::shift 0.3; set ::vscale 1.0; stub_short; set short::done {}
 } -body {
     lassign [short::crossing $::sp {} {} [synth_guide] v1 vdc 1.0 rising] a b
     list [expr {[dict get $a vdc] < 1.0}] [expr {[dict get $b vdc] >= 1.0}] \
@@ -105,7 +109,7 @@ test short-bracket-holds "the guide's estimate and one step by its slope hold V_
 } -cleanup unstub_short -result {1 1 1 1}
 
 test short-bracket-widens "a guide 3 dB stale: the first bracket does not hold and widens, then refines" -setup {
-    set ::shift 3.0; set ::vscale 1.0; stub_short; set short::done {}; set short::shift 0.0
+    set ::shift 3.0; set ::vscale 1.0; stub_short; set short::done {}
 } -body {
     lassign [short::crossing $::sp {} {} [synth_guide] v1 vdc 1.0 rising] a b
     list [expr {[dict get $a vdc] < 1.0 && [dict get $b vdc] >= 1.0}] \
@@ -118,7 +122,7 @@ test short-falling "the falling 25% crossing, the block's estimate early or late
 } -body {
     set out {}
     foreach ::shift {-0.4 0.4} {
-        set short::done {}; set short::shift 0.0
+        set short::done {}
         lassign [short::crossing $::sp {} {} [synth_guide] f25 pce_pct 25.0 falling] a b
         lappend out [expr {[dict get $a pce_pct] >= 25.0 && [dict get $b pce_pct] < 25.0 && [dict get $a pav_dbm] < [dict get $b pav_dbm]}]
     }
@@ -153,3 +157,105 @@ test short-figures "the whole short form on the synthetic block: figures near th
     rename ::pcesweep::prepare {}
     rename ::pcesweep::prepare_kept ::pcesweep::prepare
 } -result {1 1 1 0.5 0.01}
+
+# --- the block's own map of available power, and the peak ---
+
+proc syn_point {pav} {
+    lassign [model $pav] x v pce
+    dict create pav_dbm $pav pdel_dbm $x vdc $v pce_pct $pce ic [dict create vdd $v]
+}
+
+test short-aim-between "between two points run, the aim follows the block, 9 dB off the guide, to a hundredth of a dB" -setup {
+    set ::shift 9.0; set ::vscale 1.0
+} -body {
+    set short::done [list [syn_point 14.0] [syn_point 18.0]]
+    set x [short::aim $::sp [synth_guide] 0.0]
+    # the two points deliver -5 and 3 dBm; the model delivers 0 dBm at 7.5 + 9 dB available
+    expr {abs($x - 16.5) < 0.01}
+} -result 1
+
+test short-aim-outside "outside the points, the aim takes the block's slope against the guide's, in either order of the points" -setup {
+    set ::shift 9.0; set ::vscale 1.0; set ::gain 1.5
+} -body {
+    set out {}
+    foreach order {{12.0 13.0} {13.0 12.0}} {
+        set short::done [lmap a $order { syn_point $a }]
+        set x [short::aim $::sp [synth_guide] 5.0]
+        # the points deliver -4 and -1 dBm; 5 dBm delivered: pav = 9 - 2 + 24 / 3
+        lappend out [expr {abs($x - 15.0) < 0.01}]
+    }
+    set out
+} -cleanup { set ::gain 1.0 } -result {1 1}
+
+test short-aim-rectifying "a point under 0.3 V is left out of the aim once a point rectifies" -setup {
+    set ::shift 9.0; set ::vscale 1.0; set ::gain 1.5
+} -body {
+    # 8 dBm available delivers -16 dBm at 0.02 V, 12 dBm -4 dBm at 0.95 V: from the second
+    # alone, along the guide's 2 dB a dB, 0 dBm delivered lies 2 dB higher
+    set short::done [list [syn_point 8.0] [syn_point 12.0]]
+    expr {abs([short::aim $::sp [synth_guide] 0.0] - 14.0) < 0.01}
+} -cleanup { set ::gain 1.0 } -result 1
+
+test short-aim-none "with no point run, the aim is the guide's own" -setup {
+    set ::shift 9.0; set ::vscale 1.0
+} -body {
+    set short::done {}
+    expr {abs([short::aim $::sp [synth_guide] -5.0] - 5.0) < 0.01}
+} -result 1
+
+test short-held "the narrowest of two brackets of the points run, given in either order; none gives empty" -body {
+    set q [list {pdel_dbm -5 vdc 0.5} {pdel_dbm -1 vdc 1.2} {pdel_dbm -3 vdc 0.9} {pdel_dbm -2 vdc 1.1} {pdel_dbm 2 vdc 0.8}]
+    set out {}
+    foreach pts [list $q [lreverse $q]] {
+        set short::done $pts
+        lappend out [lmap x [short::held vdc 1.0 rising] { dict get $x pdel_dbm }]
+    }
+    set short::done [list {pdel_dbm -5 vdc 0.5} {pdel_dbm -3 vdc 0.9}]
+    lappend out [short::held vdc 1.0 rising]
+} -result {{-3 -2} {-3 -2} {}}
+
+test short-held-falling "a falling crossing's bracket: the point at or over the level below the one under it" -body {
+    set short::done [list {pdel_dbm 9 pce_pct 24.0} {pdel_dbm 8 pce_pct 26.0} {pdel_dbm -3 pce_pct 24.5}]
+    lmap x [short::held pce_pct 25.0 falling] { dict get $x pdel_dbm }
+} -result {8 9}
+
+test short-vertex "the top of a parabola through three points, in any order; a line or an upward curve has none" -body {
+    set a {pdel_dbm 1.0 pce_pct 56.0}; set b {pdel_dbm 2.0 pce_pct 59.0}; set c {pdel_dbm 4.0 pce_pct 59.0}
+    list [short::vertex $a $b $c] [short::vertex $c $a $b] \
+         [short::vertex {pdel_dbm 1 pce_pct 1} {pdel_dbm 2 pce_pct 2} {pdel_dbm 3 pce_pct 3}] \
+         [short::vertex {pdel_dbm 1 pce_pct 3} {pdel_dbm 2 pce_pct 2} {pdel_dbm 3 pce_pct 3}]
+} -result {3.0 3.0 {} {}}
+
+test short-far-block "a block 9 dB off the guide in available power, its delivered power 1.5 times as steep: the figures in at most 16 points" -setup {
+    set ::shift 9.0; set ::vscale 1.0; set ::gain 1.5; stub_short
+    rename ::pcesweep::prepare ::pcesweep::prepare_kept
+    proc ::pcesweep::prepare {p e} { list dut.spice 0 }
+} -body {
+    lassign [short::run_in {rails {vdd}} {} [synth_guide]] fig pts
+    set span [expr {2 * 7.0 * sqrt(log(2.4))}]
+    list [expr {abs([dict get $fig pce_peak_pct] - 60.0) < 0.1}] [expr {abs([dict get $fig span25_db] - $span) < 0.1}] \
+         [expr {$::runs <= 16}]
+} -cleanup {
+    set ::gain 1.0
+    unstub_short
+    rename ::pcesweep::prepare {}
+    rename ::pcesweep::prepare_kept ::pcesweep::prepare
+} -result {1 1 1}
+
+test short-peak-moved "a peak 1.5 dB under the guide's and one 2 dB over it: found to 0.1 points, its neighbours within 0.25 dB, in at most 8 peak points" -setup {
+    set ::shift 0.0; set ::vscale 1.0; stub_short
+} -body {
+    set out {}
+    foreach ::x0 {1.5 5.0} {
+        set short::done {}; set ::runs 0
+        short::peak $::sp {} {} [synth_guide]
+        set all [short::by_del]
+        set k 0
+        for {set j 1} {$j < [llength $all]} {incr j} { if {[dict get [lindex $all $j] pce_pct] > [dict get [lindex $all $k] pce_pct]} { set k $j } }
+        set xb [dict get [lindex $all $k] pdel_dbm]
+        lappend out [expr {[dict get [lindex $all $k] pce_pct] > 59.9}] \
+            [expr {$xb - [dict get [lindex $all $k-1] pdel_dbm] <= 0.25 && [dict get [lindex $all $k+1] pdel_dbm] - $xb <= 0.25}] \
+            [expr {$::runs <= 8}]
+    }
+    set out
+} -cleanup { set ::x0 3.0; unstub_short } -result {1 1 1 1 1 1}

@@ -215,7 +215,7 @@ proc rf::recentre {state mid top vm} {
 
 # The next start of the midpoint: where its drift rate, measured over the windows of the
 # segments run so far (hist: a list of {mean rate}), is zero, by the secant through the last
-# two; after one segment, a probe step in the drift's direction, of the drift over four window
+# two, at most a tenth of the top rail from the last; after one segment, a probe step in the drift's direction, of the drift over four window
 # spacings but at least a hundredth and at most a twentieth of the top rail. The result lies
 # within a hundredth and 99 hundredths of the top rail: a rail that collapses at high power
 # (a sizing run at ss_0 settled its midpoint near 0.15 V on a 2.3 V rail) must be reached.
@@ -226,6 +226,10 @@ proc rf::mid_next {hist D top} {
         lassign [lindex $hist end-1] v1 r1
         if {$r != $r1 && $v != $v1} {
             set vm [expr {$v - $r * ($v - $v1) / ($r - $r1)}]
+            # at most a tenth of the top rail a segment: two drifts that differ little put the
+            # zero far off (at ss_0 near 1.0 V one went from 0.57 V to 0.80 V on a 1.09 V rail,
+            # past its zero, and reversed cell p2)
+            set vm [expr {min(max($vm, $v - 0.1 * $top), $v + 0.1 * $top)}]
             return [expr {min(max($vm, 0.01 * $top), 0.99 * $top)}]
         }
     }

@@ -7,43 +7,16 @@ namespace eval short {
     # constant of about 100 periods at mid-range) with a ratio near 0.86, which extrapolates
     variable defaults {
         periods 60 max_seg 8 tol_db 0.25 max_steps 6 max_widen 5 widen_db 2.0 end_margin_db 0.3
-        max_ends 6 max_peak 6 peak_settle_pct 0.2
+        max_ends 6 max_peak 8 peak_settle_pct 0.2 max_move_db 10.0
     }
     variable done {}
     variable notes {}
-    # the block's offset in available power from the guide at the last point run, for the same
-    # delivered power: the extracted block settles a little off the schematic (a broken one far
-    # off), and the next estimate takes it along
-    variable shift 0.0
 }
 
-# One point at available power pav. Its start is the nearest point already run, moved by the
-# guide's change between the two powers, or the guide's own state when none has run.
-proc short::point {p e dut g tag pav} {
-    variable done
-    # a peak point takes peak_settle_pct: PCE goes with V_DC squared, so 0.5% still to come
-    # in V_DC is about 0.6 points of PCE at its peak
-    if {[string match pk_* $tag]} { dict set p settle_pct [dict get $p peak_settle_pct] }
-    set ref ""
-    foreach q $done {
-        if {$ref eq "" || abs([dict get $q pav_dbm] - $pav) < abs([dict get $ref pav_dbm] - $pav)} { set ref $q }
-    }
-    set gt [guide::at $g $pav]
-    if {$ref eq ""} {
-        set ic [dict get $gt ic]
-    } else {
-        set gr [guide::at $g [dict get $ref pav_dbm]]
-        set ic [dict map {n v} [dict get $ref ic] { expr {$v + [dict get $gt ic $n] - [dict get $gr ic $n]} }]
-    }
-    set q [pcesweep::point $p $e $dut $tag $pav $ic]
-    lappend done $q
-
-    # the block's offset from the guide: the available power the guide needs for the delivered
-    # power this point measured, against the point's own
-    variable shift
-    set shift [expr {$pav - [guide_pav_for $g [dict get $q pdel_dbm]]}]
-    return $q
-}
+# The search works in delivered power, where the figures lie. A target of delivered power is
+# turned into available power by the block's own points (aim), as a broken block may be off
+# the schematic's guide by several dB of available power (cc_tenfold's by about 9 dB) while its
+# V_DC and PCE against delivered power stay close to the guide's.
 
 # The guide's available power for a delivered power: interpolated, or past either end of the
 # guide extrapolated along its end segment.
@@ -57,159 +30,372 @@ proc short::guide_pav_for {g pdel} {
     return [expr {[dict get $a pav_dbm] + ($pdel - [dict get $a pdel_dbm]) * ([dict get $b pav_dbm] - [dict get $a pav_dbm]) / $d}]
 }
 
+# The guide's values (guide::at) at a delivered power.
+proc short::guide_del {g pdel} {
+    return [guide::at $g [guide_pav_for $g $pdel]]
+}
+
+# The guide's delivered power where key crosses level (guide::crossing), or "".
+proc short::guide_cross {g key level dir} {
+    set x [guide::crossing $g $key $level $dir]
+    if {$x eq ""} { return "" }
+    return [dict get [guide::at $g $x] pdel_dbm]
+}
+
+# The guide's slope of key against delivered power at pdel, over 0.5 dB about it.
+proc short::guide_slope {g key pdel} {
+    set y1 [dict get [guide_del $g [expr {$pdel - 0.25}]] $key]
+    set y2 [dict get [guide_del $g [expr {$pdel + 0.25}]] $key]
+    return [expr {($y2 - $y1) / 0.5}]
+}
+
+# The points run so far, in order of delivered power.
+proc short::by_del {} {
+    variable done
+    return [lsort -real -command {apply {{a b} {
+        expr {[dict get $a pdel_dbm] < [dict get $b pdel_dbm] ? -1 : ([dict get $a pdel_dbm] > [dict get $b pdel_dbm] ? 1 : 0)}
+    }}} $done]
+}
+
+# The available power at which the block should deliver pdel: from the point run nearest in
+# delivered power, along the guide's change of available power, scaled by the block's own
+# change against the guide's (kept within 0.5 to 2) between the two points around pdel, or,
+# outside the points, between the nearest and the next one at least 2 dB further in (a shorter
+# base extrapolates its noise); moved at most max_move_db. Where the guide is a straight line this is the interpolation between the
+# points, and it follows the guide's bend over a wide bracket. With no point run, the guide's
+# own. Only points that rectify (V_DC at least rectifies_from) count, where there are any.
+proc short::aim {p g pdel} {
+    set pts [by_del]
+    if {![llength $pts]} { return [guide_pav_for $g $pdel] }
+    # once a point rectifies, points that don't are left out: under rectifies_from the input
+    # is all but the MIMs and the wiring, and the extracted block's offset from the guide there
+    # (about 2 dB at ss_0) is not its offset where it rectifies (about 0.5 dB)
+    set on [lmap q $pts { if {[dict get $q vdc] < [dict get $p rectifies_from]} continue; set q }]
+    if {[llength $on]} {
+        set pts $on
+    } elseif {$pdel > [dict get [lindex $pts end] pdel_dbm]} {
+        # none rectifies yet, and the target lies higher: the guide's available power moved by
+        # the block's offset in V_DC at its highest point, where the guide makes that V_DC
+        # (tt_27: the extracted block's lowest point lies 0.7 dB off the guide in delivered
+        # power, but within 0.1 dB in V_DC, and 0.1 dB off where it makes 1.0 V)
+        set n [lindex $pts end]
+        set xv [expr {[dict get $n vdc] >= 0.005 ? [guide::crossing $g vdc [dict get $n vdc] rising] : ""}]
+        if {$xv ne ""} {
+            set d [expr {[dict get $n pav_dbm] - $xv}]
+            set lim [dict get $p max_move_db]
+            return [expr {[guide_pav_for $g $pdel] + min(max($d, -$lim), $lim)}]
+        }
+    }
+    set below ""; set above ""
+    foreach q $pts {
+        if {[dict get $q pdel_dbm] <= $pdel} { set below $q } elseif {$above eq ""} { set above $q }
+    }
+    if {$below ne "" && $above ne ""} {
+        set n [expr {$pdel - [dict get $below pdel_dbm] <= [dict get $above pdel_dbm] - $pdel ? $below : $above}]
+        set m [expr {$n eq $below ? $above : $below}]
+    } else {
+        if {$above eq ""} { set pts [lreverse $pts] }
+        set n [lindex $pts 0]
+        set m ""
+        foreach q [lrange $pts 1 end] {
+            if {abs([dict get $n pdel_dbm] - [dict get $q pdel_dbm]) >= 2.0} { set m $q; break }
+        }
+    }
+    set r 1.0
+    if {$m ne ""} {
+        set gd [expr {[guide_pav_for $g [dict get $n pdel_dbm]] - [guide_pav_for $g [dict get $m pdel_dbm]]}]
+        if {$gd != 0.0} {
+            set r [expr {min(max(([dict get $n pav_dbm] - [dict get $m pav_dbm]) / $gd, 0.5), 2.0)}]
+        }
+    }
+    set d [expr {$r * ([guide_pav_for $g $pdel] - [guide_pav_for $g [dict get $n pdel_dbm]])}]
+    set lim [dict get $p max_move_db]
+    return [expr {[dict get $n pav_dbm] + min(max($d, -$lim), $lim)}]
+}
+
+# A step of available power, kept to a thousandth of a dB.
+proc short::snap_db {x} { return [expr {round($x * 1000.0) / 1000.0}] }
+
+# One point aimed at delivered power pdel (short::aim). Its start is the point already run
+# nearest in delivered power, moved by the guide's change between the two delivered powers, or
+# the guide's own state when none has run. The record gains aim_dbm, the delivered power aimed
+# at. A point whose available power was run already is not run again: that point is returned.
+proc short::point {p e dut g tag pdel} {
+    variable done
+    set pav [snap_db [aim $p $g $pdel]]
+    foreach q $done {
+        if {abs([dict get $q pav_dbm] - $pav) < 0.0005} { return $q }
+    }
+    # a peak point takes peak_settle_pct: PCE goes with V_DC squared, so 0.5% still to come
+    # in V_DC is about 0.6 points of PCE at its peak
+    if {[string match pk_* $tag]} { dict set p settle_pct [dict get $p peak_settle_pct] }
+    set ref ""
+    foreach q $done {
+        if {$ref eq "" || abs([dict get $q pdel_dbm] - $pdel) < abs([dict get $ref pdel_dbm] - $pdel)} { set ref $q }
+    }
+    set gt [guide_del $g $pdel]
+    if {$ref eq ""} {
+        set ic [dict get $gt ic]
+    } else {
+        set gr [guide_del $g [dict get $ref pdel_dbm]]
+        set ic [dict map {n v} [dict get $ref ic] { expr {$v + [dict get $gt ic $n] - [dict get $gr ic $n]} }]
+    }
+    set q [pcesweep::point $p $e $dut $tag $pav $ic]
+    dict set q aim_dbm $pdel
+    lappend done $q
+    # each point as it is run, with the delivered power aimed at, to short.txt in the run folder
+    if {[dict exists $e dir]} {
+        set f [open [file join [dict get $e dir] short.txt] a]
+        puts $f [format "%-10s aim %8.3f dBm  P_av %7.3f  P_del %8.3f  V_DC %.4f  PCE %6.2f  segments %d" $tag $pdel \
+                     $pav [dict get $q pdel_dbm] [dict get $q vdc] [dict get $q pce_pct] [dict get $q segs]]
+        close $f
+    }
+    return $q
+}
+
 # Is a point on the far side of level (key rising with power: at or over it; falling: under it)?
 proc short::past {q key level dir} {
     set y [dict get $q $key]
     return [expr {$dir eq "rising" ? $y >= $level : $y < $level}]
 }
 
-# A crossing of key through level, found from the guide's estimate: a first point there, a step
-# by the guide's slope, then secant steps inside the bracket until its two points lie within
-# tol_db of delivered power; a first bracket that does not hold widens by widen_db a step. Returns
-# {a b} (the points either side), or "" when the crossing lies outside lo..hi delivered.
-proc short::crossing {p e dut g name key level dir} {
-    variable shift
-    set xg [guide::crossing $g $key $level $dir]
-    if {$xg eq ""} { return "" }
-    set x [expr {$xg + $shift}]
-    set q [point $p $e $dut $g ${name}_0 $x]
-    set a ""; set b ""
-    if {[past $q $key $level $dir]} { set b $q } else { set a $q }
-
-    # widen until the crossing is held
-    set k 0
-    while {$a eq "" || $b eq ""} {
-        incr k
-        if {$k > [dict get $p max_widen]} {
-            error "short: $name: no bracket of $key = $level after [dict get $p max_widen] steps of [dict get $p widen_db] dB"
+# Two neighbours in delivered power among the points run that hold a crossing of key through
+# level in direction dir, the narrowest such pair: {a b}, a the lower; or "".
+proc short::held {key level dir} {
+    set pts [by_del]
+    set best ""
+    for {set i 1} {$i < [llength $pts]} {incr i} {
+        set a [lindex $pts $i-1]; set b [lindex $pts $i]
+        if {![past $a $key $level $dir] && [past $b $key $level $dir]} {
+            set w [expr {[dict get $b pdel_dbm] - [dict get $a pdel_dbm]}]
+            if {$best eq "" || $w < $bw} { set best [list $a $b]; set bw $w }
         }
-        set ref [expr {$a eq "" ? $b : $a}]
-        # a step by the slope of the last two points on this side, or the guide's for the
-        # first, at least 0.1 dB and at most widen_db times the step's count
-        set s [guide_slope $g $key [dict get $ref pav_dbm]]
-        if {[info exists prev] && [dict get $prev pav_dbm] != [dict get $ref pav_dbm]} {
-            set s [expr {([dict get $ref $key] - [dict get $prev $key]) / ([dict get $ref pav_dbm] - [dict get $prev pav_dbm])}]
-        }
-        set prev $ref
-        set d [expr {$s == 0.0 ? [dict get $p widen_db] : ($level - [dict get $ref $key]) / $s}]
-        set toward [expr {($a eq "") ? -1 : 1}]
-        set d [expr {$toward * min(max(abs($d) * 1.2, 0.1), [dict get $p widen_db] * $k)}]
-        set nx [expr {[dict get $ref pav_dbm] + $d}]
-        set q [point $p $e $dut $g ${name}_w$k $nx]
-        # still on the same side, and past the range's end in the search's direction: the
-        # crossing lies outside the range
-        set same [expr {($a eq "" && [past $q $key $level $dir]) || ($b eq "" && ![past $q $key $level $dir])}]
-        set out [expr {$toward < 0 ? [dict get $q pdel_dbm] < [dict get $p lo_dbm] : [dict get $q pdel_dbm] > [dict get $p hi_dbm]}]
-        if {$same && $out} { return "" }
-        if {[past $q $key $level $dir]} { set b $q } else { set a $q }
     }
-
-    # refine the bracket; a secant step that moves the same end twice running gives way to a
-    # bisection, as a secant on a curved crossing creeps from one side
-    set moved ""; set again 0
-    for {set i 0} {1} {incr i} {
-        set lo_p [expr {min([dict get $a pdel_dbm], [dict get $b pdel_dbm])}]
-        set hi_p [expr {max([dict get $a pdel_dbm], [dict get $b pdel_dbm])}]
-        if {$hi_p - $lo_p <= [dict get $p tol_db]} { return [list $a $b] }
-        if {$i >= [dict get $p max_steps]} {
-            error [format "short: %s: after %d steps the crossing of %s = %s still spans %.3f dB delivered" \
-                       $name [dict get $p max_steps] $key $level [expr {$hi_p - $lo_p}]]
-        }
-        set xa [dict get $a pav_dbm]; set xb [dict get $b pav_dbm]
-        set ya [dict get $a $key]; set yb [dict get $b $key]
-        set xs [expr {$ya == $yb ? ($xa + $xb) / 2.0 : $xa + ($level - $ya) * ($xb - $xa) / ($yb - $ya)}]
-        # aim a little past the estimate toward the end further off in delivered power, so that
-        # the next point closes the bracket from that side
-        set far [expr {abs($xb - $xs) > abs($xs - $xa) ? $xb : $xa}]
-        set xs [expr {$xs + ($far > $xs ? 1 : -1) * 0.3 * [dict get $p tol_db] / max(1.0, [guide_slope $g pdel_dbm $xs])}]
-        # keep a tenth of the bracket from either end, so that it always shrinks
-        set m [expr {0.1 * ($xb - $xa)}]
-        set xs [expr {min(max($xs, min($xa, $xb) + abs($m)), max($xa, $xb) - abs($m))}]
-        if {$again} { set xs [expr {($xa + $xb) / 2.0}] }
-        set q [point $p $e $dut $g ${name}_r$i $xs]
-        set side [expr {[past $q $key $level $dir] ? "b" : "a"}]
-        set again [expr {$side eq $moved}]
-        set moved $side
-        if {$side eq "b"} { set b $q } else { set a $q }
-    }
+    return $best
 }
 
-# A step of available power, kept to a thousandth of a dB.
-proc short::snap_db {x} { return [expr {round($x * 1000.0) / 1000.0}] }
+# The delivered power where key reaches level, estimated from point q by the guide's curve
+# moved along delivered power onto q: the guide's crossing of level less its crossing of q's
+# value, on the same branch (PCE rises to its peak and falls after it). Where the guide never
+# takes q's value on that branch, a step by the guide's slope at q, when it has the branch's
+# sign. "" when neither serves.
+proc short::estimate {g key level dir q} {
+    set xl [guide_cross $g $key $level $dir]
+    set xq [guide_cross $g $key [dict get $q $key] $dir]
+    if {$xl ne "" && $xq ne ""} { return [expr {[dict get $q pdel_dbm] + $xl - $xq}] }
+    set s [guide_slope $g $key [dict get $q pdel_dbm]]
+    if {($dir eq "rising" && $s > 0) || ($dir eq "falling" && $s < 0)} {
+        return [expr {[dict get $q pdel_dbm] + ($level - [dict get $q $key]) / $s}]
+    }
+    return ""
+}
 
-# The guide's slope of key against available power at pav, from its two points around it.
-proc short::guide_slope {g key pav} {
-    set y1 [dict get [guide::at $g [expr {$pav - 0.25}]] $key]
-    set y2 [dict get [guide::at $g [expr {$pav + 0.25}]] $key]
-    return [expr {($y2 - $y1) / 0.5}]
+# A crossing of key through level. A bracket among the points already run is taken as it is;
+# else a first point where the guide's crossing lies, or, when a point run that rectifies lies
+# within 6 dB of it, where that point's estimate (short::estimate) puts it; then steps past the
+# level by the last point's estimate and 0.4 tol_db more (by the slope and a fifth more, the
+# block's own slope over its last two points where there are two, when the estimate fails), at
+# most max_widen, each at least twice the one before and at most widen_db times its count; then steps inside the bracket until its
+# two points lie within tol_db of delivered power. Returns {a b} (the points either side, a the
+# lower), or "" when the crossing lies outside lo..hi delivered.
+proc short::crossing {p e dut g name key level dir} {
+    set tol [dict get $p tol_db]
+    set br [held $key $level $dir]
+    if {$br eq ""} {
+        set xg [guide_cross $g $key $level $dir]
+        if {$xg eq ""} { return "" }
+        set x $xg
+        set near ""
+        foreach q [by_del] {
+            if {[dict get $q vdc] < [dict get $p rectifies_from] || abs([dict get $q pdel_dbm] - $xg) > 6.0} continue
+            if {$near eq "" || abs([dict get $q pdel_dbm] - $xg) < abs([dict get $near pdel_dbm] - $xg)} { set near $q }
+        }
+        if {$near ne ""} {
+            set xe [estimate $g $key $level $dir $near]
+            if {$xe ne "" && abs($xe - [dict get $near pdel_dbm]) <= 6.0} { set x $xe }
+        }
+        set q [point $p $e $dut $g ${name}_0 $x]
+        set lo_side [expr {![past $q $key $level $dir]}]
+        # widen until the crossing is held: toward higher power from a point before the
+        # crossing, toward lower power from one past it
+        set k 0
+        set prev ""
+        set dlast 0.0
+        while {[set br [held $key $level $dir]] eq ""} {
+            incr k
+            if {$k > [dict get $p max_widen]} {
+                error "short: $name: no bracket of $key = $level after [dict get $p max_widen] steps of [dict get $p widen_db] dB"
+            }
+            set toward [expr {$lo_side ? 1 : -1}]
+            set xe [estimate $g $key $level $dir $q]
+            if {$xe ne "" && ($xe - [dict get $q pdel_dbm]) * $toward > 0} {
+                set d [expr {abs($xe - [dict get $q pdel_dbm]) + 0.4 * $tol}]
+            } else {
+                set s [guide_slope $g $key [dict get $q pdel_dbm]]
+                if {$prev ne "" && abs([dict get $q pdel_dbm] - [dict get $prev pdel_dbm]) > 0.05} {
+                    set s [expr {([dict get $q $key] - [dict get $prev $key]) / ([dict get $q pdel_dbm] - [dict get $prev pdel_dbm])}]
+                }
+                set d [expr {$s == 0.0 ? [dict get $p widen_db] : abs(($level - [dict get $q $key]) / $s) * 1.2 + 0.4 * $tol}]
+            }
+            # a step that left the point on the same side makes the next at least twice as long
+            set d [expr {min(max($d, 0.1, 2.0 * $dlast), [dict get $p widen_db] * $k)}]
+            set dlast $d
+            set d [expr {$toward * $d}]
+            set prev $q
+            set q [point $p $e $dut $g ${name}_w$k [expr {[dict get $prev pdel_dbm] + $d}]]
+            # still on the same side, and past the range's end in the search's direction: the
+            # crossing lies outside the range
+            set same [expr {[past $q $key $level $dir] != $lo_side}]
+            set out [expr {$toward < 0 ? [dict get $q pdel_dbm] < [dict get $p lo_dbm] : [dict get $q pdel_dbm] > [dict get $p hi_dbm]}]
+            if {$same && $out} { return "" }
+        }
+    }
+    lassign $br a b
+
+    # refine: the next point aimed 0.4 tol_db past the crossing as interpolated (over a
+    # bracket wider than 1 dB, as estimated from the end that needs the shorter step), toward the
+    # end further from it, so that the bracket closes from that side; where the same end moved
+    # three times running, the middle of the bracket
+    set moved ""; set again 0
+    for {set i 0} {1} {incr i} {
+        set xa [dict get $a pdel_dbm]; set xb [dict get $b pdel_dbm]
+        set w [expr {$xb - $xa}]
+        if {$w <= $tol} { return [list $a $b] }
+        if {$i >= [dict get $p max_steps]} {
+            error [format "short: %s: after %d steps the crossing of %s = %s still spans %.3f dB delivered" \
+                       $name [dict get $p max_steps] $key $level $w]
+        }
+        set ya [dict get $a $key]; set yb [dict get $b $key]
+        set xs [expr {$ya == $yb ? ($xa + $xb) / 2.0 : $xa + ($level - $ya) * $w / ($yb - $ya)}]
+        # over a bracket wider than 1 dB the curve bends (V_DC goes about with the root of
+        # power): the estimate from the end that needs the shorter step
+        if {$w > 1.0} {
+            set best ""
+            foreach n [list $a $b] {
+                set xe [estimate $g $key $level $dir $n]
+                if {$xe ne "" && ($best eq "" || abs($xe - [dict get $n pdel_dbm]) < $bd)} {
+                    set best $xe; set bd [expr {abs($xe - [dict get $n pdel_dbm])}]
+                }
+            }
+            if {$best ne ""} { set xs $best }
+        }
+        set xs [expr {$xs + ($xb - $xs > $xs - $xa ? 1 : -1) * 0.4 * $tol}]
+        if {$again} { set xs [expr {($xa + $xb) / 2.0}] }
+        # at least a tenth of the bracket, or half of tol_db, from either end, so that it shrinks
+        set m [expr {min(0.1 * $w, 0.5 * $tol)}]
+        set xs [expr {min(max($xs, $xa + $m), $xb - $m)}]
+        set q [point $p $e $dut $g ${name}_r$i $xs]
+        set side [expr {[past $q $key $level $dir] ? "b" : "a"}]
+        lappend moved $side
+        set again [expr {[llength $moved] >= 3 && [lsort -unique [lrange $moved end-2 end]] eq $side}]
+        # a point that lands outside the bracket (the map of available power was off) leaves
+        # the narrowest bracket of all points to go on from
+        lassign [held $key $level $dir] a b
+    }
 }
 
 # An end of the range: a point delivering at most lo (or at least hi) and within 3 dB of it,
-# aimed end_margin_db past it.
+# aimed end_margin_db past it. A point already run there serves.
 proc short::end {p e dut g name side} {
-    set lvl [expr {$side eq "lo" ? [dict get $p lo_dbm] - [dict get $p end_margin_db] : [dict get $p hi_dbm] + [dict get $p end_margin_db]}]
-    variable shift
-    set x [guide::crossing $g pdel_dbm $lvl rising]
-    if {$x eq ""} { set x [dict get [lindex [dict get $g points] [expr {$side eq "lo" ? 0 : "end"}]] pav_dbm] }
-    set x [expr {$x + $shift}]
-    set prev ""
-    for {set k 0} {$k < [dict get $p max_ends]} {incr k} {
-        set q [point $p $e $dut $g ${name}_$k $x]
+    set lo [dict get $p lo_dbm]; set hi [dict get $p hi_dbm]
+    set lvl [expr {$side eq "lo" ? $lo - [dict get $p end_margin_db] : $hi + [dict get $p end_margin_db]}]
+    set ok {{q side lo hi} {
         set d [dict get $q pdel_dbm]
-        # past the end, and within 3 dB of it, so that pdel_agree sees the end itself
-        set lo [dict get $p lo_dbm]; set hi [dict get $p hi_dbm]
-        if {($side eq "lo" && $d <= $lo && $d >= $lo - 3.0) || ($side eq "hi" && $d >= $hi && $d <= $hi + 3.0)} { return $q }
-        # step by the miss, past the margin: along the last two points' slope, or the guide's
-        set slope [guide_slope $g pdel_dbm $x]
-        if {$prev ne "" && [dict get $prev pav_dbm] != $x} {
-            set slope [expr {($d - [dict get $prev pdel_dbm]) / ($x - [dict get $prev pav_dbm])}]
-        }
-        set prev $q
-        set x [expr {$x + ($lvl - $d) / max(0.5, $slope)}]
+        expr {($side eq "lo" && $d <= $lo && $d >= $lo - 3.0) || ($side eq "hi" && $d >= $hi && $d <= $hi + 3.0)}
+    }}
+    foreach q [by_del] { if {[apply $ok $q $side $lo $hi]} { return $q } }
+    for {set k 0} {$k < [dict get $p max_ends]} {incr k} {
+        set q [point $p $e $dut $g ${name}_$k $lvl]
+        if {[apply $ok $q $side $lo $hi]} { return $q }
     }
     error "short: $name: no point past [dict get $p ${side}_dbm] dBm delivered in [dict get $p max_ends] points"
 }
 
-# The peak: three points about the guide's, then rounds of more until the best point has a
-# neighbour within tol_db of delivered power on either side, at most max_peak rounds.
+# The peak: three points about the guide's, 0.7 tol_db apart in delivered power, then rounds
+# until the best point has a neighbour within tol_db on either side. Where no point lies within
+# 3 dB on one side of the best, the peak may lie further out: a step out to the top of the
+# parabola through the best and its two nearest points, kept 2 to 8 times 0.7 tol_db from the
+# best (2 times where the parabola has no top), unless that top lies within 0.7 tol_db of the
+# best or on the other side, where the missing neighbours follow. Where points lie on both sides, the top of the
+# parabola through the best and its two neighbours, kept inside them, when it lies further than
+# 0.7 tol_db from the best; else the missing neighbours, 0.7 tol_db from the best. At most
+# max_peak rounds.
 proc short::peak {p e dut g} {
-    variable done
+    set lo [dict get $p lo_dbm]; set hi [dict get $p hi_dbm]; set tol [dict get $p tol_db]
+    set h [expr {0.7 * $tol}]
     set best ""
     foreach q [dict get $g points] {
-        if {[dict get $q pdel_dbm] < [dict get $p lo_dbm] || [dict get $q pdel_dbm] > [dict get $p hi_dbm]} continue
+        if {[dict get $q pdel_dbm] < $lo || [dict get $q pdel_dbm] > $hi} continue
         if {$best eq "" || [dict get $q pce_pct] > [dict get $best pce_pct]} { set best $q }
     }
     if {$best eq ""} { error "short: the guide holds no point within the range" }
-    variable shift
-    set x [expr {[dict get $best pav_dbm] + $shift}]
-    # a step of available power that moves delivered power by 0.9 tol_db by the guide's slope
-    set s [snap_db [expr {0.9 * [dict get $p tol_db] / max(1.0, [guide_slope $g pdel_dbm $x])}]]
-    foreach {tag dx} [list pk_m [expr {-$s}] pk_c 0.0 pk_p $s] { point $p $e $dut $g $tag [expr {$x + $dx}] }
+    set x [dict get $best pdel_dbm]
+    foreach {tag dx} [list pk_m [expr {-$h}] pk_c 0.0 pk_p $h] { point $p $e $dut $g $tag [expr {$x + $dx}] }
     for {set i 0} {1} {incr i} {
-        set all [pcesweep::sorted $done]
-        set k -1
-        for {set j 0} {$j < [llength $all]} {incr j} {
-            set q [lindex $all $j]
-            if {[dict get $q pdel_dbm] < [dict get $p lo_dbm] || [dict get $q pdel_dbm] > [dict get $p hi_dbm]} continue
-            if {$k < 0 || [dict get $q pce_pct] > [dict get [lindex $all $k] pce_pct]} { set k $j }
+        set all [lmap q [by_del] { if {[dict get $q pdel_dbm] < $lo || [dict get $q pdel_dbm] > $hi} continue; set q }]
+        if {![llength $all]} { error "short: no point within $lo to $hi dBm delivered about the peak" }
+        set k 0
+        for {set j 1} {$j < [llength $all]} {incr j} {
+            if {[dict get [lindex $all $j] pce_pct] > [dict get [lindex $all $k] pce_pct]} { set k $j }
         }
-        if {$k < 0} { error "short: no point within [dict get $p lo_dbm] to [dict get $p hi_dbm] dBm delivered about the peak" }
         set b [lindex $all $k]
+        set xb [dict get $b pdel_dbm]
+        set left [expr {$k > 0 ? [lindex $all $k-1] : ""}]
+        set right [expr {$k < [llength $all] - 1 ? [lindex $all $k+1] : ""}]
         set need {}
-        foreach {side j} [list lo [expr {$k - 1}] hi [expr {$k + 1}]] {
-            # no point on that side yet: a step twice as long, as the peak lies further off
-            if {$j < 0 || $j >= [llength $all]} { lappend need $side [expr {[dict get $b pav_dbm] + ($side eq "lo" ? -2 : 2) * $s}]; continue }
-            set n [lindex $all $j]
-            if {abs([dict get $n pdel_dbm] - [dict get $b pdel_dbm]) > [dict get $p tol_db]} {
-                lappend need $side [expr {[dict get $b pav_dbm] + ($side eq "lo" ? -1 : 1) * min($s, abs([dict get $n pav_dbm] - [dict get $b pav_dbm]) / 2.0)}]
-            }
-        }
+        if {$left eq "" || $xb - [dict get $left pdel_dbm] > $tol} { lappend need [expr {$xb - $h}] }
+        if {$right eq "" || [dict get $right pdel_dbm] - $xb > $tol} { lappend need [expr {$xb + $h}] }
         if {![llength $need]} return
         if {$i >= [dict get $p max_peak]} {
-            error "short: the peak has no neighbour within [dict get $p tol_db] dB delivered after [dict get $p max_peak] rounds"
+            error "short: the peak has no neighbour within $tol dB delivered after [dict get $p max_peak] rounds"
         }
-        foreach {side nx} $need { point $p $e $dut $g pk_${i}_$side $nx }
+        set open_lo [expr {$left eq "" || $xb - [dict get $left pdel_dbm] > 3.0}]
+        set open_hi [expr {$right eq "" || [dict get $right pdel_dbm] - $xb > 3.0}]
+        if {$open_lo || $open_hi} {
+            # step out on the open side (the lower one where both are open), unless the
+            # parabola's top lies within 0.7 tol_db of the best or on the other side
+            set sgn [expr {$open_lo ? -1 : 1}]
+            set near [lrange [lsort -real -command [list apply {{xb a b} {
+                set da [expr {abs([dict get $a pdel_dbm] - $xb)}]; set db [expr {abs([dict get $b pdel_dbm] - $xb)}]
+                expr {$da < $db ? -1 : ($da > $db ? 1 : 0)}
+            }} $xb] $all] 0 2]
+            set d [expr {2.0 * $h}]
+            if {[llength $near] == 3} {
+                set top [vertex {*}$near]
+                if {$top ne "" && ($top - $xb) * $sgn <= $h} {
+                    set d 0.0
+                } elseif {$top ne ""} {
+                    set d [expr {min(max(abs($top - $xb), 2.0 * $h), 8.0 * $h)}]
+                }
+            }
+            if {$d > 0.0} {
+                point $p $e $dut $g pk_${i}_[expr {$sgn < 0 ? "out_lo" : "out_hi"}] [expr {$xb + $sgn * $d}]
+                continue
+            }
+        }
+        set top [expr {$open_lo || $open_hi ? "" : [vertex $left $b $right]}]
+        if {$top ne "" && abs($top - $xb) > $h} {
+            set xl [dict get $left pdel_dbm]; set xr [dict get $right pdel_dbm]
+            set m [expr {0.1 * ($xr - $xl)}]
+            point $p $e $dut $g pk_${i}_v [expr {min(max($top, $xl + $m), $xr - $m)}]
+        } else {
+            foreach nx $need { point $p $e $dut $g pk_${i}_[expr {$nx < $xb ? "lo" : "hi"}] $nx }
+        }
     }
+}
+
+# The delivered power at the top of the parabola of PCE through three points, or "" when the
+# three lie on a line or a curve that opens upward.
+proc short::vertex {a b c} {
+    set pts [list $a $b $c]
+    lassign [lmap q $pts { dict get $q pdel_dbm }] x1 x2 x3
+    lassign [lmap q $pts { dict get $q pce_pct }] y1 y2 y3
+    set d [expr {($x1 - $x2) * ($x1 - $x3) * ($x2 - $x3)}]
+    if {$d == 0.0} { return "" }
+    set A [expr {($x3 * ($y2 - $y1) + $x2 * ($y1 - $y3) + $x1 * ($y3 - $y2)) / $d}]
+    set B [expr {($x3 * $x3 * ($y1 - $y2) + $x2 * $x2 * ($y3 - $y1) + $x1 * $x1 * ($y2 - $y3)) / $d}]
+    if {$A >= 0.0} { return "" }
+    return [expr {-$B / (2.0 * $A)}]
 }
 
 # The short form in a run folder: e as pcesweep::run_in takes it, g a read guide. Returns
@@ -218,8 +404,8 @@ proc short::run_in {given e g} {
     variable defaults
     variable done {}
     variable notes {}
-    variable shift 0.0
     set p [dict merge $pcesweep::defaults $defaults $given]
+    if {[dict exists $e dir]} { file delete [file join [dict get $e dir] short.txt] }
     if {[list {*}[dict get $g nodes]] ne [list {*}[dict get $p rails]]} {
         error "short: the guide's nodes are not the bench's state nodes"
     }
