@@ -97,7 +97,8 @@ set ::env(OMP_NUM_THREADS) 1
 if {[catch {
     switch -- [lindex $argv 0] {
         guide {
-            set jobs [expr {[lindex $argv 1] eq "--jobs" ? [lindex $argv 2] : [exec nproc]}]
+            # nproc honours OMP_NUM_THREADS, which this script sets to 1 for ngspice
+            set jobs [expr {[lindex $argv 1] eq "--jobs" ? [lindex $argv 2] : [exec env -u OMP_NUM_THREADS nproc]}]
             guide_all $jobs
         }
         guide-one {
