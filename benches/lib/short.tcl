@@ -314,7 +314,7 @@ proc short::end {p e dut g name side} {
 # The peak: three points about the guide's, 0.7 tol_db apart in delivered power, then rounds
 # until the best point has a neighbour within tol_db on either side. Where no point lies within
 # 3 dB on one side of the best, the peak may lie further out: a step out to the top of the
-# parabola through the best and its two nearest points, kept 2 to 8 times 0.7 tol_db from the
+# parabola through the best and its two nearest points, at most 8 times 0.7 tol_db from the
 # best (2 times where the parabola has no top), unless that top lies within 0.7 tol_db of the
 # best or on the other side, where the missing neighbours follow. Where points lie on both sides, the top of the
 # parabola through the best and its two neighbours, kept inside them, when it lies further than
@@ -365,7 +365,7 @@ proc short::peak {p e dut g} {
                 if {$top ne "" && ($top - $xb) * $sgn <= $h} {
                     set d 0.0
                 } elseif {$top ne ""} {
-                    set d [expr {min(max(abs($top - $xb), 2.0 * $h), 8.0 * $h)}]
+                    set d [expr {min(abs($top - $xb), 8.0 * $h)}]
                 }
             }
             if {$d > 0.0} {
