@@ -138,7 +138,7 @@ proc rf::aitken {x1 x2 x3} {
 # pdel_dbm, pce_pct, pout_w (v*i of the load through its probe), pout_err_pct (that against
 # V_DC^2 / R_L), moved_pct (V_DC's move over the last tenth), remain_pct (the drift of V_DC still
 # to come, by Aitken's extrapolation over windows a quarter of the segment apart, Inf when
-# unknown), both in % of V_DC (of 0.1 V where V_DC is less: near zero output
+# unknown), mid_remain_pct (the same of the midpoint, o's mid, "" without one), all in % of V_DC (of 0.1 V where V_DC is less: near zero output
 # the ratio is noise), err_pct, ic (each state node's mean over the last tenth) and next (each
 # node extrapolated, the start of a further segment).
 proc rf::segment {o dir tag} {
@@ -166,6 +166,8 @@ proc rf::segment {o dir tag} {
     # state, windows and extrapolation of each node
     set ic [dict create]; set next [dict create]; set win [dict create]
     set remain Inf
+    set mid [expr {[dict exists $o mid] ? [dict get $o mid] : ""}]
+    set mid_remain ""
     set k 0
     foreach n $nodes {
         dict set ic $n [dict get $m node$k]
@@ -174,6 +176,7 @@ proc rf::segment {o dir tag} {
         lassign [aitken {*}$w] xinf r
         dict set next $n $xinf
         if {$n eq "vdd"} { set remain [expr {$r eq "Inf" ? "Inf" : 100.0 * $r / $scale}] }
+        if {$n eq $mid} { set mid_remain [expr {$r eq "Inf" ? "Inf" : 100.0 * $r / $scale}] }
         incr k
     }
 
@@ -182,7 +185,7 @@ proc rf::segment {o dir tag} {
                 vdc $vdc pdel_w $pvi pdel_four_w $pfour pdel_dbm [dbm $pvi] \
                 pce_pct [expr {100.0 * $vdc * $vdc / $rl / $pvi}] pout_w $pout pout_err_pct $pout_err \
                 moved_pct [expr {100.0 * abs([dict get $m vdc_last] - [dict get $m vdc_before]) / $scale}] \
-                remain_pct $remain \
+                remain_pct $remain mid_remain_pct $mid_remain \
                 err_pct [expr {100.0 * abs($pfour - $pvi) / $pvi}] ic $ic next $next \
                 win $win D [expr {max(1, [dict get $o periods] / 4) * $T}]]
 }
@@ -240,14 +243,21 @@ proc rf::mid_next {hist D top} {
 }
 
 # Has a segment settled: V_DC moved under limit over the last tenth, and has less than limit
-# still to come by its extrapolation to zero drift. Under floor volts of V_DC only the move
-# counts: the block does not rectify there, its inner nodes creep as junction leakage sets them,
-# and none of its figures leans on such a point beyond its lying under the levels.
+# still to come by its extrapolation to zero drift; so has the storage rail's midpoint, where
+# the record gives its drift to come (mid_remain_pct, in % of V_DC), as V_DC can stand still
+# over a segment while the midpoint drifts (at ss_0 near the peak V_DC moved 0.05% while the
+# midpoint went 55 mV toward a state whose V_DC lay 1.3% lower). Under floor volts of V_DC only
+# the move counts: the block does not rectify there, its inner nodes creep as junction leakage
+# sets them, and none of its figures leans on such a point beyond its lying under the levels.
 proc rf::settled {r limit {floor 0.0}} {
     set m [dict get $r moved_pct]
     if {[dict get $r vdc] >= $floor} {
         set q [dict get $r remain_pct]
         if {$q eq "Inf" || $q >= $limit} { return 0 }
+        if {[dict exists $r mid_remain_pct]} {
+            set q [dict get $r mid_remain_pct]
+            if {$q ne "" && ($q eq "Inf" || $q >= $limit)} { return 0 }
+        }
     }
     return [expr {$m < $limit}]
 }
@@ -302,7 +312,7 @@ proc rf::point {o dir tag limit max_seg} {
             dict unset o ramp
             dict set o periods $base
         }
-        if {[dict get $r remain_pct] eq "Inf"} {
+        if {[dict get $r remain_pct] eq "Inf" || ([dict exists $r mid_remain_pct] && [dict get $r mid_remain_pct] eq "Inf")} {
             dict set o periods [expr {min(2 * [dict get $o periods], 4 * $base)}]
         }
     }
