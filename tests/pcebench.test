@@ -109,11 +109,11 @@ test pce-settled "moved and still to come: just under 0.5% settles, just past or
     }
 } -result {1 0 0 0}
 
-test pce-settled-mid "a midpoint with 0.5% or an unknown drift to come keeps a point from settling; 0.499% or none given does not" -body {
+test pce-settled-mid "a midpoint with 0.5% to come keeps a point from settling; 0.499%, a drift too slow to extrapolate or none given does not" -body {
     lmap q {0.499 0.5 Inf ""} {
         rf::settled [dict create vdc 3.0 moved_pct 0.1 remain_pct 0.1 mid_remain_pct $q] 0.5
     }
-} -result {1 0 0 1}
+} -result {1 0 1 1}
 
 test pce-settled-floor "under the floor only the move counts: 0.0999 V with an unknown drift settles, 0.1 V does not" -body {
     lmap v {0.0999 0.1} {

@@ -244,9 +244,12 @@ proc rf::mid_next {hist D top} {
 
 # Has a segment settled: V_DC moved under limit over the last tenth, and has less than limit
 # still to come by its extrapolation to zero drift; so has the storage rail's midpoint, where
-# the record gives its drift to come (mid_remain_pct, in % of V_DC), as V_DC can stand still
-# over a segment while the midpoint drifts (at ss_0 near the peak V_DC moved 0.05% while the
-# midpoint went 55 mV toward a state whose V_DC lay 1.3% lower). Under floor volts of V_DC only
+# the record gives its drift to come (mid_remain_pct, in % of V_DC) and its approach
+# extrapolates: V_DC can stand still over a segment while the midpoint relaxes (on the extracted
+# block at ss_0 near the peak V_DC moved 0.05% in a segment of 60 periods while the midpoint
+# went 55 mV, and over the next 340 periods V_DC fell 0.85% with it). A midpoint too slow to
+# extrapolate (Inf) does not hold a point back: on the schematic at tt_27 and 0.37 V one crept
+# 30 mV over 12 segments while V_DC moved under 0.02%. Under floor volts of V_DC only
 # the move counts: the block does not rectify there, its inner nodes creep as junction leakage
 # sets them, and none of its figures leans on such a point beyond its lying under the levels.
 proc rf::settled {r limit {floor 0.0}} {
@@ -256,7 +259,7 @@ proc rf::settled {r limit {floor 0.0}} {
         if {$q eq "Inf" || $q >= $limit} { return 0 }
         if {[dict exists $r mid_remain_pct]} {
             set q [dict get $r mid_remain_pct]
-            if {$q ne "" && ($q eq "Inf" || $q >= $limit)} { return 0 }
+            if {$q ne "" && $q ne "Inf" && $q >= $limit} { return 0 }
         }
     }
     return [expr {$m < $limit}]
@@ -312,7 +315,7 @@ proc rf::point {o dir tag limit max_seg} {
             dict unset o ramp
             dict set o periods $base
         }
-        if {[dict get $r remain_pct] eq "Inf" || ([dict exists $r mid_remain_pct] && [dict get $r mid_remain_pct] eq "Inf")} {
+        if {[dict get $r remain_pct] eq "Inf"} {
             dict set o periods [expr {min(2 * [dict get $o periods], 4 * $base)}]
         }
     }
