@@ -149,6 +149,26 @@ test pce-point-unsettled "a point whose V_DC still moves after max_seg segments 
     rename ::rf::segment_kept ::rf::segment
 } -returnCodes error -match glob -result {*x did not settle in 3 segments (480 periods): V_DC moved 0.600% over the last tenth, 0.200% still to come*}
 
+test pce-point-after-ramp "after a ramped first segment the next starts from the state reached, later ones from the extrapolated state" -setup {
+    rename ::rf::segment ::rf::segment_kept
+    set ::starts {}
+    set ::n 0
+    proc ::rf::segment {o dir tag} {
+        lappend ::starts [expr {[dict size [dict get $o ic]] ? [dict get $o ic vdd] : "-"}]
+        incr ::n
+        set v [expr {$::n * 0.1}]
+        dict create vdc $v moved_pct [expr {$::n < 3 ? 1.0 : 0.01}] remain_pct [expr {$::n < 3 ? 1.0 : 0.01}] \
+            next [dict create vdd [expr {$v + 1.0}]] ic [dict create vdd $v] win [dict create vdd [list $v $v $v]] D 1e-8
+    }
+} -body {
+    rf::point [dict create periods 60 nodes {vdd} ramp 160 ic {}] . x 0.5 6
+    set ::starts
+} -cleanup {
+    rename ::rf::segment {}
+    rename ::rf::segment_kept ::rf::segment
+    unset ::starts ::n
+} -result {- 0.1 1.2}
+
 test pce-point-repeat "a creep too slow to extrapolate settles when two segments end within a fifth of the limit" -setup {
     rename ::rf::segment ::rf::segment_kept
     set ::ends {2.6487 2.64557 2.64575}

@@ -302,8 +302,10 @@ proc rf::point {o dir tag limit max_seg} {
         set last $end
         if {[settled $r $limit $floor]} { return $r }
 
-        # start the next segment
-        set next [dict get $r next]
+        # start the next segment: from the extrapolated state, or after a ramp from the state
+        # reached (the windows of a ramped segment lie on the ramp, not on an approach: one at
+        # ss_85 extrapolated 0.69 V to 2.27 V, and the point took 7 more segments)
+        set next [dict get $r [expr {$s == 1 && $ramp > 0 ? "ic" : "next"}]]
         if {$mid ne ""} {
             lassign [dict get $r win $mid] w1 w2 w3
             lappend hist [list $w2 [expr {($w3 - $w1) / (2.0 * [dict get $r D])}]]

@@ -8,6 +8,7 @@ namespace eval short {
     variable defaults {
         periods 60 max_seg 8 tol_db 0.25 max_steps 6 max_widen 5 widen_db 2.0 end_margin_db 0.3
         max_ends 6 max_peak 8 peak_settle_pct 0.2 max_move_db 10.0
+        scout_pct 2.0 band_v 0.03 band_pce 1.5
     }
     variable done {}
     variable notes {}
@@ -127,8 +128,10 @@ proc short::point {p e dut g tag pdel} {
         if {abs([dict get $q pav_dbm] - $pav) < 0.0005} { return $q }
     }
     # a peak point takes peak_settle_pct: PCE goes with V_DC squared, so 0.5% still to come
-    # in V_DC is about 0.6 points of PCE at its peak
-    if {[string match pk_* $tag]} { dict set p settle_pct [dict get $p peak_settle_pct] }
+    # in V_DC is about 0.6 points of PCE at its peak; any other point is a scout, settled to
+    # scout_pct, and firmed to settle_pct where a figure uses it (short::firm)
+    set pct [dict get $p [expr {[string match pk_* $tag] ? "peak_settle_pct" : "scout_pct"}]]
+    dict set p settle_pct $pct
     set ref ""
     foreach q $done {
         if {$ref eq "" || abs([dict get $q pdel_dbm] - $pdel) < abs([dict get $ref pdel_dbm] - $pdel)} { set ref $q }
@@ -142,14 +145,66 @@ proc short::point {p e dut g tag pdel} {
     }
     set q [pcesweep::point $p $e $dut $tag $pav $ic]
     dict set q aim_dbm $pdel
+    dict set q settled_to [achieved $p $q $pct]
     lappend done $q
-    # each point as it is run, with the delivered power aimed at, to short.txt in the run folder
-    if {[dict exists $e dir]} {
-        set f [open [file join [dict get $e dir] short.txt] a]
-        puts $f [format "%-10s aim %8.3f dBm  P_av %7.3f  P_del %8.3f  V_DC %.4f  PCE %6.2f  segments %d" $tag $pdel \
-                     $pav [dict get $q pdel_dbm] [dict get $q vdc] [dict get $q pce_pct] [dict get $q segs]]
-        close $f
+    note $e $q
+    return $q
+}
+
+# The drift a point's last segment leaves, in % of V_DC: the largest of its move over the last
+# tenth and the drifts still to come of V_DC and of the midpoint (rf::settled's terms), or, for
+# a point under settle_from, its move alone; at most pct, the limit it was settled to (a record
+# without the terms, as a search test's stand-in for ngspice gives, counts as fully settled).
+proc short::achieved {p q pct} {
+    if {![dict exists $q moved_pct]} { return 0.0 }
+    set a [dict get $q moved_pct]
+    if {[dict get $q vdc] >= [dict get $p settle_from]} {
+        foreach k {remain_pct mid_remain_pct} {
+            if {![dict exists $q $k]} continue
+            set v [dict get $q $k]
+            if {$v eq "" || $v eq "Inf"} continue
+            set a [expr {max($a, $v)}]
+        }
     }
+    return [expr {min($a, $pct)}]
+}
+
+# Each point as it is run, with the delivered power aimed at, to short.txt in the run folder.
+proc short::note {e q} {
+    if {![dict exists $e dir]} return
+    set f [open [file join [dict get $e dir] short.txt] a]
+    puts $f [format "%-12s aim %8.3f dBm  P_av %7.3f  P_del %8.3f  V_DC %.4f  PCE %6.2f  segments %d  settled to %.3f%%" \
+                 [dict get $q tag] [dict get $q aim_dbm] [dict get $q pav_dbm] [dict get $q pdel_dbm] [dict get $q vdc] \
+                 [dict get $q pce_pct] [dict get $q segs] [dict get $q settled_to]]
+    close $f
+}
+
+# A point settled to pct: as it is where its last segment already left less than pct to come,
+# else continued from its own extrapolated state at the same power (tag _f), which replaces it.
+proc short::firm {p e dut g q pct} {
+    variable done
+    if {[dict get $q settled_to] < $pct} { return $q }
+    dict set p settle_pct $pct
+    set n [pcesweep::point $p $e $dut [dict get $q tag]_f [dict get $q pav_dbm] [dict get $q next]]
+    dict set n aim_dbm [dict get $q aim_dbm]
+    dict set n settled_to [achieved $p $n $pct]
+    set done [lmap x $done { expr {[dict get $x pav_dbm] == [dict get $q pav_dbm] ? $n : $x} }]
+    note $e $n
+    return $n
+}
+
+# Does a figure lean on a point near key's level: V_DC within band_v of it (a fraction), PCE
+# within band_pce points? A bracket held to tol_db lies within both.
+proc short::in_band {p q key level} {
+    set y [dict get $q $key]
+    if {$key eq "vdc"} { return [expr {abs($y - $level) <= [dict get $p band_v] * $level}] }
+    return [expr {abs($y - $level) <= [dict get $p band_pce]}]
+}
+
+# A point run for a crossing: firmed to settle_pct where it lies in the band of the level.
+proc short::cpoint {p e dut g tag pdel key level} {
+    set q [point $p $e $dut $g $tag $pdel]
+    if {[in_band $p $q $key $level]} { set q [firm $p $e $dut $g $q [dict get $p settle_pct]] }
     return $q
 }
 
@@ -214,7 +269,7 @@ proc short::crossing {p e dut g name key level dir} {
             set xe [estimate $g $key $level $dir $near]
             if {$xe ne "" && abs($xe - [dict get $near pdel_dbm]) <= 6.0} { set x $xe }
         }
-        set q [point $p $e $dut $g ${name}_0 $x]
+        set q [cpoint $p $e $dut $g ${name}_0 $x $key $level]
         set lo_side [expr {![past $q $key $level $dir]}]
         # widen until the crossing is held: toward higher power from a point before the
         # crossing, toward lower power from one past it
@@ -242,7 +297,7 @@ proc short::crossing {p e dut g name key level dir} {
             set dlast $d
             set d [expr {$toward * $d}]
             set prev $q
-            set q [point $p $e $dut $g ${name}_w$k [expr {[dict get $prev pdel_dbm] + $d}]]
+            set q [cpoint $p $e $dut $g ${name}_w$k [expr {[dict get $prev pdel_dbm] + $d}] $key $level]
             # still on the same side, and past the range's end in the search's direction: the
             # crossing lies outside the range
             set same [expr {[past $q $key $level $dir] != $lo_side}]
@@ -260,7 +315,17 @@ proc short::crossing {p e dut g name key level dir} {
     for {set i 0} {1} {incr i} {
         set xa [dict get $a pdel_dbm]; set xb [dict get $b pdel_dbm]
         set w [expr {$xb - $xa}]
-        if {$w <= $tol} { return [list $a $b] }
+        if {$w <= $tol} {
+            # the figure's two points, firmed; where that moves either across the level, the
+            # search goes on from the bracket the points then hold
+            set fa [firm $p $e $dut $g $a [dict get $p settle_pct]]
+            set fb [firm $p $e $dut $g $b [dict get $p settle_pct]]
+            if {$fa eq $a && $fb eq $b} { return [list $a $b] }
+            set br [held $key $level $dir]
+            if {$br eq ""} { error "short: $name: the bracket of $key = $level was lost when its points were settled to [dict get $p settle_pct]%" }
+            lassign $br a b
+            continue
+        }
         if {$i >= [dict get $p max_steps]} {
             error [format "short: %s: after %d steps the crossing of %s = %s still spans %.3f dB delivered" \
                        $name [dict get $p max_steps] $key $level $w]
@@ -284,7 +349,7 @@ proc short::crossing {p e dut g name key level dir} {
         # at least a tenth of the bracket, or half of tol_db, from either end, so that it shrinks
         set m [expr {min(0.1 * $w, 0.5 * $tol)}]
         set xs [expr {min(max($xs, $xa + $m), $xb - $m)}]
-        set q [point $p $e $dut $g ${name}_r$i $xs]
+        set q [cpoint $p $e $dut $g ${name}_r$i $xs $key $level]
         set side [expr {[past $q $key $level $dir] ? "b" : "a"}]
         lappend moved $side
         set again [expr {[llength $moved] >= 3 && [lsort -unique [lrange $moved end-2 end]] eq $side}]
@@ -305,7 +370,8 @@ proc short::end {p e dut g name side} {
     }}
     foreach q [by_del] { if {[apply $ok $q $side $lo $hi]} { return $q } }
     for {set k 0} {$k < [dict get $p max_ends]} {incr k} {
-        set q [point $p $e $dut $g ${name}_$k $lvl]
+        # span25 reads PCE at the range's ends: an end near 25% is firmed
+        set q [cpoint $p $e $dut $g ${name}_$k $lvl pce_pct [dict get $p pcelevel]]
         if {[apply $ok $q $side $lo $hi]} { return $q }
     }
     error "short: $name: no point past [dict get $p ${side}_dbm] dBm delivered in [dict get $p max_ends] points"
@@ -331,6 +397,29 @@ proc short::peak {p e dut g} {
     if {$best eq ""} { error "short: the guide holds no point within the range" }
     set x [dict get $best pdel_dbm]
     foreach {tag dx} [list pk_m [expr {-$h}] pk_c 0.0 pk_p $h] { point $p $e $dut $g $tag [expr {$x + $dx}] }
+    for {set pass 0} {$pass < 2} {incr pass} {
+        peak_rounds $p $e $dut $g $pass
+        # a scout (a point of another search) within 3 points of the best could be the peak:
+        # firmed to peak_settle_pct, and the rounds run again if one was
+        set all [lmap q [by_del] { if {[dict get $q pdel_dbm] < $lo || [dict get $q pdel_dbm] > $hi} continue; set q }]
+        set top [tcl::mathfunc::max {*}[lmap q $all { dict get $q pce_pct }]]
+        set changed 0
+        foreach q $all {
+            if {[dict get $q pce_pct] >= $top - 3.0 && [dict get $q settled_to] >= [dict get $p peak_settle_pct]} {
+                firm $p $e $dut $g $q [dict get $p peak_settle_pct]
+                set changed 1
+            }
+        }
+        if {!$changed} return
+    }
+    error "short: the peak's points still moved when settled to [dict get $p peak_settle_pct]%"
+}
+
+# The rounds of the peak's search (short::peak); pass names the points of a second pass.
+proc short::peak_rounds {p e dut g pass} {
+    set lo [dict get $p lo_dbm]; set hi [dict get $p hi_dbm]; set tol [dict get $p tol_db]
+    set h [expr {0.7 * $tol}]
+    set pre [expr {$pass ? "pk${pass}" : "pk"}]
     for {set i 0} {1} {incr i} {
         set all [lmap q [by_del] { if {[dict get $q pdel_dbm] < $lo || [dict get $q pdel_dbm] > $hi} continue; set q }]
         if {![llength $all]} { error "short: no point within $lo to $hi dBm delivered about the peak" }
@@ -369,7 +458,7 @@ proc short::peak {p e dut g} {
                 }
             }
             if {$d > 0.0} {
-                point $p $e $dut $g pk_${i}_[expr {$sgn < 0 ? "out_lo" : "out_hi"}] [expr {$xb + $sgn * $d}]
+                point $p $e $dut $g ${pre}_${i}_[expr {$sgn < 0 ? "out_lo" : "out_hi"}] [expr {$xb + $sgn * $d}]
                 continue
             }
         }
@@ -377,9 +466,9 @@ proc short::peak {p e dut g} {
         if {$top ne "" && abs($top - $xb) > $h} {
             set xl [dict get $left pdel_dbm]; set xr [dict get $right pdel_dbm]
             set m [expr {0.1 * ($xr - $xl)}]
-            point $p $e $dut $g pk_${i}_v [expr {min(max($top, $xl + $m), $xr - $m)}]
+            point $p $e $dut $g ${pre}_${i}_v [expr {min(max($top, $xl + $m), $xr - $m)}]
         } else {
-            foreach nx $need { point $p $e $dut $g pk_${i}_[expr {$nx < $xb ? "lo" : "hi"}] $nx }
+            foreach nx $need { point $p $e $dut $g ${pre}_${i}_[expr {$nx < $xb ? "lo" : "hi"}] $nx }
         }
     }
 }
