@@ -203,6 +203,14 @@ test short-aim-none "with no point run, the aim is the guide's own" -setup {
     expr {abs([short::aim $::sp [synth_guide] -5.0] - 5.0) < 0.01}
 } -result 1
 
+test short-aim-leakage "a point 14 dB under the range, at 12 mV, moves the aim along the guide's delivered power, not by its V_DC" -setup {
+    set ::shift 0.0; set ::vscale 1.0
+} -body {
+    # the guide delivers -29 dBm at -7 dBm available and -15.3 dBm at -0.15 dBm
+    set short::done [list {pav_dbm 0.6 pdel_dbm -29.0 vdc 0.012 pce_pct 0.7}]
+    format %.2f [short::aim $::sp [synth_guide] -15.3]
+} -result 7.45
+
 test short-held "the narrowest of two brackets of the points run, given in either order; none gives empty" -body {
     set q [list {pdel_dbm -5 vdc 0.5} {pdel_dbm -1 vdc 1.2} {pdel_dbm -3 vdc 0.9} {pdel_dbm -2 vdc 1.1} {pdel_dbm 2 vdc 0.8}]
     set out {}

@@ -76,11 +76,16 @@ proc short::aim {p g pdel} {
         set pts $on
     } elseif {$pdel > [dict get [lindex $pts end] pdel_dbm]} {
         # none rectifies yet, and the target lies higher: the guide's available power moved by
-        # the block's offset in V_DC at its highest point, where the guide makes that V_DC
+        # the block's offset in V_DC at its highest point, where the guide makes that V_DC,
         # (tt_27: the extracted block's lowest point lies 0.7 dB off the guide in delivered
         # power, but within 0.1 dB in V_DC, and 0.1 dB off where it makes 1.0 V)
+        # (only from a point at the range's low end: further under it V_DC is a few mV of
+        # leakage, and a scout's is not settled)
         set n [lindex $pts end]
-        set xv [expr {[dict get $n vdc] >= 0.005 ? [guide::crossing $g vdc [dict get $n vdc] rising] : ""}]
+        set xv ""
+        if {[dict get $n vdc] >= 0.005 && [dict get $n pdel_dbm] >= [dict get $p lo_dbm] - 3.0} {
+            set xv [guide::crossing $g vdc [dict get $n vdc] rising]
+        }
         if {$xv ne ""} {
             set d [expr {[dict get $n pav_dbm] - $xv}]
             set lim [dict get $p max_move_db]
@@ -380,9 +385,12 @@ proc short::end {p e dut g name side} {
 # The peak: three points about the guide's, 0.7 tol_db apart in delivered power, then rounds
 # until the best point has a neighbour within tol_db on either side. Where no point lies within
 # 3 dB on one side of the best, the peak may lie further out: a step out to the top of the
-# parabola through the best and its two nearest points, at most 8 times 0.7 tol_db from the
-# best (2 times where the parabola has no top), unless that top lies within 0.7 tol_db of the
-# best or on the other side, where the missing neighbours follow. Where points lie on both sides, the top of the
+# parabola through the best, the nearest point on the open side and the furthest within 1 dB on
+# the other (at most 3 dB and 0.8 of the way to that point), or, with no point on the open side,
+# through the best and its two nearest points (at most 8 times 0.7 tol_db); 0.7 tol_db, a
+# neighbour, where the parabola has no top (a flat top whose points differ by their settling);
+# unless that top lies within 0.7 tol_db of the best or on the
+# other side, where the missing neighbours follow. Where points lie on both sides, the top of the
 # parabola through the best and its two neighbours, kept inside them, when it lies further than
 # 0.7 tol_db from the best; else the missing neighbours, 0.7 tol_db from the best. At most
 # max_peak rounds.
@@ -448,13 +456,27 @@ proc short::peak_rounds {p e dut g pass} {
                 set da [expr {abs([dict get $a pdel_dbm] - $xb)}]; set db [expr {abs([dict get $b pdel_dbm] - $xb)}]
                 expr {$da < $db ? -1 : ($da > $db ? 1 : 0)}
             }} $xb] $all] 0 2]
-            set d [expr {2.0 * $h}]
+            set d $h
+            # a point on the open side, however far, and the furthest within 1 dB on the other
+            # make a wider base for the parabola than the three nearest (gates_wrong_phase at
+            # ss_85 peaks 2.5 dB under the guide on a flat top, where points 0.2 dB apart
+            # differ by little more than their settling)
+            set far ""
+            set fo [expr {$sgn < 0 ? $left : $right}]
+            foreach q $all {
+                set dx [expr {([dict get $q pdel_dbm] - $xb) * -$sgn}]
+                if {$dx > 0 && $dx <= 1.0 && ($far eq "" || $dx > ([dict get $far pdel_dbm] - $xb) * -$sgn)} { set far $q }
+            }
+            if {$fo ne "" && $far ne ""} {
+                set near [list $fo $b $far]
+            }
+            set cap [expr {$fo ne "" && $far ne "" ? min(3.0, 0.8 * abs([dict get $fo pdel_dbm] - $xb)) : 8.0 * $h}]
             if {[llength $near] == 3} {
                 set top [vertex {*}$near]
                 if {$top ne "" && ($top - $xb) * $sgn <= $h} {
                     set d 0.0
                 } elseif {$top ne ""} {
-                    set d [expr {min(abs($top - $xb), 8.0 * $h)}]
+                    set d [expr {min(abs($top - $xb), $cap)}]
                 }
             }
             if {$d > 0.0} {
