@@ -132,10 +132,10 @@ proc short::point {p e dut g tag pdel} {
     foreach q $done {
         if {abs([dict get $q pav_dbm] - $pav) < 0.0005} { return $q }
     }
-    # a peak point takes peak_settle_pct: PCE goes with V_DC squared, so 0.5% still to come
-    # in V_DC is about 0.6 points of PCE at its peak; any other point is a scout, settled to
-    # scout_pct, and firmed to settle_pct where a figure uses it (short::firm)
-    set pct [dict get $p [expr {[string match pk_* $tag] ? "peak_settle_pct" : "scout_pct"}]]
+    # a peak point is settled to settle_pct and firmed to peak_settle_pct where it may be the
+    # peak (short::peak); any other point is a scout, settled to scout_pct, and firmed to
+    # settle_pct where a figure uses it (short::firm)
+    set pct [dict get $p [expr {[string match pk* $tag] ? "settle_pct" : "scout_pct"}]]
     dict set p settle_pct $pct
     set ref ""
     foreach q $done {
@@ -385,12 +385,12 @@ proc short::end {p e dut g name side} {
 # The peak: three points about the guide's, 0.7 tol_db apart in delivered power, then rounds
 # until the best point has a neighbour within tol_db on either side. Where no point lies within
 # 3 dB on one side of the best, the peak may lie further out: a step out to the top of the
-# parabola through the best, the nearest point on the open side and the furthest within 1 dB on
-# the other (at most 3 dB and 0.8 of the way to that point), or, with no point on the open side,
-# through the best and its two nearest points (at most 8 times 0.7 tol_db); 0.7 tol_db, a
-# neighbour, where the parabola has no top (a flat top whose points differ by their settling);
-# unless that top lies within 0.7 tol_db of the best or on the
-# other side, where the missing neighbours follow. Where points lie on both sides, the top of the
+# parabola through the best and its two nearest points, 1 to 8 times 0.7 tol_db; with no top,
+# 4 times 0.7 tol_db where PCE falls over 3 points a dB toward the nearest point, else 0.7 tol_db,
+# a neighbour (a flat top whose points differ by their settling); twice the last step out, up to
+# 8 times 0.7 tol_db, where that step found the best again (the expansion that brackets a peak
+# well off the guide's: gates_wrong_phase's lies 1.5 to 2.5 dB under it); none where the top
+# lies within 0.7 tol_db of the best or on the other side, where the missing neighbours follow. Where points lie on both sides, the top of the
 # parabola through the best and its two neighbours, kept inside them, when it lies further than
 # 0.7 tol_db from the best; else the missing neighbours, 0.7 tol_db from the best. At most
 # max_peak rounds.
@@ -405,22 +405,29 @@ proc short::peak {p e dut g} {
     if {$best eq ""} { error "short: the guide holds no point within the range" }
     set x [dict get $best pdel_dbm]
     foreach {tag dx} [list pk_m [expr {-$h}] pk_c 0.0 pk_p $h] { point $p $e $dut $g $tag [expr {$x + $dx}] }
-    for {set pass 0} {$pass < 2} {incr pass} {
+    # PCE goes with V_DC squared, so 0.5% still to come in V_DC is about 0.6 points of PCE at
+    # the peak: the best point is firmed to peak_settle_pct, then every point that its drift
+    # could still lift to the best (PCE times 1 + twice its drift to come), and the rounds run
+    # again where that changed the best
+    set pk [dict get $p peak_settle_pct]
+    for {set pass 0} {$pass < 3} {incr pass} {
         peak_rounds $p $e $dut $g $pass
-        # a scout (a point of another search) within 3 points of the best could be the peak:
-        # firmed to peak_settle_pct, and the rounds run again if one was
         set all [lmap q [by_del] { if {[dict get $q pdel_dbm] < $lo || [dict get $q pdel_dbm] > $hi} continue; set q }]
-        set top [tcl::mathfunc::max {*}[lmap q $all { dict get $q pce_pct }]]
+        set b [lindex [lsort -real -decreasing -command {apply {{a b} {
+            expr {[dict get $a pce_pct] < [dict get $b pce_pct] ? -1 : ([dict get $a pce_pct] > [dict get $b pce_pct] ? 1 : 0)}
+        }}} $all] 0]
         set changed 0
+        if {[dict get $b settled_to] >= $pk} { set b [firm $p $e $dut $g $b $pk]; set changed 1 }
         foreach q $all {
-            if {[dict get $q pce_pct] >= $top - 3.0 && [dict get $q settled_to] >= [dict get $p peak_settle_pct]} {
-                firm $p $e $dut $g $q [dict get $p peak_settle_pct]
+            if {[dict get $q pav_dbm] == [dict get $b pav_dbm] || [dict get $q settled_to] < $pk} continue
+            if {[dict get $q pce_pct] * (1.0 + 2.0 * [dict get $q settled_to] / 100.0) >= [dict get $b pce_pct]} {
+                firm $p $e $dut $g $q $pk
                 set changed 1
             }
         }
         if {!$changed} return
     }
-    error "short: the peak's points still moved when settled to [dict get $p peak_settle_pct]%"
+    error "short: the peak's points still moved when settled to $pk%"
 }
 
 # The rounds of the peak's search (short::peak); pass names the points of a second pass.
@@ -428,6 +435,7 @@ proc short::peak_rounds {p e dut g pass} {
     set lo [dict get $p lo_dbm]; set hi [dict get $p hi_dbm]; set tol [dict get $p tol_db]
     set h [expr {0.7 * $tol}]
     set pre [expr {$pass ? "pk${pass}" : "pk"}]
+    set out ""
     for {set i 0} {1} {incr i} {
         set all [lmap q [by_del] { if {[dict get $q pdel_dbm] < $lo || [dict get $q pdel_dbm] > $hi} continue; set q }]
         if {![llength $all]} { error "short: no point within $lo to $hi dBm delivered about the peak" }
@@ -449,38 +457,28 @@ proc short::peak_rounds {p e dut g pass} {
         set open_lo [expr {$left eq "" || $xb - [dict get $left pdel_dbm] > 3.0}]
         set open_hi [expr {$right eq "" || [dict get $right pdel_dbm] - $xb > 3.0}]
         if {$open_lo || $open_hi} {
-            # step out on the open side (the lower one where both are open), unless the
-            # parabola's top lies within 0.7 tol_db of the best or on the other side
+            # step out on the open side (the lower one where both are open)
             set sgn [expr {$open_lo ? -1 : 1}]
             set near [lrange [lsort -real -command [list apply {{xb a b} {
                 set da [expr {abs([dict get $a pdel_dbm] - $xb)}]; set db [expr {abs([dict get $b pdel_dbm] - $xb)}]
                 expr {$da < $db ? -1 : ($da > $db ? 1 : 0)}
             }} $xb] $all] 0 2]
-            set d $h
-            # a point on the open side, however far, and the furthest within 1 dB on the other
-            # make a wider base for the parabola than the three nearest (gates_wrong_phase at
-            # ss_85 peaks 2.5 dB under the guide on a flat top, where points 0.2 dB apart
-            # differ by little more than their settling)
-            set far ""
-            set fo [expr {$sgn < 0 ? $left : $right}]
-            foreach q $all {
-                set dx [expr {([dict get $q pdel_dbm] - $xb) * -$sgn}]
-                if {$dx > 0 && $dx <= 1.0 && ($far eq "" || $dx > ([dict get $far pdel_dbm] - $xb) * -$sgn)} { set far $q }
+            set top [expr {[llength $near] == 3 ? [vertex {*}$near] : ""}]
+            if {$top ne ""} {
+                set d [expr {($top - $xb) * $sgn <= $h ? 0.0 : min(abs($top - $xb), 8.0 * $h)}]
+            } else {
+                # no top: a slope of over 3 points a dB to the nearest point is no flat top
+                set n [lindex $near 1]
+                set sl [expr {$n eq "" ? 0.0 : abs([dict get $b pce_pct] - [dict get $n pce_pct]) / max(1e-6, abs([dict get $n pdel_dbm] - $xb))}]
+                set d [expr {$sl > 3.0 ? 4.0 * $h : $h}]
             }
-            if {$fo ne "" && $far ne ""} {
-                set near [list $fo $b $far]
-            }
-            set cap [expr {$fo ne "" && $far ne "" ? min(3.0, 0.8 * abs([dict get $fo pdel_dbm] - $xb)) : 8.0 * $h}]
-            if {[llength $near] == 3} {
-                set top [vertex {*}$near]
-                if {$top ne "" && ($top - $xb) * $sgn <= $h} {
-                    set d 0.0
-                } elseif {$top ne ""} {
-                    set d [expr {min(abs($top - $xb), $cap)}]
-                }
+            # the last step out found the best again: the peak lies further, twice as far
+            if {$d > 0.0 && $out ne "" && [lindex $out 0] == $sgn && [lindex $out 2] eq [dict get $b tag]} {
+                set d [expr {min(max($d, 2.0 * [lindex $out 1]), 8.0 * $h)}]
             }
             if {$d > 0.0} {
-                point $p $e $dut $g ${pre}_${i}_[expr {$sgn < 0 ? "out_lo" : "out_hi"}] [expr {$xb + $sgn * $d}]
+                set q [point $p $e $dut $g ${pre}_${i}_[expr {$sgn < 0 ? "out_lo" : "out_hi"}] [expr {$xb + $sgn * $d}]]
+                set out [list $sgn $d [dict get $q tag]]
                 continue
             }
         }
