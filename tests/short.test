@@ -267,3 +267,28 @@ test short-peak-moved "a peak 1.5 dB under the guide's and one 2 dB over it: fou
     }
     set out
 } -cleanup { set ::x0 3.0; unstub_short } -result {1 1 1 1 1 1}
+
+test short-peak-firm "peak points settled to 0.5% read 1% high: the best is firmed to 0.2% before it counts" -setup {
+    set ::shift 0.0; set ::vscale 1.0
+    rename ::pcesweep::point ::pcesweep::point_kept
+    set ::runs 0
+    # a stand-in whose PCE reads high by twice the limit it was settled to, its drift to come
+    # nine tenths of that limit
+    proc ::pcesweep::point {p e dut tag pav ic} {
+        incr ::runs
+        set pct [dict get $p settle_pct]
+        lassign [model $pav] x v pce
+        set pce [expr {$pce * (1.0 + 2.0 * $pct / 100.0)}]
+        dict create pav_dbm $pav pdel_dbm $x vdc $v pce_pct $pce err_pct 0.5 pout_err_pct 0.01 \
+            ic [dict create vdd $v] next [dict create vdd $v] tag $tag segs 1 \
+            moved_pct [expr {0.9 * $pct}] remain_pct 0.0 mid_remain_pct ""
+    }
+} -body {
+    set short::done {}
+    short::peak $::sp {} {} [synth_guide]
+    set best [tcl::mathfunc::max {*}[lmap q $short::done { dict get $q pce_pct }]]
+    list [format %.2f $best] [llength [lsearch -all -glob [lmap q $short::done { dict get $q tag }] *_f]]
+} -cleanup {
+    rename ::pcesweep::point {}
+    rename ::pcesweep::point_kept ::pcesweep::point
+} -result {60.24 3}

@@ -8,7 +8,7 @@ namespace eval short {
     variable defaults {
         periods 60 max_seg 8 tol_db 0.25 max_steps 6 max_widen 5 widen_db 2.0 end_margin_db 0.3
         max_ends 6 max_peak 8 peak_settle_pct 0.2 max_move_db 10.0
-        scout_pct 2.0 band_v 0.03 band_pce 1.5
+        scout_pct 2.0 end_pct 10.0 band_v 0.03 band_pce 1.5
     }
     variable done {}
     variable notes {}
@@ -374,9 +374,15 @@ proc short::end {p e dut g name side} {
         expr {($side eq "lo" && $d <= $lo && $d >= $lo - 3.0) || ($side eq "hi" && $d >= $hi && $d <= $hi + 3.0)}
     }}
     foreach q [by_del] { if {[apply $ok $q $side $lo $hi]} { return $q } }
+    # an end's search looks at delivered power, which settles long before V_DC (at 0.16 V a
+    # point of cc_tenfold's took 8 segments to 2%): its points are scouts to end_pct; span25 and
+    # p1v read PCE and V_DC at the range's ends, so an end near 25% or 1.0 V is firmed
+    set pe [dict replace $p scout_pct [dict get $p end_pct]]
     for {set k 0} {$k < [dict get $p max_ends]} {incr k} {
-        # span25 reads PCE at the range's ends: an end near 25% is firmed
-        set q [cpoint $p $e $dut $g ${name}_$k $lvl pce_pct [dict get $p pcelevel]]
+        set q [point $pe $e $dut $g ${name}_$k $lvl]
+        if {[in_band $p $q pce_pct [dict get $p pcelevel]] || [in_band $p $q vdc [dict get $p vlevel]]} {
+            set q [firm $p $e $dut $g $q [dict get $p settle_pct]]
+        }
         if {[apply $ok $q $side $lo $hi]} { return $q }
     }
     error "short: $name: no point past [dict get $p ${side}_dbm] dBm delivered in [dict get $p max_ends] points"
