@@ -16,10 +16,11 @@ CONFIGS := primitives rectifier monitor
 all: layout signoff
 
 # the blocks, from the primitives' views: rectifier/NAME.tcl draws build/mag/NAME.mag. `make
-# layout` draws the primitives, then the blocks; `make blocks` the blocks alone.
+# layout`, and so CI, leaves them out until pce953's short form and its spec faults on the
+# extracted block fit CI's 60 minutes (docs/budget.md); `make blocks` draws them.
 BLOCKS  := rect_ldcf rect_sb
 
-layout: $(CELLS:%=build/mag/%.mag) $(BLOCKS:%=build/mag/%.mag)
+layout: $(CELLS:%=build/mag/%.mag)
 
 blocks: $(BLOCKS:%=build/mag/%.mag)
 

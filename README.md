@@ -14,8 +14,8 @@ inside Magic started with the kit's magicrc); no kit cell or macro is used.
 Both need PDK_ROOT set to the folder that holds the ihp-sg13g2 kit; the Makefile sets
 PDK=ihp-sg13g2.
 `.ci/run` installs what the project uses and calls `make test`. Other views: `make layout`
-(build/mag/*.mag: the primitives, then rect_ldcf and rect_sb from them), `make blocks` (the two
-blocks alone), `make signoff`, `make sizing`,
+(build/mag/*.mag, the primitives), `make blocks` (rect_ldcf and rect_sb from them, which CI does not
+build yet: signoff/pending says why), `make signoff`, `make sizing`,
 `make guide` (after a change to the rectifier's schematic or the RF benches' code, which a test
 asks for), `make isoring`; `make suite T=NAME.test` runs one tcltest file.
 

@@ -186,53 +186,101 @@ gave the same 0.412 Ohm.
 ## pce953's short form
 
 signoff runs pce953 on the extracted rect_ldcf as its short form (benches/lib/short.tcl). The
-guide of each corner, the full sweep of the schematic at that corner (benches/guide, `make
-guide`), gives every point its first estimate and its start. The short form runs only the points
-the figures need, in rising power: one at or under -15 dBm delivered, the brackets of the 1.0 V
-crossing and of the rising 25% crossing, three points about the peak and more until the best one
-has a neighbour within 0.25 dB delivered on each side, the bracket of the falling 25% crossing,
-and one at or over +10 dBm. Each bracket is refined by secant steps until its two points lie
-within 0.25 dB of delivered power. Each point starts from the nearest point already run, moved by
-the guide's change between the two powers, and runs segments of 60 periods until V_DC's
-extrapolated drift is under 0.5% (0.2% for the peak's points, since PCE goes with V_DC squared).
-Every point goes through the valid-state rule.
+guide of each corner is the full sweep of the schematic at that corner (benches/guide, `make
+guide`). The search works in delivered power, where the figures lie: V_DC and PCE against
+delivered power stay close to the guide's even on a broken block, while the available power
+that gives a delivered power does not (cc_tenfold's block needs about 9 dB more). So each
+point aims at a delivered power, and the block's own points turn it into available power: from
+the point run nearest in delivered power, along the guide's change of available power, scaled
+by the block's own change against the guide's between two points around the target (or two
+points at least 2 dB apart outside them). Before any point rectifies, the lowest point's V_DC
+places the guide instead: at tt_27 the extracted block's lowest point lies 0.7 dB off the guide
+in delivered power but within 0.1 dB in V_DC.
+
+The points, in rising power: one at or under -15 dBm delivered; the brackets of the 1.0 V
+crossing and of the rising 25% crossing (a bracket already held by the points run is taken as
+it is); three points about the guide's peak, then more until the best has a neighbour within
+0.25 dB delivered on each side (a step out to the top of a parabola where the peak lies off
+the guide's); the bracket of the falling 25% crossing; one at or over +10 dBm. A crossing's
+first point lies where the guide's curve, moved onto the nearest point that rectifies, crosses
+the level; a bracket that does not hold widens by steps that at least double; one that holds is
+refined until its two points lie within 0.25 dB delivered, each next point aimed 0.1 dB past
+the interpolated crossing toward the bracket's far end. Each point starts from the nearest point
+run, moved by the guide's change between the two delivered powers.
+
+Settling: segments of 60 periods until V_DC's drift still to come, by extrapolation to zero
+drift, is under the limit, and so is the storage rail's midpoint's where its approach
+extrapolates (rf::settled): on the extracted block at ss_0 near the peak V_DC moved 0.05% in a
+segment while the midpoint relaxed by 55 mV, and over the next 340 periods V_DC fell 0.85% with
+it (a run of 400 periods from that point's start, ngspice on the signoff deck). The limit is
+0.2% for the peak's points (PCE goes with V_DC squared) and 0.5% for a point a figure leans on:
+the two points of each crossing's bracket, and any point within 1.5 points of 25% or 3% of
+1.0 V. Every other point is a scout, settled to 2% and firmed to the limit, from its own
+extrapolated state, only if a figure comes to lean on it; a scout within 3 points of the best
+PCE is firmed to 0.2%. Every point goes through the valid-state rule.
+
+### The clean block at the eleven corners
+
+`signoff run signoff/rectifier.toml` with the blocks built by `make blocks`, 2026-12-23 (08:29
+UTC, the bench code of commit 155b0ee): the spec check took 317 s of wall time on 8 cores
+(drc, lvs and pex 28 s before it), 15,240 periods and 1,817 core-seconds of pce953 in all, 30
+core-minutes, about 0.12 core-seconds a period. core-s is the time from the corner's run folder
+to its last file, one ngspice process on one thread, eight corners at a time.
+
+| corner | points | segments | periods | core-s | pce_peak % | p1v dBm | span25 dB | pdel_err % | pout_err % |
+|---|---|---|---|---|---|---|---|---|---|
+| ff_0 | 13 | 18 | 1320 | 163 | 65.70 | -3.838 | 12.50 | 2.75 | 0.004 |
+| ff_85 | 14 | 19 | 1500 | 175 | 56.27 | -4.191 | 11.05 | 2.07 | 0.005 |
+| fs_0 | 13 | 18 | 1380 | 153 | 63.61 | -3.472 | 11.46 | 2.71 | 0.004 |
+| fs_85 | 11 | 16 | 1320 | 136 | 52.92 | -3.807 | 9.66 | 2.12 | 0.005 |
+| sf_0 | 15 | 20 | 1500 | 195 | 61.56 | -3.378 | 11.53 | 2.76 | 0.012 |
+| sf_85 | 13 | 17 | 1260 | 141 | 51.47 | -3.658 | 9.84 | 2.22 | 0.006 |
+| ss_0 | 15 | 22 | 1620 | 197 | 59.31 | -3.050 | 10.68 | 2.76 | 0.011 |
+| ss_85 | 16 | 25 | 2040 | 238 | 48.82 | -3.366 | 8.84 | 2.25 | 0.008 |
+| tt_0 | 14 | 16 | 1080 | 138 | 62.95 | -3.406 | 11.51 | 2.72 | 0.007 |
+| tt_27 | 13 | 18 | 1320 | 166 | 59.93 | -3.547 | 11.01 | 2.51 | 0.005 |
+| tt_85 | 12 | 14 | 900 | 115 | 52.56 | -3.719 | 9.81 | 2.15 | 0.005 |
+
+The short form costs 1.5 to 4.0 core-minutes a corner on the clean block, 2.75 on average:
+about the architecture's 2, and more than its 3 at ss_0 and ss_85, where the first point that
+rectifies and the peak's take the most segments.
+
+### Against the full sweep and a stale guide
 
 | run | corner | points | periods | core-s | pce_peak % | p1v dBm | span25 dB | pdel_err % | pout_err % |
 |---|---|---|---|---|---|---|---|---|---|
-| signoff run (blocks built), short | tt_27 | 14 | 1260 | 144 | 59.82 | -3.536 | 10.98 | 2.52 | 0.005 |
-| same run, short | ss_0 | 15 | 2500 | 315 | 59.61 | -3.099 | 10.75 | 2.75 | 0.011 |
-| `sweep.tcl one tt_27 full`, extracted | tt_27 | 30 | 9280 | 1427 | 59.71 | -3.535 | 10.97 | 2.54 | 0.011 |
-| `sweep.tcl one ss_0 full`, extracted | ss_0 | 28 | 9920 | 1661 | 59.16 | -3.051 | 10.66 | 2.76 | 0.022 |
-| `sweep.tcl one tt_27 short` with the ss_0 guide | tt_27 | 16 | 2400 | 281 | 59.81 | -3.548 | 11.02 | 2.50 | 0.004 |
-| `sweep.tcl one tt_27 short`, cc_tenfold's netlist | tt_27 | 30 | 3700 | 506 | 59.87 | -3.526 | 10.97 | 0.75 | 348 |
-| the same, gates_wrong_phase's netlist | tt_27 | 23 | 2500 | 352 | 46.00 | -3.586 | 8.72 | 2.48 | 0.005 |
-| the same, gates_wrong_phase's netlist | ss_85 | 21 | 2560 | 378 | 38.74 | -3.313 | 6.54 | 2.14 | 0.008 |
+| the signoff run above, short | tt_27 | 13 | 1320 | 166 | 59.93 | -3.547 | 11.01 | 2.51 | 0.005 |
+| `tclsh benches/sweep.tcl one tt_27 full` on the same extracted netlist | tt_27 | 30 | 10720 | 1143 | 59.77 | -3.553 | 11.03 | 2.55 | 0.011 |
+| the signoff run above, short | ss_0 | 15 | 1620 | 197 | 59.31 | -3.050 | 10.68 | 2.76 | 0.011 |
+| `tclsh benches/sweep.tcl one ss_0 full`, the same netlist | ss_0 | 30 | 14400 | 1585 | 59.22 | -3.073 | 10.71 | 2.77 | 0.022 |
+| `tclsh benches/sweep.tcl one tt_27 short` with ss_0's guide | tt_27 | 19 | 1440 | 183 | 60.03 | -3.530 | 10.98 | 2.51 | 0.014 |
 
-The signoff run's rows were made with the bench code of commit 7a123d2 ("short form: a crossing
-lies outside the range only past the range's end"), the full sweeps with that of commit 6d48610
-(each replaced one low-end point, g3, under 0.5 V, which the later rule for idle cells may keep),
-the stale-guide and faulty rows with that of commit e1683a2 ("short form: ends step by the
-slope of their last two points"). The extracted netlists are the ones signoff wrote for the clean
-block and for each fault's copy. core-s is the wall time of the corner, one ngspice process on
-one thread.
+The full sweeps ran the bench code of commit 0a7ed0f, whose RF point runner (benches/lib/rf.tcl,
+pcesweep.tcl) is the signoff run's; the stale-guide run that of 155b0ee, the signoff run's. Their
+core-s were taken with seven to nine ngspice processes on the 8 cores.
 
 - Against the full sweep of the same extracted netlist the short form gives the same figures
-  within 0.1 dB and 0.5 points: at tt_27 0.11 points of peak, 0.001 dB of P for 1.0 V, 0.02 dB of
-  span; at ss_0 0.45 points, 0.048 dB and 0.094 dB. It costs 2.1 to 5.8 core-minutes a corner on
-  the clean block (36 in all for the 11 corners of the signoff run), about a tenth of the full
-  sweep.
-- With a stale guide (ss_0's at tt_27) it gives the same figures as with its own, 0.01 points of
-  peak, 0.012 dB of P for 1.0 V and 0.04 dB of span apart, at twice the cost (281 s against 144 s).
-- Points whose C_c voltage goes to about 0 V (cc_tenfold's lowest points) read pout_err_pct
-  in the hundreds of percent: at V_DC near 0 the ripple's power is all the load takes, so
-  V_DC^2 / R_L is no measure of it. Such a point lies far under the range, where the fault's
-  short form steps from; the clean block's lowest point stays at 0.005%.
-- A faulty block costs the short form 6 to 9 core-minutes a corner, since the guide's estimates
-  are off by several dB and the brackets must widen. With four spec faults of eleven corners,
-  each fault run with about one core, CI would pass 60 minutes: that is why `make layout` leaves
-  the blocks out for now (signoff/pending).
+  within 0.1 dB and 0.5 points: at tt_27 0.16 points of peak, 0.006 dB of P for 1.0 V and
+  0.02 dB of span; at ss_0 0.10 points, 0.024 dB and 0.03 dB. It costs an eighth to a ninth of
+  the full sweep.
+- With a stale guide (ss_0's at tt_27) it gives the same figures as with its own, 0.10 points
+  of peak, 0.017 dB of P for 1.0 V and 0.03 dB of span apart, at about the same cost.
+- A check of the settling rule on the signoff deck of ss_0 (one point started as the short
+  form started it, run 400 periods): V_DC went from 3.676 V at 50 periods to 3.645 V at 400,
+  following the midpoint from 1.917 V to 1.830 V. Before the midpoint's drift counted, the
+  short form took that point as settled after 60 periods and read a peak of 60.36% there,
+  1.0 point over its neighbours; with it, the point ran 3 segments to 3.644 V.
 
-CI as it stands, with the blocks left out of `make layout`, took 47 s and 44 s on two clean
-clones with an empty HOME (`bash .ci/run`, 2026-12-23, 8 cores). With the blocks built, the
-clean run's spec check alone took 505 s of wall time on 8 cores for 36 core-minutes of pce953, so
-on a 2-core machine it would take about 18 minutes before any fault ran.
+### Faulty blocks, and CI
+
+FAULTROWS
+
+A spec fault runs pce953 at the eleven corners one after another, one core each (signoff ran
+four such streams at once: cc_tenfold, gates_wrong_phase twice, dc_link_open). At about 0.12
+core-seconds a period, cc_tenfold's block costs about 3.1 core-minutes a corner and
+gates_wrong_phase's about 4.8 (its first point that rectifies reverses cell n1 and is run again
+along the tag's path, 520 periods, and its peak lies 1.4 to 2.5 dB under the guide's on a flat
+top, 960 periods): one gates_wrong_phase stream takes about 53 minutes, and the rectifier's
+sign-off with the blocks about an hour (5 minutes of the clean corners, then the faults).
+CI would pass its 60 minutes, so `make layout` leaves the blocks out (signoff/pending). To fit,
+the short form on gates_wrong_phase's block must come down to about 3 core-minutes a corner.

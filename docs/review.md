@@ -36,9 +36,9 @@ build it. A row names a run only where that run was made.
 | R25 | one pair's gates on the wrong phase is caught only where the clean peak is lowest | listed, not caught where run | the patch tests/faults/gates_wrong_phase.patch gives the NMOS pair of cell n1 its XB bar from X, in the layout (a Metal4 link between its bars) and in the schematic alike; on its extracted block the short form gives a peak of 46.0% at tt_27 and 38.7% at ss_85, the lowest clean corner, both over 35% (its span at ss_85, 6.5 dB, would fail span_25); the other corners are not run yet; gates_wrong_phase_p1v and dc_link_open_p1v stay listed while p_1v is unmet |
 | R26 | attempts a and b of the p_1v study scored states with a reversed cell | fixed | the valid-state rule in benches/lib/rf.tcl (rf::valid_point): every settled point reports its six cell steps; a point with a cell reversed anew at V_DC of 0.3 V or more is replaced by a run along the tag's path (RF on from 0 V, the EMF ramped over 160 periods within the run, then settled), whose state stands; at most two a corner; tests pce-valid-*; pce953, the sizing study and the p_1v study go through it; attempts a and b run again under it: sizing/results/p1v_study.md (`make p1v`, 2026-12-23): a gives -3.36 dBm (dtbj.ss_0, the worse of -3.44 without the tub bipolars and -3.36 with them, as before the rule), b gives -1.73 dBm, 1.17 dB worse than the base's -2.90 dBm, so its earlier -3.46 dBm came from the reversed state; along the tag's path b's cell p1 runs reversed by 2.56 V at its 1.0 V point |
 | R27 | rdiv's `minutes = 0.01` timed out under load | fixed | every bench's `minutes` is at least five times its measured worst run and at least 1 (signoff/primitives.toml, signoff/rectifier.toml); the worst runs and the commands that measured them are in docs/budget.md, section "Bench guards" |
-| R28 | the full sweep on the extracted rectifier would cost about ten times the schematic | built | pce953's short form (benches/lib/short.tcl), guided by the schematic's full sweep of each corner (benches/guide, `make guide`): on the extracted rect_ldcf at tt_27, 14 points in 144 s against 30 points in 1427 s for the full sweep of the same netlist (docs/budget.md, "pce953's short form") |
-| R29 | the benches' targets leave no room in CI's budget | measured | docs/budget.md, "pce953's short form": with rect_ldcf built, the clean run's spec check took 505 s wall on 8 cores (36 core-minutes of pce953's short form for 11 corners), and each spec fault costs 6 to 9 core-minutes a corner on its faulty block; four spec faults of eleven corners, each with about one core, would take CI past 60 minutes, so `make layout` leaves the blocks out until the short form costs less on a faulty block (signoff/pending); on a 2-core machine the clean run alone would take about 18 minutes of the 60 |
-| R30 | a short settle window passes a drift that the midpoint's time constant hides | built | every point, in the full sweep and the short form, settles only when V_DC's extrapolation to zero drift (Aitken over three windows a quarter of the segment apart) leaves under the limit to come, the segment doubling while the approach is too slow to extrapolate (rf::point; tests pce-settled, pce-point-*, pce-aitken); under 0.1 V of V_DC only the move over the last tenth counts (pce-settled-floor); the short form with another corner's guide (ss_0's at tt_27) gives the same figures within 0.01 points and 0.04 dB at twice the cost (docs/budget.md, "pce953's short form") |
+| R28 | the full sweep on the extracted rectifier would cost about ten times the schematic | built | pce953's short form (benches/lib/short.tcl), guided by the schematic's full sweep of each corner (benches/guide, `make guide`), searching in delivered power with the block's own map of available power: on the extracted rect_ldcf, 13 points and 1320 periods at tt_27 against 30 points and 10720 periods for the full sweep of the same netlist, the figures within 0.16 points and 0.02 dB, and at ss_0 within 0.10 points and 0.03 dB (docs/budget.md, "pce953's short form") |
+| R29 | the benches' targets leave no room in CI's budget | measured | docs/budget.md, "pce953's short form": with rect_ldcf built, the clean run's spec check took 317 s wall on 8 cores (30 core-minutes of pce953 for 11 corners, 2.75 a corner); a spec fault runs its 11 corners one after another on one core, and gates_wrong_phase's block costs about 4.8 core-minutes a corner (cc_tenfold's about 3.1), so one such fault takes about 53 minutes and the rectifier's sign-off about an hour: `make layout` leaves the blocks out of CI (signoff/pending) until the short form costs about 3 core-minutes a corner on that block |
+| R30 | a short settle window passes a drift that the midpoint's time constant hides | built | every point, in the full sweep and the short form, settles only when V_DC's extrapolation to zero drift (Aitken over three windows a quarter of the segment apart) leaves under the limit to come, and so does the storage rail's midpoint's where its approach extrapolates (rf::settled; tests pce-settled, pce-settled-mid, pce-point-*, pce-aitken): on the extracted block at ss_0 a point near the peak whose V_DC moved 0.05% in its first segment fell 0.85% over the next 340 periods with the midpoint, and had read a peak of 60.36% against its neighbours' 59.3%; under 0.1 V of V_DC only the move over the last tenth counts (pce-settled-floor); the short form with another corner's guide (ss_0's at tt_27) gives the same figures within 0.10 points and 0.03 dB at about the same cost (docs/budget.md) |
 | R31 | a really reversed cell makes every point rerun until a time-out | built | a run along the tag's path stands whatever its cells do, and a point whose reversed cells were not rectifying in its start stands without a rerun (pce-valid-inherited, pce-valid-idle), so a reversed block is measured; the runs are bounded at two a corner, a third fails the run at once (pce-valid-third); a crossing outside the range prints the range's end with a line (short form, test short-never) |
 | R32 | a rerun at the point's power that disagreed failed a healthy block | fixed | the run along the tag's path ramps the EMF from 0 V within the run (test pce-ramp-deck) and replaces the point; the bench fails only when that run does not settle (pce-valid-ramp-unsettled); every corner of `signoff sim signoff/rectifier.toml pce953 --schematic` completes under the rule (docs/budget.md) |
 | R33 | the short form's pdel_agree never sees the ends of the range | built | the short form always runs a point at or under -15 dBm delivered and one at or over +10 dBm (short::end; test short-figures checks both ends) |
