@@ -292,3 +292,45 @@ test short-peak-firm "peak points settled to 0.5% read 1% high: the best is firm
     rename ::pcesweep::point {}
     rename ::pcesweep::point_kept ::pcesweep::point
 } -result {60.24 3}
+
+# a stand-in that records the limit each run was settled to, with a drift to come of nine
+# tenths of it, and PCE and V_DC as the model gives them
+proc stub_limits {} {
+    rename ::pcesweep::point ::pcesweep::point_kept
+    set ::limits {}
+    proc ::pcesweep::point {p e dut tag pav ic} {
+        set pct [dict get $p settle_pct]
+        lappend ::limits $tag $pct
+        lassign [model $pav] x v pce
+        dict create pav_dbm $pav pdel_dbm $x vdc $v pce_pct $pce err_pct 0.5 pout_err_pct 0.01 \
+            ic [dict create vdd $v] next [dict create vdd $v] tag $tag segs 1 \
+            moved_pct [expr {0.9 * $pct}] remain_pct 0.0 mid_remain_pct ""
+    }
+}
+
+test short-scout-firmed "a crossing's points run as scouts to 2%; the two that hold it are firmed to 0.5%, the others stay" -setup {
+    set ::shift 0.3; set ::vscale 1.0; stub_limits; set short::done {}
+} -body {
+    lassign [short::crossing $::sp {} {} [synth_guide] v1 vdc 1.0 rising] a b
+    set firmed [lmap {t l} $::limits { if {$l != 0.5} continue; set t }]
+    list [lsort -unique [lmap {t l} $::limits { if {[string match *_f $t]} continue; set l }]] \
+        [expr {[dict get $a settled_to] < 0.5 && [dict get $b settled_to] < 0.5}] [llength $firmed]
+} -cleanup {
+    rename ::pcesweep::point {}
+    rename ::pcesweep::point_kept ::pcesweep::point
+} -result {2.0 1 2}
+
+test short-end-loose "an end's points run to 10%, and one near 25% PCE is firmed to 0.5%" -setup {
+    set ::shift 0.0; set ::vscale 1.0; stub_limits; set short::done {}
+} -body {
+    set q [short::end $::sp {} {} [synth_guide] ehi hi]
+    set out [list [lindex $::limits 1] [format %.3f [dict get $q settled_to]]]
+    # a block whose PCE at +10 dBm delivered is about 25%: its end is firmed
+    set ::x0 3.75; set short::done {}; set ::limits {}
+    set q [short::end $::sp {} {} [synth_guide] ehi hi]
+    lappend out [format %.1f [dict get $q pce_pct]] [lindex $::limits end]
+} -cleanup {
+    set ::x0 3.0
+    rename ::pcesweep::point {}
+    rename ::pcesweep::point_kept ::pcesweep::point
+} -result {10.0 9.000 25.0 0.5}

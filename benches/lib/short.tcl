@@ -6,7 +6,7 @@ namespace eval short {
     # segments of 60 periods: windows 15 periods apart see the block's slow part (a time
     # constant of about 100 periods at mid-range) with a ratio near 0.86, which extrapolates
     variable defaults {
-        periods 60 max_seg 8 tol_db 0.25 max_steps 6 max_widen 5 widen_db 2.0 end_margin_db 0.5
+        periods 60 max_seg 8 tol_db 0.25 max_steps 6 max_widen 5 widen_db 2.0 end_margin_db 0.3
         max_ends 6 max_peak 8 peak_settle_pct 0.2 max_move_db 10.0
         scout_pct 2.0 end_pct 10.0 band_v 0.03 band_pce 1.5
     }
