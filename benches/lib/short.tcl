@@ -388,8 +388,7 @@ proc short::end {p e dut g name side} {
     error "short: $name: no point past [dict get $p ${side}_dbm] dBm delivered in [dict get $p max_ends] points"
 }
 
-# The peak: three points about the guide's, 0.7 tol_db apart in delivered power (four times that
-# where the middle one's PCE lies more than a tenth off the guide's), then rounds
+# The peak: three points about the guide's, 0.7 tol_db apart in delivered power, then rounds
 # until the best point has a neighbour within tol_db on either side. Where no point lies within
 # 3 dB on one side of the best, the peak may lie further out: a step out to the top of the
 # parabola through the best and its two nearest points, 1 to 8 times 0.7 tol_db; with no top,
@@ -411,13 +410,7 @@ proc short::peak {p e dut g} {
     }
     if {$best eq ""} { error "short: the guide holds no point within the range" }
     set x [dict get $best pdel_dbm]
-    # the middle point first: where the block's PCE there lies more than a tenth off the
-    # guide's, the block is not the guide's (gates_wrong_phase: 40% against 60%) and its peak
-    # may lie dB away, so the other two go four times as far out, a base the parabola can use
-    set c [point $p $e $dut $g pk_c $x]
-    set gp [dict get [guide_del $g [dict get $c pdel_dbm]] pce_pct]
-    set w [expr {abs([dict get $c pce_pct] - $gp) > 0.1 * $gp ? 4.0 * $h : $h}]
-    foreach {tag dx} [list pk_m [expr {-$w}] pk_p $w] { point $p $e $dut $g $tag [expr {$x + $dx}] }
+    foreach {tag dx} [list pk_m [expr {-$h}] pk_c 0.0 pk_p $h] { point $p $e $dut $g $tag [expr {$x + $dx}] }
     # PCE goes with V_DC squared, so 0.5% still to come in V_DC is about 0.6 points of PCE at
     # the peak: the best point is firmed to peak_settle_pct, then every point that its drift
     # could still lift to the best (PCE times 1 + twice its drift to come), and the rounds run
