@@ -138,9 +138,10 @@ proc rf::aitken {x1 x2 x3} {
 # pdel_dbm, pce_pct, pout_w (v*i of the load through its probe), pout_err_pct (that against
 # V_DC^2 / R_L), moved_pct (V_DC's move over the last tenth), remain_pct (the drift of V_DC still
 # to come, by Aitken's extrapolation over windows a quarter of the segment apart, Inf when
-# unknown), mid_remain_pct (the same of the midpoint, o's mid, "" without one), all in % of V_DC (of 0.1 V where V_DC is less: near zero output
-# the ratio is noise), err_pct, ic (each state node's mean over the last tenth) and next (each
-# node extrapolated, the start of a further segment).
+# unknown), mid_remain_pct (the same of the midpoint, o's mid, "" without one), all in % of
+# V_DC (of 0.1 V where V_DC is less: near zero output the ratio is noise), err_pct, ic (each
+# state node's mean over the last tenth) and next (each node extrapolated, the start of a
+# further segment).
 proc rf::segment {o dir tag} {
     set out [run $dir $tag [deck $o $tag]]
     set nodes [dict get $o nodes]
@@ -218,10 +219,11 @@ proc rf::recentre {state mid top vm} {
 
 # The next start of the midpoint: where its drift rate, measured over the windows of the
 # segments run so far (hist: a list of {mean rate}), is zero, by the secant through the last
-# two, at most a tenth of the top rail from the last; after one segment, a probe step in the drift's direction, of the drift over four window
-# spacings but at least a hundredth and at most a twentieth of the top rail. The result lies
-# within a hundredth and 99 hundredths of the top rail: a rail that collapses at high power
-# (a sizing run at ss_0 settled its midpoint near 0.15 V on a 2.3 V rail) must be reached.
+# two, at most a tenth of the top rail from the last; after one segment, a probe step in the
+# drift's direction, of the drift over four window spacings but at least a hundredth and at
+# most a twentieth of the top rail. The result lies within a hundredth and 99 hundredths of
+# the top rail: a rail that collapses at high power (a sizing run at ss_0 settled its midpoint
+# near 0.15 V on a 2.3 V rail) must be reached.
 proc rf::mid_next {hist D top} {
     lassign [lindex $hist end] v r
     set lim [expr {0.05 * $top}]
@@ -395,9 +397,10 @@ proc rf::read_state {path} {
 # Such a point is replaced by one run along the tag's path: RF on from 0 V, the EMF ramped to
 # the point's over ramp periods within the run, then settled. That run stands whatever its
 # cells do, and so does a point whose reversed cells were not rectifying in its start already:
-# that start lies on the tag's path (at +10 dBm at ss_85 the path itself reverses cell n1). countVar counts the replacements of the corner; one past max_ramps fails the run.
-# o must hold cells (rf::cell_steps), ramp and rectifies_from. The record gains steps, ramped (0 or
-# 1) and, when replaced, the steps of the state it replaced.
+# that start lies on the tag's path (at +10 dBm at ss_85 the path itself reverses cell n1).
+# countVar counts the replacements of the corner; one past max_ramps fails the run. o must hold
+# cells (rf::cell_steps), ramp and rectifies_from. The record gains steps, ramped (0 or 1) and,
+# when replaced, the steps of the state it replaced.
 #
 # Cells are judged only where V_DC is at least rectifies_from: below about six steps of 2 kT/q
 # (0.3 V) junction leakage, not rectification, sets the inner nodes. In the schematic sweeps of

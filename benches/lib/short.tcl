@@ -62,9 +62,10 @@ proc short::by_del {} {
 # delivered power, along the guide's change of available power, scaled by the block's own
 # change against the guide's (kept within 0.5 to 2) between the two points around pdel, or,
 # outside the points, between the nearest and the next one at least 2 dB further in (a shorter
-# base extrapolates its noise); moved at most max_move_db. Where the guide is a straight line this is the interpolation between the
-# points, and it follows the guide's bend over a wide bracket. With no point run, the guide's
-# own. Only points that rectify (V_DC at least rectifies_from) count, where there are any.
+# base extrapolates its noise); moved at most max_move_db. Where the guide is a straight line
+# this is the interpolation between the points, and it follows the guide's bend over a wide
+# bracket. With no point run, the guide's own. Only points that rectify (V_DC at least
+# rectifies_from) count, where there are any.
 proc short::aim {p g pdel} {
     set pts [by_del]
     if {![llength $pts]} { return [guide_pav_for $g $pdel] }
@@ -76,11 +77,11 @@ proc short::aim {p g pdel} {
         set pts $on
     } elseif {$pdel > [dict get [lindex $pts end] pdel_dbm]} {
         # none rectifies yet, and the target lies higher: the guide's available power moved by
-        # the block's offset in V_DC at its highest point, where the guide makes that V_DC,
+        # the block's offset in V_DC at its highest point, where the guide makes that V_DC
         # (tt_27: the extracted block's lowest point lies 0.7 dB off the guide in delivered
-        # power, but within 0.1 dB in V_DC, and 0.1 dB off where it makes 1.0 V)
-        # (only from a point at the range's low end: further under it V_DC is a few mV of
-        # leakage, and a scout's is not settled)
+        # power, but within 0.1 dB in V_DC, and 0.1 dB off where it makes 1.0 V); only from a
+        # point at the range's low end, as further under it V_DC is a few mV of leakage and a
+        # scout's is not settled
         set n [lindex $pts end]
         set xv ""
         if {[dict get $n vdc] >= 0.005 && [dict get $n pdel_dbm] >= [dict get $p lo_dbm] - 3.0} {
@@ -255,9 +256,10 @@ proc short::estimate {g key level dir q} {
 # within 6 dB of it, where that point's estimate (short::estimate) puts it; then steps past the
 # level by the last point's estimate and 0.4 tol_db more (by the slope and a fifth more, the
 # block's own slope over its last two points where there are two, when the estimate fails), at
-# most max_widen, each at least twice the one before and at most widen_db times its count; then steps inside the bracket until its
-# two points lie within tol_db of delivered power. Returns {a b} (the points either side, a the
-# lower), or "" when the crossing lies outside lo..hi delivered.
+# most max_widen, each at least twice the one before and at most widen_db times its count; then
+# steps inside the bracket until its two points lie within tol_db of delivered power, and both
+# are firmed. Returns {a b} (the points either side, a the lower), or "" when the crossing lies
+# outside lo..hi delivered.
 proc short::crossing {p e dut g name key level dir} {
     set tol [dict get $p tol_db]
     set br [held $key $level $dir]
@@ -396,10 +398,10 @@ proc short::end {p e dut g name side} {
 # a neighbour (a flat top whose points differ by their settling); twice the last step out, up to
 # 8 times 0.7 tol_db, where that step found the best again (the expansion that brackets a peak
 # well off the guide's: gates_wrong_phase's lies 1.5 to 2.5 dB under it); none where the top
-# lies within 0.7 tol_db of the best or on the other side, where the missing neighbours follow. Where points lie on both sides, the top of the
-# parabola through the best and its two neighbours, kept inside them, when it lies further than
-# 0.7 tol_db from the best; else the missing neighbours, 0.7 tol_db from the best. At most
-# max_peak rounds.
+# lies within 0.7 tol_db of the best or on the other side, where the missing neighbours follow.
+# Where points lie on both sides, the top of the parabola through the best and its two
+# neighbours, kept inside them, when it lies further than 0.7 tol_db from the best; else the
+# missing neighbours, 0.7 tol_db from the best. At most max_peak rounds.
 proc short::peak {p e dut g} {
     set lo [dict get $p lo_dbm]; set hi [dict get $p hi_dbm]; set tol [dict get $p tol_db]
     set h [expr {0.7 * $tol}]
