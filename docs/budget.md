@@ -153,11 +153,12 @@ a bench at once, as signoff starts them, on 2026-12-23 with `nproc` = 8:
 | npn18 | 11 corners | 0.81 | ss_85 | 1 |
 | rdiv | 11 corners | 0.33 | sf_85 | 1 |
 | source | 11 corners (schematic) | 0.28 | fs_0 | 1 |
-| pce953 | 11 corners (extracted, short form) | 345 | fs_0 | 29 |
+| pce953 | 11 corners (extracted, short form), and each spec fault's 11 | 728 | fs_0, gates_wrong_phase's block | 61 |
 
-pce953's worst run is the extracted short form's of the signoff run with the blocks built
-(2026-12-23, section "pce953's short form"); on the schematic its worst was 208 s (fs_85, the
-table above).
+pce953's worst run is the extracted short form's on gates_wrong_phase's block in the fault check
+of the signoff run with the blocks built (2026-12-23, 08:29 UTC, section "pce953's short form",
+the time from its run folder to its last file); the clean block's worst in that run was 238 s
+(ss_85), and on the schematic 208 s (fs_85, the table above).
 
 ## The drawn rectifier
 
@@ -223,7 +224,7 @@ PCE is firmed to 0.2%. Every point goes through the valid-state rule.
 
 `signoff run signoff/rectifier.toml` with the blocks built by `make blocks`, 2026-12-23 (08:29
 UTC, the bench code of commit 155b0ee): the spec check took 317 s of wall time on 8 cores
-(drc, lvs and pex 28 s before it), 15,240 periods and 1,817 core-seconds of pce953 in all, 30
+(drc, lvs and pex 15 s before it), 15,240 periods and 1,817 core-seconds of pce953 in all, 30
 core-minutes, about 0.12 core-seconds a period. core-s is the time from the corner's run folder
 to its last file, one ngspice process on one thread, eight corners at a time.
 
@@ -241,9 +242,9 @@ to its last file, one ngspice process on one thread, eight corners at a time.
 | tt_27 | 13 | 18 | 1320 | 166 | 59.93 | -3.547 | 11.01 | 2.51 | 0.005 |
 | tt_85 | 12 | 14 | 900 | 115 | 52.56 | -3.719 | 9.81 | 2.15 | 0.005 |
 
-The short form costs 1.5 to 4.0 core-minutes a corner on the clean block, 2.75 on average:
-about the architecture's 2, and more than its 3 at ss_0 and ss_85, where the first point that
-rectifies and the peak's take the most segments.
+The short form costs 1.9 to 4.0 core-minutes a corner on the clean block, 2.75 on average:
+about the architecture's 2, and more than its 3 at sf_0, ss_0 and ss_85, where the first point
+that rectifies and the peak's take the most segments.
 
 ### Against the full sweep and a stale guide
 
@@ -265,22 +266,57 @@ core-s were taken with seven to nine ngspice processes on the 8 cores.
   the full sweep.
 - With a stale guide (ss_0's at tt_27) it gives the same figures as with its own, 0.10 points
   of peak, 0.017 dB of P for 1.0 V and 0.03 dB of span apart, at about the same cost.
-- A check of the settling rule on the signoff deck of ss_0 (one point started as the short
-  form started it, run 400 periods): V_DC went from 3.676 V at 50 periods to 3.645 V at 400,
+- A check of the settling rule at ss_0: the peak's first point of `tclsh benches/sweep.tcl one
+  ss_0 short` on the extracted netlist (the code of commit 6a828bc), its first segment's deck run
+  again for 400 periods with ngspice. V_DC went from 3.676 V at 50 periods to 3.645 V at 400,
   following the midpoint from 1.917 V to 1.830 V. Before the midpoint's drift counted, the
   short form took that point as settled after 60 periods and read a peak of 60.36% there,
-  1.0 point over its neighbours; with it, the point ran 3 segments to 3.644 V.
+  1.0 point over its neighbours; with it (commit 8e3e6a9) the point ran 3 segments to 3.644 V.
 
 ### Faulty blocks, and CI
 
-FAULTROWS
+The same signoff run's faults check (3325 s of wall time) ran pce953 on each spec fault's
+extracted block in four streams at once, one a fault, each running its eleven corners one after
+another on one ngspice process: cc_tenfold's stream took 32.0 minutes, gates_wrong_phase's two
+54.6 and 55.0 (the same block twice, for pce_peak and for p_1v), dc_link_open's 53.4. The
+whole sign-off took 3643 s, 60.7 minutes: 15 s of drc, lvs and pex, 317 s of the clean
+corners, then the faults.
 
-A spec fault runs pce953 at the eleven corners one after another, one core each (signoff ran
-four such streams at once: cc_tenfold, gates_wrong_phase twice, dc_link_open). At about 0.12
-core-seconds a period, cc_tenfold's block costs about 3.1 core-minutes a corner and
-gates_wrong_phase's about 4.8 (its first point that rectifies reverses cell n1 and is run again
-along the tag's path, 520 periods, and its peak lies 1.4 to 2.5 dB under the guide's on a flat
-top, 960 periods): one gates_wrong_phase stream takes about 53 minutes, and the rectifier's
-sign-off with the blocks about an hour (5 minutes of the clean corners, then the faults).
-CI would pass its 60 minutes, so `make layout` leaves the blocks out (signoff/pending). To fit,
-the short form on gates_wrong_phase's block must come down to about 3 core-minutes a corner.
+| corner | cc_tenfold: points | periods | pce_peak % | span25 dB | gates_wrong_phase: points | periods | pce_peak % | p1v dBm | span25 dB |
+|---|---|---|---|---|---|---|---|---|---|
+| ff_0 | 16 | 1800 | 65.44 | 12.55 | 21 | 2500 | 49.56 | -4.148 | 10.58 |
+| ff_85 | 18 | 1320 | 56.08 | 11.00 | 22 | 2140 | 43.78 | -4.233 | 8.91 |
+| fs_0 | 16 | 1320 | 63.44 | 11.55 | 20 | 3640 | 48.25 | -4.004 | 10.05 |
+| fs_85 | 17 | 1560 | 52.77 | 9.65 | 23 | 2320 | 41.78 | -4.073 | 8.22 |
+| sf_0 | 19 | 1740 | 61.35 | 11.52 | 26 | 3100 | 47.52 | -3.394 | 8.85 |
+| sf_85 | 15 | 1080 | 51.22 | 9.81 | 22 | 2200 | 40.54 | -3.535 | 7.33 |
+| ss_0 | 18 | 1440 | 58.96 | 10.70 | 18 | 2080 | 45.65 | -3.413 | 8.76 |
+| ss_85 | 16 | 1200 | 48.58 | 8.79 | 20 | 2200 | 38.79 | -3.386 | 6.77 |
+| tt_0 | 17 | 1560 | 62.69 | 11.57 | 19 | 2620 | 48.25 | -3.709 | 9.54 |
+| tt_27 | 16 | 1560 | 59.71 | 11.04 | 18 | 2380 | 46.19 | -3.742 | 9.00 |
+| tt_85 | 15 | 1200 | 52.43 | 9.83 | 25 | 2260 | 41.28 | -3.825 | 7.79 |
+
+cc_tenfold's block costs 1080 to 1800 periods a corner (15,780 in all), about the clean block's;
+gates_wrong_phase's 2080 to 3640 (27,440 in all, about 5.0 core-minutes a corner at 0.12
+core-seconds a period). On it the first point that rectifies reverses cell n1 and is run again
+along the tag's path (about 520 periods at tt_27), and its peak lies 1.4 to 2.5 dB under the
+guide's on a flat top (about 960 periods at tt_27). dc_link_open's block ended 9 of its 11 corners
+with a third run along the tag's path, which fails the run (its cells n2 and n3 reverse above
+the peak, and each point started from a lower one's healthy state counts anew); that entry is
+aimed at p_1v, which can catch nothing while p_1v is unmet.
+
+With the blocks in `make layout`, CI would pass its 60 minutes on the rectifier's sign-off alone,
+so `make layout` leaves them out (signoff/pending). The short form on gates_wrong_phase's block
+has to come down to about 3 core-minutes a corner for that stream to end in about 35 minutes.
+
+Attempts at that block's cost, periods a corner (`tclsh benches/sweep.tcl one CORNER short` on
+the extracted netlist of the fault check's copy, unless the signoff run is named):
+
+| short form | tt_27 | tt_0 | ss_85 |
+|---|---|---|---|
+| as at commit e1683a2 (a shift of available power from the guide, no scouts), on the netlist of an earlier fault check of the same day | 2500 | | 2560 |
+| the signoff run above (commit 155b0ee) | 2380 | 2620 | 2200 |
+| the peak's first three points 2.8 tol_db apart where the middle one's PCE lies a tenth off the guide's, ends aimed 0.5 dB past the range (commit 8f445cb, 2026-12-23) | 2380 | 2020 | 2320 |
+
+The third gave no clear gain (its first point at tt_27 crept 720 periods before settling) and
+was taken back.
