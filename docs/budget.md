@@ -320,3 +320,7 @@ the extracted netlist of the fault check's copy, unless the signoff run is named
 
 The third gave no clear gain (its first point at tt_27 crept 720 periods before settling) and
 was taken back.
+
+CI as it stands, with the blocks left out of `make layout`: `bash .ci/run` on a clean clone with
+an empty HOME took 40 s of wall time on 8 cores and printed "459 passed, 0 failed" (2026-12-23,
+commit 1678548).
