@@ -216,9 +216,11 @@ segment while the midpoint relaxed by 55 mV, and over the next 340 periods V_DC 
 it (a run of 400 periods from that point's start, ngspice on the signoff deck). The limit is
 0.2% for the peak's points (PCE goes with V_DC squared) and 0.5% for a point a figure leans on:
 the two points of each crossing's bracket, and any point within 1.5 points of 25% or 3% of
-1.0 V. Every other point is a scout, settled to 2% and firmed to the limit, from its own
-extrapolated state, only if a figure comes to lean on it; a scout within 3 points of the best
-PCE is firmed to 0.2%. Every point goes through the valid-state rule.
+1.0 V. Every other point is a scout, settled to 2% (an end's search, which looks at delivered
+power, to 10%) and firmed to the limit, from its own extrapolated state, only if a figure comes
+to lean on it; the peak's points settle to 0.5%, and the best, and any point whose drift to
+come could lift it to the best, are firmed to 0.2%. Every point goes through the valid-state
+rule.
 
 ### The clean block at the eleven corners
 
