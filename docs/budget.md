@@ -320,8 +320,13 @@ the extracted netlist of the fault check's copy, unless the signoff run is named
 | the signoff run above (commit 155b0ee) | 2380 | 2620 | 2200 |
 | the peak's first three points 2.8 tol_db apart where the middle one's PCE lies a tenth off the guide's, ends aimed 0.5 dB past the range (commit 8f445cb, 2026-12-23) | 2380 | 2020 | 2320 |
 
+| the first point that should rectify run along the tag's path at once, RF from 0 V (a scratch copy of commit c3c6355's search, 2026-12-23) | 2260 | | 1840 |
+
 The third gave no clear gain (its first point at tt_27 crept 720 periods before settling) and
-was taken back.
+was taken back. The fourth saved 5 to 16% on this block but cost the clean block 26% more at
+tt_27 (1660 periods against 1320; 1420 against 1620 at ss_0), and at fs_0 this block's first
+peak point crept 1080 periods (3520 in all, against 3640): not kept. What stays costly on this
+block is points whose midpoint creeps, too slowly to extrapolate, for several doubled segments.
 
 CI as it stands, with the blocks left out of `make layout`: `bash .ci/run` on a clean clone with
 an empty HOME took 40 s of wall time on 8 cores and printed "459 passed, 0 failed" (2026-12-23,
