@@ -320,7 +320,7 @@ the extracted netlist of the fault check's copy, unless the signoff run is named
 | the signoff run above (commit 155b0ee) | 2380 | 2620 | 2200 |
 | the peak's first three points 2.8 tol_db apart where the middle one's PCE lies a tenth off the guide's, ends aimed 0.5 dB past the range (commit 8f445cb, 2026-12-23) | 2380 | 2020 | 2320 |
 
-| the first point that should rectify run along the tag's path at once, RF from 0 V (a scratch copy of commit c3c6355's search, 2026-12-23) | 2260 | | 1840 |
+| the first point that should rectify run along the tag's path at once, RF from 0 V (a scratch copy of commit 90b7659, 2026-12-23) | 2260 | | 1840 |
 
 The third gave no clear gain (its first point at tt_27 crept 720 periods before settling) and
 was taken back. The fourth saved 5 to 16% on this block but cost the clean block 26% more at
