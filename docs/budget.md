@@ -321,12 +321,15 @@ the extracted netlist of the fault check's copy, unless the signoff run is named
 | the peak's first three points 2.8 tol_db apart where the middle one's PCE lies a tenth off the guide's, ends aimed 0.5 dB past the range (commit 8f445cb, 2026-12-23) | 2380 | 2020 | 2320 |
 
 | the first point that should rectify run along the tag's path at once, RF from 0 V (a scratch copy of commit 90b7659, 2026-12-23) | 2260 | | 1840 |
+| the midpoint's secant (rf::mid_next) only under 0.3 V of V_DC, each later segment from the extrapolated state (a scratch copy of commit 90b7659's code, 2026-12-23) | 2380 | | 2200 |
 
 The third gave no clear gain (its first point at tt_27 crept 720 periods before settling) and
 was taken back. The fourth saved 5 to 16% on this block but cost the clean block 26% more at
 tt_27 (1660 periods against 1320; 1420 against 1620 at ss_0), and at fs_0 this block's first
 peak point crept 1080 periods (3520 in all, against 3640): not kept. What stays costly on this
 block is points whose midpoint creeps, too slowly to extrapolate, for several doubled segments.
+The fifth left this block where it was (3640 periods at fs_0, the same) and moved the clean
+block both ways (1620 periods at tt_27 against 1320, 1200 at ss_0 against 1620): not kept.
 
 CI as it stands, with the blocks left out of `make layout`: `bash .ci/run` on a clean clone with
 an empty HOME took 40 s of wall time on 8 cores and printed "459 passed, 0 failed" (2026-12-23,
