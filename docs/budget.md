@@ -322,6 +322,7 @@ the extracted netlist of the fault check's copy, unless the signoff run is named
 
 | the first point that should rectify run along the tag's path at once, RF from 0 V (a scratch copy of commit 90b7659, 2026-12-23) | 2260 | | 1840 |
 | the midpoint's secant (rf::mid_next) only under 0.3 V of V_DC, each later segment from the extrapolated state (a scratch copy of commit 90b7659's code, 2026-12-23) | 2380 | | 2200 |
+| each point's start with the midpoint at the reference point's share of the rail (rf::recentre), a scratch copy of the same code, 2026-12-23 | 2380 | | 2200 |
 
 The third gave no clear gain (its first point at tt_27 crept 720 periods before settling) and
 was taken back. The fourth saved 5 to 16% on this block but cost the clean block 26% more at
@@ -329,7 +330,11 @@ tt_27 (1660 periods against 1320; 1420 against 1620 at ss_0), and at fs_0 this b
 peak point crept 1080 periods (3520 in all, against 3640): not kept. What stays costly on this
 block is points whose midpoint creeps, too slowly to extrapolate, for several doubled segments.
 The fifth left this block where it was (3640 periods at fs_0, the same) and moved the clean
-block both ways (1620 periods at tt_27 against 1320, 1200 at ss_0 against 1620): not kept.
+block both ways (1620 periods at tt_27 against 1320, 1200 at ss_0 against 1620): not kept. The
+sixth left this block where it was too (3640 at fs_0, its first peak point still 7 segments from
+its start 0.7 V over its settled V_DC), and the clean block at 1320 periods at tt_27 and ss_0
+(against 1320 and 1620), cc_tenfold's at 1560 at tt_27 (the same): a candidate that would need
+its own signoff run and comparison with the full sweep before it stands, not taken in now.
 
 CI as it stands, with the blocks left out of `make layout`: `bash .ci/run` on a clean clone with
 an empty HOME took 40 s of wall time on 8 cores and printed "459 passed, 0 failed" (2026-12-23,
