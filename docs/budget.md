@@ -331,10 +331,12 @@ peak point crept 1080 periods (3520 in all, against 3640): not kept. What stays 
 block is points whose midpoint creeps, too slowly to extrapolate, for several doubled segments.
 The fifth left this block where it was (3640 periods at fs_0, the same) and moved the clean
 block both ways (1620 periods at tt_27 against 1320, 1200 at ss_0 against 1620): not kept. The
-sixth left this block where it was too (3640 at fs_0, its first peak point still 7 segments from
-its start 0.7 V over its settled V_DC), and the clean block at 1320 periods at tt_27 and ss_0
-(against 1320 and 1620), cc_tenfold's at 1560 at tt_27 (the same): a candidate that would need
-its own signoff run and comparison with the full sweep before it stands, not taken in now.
+sixth did not touch this block's starts at all: rf::recentre keeps a state with a node under
+VSS as it is, and this block's reversed cell n1 puts one there (its first peak point still
+started at 3.74 V and 1.56 V on the midpoint, for 3.00 V and 0.91 V settled, 7 segments). It
+put the clean block at 1320 periods at tt_27 and ss_0 (against 1320 and 1620) and cc_tenfold's
+at 1560 at tt_27 (the same): a candidate for the clean block that would need its own signoff run
+and comparison with the full sweep before it stands, not taken in now.
 
 CI as it stands, with the blocks left out of `make layout`: `bash .ci/run` on a clean clone with
 an empty HOME took 40 s of wall time on 8 cores and printed "459 passed, 0 failed" (2026-12-23,
