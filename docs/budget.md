@@ -333,7 +333,7 @@ The fifth left this block where it was (3640 periods at fs_0, the same) and move
 block both ways (1620 periods at tt_27 against 1320, 1200 at ss_0 against 1620): not kept. The
 sixth did not touch this block's starts at all: rf::recentre keeps a state with a node under
 VSS as it is, and this block's reversed cell n1 puts one there (its first peak point still
-started at 3.74 V and 1.56 V on the midpoint, for 3.00 V and 0.91 V settled, 7 segments). It
+started at 3.74 V and 1.56 V on the midpoint, for 3.00 V and 0.92 V settled, 7 segments). It
 put the clean block at 1320 periods at tt_27 and ss_0 (against 1320 and 1620) and cc_tenfold's
 at 1560 at tt_27 (the same): a candidate for the clean block that would need its own signoff run
 and comparison with the full sweep before it stands, not taken in now.
