@@ -338,6 +338,13 @@ put the clean block at 1320 periods at tt_27 and ss_0 (against 1320 and 1620) an
 at 1560 at tt_27 (the same): a candidate for the clean block that would need its own signoff run
 and comparison with the full sweep before it stands, not taken in now.
 
+The same guard holds back the midpoint's secant on this block: with cell n1 reversed, node C
+lies under VSS in every state past the first rectifying point, rf::recentre keeps each
+segment's start as extrapolated, and the midpoint approaches its state by Aitken's
+extrapolation alone (the segment starts of its first peak point at fs_0 are each the
+extrapolation of the segment before). A recentring that a node under VSS does not stop is where
+the next attempt at this block's cost lies.
+
 CI as it stands, with the blocks left out of `make layout`: `bash .ci/run` on a clean clone with
 an empty HOME took 40 s of wall time on 8 cores and printed "459 passed, 0 failed" (2026-12-23,
 commit 1678548).
