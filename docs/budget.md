@@ -323,6 +323,7 @@ the extracted netlist of the fault check's copy, unless the signoff run is named
 | the first point that should rectify run along the tag's path at once, RF from 0 V (a scratch copy of commit 90b7659, 2026-12-23) | 2260 | | 1840 |
 | the midpoint's secant (rf::mid_next) only under 0.3 V of V_DC, each later segment from the extrapolated state (a scratch copy of commit 90b7659's code, 2026-12-23) | 2380 | | 2200 |
 | each point's start with the midpoint at the reference point's share of the rail (rf::recentre), a scratch copy of the same code, 2026-12-23 | 2380 | | 2200 |
+| rf::recentre moving the midpoint past a node under VSS where each half scales by 0.5 to 2, a scratch copy of the same code, 2026-12-23 | 2320 | | 2380 |
 
 The third gave no clear gain (its first point at tt_27 crept 720 periods before settling) and
 was taken back. The fourth saved 5 to 16% on this block but cost the clean block 26% more at
@@ -342,8 +343,9 @@ The same guard holds back the midpoint's secant on this block: with cell n1 reve
 lies under VSS in every state past the first rectifying point, rf::recentre keeps each
 segment's start as extrapolated, and the midpoint approaches its state by Aitken's
 extrapolation alone (the segment starts of its first peak point at fs_0 are each the
-extrapolation of the segment before). A recentring that a node under VSS does not stop is where
-the next attempt at this block's cost lies.
+extrapolation of the segment before). The seventh attempt let the recentring act there (each half scaled by
+0.5 to 2 at most): 2320 periods at tt_27, 2380 at ss_85 and 3880 at fs_0 (against 2380, 2200
+and 3640), the clean block the same (1320 and 1620 at tt_27 and ss_0): no gain, not kept.
 
 CI as it stands, with the blocks left out of `make layout`: `bash .ci/run` on a clean clone with
 an empty HOME took 40 s of wall time on 8 cores and printed "459 passed, 0 failed" (2026-12-23,
