@@ -71,15 +71,17 @@ proc short::aim {p g pdel} {
     if {![llength $pts]} { return [guide_pav_for $g $pdel] }
     # once a point rectifies, points that don't are left out: under rectifies_from the input
     # is all but the MIMs and the wiring, and the extracted block's offset from the guide there
-    # (about 2 dB at ss_0) is not its offset where it rectifies (about 0.5 dB)
+    # (1.4 dB of available power at ss_0 at its lowest point) is not its offset where it
+    # rectifies (0.1 dB where it makes 1.0 V; the signoff run of 2026-12-23, 08:29 UTC)
     set on [lmap q $pts { if {[dict get $q vdc] < [dict get $p rectifies_from]} continue; set q }]
     if {[llength $on]} {
         set pts $on
     } elseif {$pdel > [dict get [lindex $pts end] pdel_dbm]} {
         # none rectifies yet, and the target lies higher: the guide's available power moved by
         # the block's offset in V_DC at its highest point, where the guide makes that V_DC
-        # (tt_27: the extracted block's lowest point lies 0.7 dB off the guide in delivered
-        # power, but within 0.1 dB in V_DC, and 0.1 dB off where it makes 1.0 V); only from a
+        # (tt_27, the same run: the extracted block's lowest point lies 0.8 dB of available
+        # power off the guide by delivered power, but within 0.02 dB by V_DC, and 0.1 dB off
+        # where it makes 1.0 V); only from a
         # point at the range's low end, as further under it V_DC is a few mV of leakage and a
         # scout's is not settled
         set n [lindex $pts end]
@@ -397,7 +399,7 @@ proc short::end {p e dut g name side} {
 # 4 times 0.7 tol_db where PCE falls over 3 points a dB toward the nearest point, else 0.7 tol_db,
 # a neighbour (a flat top whose points differ by their settling); twice the last step out, up to
 # 8 times 0.7 tol_db, where that step found the best again (the expansion that brackets a peak
-# well off the guide's: gates_wrong_phase's lies 1.5 to 2.5 dB under it); none where the top
+# well off the guide's: gates_wrong_phase's lies 1.0 to 1.4 dB under it); none where the top
 # lies within 0.7 tol_db of the best or on the other side, where the missing neighbours follow.
 # Where points lie on both sides, the top of the parabola through the best and its two
 # neighbours, kept inside them, when it lies further than 0.7 tol_db from the best; else the

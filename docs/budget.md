@@ -190,13 +190,15 @@ signoff runs pce953 on the extracted rect_ldcf as its short form (benches/lib/sh
 guide of each corner is the full sweep of the schematic at that corner (benches/guide, `make
 guide`). The search works in delivered power, where the figures lie: V_DC and PCE against
 delivered power stay close to the guide's even on a broken block, while the available power
-that gives a delivered power does not (cc_tenfold's block needs about 9 dB more). So each
+that gives a delivered power does not (cc_tenfold's block needs about 9 dB more for 1.0 V at
+tt_27, 13.25 against 4.38 dBm, in the signoff run below and its fault check). So each
 point aims at a delivered power, and the block's own points turn it into available power: from
 the point run nearest in delivered power, along the guide's change of available power, scaled
 by the block's own change against the guide's between two points around the target (or two
 points at least 2 dB apart outside them). Before any point rectifies, the lowest point's V_DC
-places the guide instead: at tt_27 the extracted block's lowest point lies 0.7 dB off the guide
-in delivered power but within 0.1 dB in V_DC.
+places the guide instead: in the signoff run below at tt_27, the extracted block's lowest point
+lies 0.78 dB of available power off the guide by its delivered power but 0.01 dB by its V_DC,
+and the block makes 1.0 V 0.12 dB under the guide's available power.
 
 The points, in rising power: one at or under -15 dBm delivered; the brackets of the 1.0 V
 crossing and of the rising 25% crossing (a bracket already held by the points run is taken as
@@ -301,7 +303,7 @@ corners, then the faults.
 cc_tenfold's block costs 1080 to 1800 periods a corner (15,780 in all), about the clean block's;
 gates_wrong_phase's 2080 to 3640 (27,440 in all, about 5.0 core-minutes a corner at 0.12
 core-seconds a period). On it the first point that rectifies reverses cell n1 and is run again
-along the tag's path (about 520 periods at tt_27), and its peak lies 1.4 to 2.5 dB under the
+along the tag's path (about 520 periods at tt_27), and its best point lies 1.0 to 1.4 dB under the
 guide's on a flat top (about 960 periods at tt_27). dc_link_open's block ended 9 of its 11 corners
 with a third run along the tag's path, which fails the run (its cells n2 and n3 reverse above
 the peak, and each point started from a lower one's healthy state counts anew); that entry is

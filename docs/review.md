@@ -44,4 +44,4 @@ build it. A row names a run only where that run was made.
 | R33 | the short form's pdel_agree never sees the ends of the range | built | the short form always runs a point at or under -15 dBm delivered and one at or over +10 dBm (short::end; test short-figures checks both ends) |
 | R34 | no row held the load's power against V_DC^2 / R_L | built | locked row pout_agree: pce953 prints pout_err_pct, the worst point's difference between the mean of v times i through the load's own probe (VIL) and V_DC^2 / R_L (power::load); tests pce-pout-r (0 within rounding), pce-pout-probe (2%), pce-pout-wrong-rl (100%) and the unreadable samples; on the schematic worst 0.185% at ss_0 (its lowest point, V_DC 0.6 mV), under 0.001% at the 1.0 V crossing; the hand calculation at one point is in docs/budget.md |
 | F1 | (found running the valid-state rule) at the top of the range at 85 C the negative rail's lowest cell n1 runs reversed on the tag's path too, its node C up to 0.35 V below VSS | measured, to build | the schematic sweeps of docs/budget.md (RF benches on the schematic) at tt_85, ss_85, ff_85 and fs_85: the run along the tag's path gives the settled start's steps within 10 mV (n1 from -0.02 to -0.35 V, at fs_85 n2 -0.013 V too); n1's NBL tub (ISO at C) then stands forward-biased against its pwell and the substrate at VSS; the stress bench (vpair_10dbm, rail_10dbm) and lim_rail, which holds the rail under that power, are to show it gone or harmless |
-| F2 | (found in the fault check of 2026-12-23) on dc_link_open's block cells n2 and n3 reverse above its peak, and the short form, whose points start from the nearest point run, starts each point there from a lower point's healthy state, so each counts as reversed anew: 9 of the 11 corners ended on a third run along the tag's path, which fails the run | listed | the entry it touches, dc_link_open_p1v, is aimed at p_1v, unmet on the clean block, so nothing is lost now; a start from the nearest point under the target (the tag's path rises in power) would keep the reversed state for the points above it; not built yet, on signoff/pending with the entry |
+| F2 | (found in the fault check of 2026-12-23) on dc_link_open's block cells n2 and n3 reverse above its peak, and the short form, whose points start from the nearest point run, starts each point there from a lower point's healthy state, so each counts as reversed anew: 9 of the 11 corners ended on a third run along the tag's path, which fails the run | listed | the entry it touches, dc_link_open_p1v, is aimed at p_1v, unmet on the clean block, so nothing is lost now; the points above the reversal would need a start on the tag's path past it (a run along the path already made there) to stand as inherited; a start from the nearest point under the target would not do, since that point's cells are healthy; not built yet, on signoff/pending with the entry |
