@@ -15,12 +15,11 @@ CONFIGS := primitives rectifier monitor
 .PHONY: all layout blocks isoring signoff sizing size-study guide sweep p1v test suite clean
 all: layout signoff
 
-# the blocks, from the primitives' views: rectifier/NAME.tcl draws build/mag/NAME.mag. `make
-# layout`, and so CI, leaves them out until pce953's short form and its spec faults on the
-# extracted block fit CI's 60 minutes (docs/budget.md); `make blocks` draws them.
+# the blocks, from the primitives' views: rectifier/NAME.tcl draws build/mag/NAME.mag after the
+# primitives it places. `make layout` builds every cell and both blocks; `make blocks` the blocks
 BLOCKS  := rect_ldcf rect_sb
 
-layout: $(CELLS:%=build/mag/%.mag)
+layout: $(CELLS:%=build/mag/%.mag) $(BLOCKS:%=build/mag/%.mag)
 
 blocks: $(BLOCKS:%=build/mag/%.mag)
 

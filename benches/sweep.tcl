@@ -21,7 +21,8 @@ proc flat_schematic {path} {
     return [join $out \n]
 }
 
-# One corner: the full sweep or the short form (with a guide) of netlist in folder dir; writes
+# One corner: the full sweep (its PNPs one a pair of nets, or one a p+ terminal) or one of the
+# short form's benches (with a guide) of netlist in folder dir; writes
 # points.md and result.txt there and returns {figures points notes}.
 proc one {corner form netlist dir {guide ""}} {
     global root
@@ -39,11 +40,12 @@ proc one {corner form netlist dir {guide ""}} {
     set notes {}
     switch -- $form {
         full  { lassign [pcesweep::run_in {} $e] fig pts pnps }
-        short { lassign [short::run_in {} $e [guide::read $guide]] fig pts pnps notes }
-        default { error "sweep: no form $form (full or short)" }
+        full-terminal { lassign [pcesweep::run_in {pnp_merge 0} $e] fig pts pnps }
+        p1v953 - peak953 - pce953 { lassign [short::run_in $form {} $e [guide::read $guide]] fig pts pnps notes }
+        default { error "sweep: no form $form (full, full-terminal, p1v953, peak953 or pce953)" }
     }
     set h [open [file join $dir points.md] w]
-    puts $h "# pce953 points, corner $corner, $form form, $pnps substrate PNPs added\n"
+    puts $h "# $form points, corner $corner, $pnps p+ terminals with substrate PNPs\n"
     puts -nonewline $h [pcesweep::table $pts]
     foreach n $notes { puts $h "\n$n" }
     close $h
@@ -112,7 +114,7 @@ if {[catch {
             dict for {k v} $fig { puts [format "%s = %.6g" $k $v] }
             foreach n $notes { puts stderr "pce953: $n" }
         }
-        default { error "usage: tclsh benches/sweep.tcl guide ?--jobs N? | one CORNER full|short NETLIST DIR ?GUIDE?" }
+        default { error "usage: tclsh benches/sweep.tcl guide ?--jobs N? | one CORNER full|full-terminal|p1v953|peak953|pce953 NETLIST DIR ?GUIDE?" }
     }
 } msg]} {
     puts stderr $msg

@@ -61,11 +61,11 @@ foreach f [lsort [glob -nocomplain [file join $::impkit_test::root benches guide
 # available, shifted by ::shift dB of available power against the guide; PCE = 60%
 # exp(-((x - ::x0)/7)^2) at x dBm delivered, ::x0 3 in the guide; V_DC = sqrt(PCE R_L P_del)
 # times ::vscale.
-set ::gain 1.0; set ::x0 3.0
+set ::gain 1.0; set ::x0 3.0; set ::pscale 1.0
 
 proc model {pav} {
     set x [expr {-19.0 + 2.0 * $::gain * ($pav - $::shift + 2.0)}]
-    set pce [expr {60.0 * exp(-pow(($x - $::x0) / 7.0, 2))}]
+    set pce [expr {60.0 * $::pscale * exp(-pow(($x - $::x0) / 7.0, 2))}]
     set v [expr {$::vscale * sqrt($pce / 100.0 * 10e3 * 1e-3 * pow(10, $x / 10.0))}]
     return [list $x $v $pce]
 }
@@ -74,31 +74,49 @@ proc model {pav} {
 proc synth_guide {} {
     set pts {}
     set s $::shift; set ::shift 0.0
-    set kept [list $::gain $::x0]; set ::gain 1.0; set ::x0 3.0
+    set kept [list $::gain $::x0 $::vscale $::pscale]; set ::gain 1.0; set ::x0 3.0; set ::vscale 1.0; set ::pscale 1.0
     for {set a -3.0} {$a <= 14.0} {set a [expr {$a + 1.0}]} {
         lassign [model $a] x v pce
         lappend pts [dict create pav_dbm $a pdel_dbm $x vdc $v pce_pct $pce ic [dict create vdd $v]]
     }
     set ::shift $s
-    lassign $kept ::gain ::x0
+    lassign $kept ::gain ::x0 ::vscale ::pscale
     return [dict create corner tt_27 md5 x run synth nodes {vdd} points $pts]
 }
 
+# The stand-ins count every ngspice run as one: a point, a segment of a climb, a climb's
+# settling. A climb's segment delivers what the model gives at its available power.
 proc stub_short {} {
     rename ::pcesweep::point ::pcesweep::point_kept
+    rename ::short::climb_segment ::short::climb_segment_kept
+    rename ::short::hold ::short::hold_kept
     set ::runs 0
     proc ::pcesweep::point {p e dut tag pav ic} {
         incr ::runs
         lassign [model $pav] x v pce
         dict create pav_dbm $pav pdel_dbm $x vdc $v pce_pct $pce err_pct 0.5 pout_err_pct 0.01 ic [dict create vdd $v] tag $tag
     }
+    proc ::short::climb_segment {o dir tag} {
+        incr ::runs
+        set pav [rf::dbm [rf::pav [dict get $o vs] [dict get $o rs]]]
+        lassign [model $pav] x v pce
+        dict create pdel_dbm $x ic [dict create vdd $v]
+    }
+    proc ::short::hold {o dir tag limit max_seg} {
+        incr ::runs
+        set pav [rf::dbm [rf::pav [dict get $o vs] [dict get $o rs]]]
+        lassign [model $pav] x v pce
+        dict create pdel_dbm $x vdc $v pce_pct $pce err_pct 0.5 pout_err_pct 0.01 ic [dict create vdd $v] periods 60
+    }
 }
 proc unstub_short {} {
-    rename ::pcesweep::point {}
-    rename ::pcesweep::point_kept ::pcesweep::point
+    foreach n {::pcesweep::point ::short::climb_segment ::short::hold} {
+        rename $n {}
+        rename ${n}_kept $n
+    }
 }
 
-set ::sp [dict merge $pcesweep::defaults $short::defaults {rails {vdd}}]
+set ::sp [dict merge $pcesweep::defaults $short::defaults {rails {vdd} cells {}}]
 
 test short-bracket-holds "the guide's estimate and one step by its slope hold V_DC = 1.0 V within 0.25 dB delivered" -setup {
     set ::shift 0.3; set ::vscale 1.0; stub_short; set short::done {}
@@ -129,34 +147,159 @@ test short-falling "the falling 25% crossing, the block's estimate early or late
     set out
 } -cleanup unstub_short -result {1 1}
 
-test short-never "a block that never makes 1.0 V: no bracket, and p1v_dbm prints the range's end with a line" -setup {
-    set ::shift 0.0; set ::vscale 0.2; stub_short
+proc stub_prepare {} {
     rename ::pcesweep::prepare ::pcesweep::prepare_kept
     proc ::pcesweep::prepare {p e} { list dut.spice 0 }
-} -body {
-    lassign [short::run_in {rails {vdd}} {} [synth_guide]] fig pts pnps notes
-    list [dict get $fig p1v_dbm] [string match "*stays under 1.0 V up to 10.0 dBm*range's end*" [lindex $notes 0]] \
-         [expr {[dict get [lindex $pts 0] pdel_dbm] <= -15.0}] [expr {[dict get [lindex $pts end] pdel_dbm] >= 10.0}]
-} -cleanup {
-    unstub_short
+}
+proc unstub_prepare {} {
     rename ::pcesweep::prepare {}
     rename ::pcesweep::prepare_kept ::pcesweep::prepare
-} -result {10.0 1 1 1}
+}
 
-test short-figures "the whole short form on the synthetic block: figures near the analytic ones, in at most 24 points" -setup {
-    set ::shift 0.3; set ::vscale 1.0; stub_short
-    rename ::pcesweep::prepare ::pcesweep::prepare_kept
-    proc ::pcesweep::prepare {p e} { list dut.spice 0 }
+test short-never "p1v953 on a block that never makes 1.0 V: no bracket, the range's end printed with a line" -setup {
+    set ::shift 0.0; set ::vscale 0.2; stub_short; stub_prepare
 } -body {
-    lassign [short::run_in {rails {vdd}} {} [synth_guide]] fig pts
+    lassign [short::run_in p1v953 {rails {vdd} cells {}} {} [synth_guide]] fig pts pnps notes
+    list [dict get $fig p1v_dbm] [string match "*stays under 1.0 V up to 10.0 dBm*range's end*" [lindex $notes 0]] \
+         [expr {[dict get [lindex $pts end] pdel_dbm] >= 10.0}] [lsort [dict keys $fig]]
+} -cleanup { unstub_short; unstub_prepare } -result {10.0 1 1 {p1v_dbm pdel_err_pct pout_err_pct}}
+
+test short-always "p1v953 on a block over 1.0 V already at -15 dBm delivered: the range's start printed with a line" -setup {
+    set ::shift 0.0; set ::vscale 100.0; stub_short; stub_prepare
+} -body {
+    lassign [short::run_in p1v953 {rails {vdd} cells {}} {} [synth_guide]] fig pts pnps notes
+    list [dict get $fig p1v_dbm] [string match "*already at -15.0 dBm*range's start*" [lindex $notes 0]] \
+         [expr {[dict get [lindex $pts 0] pdel_dbm] < -15.0}]
+} -cleanup { unstub_short; unstub_prepare } -result {-15.0 1 1}
+
+test short-p1v "p1v953 on the synthetic block 0.3 dB off its guide: the crossing to 0.05 dB, in at most 6 runs" -setup {
+    set ::shift 0.3; set ::vscale 1.0; stub_short; stub_prepare
+} -body {
+    lassign [short::run_in p1v953 {rails {vdd} cells {}} {} [synth_guide]] fig pts
+    # V_DC^2 = 0.6 exp(-((x - 3) / 7)^2) 10 10^(x / 10) mW: 1.0 V lies where that is 1
+    lassign {-15.0 5.0} lo hi
+    for {set i 0} {$i < 60} {incr i} {
+        set x [expr {($lo + $hi) / 2.0}]
+        if {6.0 * exp(-pow(($x - 3.0) / 7.0, 2)) * pow(10, $x / 10.0) < 1.0} { set lo $x } else { set hi $x }
+    }
+    list [expr {abs([dict get $fig p1v_dbm] - $x) < 0.05}] [expr {$::runs <= 6}] [dict get $fig pdel_err_pct]
+} -cleanup { unstub_short; unstub_prepare } -result {1 1 0.5}
+
+test short-peak-bench "peak953 on the synthetic block: the peak to 0.1 points, its figures alone" -setup {
+    set ::shift 0.3; set ::vscale 1.0; stub_short; stub_prepare
+} -body {
+    lassign [short::run_in peak953 {rails {vdd} cells {}} {} [synth_guide]] fig pts
+    list [expr {abs([dict get $fig pce_peak_pct] - 60.0) < 0.1}] [lsort [dict keys $fig]] [expr {$::runs <= 10}]
+} -cleanup { unstub_short; unstub_prepare } -result {1 {pce_peak_pct pdel_err_pct pout_err_pct} 1}
+
+test short-figures "pce953 on the synthetic block: the span near the analytic one, both ends run, in at most 20 runs" -setup {
+    set ::shift 0.3; set ::vscale 1.0; stub_short; stub_prepare
+} -body {
+    lassign [short::run_in pce953 {rails {vdd} cells {}} {} [synth_guide]] fig pts
     set span [expr {2 * 7.0 * sqrt(log(2.4))}]
-    list [expr {abs([dict get $fig pce_peak_pct] - 60.0) < 0.1}] [expr {abs([dict get $fig span25_db] - $span) < 0.1}] \
-         [expr {[llength $pts] <= 24}] [dict get $fig pdel_err_pct] [dict get $fig pout_err_pct]
-} -cleanup {
-    unstub_short
-    rename ::pcesweep::prepare {}
-    rename ::pcesweep::prepare_kept ::pcesweep::prepare
-} -result {1 1 1 0.5 0.01}
+    list [expr {abs([dict get $fig span25_db] - $span) < 0.1}] \
+         [expr {[dict get [lindex $pts 0] pdel_dbm] <= -15.0 && [dict get [lindex $pts end] pdel_dbm] >= 10.0}] \
+         [expr {$::runs <= 20}] [dict get $fig pdel_err_pct] [dict get $fig pout_err_pct]
+} -cleanup { unstub_short; unstub_prepare } -result {1 1 1 0.5 0.01}
+
+test short-span-none "pce953 on a block whose PCE never reaches 25%: a span of 0, printed with a line" -setup {
+    set ::shift 0.0; set ::vscale 1.0; set ::pscale 0.35; stub_short; stub_prepare
+} -body {
+    lassign [short::run_in pce953 {rails {vdd} cells {}} {} [synth_guide]] fig pts pnps notes
+    list [dict get $fig span25_db] [string match "*stays under 25.0%*span of 0 dB*" [lindex $notes end]]
+} -cleanup { set ::pscale 1.0; unstub_short; unstub_prepare } -result {0.0 1}
+
+test short-unknown-bench "a bench name the short form does not know fails" -body {
+    short::run_in pce954 {} {} {}
+} -returnCodes error -match glob -result {*no bench pce954*}
+
+# --- the first point's climb, on fixture segments ---
+
+# A stand-in for the climb's segments: each delivers the next value of ::seq in dBm, whatever
+# its available power, recording that power; the settling delivers the last one.
+proc stub_climb {} {
+    rename ::short::climb_segment ::short::climb_segment_kept
+    rename ::short::hold ::short::hold_kept
+    set ::climbed {}
+    proc ::short::climb_segment {o dir tag} {
+        lappend ::climbed [format %.3f [rf::dbm [rf::pav [dict get $o vs] [dict get $o rs]]]]
+        set ::last [lindex $::seq [llength $::climbed]-1]
+        dict create pdel_dbm $::last ic [dict create vdd 0.5]
+    }
+    proc ::short::hold {o dir tag limit max_seg} {
+        dict create pdel_dbm $::last vdc 0.5 pce_pct 10.0 err_pct 0.5 pout_err_pct 0.01 ic [dict create vdd 0.5] periods 60
+    }
+}
+proc unstub_climb {} {
+    foreach n {::short::climb_segment ::short::hold} { rename $n {}; rename ${n}_kept $n }
+}
+
+test short-climb-stops "the climb stops at the segment whose delivered power reaches the target, stepping up each time" -setup {
+    stub_climb; set short::done {}; set short::notes {}; set ::shift 0.0; set ::vscale 1.0
+} -body {
+    # the target is 0 dBm delivered: the third segment reaches it within half of tol_db
+    set ::seq {-9.0 -4.0 -0.1 2.0}
+    set q [short::first $::sp {} {} [synth_guide] v1_c 0.0]
+    set up [expr {[lindex $::climbed 1] > [lindex $::climbed 0] && [lindex $::climbed 2] > [lindex $::climbed 1]}]
+    list [llength $::climbed] $up [dict get $q climbed] [dict get $q pav_dbm] [lindex $::climbed end] [llength $short::notes]
+} -cleanup unstub_climb -match glob -result {3 1 3 * * 0}
+
+test short-climb-first "a first segment already past the target is the only one" -setup {
+    stub_climb; set short::done {}; set short::notes {}; set ::shift 0.0; set ::vscale 1.0
+} -body {
+    set ::seq {1.0}
+    set q [short::first $::sp {} {} [synth_guide] v1_c 0.0]
+    list [llength $::climbed] [expr {abs([lindex $::climbed 0] - 7.5) < 0.001}]
+} -cleanup unstub_climb -result {1 1}
+
+test short-climb-bound "a climb that never reaches its target ends at its bound with a line, and its point stands" -setup {
+    stub_climb; set short::done {}; set short::notes {}; set ::shift 0.0; set ::vscale 1.0
+} -body {
+    set ::seq [lrepeat 20 -30.0]
+    set q [short::first [dict replace $::sp max_move_db 40.0] {} {} [synth_guide] v1_c 0.0]
+    list [llength $::climbed] [string match "v1_c: the climb ended at *after 8 segments, delivering -30.000 dBm against the 0.000 dBm aimed at*" [lindex $short::notes 0]] \
+         [llength $short::done] [dict get $q climbed]
+} -cleanup unstub_climb -result {8 1 1 8}
+
+test short-climb-top "a climb stops at max_move_db past the guide's top of the range, with a line" -setup {
+    stub_climb; set short::done {}; set short::notes {}; set ::shift 0.0; set ::vscale 1.0
+} -body {
+    set ::seq [lrepeat 20 -30.0]
+    short::first [dict replace $::sp max_move_db 1.0] {} {} [synth_guide] v1_c 0.0
+    # the guide delivers +10 dBm at 12.5 dBm available: the climb stops at 13.5
+    list [lindex $::climbed end] [expr {[llength $::climbed] < 8}] [llength $short::notes]
+} -cleanup unstub_climb -result {13.500 1 1}
+
+# --- the benches' figures against the rectifier's limits ---
+
+test short-figure-names "the three benches print exactly the figures that the rectifier's rows name" -body {
+    set f [open [file join $::impkit_test::root signoff rectifier.limits.toml]]; set text [read $f]; close $f
+    set rows {}
+    foreach {all b n} [regexp -all -inline -line {^figure\s*=\s*"(p1v953|peak953|pce953)\.(\w+)"} $text] { lappend rows $b.$n }
+    set ours {}
+    dict for {b figs} $short::benches { foreach n $figs { lappend ours $b.$n } }
+    list [lsort $rows] [lsort $ours] [expr {[lsort $rows] eq [lsort $ours]}]
+} -match glob -result {* * 1}
+
+# --- a missing or garbled guide fails each bench, as signoff runs it ---
+
+foreach bench {p1v953 peak953 pce953} {
+    foreach {corner why} {garbled {*'1x0' is not a number*} nosuch {*there is no guide*}} {
+        test short-main-$bench-$corner "$bench with a $corner guide exits non-zero and says why" -body [string map [list @B $bench @C $corner] {
+            set dir [makeDirectory short-main-@B-@C]
+            set f [open $dir/net.spice w]; puts $f ".subckt rect_ldcf rfp rfn vdd vmid vss\n.ends"; close $f
+            set f [open $dir/run.tcl w]
+            puts $f [list source [file join $::impkit_test::root benches lib short.tcl]]
+            puts $f [list set short::guides $::gfix]
+            puts $f [list short::main @B {}]
+            close $f
+            set code [catch {exec env SIGNOFF_NETLIST=$dir/net.spice SIGNOFF_HEADER=$dir/net.spice \
+                                 SIGNOFF_DIR=$dir SIGNOFF_CORNER=@C tclsh $dir/run.tcl 2>@1} out]
+            removeDirectory short-main-@B-@C
+            list $code [string match "@B: guide: *" $out] $out
+        }] -match glob -result [list 1 1 $why]
+    }
+}
 
 # --- the block's own map of available power, and the peak ---
 
@@ -234,21 +377,28 @@ test short-vertex "the top of a parabola through three points, in any order; a l
          [short::vertex {pdel_dbm 1 pce_pct 3} {pdel_dbm 2 pce_pct 2} {pdel_dbm 3 pce_pct 3}]
 } -result {3.0 3.0 {} {}}
 
-test short-far-block "a block 9 dB off the guide in available power, its delivered power 1.5 times as steep: the figures in at most 16 points" -setup {
-    set ::shift 9.0; set ::vscale 1.0; set ::gain 1.5; stub_short
-    rename ::pcesweep::prepare ::pcesweep::prepare_kept
-    proc ::pcesweep::prepare {p e} { list dut.spice 0 }
+test short-far-block "a block 9 dB off the guide in available power, its delivered power 1.5 times as steep: each bench's figure, the climb in at most 4 segments" -setup {
+    set ::shift 9.0; set ::vscale 1.0; set ::gain 1.5; stub_short; stub_prepare
 } -body {
-    lassign [short::run_in {rails {vdd}} {} [synth_guide]] fig pts
+    set out {}
+    foreach b {peak953 pce953} {
+        set ::runs 0
+        lassign [short::run_in $b {rails {vdd} cells {}} {} [synth_guide]] fig pts
+        set first [lindex [lsearch -all -inline -glob [lmap q $pts { dict get $q tag }] *_c] 0]
+        set q [lindex $pts [lsearch [lmap q $pts { dict get $q tag }] $first]]
+        lappend out [dict get $q climbed]
+        lappend out [expr {$::runs <= 18}]
+    }
     set span [expr {2 * 7.0 * sqrt(log(2.4))}]
-    list [expr {abs([dict get $fig pce_peak_pct] - 60.0) < 0.1}] [expr {abs([dict get $fig span25_db] - $span) < 0.1}] \
-         [expr {$::runs <= 16}]
+    lassign [short::run_in peak953 {rails {vdd} cells {}} {} [synth_guide]] fig
+    lappend out [expr {abs([dict get $fig pce_peak_pct] - 60.0) < 0.1}]
+    lassign [short::run_in pce953 {rails {vdd} cells {}} {} [synth_guide]] fig
+    lappend out [expr {abs([dict get $fig span25_db] - $span) < 0.1}]
+    set out
 } -cleanup {
     set ::gain 1.0
-    unstub_short
-    rename ::pcesweep::prepare {}
-    rename ::pcesweep::prepare_kept ::pcesweep::prepare
-} -result {1 1 1}
+    unstub_short; unstub_prepare
+} -match regexp -result {^[1-4] 1 [1-4] 1 1 1$}
 
 test short-peak-moved "a peak 1.5 dB under the guide's and one 2 dB over it: found to 0.1 points, its neighbours within 0.25 dB, in at most 8 peak points" -setup {
     set ::shift 0.0; set ::vscale 1.0; stub_short

@@ -200,8 +200,13 @@ proc netlist::junctions {params} {
 # The netlist text with the kit's pnpMPA added for each p+ terminal of every PMOS (drain and
 # source): emitter at the terminal, base at the body, collector at node 0, the bench's VSS
 # (the p-substrate), area and perimeter those of the junction the PMOS model has there. A
-# terminal of zero area gets none. Returns {text count}; each added line names its PMOS.
-proc netlist::with_pnps {path} {
+# terminal of zero area gets none. With merge, the PNPs whose emitters lie on one net and whose
+# bases lie on one net, counting nodes joined by wiring resistors (R elements) as one net, are
+# one instance of m copies of their mean junction: every current and charge of the kit's
+# pnpMPA scales with its area or, on the collector's side, with the instance, so that is their
+# parallel sum, less the wiring resistance between them. Returns {text count}, count the
+# devices that the PNPs stand for; each added line names its PMOS, or its nets when merged.
+proc netlist::with_pnps {path {merge 0}} {
     set subs [read $path]
     set f [open $path]
     set lines [split [::read $f] \n]
@@ -210,16 +215,38 @@ proc netlist::with_pnps {path} {
     set add [dict create]
     set count 0
     dict for {s def} $subs {
+        set terms {}
         foreach d [dict get $def devices] {
             if {[dict get $d kind] ne "mos" || ![string match *_pmos [dict get $d model]]} continue
             lassign [dict get $d nodes] dn gn sn bn
             set j [junctions [dict get $d params]]
             foreach {t node a p} [list d $dn [dict get $j ad] [dict get $j pd] s $sn [dict get $j as] [dict get $j ps]] {
                 if {$a <= 0} continue
-                dict lappend add $s [format "xqsub_%s_%s 0 %s %s pnpMPA a=%.6g p=%.6g" \
-                                         [dict get $d name] $t $bn $node $a $p]
+                lappend terms [list [dict get $d name] $t $bn $node $a $p]
                 incr count
             }
+        }
+        if {!$merge} {
+            foreach x $terms {
+                lassign $x name t bn node a p
+                dict lappend add $s [format "xqsub_%s_%s 0 %s %s pnpMPA a=%.6g p=%.6g" $name $t $bn $node $a $p]
+            }
+            continue
+        }
+        set root [wiring_nets [dict get $def devices]]
+        set groups [dict create]
+        foreach x $terms {
+            lassign $x name t bn node a p
+            set key [list [net_of $root $bn] [net_of $root $node]]
+            if {![dict exists $groups $key]} { dict set groups $key [list $bn $node 0 0.0 0.0] }
+            lassign [dict get $groups $key] b0 e0 n sa sp
+            dict set groups $key [list $b0 $e0 [incr n] [expr {$sa + $a}] [expr {$sp + $p}]]
+        }
+        dict for {key g} $groups {
+            lassign $g b0 e0 n sa sp
+            dict lappend add $s [format "xqsub_%s_%s 0 %s %s pnpMPA a=%.6g p=%.6g m=%d" \
+                                     [string map {. _} [lindex $key 0]] [string map {. _} [lindex $key 1]] \
+                                     $b0 $e0 [expr {$sa / $n}] [expr {$sp / $n}] $n]
         }
     }
     set out {}
@@ -228,10 +255,33 @@ proc netlist::with_pnps {path} {
         set w [string tolower [lindex [regexp -all -inline {\S+} $l] 0]]
         if {$w eq ".subckt"} { set cur [string tolower [lindex [regexp -all -inline {\S+} $l] 1]] }
         if {$w eq ".ends" && [dict exists $add $cur]} {
-            lappend out "* substrate PNP of each PMOS p+ terminal (architecture, section 1), added by the bench"
+            lappend out "* substrate PNP of each PMOS p+ terminal (architecture, section 1), added by the bench[expr {$merge ? ", one per pair of nets" : ""}]"
             lappend out {*}[dict get $add $cur]
         }
         lappend out $l
     }
     return [list [join $out \n] $count]
+}
+
+# The nets of a subcircuit's devices with wiring resistance taken out: a dict node -> the
+# node that stands for its net, nodes joined through R elements sharing one. Nodes outside
+# any R element stand for themselves (net_of).
+proc netlist::wiring_nets {devices} {
+    set up [dict create]
+    foreach d $devices {
+        if {[dict get $d kind] ne "R"} continue
+        lassign [dict get $d nodes] a b
+        set ra [net_of $up $a]; set rb [net_of $up $b]
+        if {$ra ne $rb} { dict set up [expr {$ra < $rb ? $rb : $ra}] [expr {$ra < $rb ? $ra : $rb}] }
+    }
+    # flatten each chain to its root
+    set out [dict create]
+    foreach n [dict keys $up] { dict set out $n [net_of $up $n] }
+    return $out
+}
+
+# The node that stands for n's net in a map of wiring_nets (n itself when it has none).
+proc netlist::net_of {up n} {
+    while {[dict exists $up $n]} { set n [dict get $up $n] }
+    return $n
 }

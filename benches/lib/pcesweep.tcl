@@ -15,7 +15,7 @@ namespace eval pcesweep {
         cells {{n1 0 xdut.c} {n2 xdut.c xdut.d} {n3 xdut.d vmid}
                {p1 vmid xdut.a} {p2 xdut.a xdut.b} {p3 xdut.b vdd}}
         ramp_periods 160 max_ramps 2 rectifies_from 0.3 settle_from 0.1
-        pnp 1 figures {pce_peak_pct p1v_dbm span25_db pdel_err_pct pout_err_pct}
+        pnp 1 pnp_merge 1 figures {pce_peak_pct p1v_dbm span25_db pdel_err_pct pout_err_pct}
     }
     # runs along the tag's path so far in this sweep (one corner)
     variable ramps 0
@@ -34,9 +34,10 @@ proc pcesweep::env {} {
     return [list netlist $::env(SIGNOFF_NETLIST) header $::env(SIGNOFF_HEADER) dir $::env(SIGNOFF_DIR)]
 }
 
-# Prepare the run folder: the kit's .spiceinit, the netlist with the PNPs added (or as given),
-# and a check that every rail node named for .ic is a node of the block. Returns the netlist
-# path the decks include and the count of PNPs added.
+# Prepare the run folder: the kit's .spiceinit, the netlist with the PNPs added (one a p+
+# terminal, or one a pair of nets with pnp_merge) or as given, and a check that every rail node
+# named for .ic is a node of the block. Returns the netlist path the decks include and the
+# count of p+ terminals that the PNPs stand for.
 proc pcesweep::prepare {p e} {
     set dir [dict get $e dir]
     file mkdir $dir
@@ -51,15 +52,17 @@ proc pcesweep::prepare {p e} {
     }
     set out [file join $dir dut.spice]
     if {[dict get $p pnp]} {
-        set text [lindex [netlist::with_pnps [dict get $e netlist]] 0]
+        set text [lindex [netlist::with_pnps [dict get $e netlist] [dict get $p pnp_merge]] 0]
     } else {
         set f [open [dict get $e netlist]]; set text [read $f]; close $f
     }
     set f [open $out w]; puts $f $text; close $f
-    # the count of PNPs in the block as simulated: a subcircuit's lines count once per call
+    # the count in the block as simulated: a subcircuit's lines count once per call, a merged
+    # instance m times
     set count 0
     foreach d [netlist::flatten [netlist::read $out] $cell [dict get $p ports] xdut] {
-        if {[dict get $d kind] eq "pnp"} { incr count }
+        if {[dict get $d kind] ne "pnp"} continue
+        incr count [expr {[dict exists $d params m] ? [dict get $d params m] : 1}]
     }
     return [list $out $count]
 }
@@ -245,6 +248,7 @@ proc pcesweep::table {pts} {
     set out "| point | P_av dBm | P_del dBm | V_DC V | PCE % | segments | periods | moved % | to come % | Fourier err % | load err % | cell steps n1 n2 n3 / p1 p2 p3 V | tag's path |\n|---|---|---|---|---|---|---|---|---|---|---|---|---|\n"
     foreach q $pts {
         set path [expr {[dict get $q ramped] ? "replaced [rf::steps_text [dict get $q replaced]]" : "-"}]
+        if {[dict exists $q climbed]} { set path "climbed from 0 V in [dict get $q climbed] segments" }
         append out [format "| %s | %.3f | %.3f | %.4f | %.2f | %d | %d | %.3f | %.3f | %.2f | %.3f | %s | %s |\n" [dict get $q tag] \
                         [dict get $q pav_dbm] [dict get $q pdel_dbm] [dict get $q vdc] [dict get $q pce_pct] \
                         [dict get $q segs] [dict get $q periods] [dict get $q moved_pct] [dict get $q remain_pct] \

@@ -1,4 +1,4 @@
-# pce953 short form
+# pce953 short form: the benches p1v953, peak953 and pce953
 
 foreach f {pcesweep guide} { source [file join [file dirname [info script]] $f.tcl] }
 
@@ -9,9 +9,17 @@ namespace eval short {
         periods 60 max_seg 8 tol_db 0.25 max_steps 6 max_widen 5 widen_db 2.0 end_margin_db 0.3
         max_ends 6 max_peak 8 peak_settle_pct 0.2 max_move_db 10.0
         scout_pct 2.0 end_pct 10.0 band_v 0.03 band_pce 1.5
+        climb_periods 60 max_climb 8 climb_step_db 4.0 climb_min_db 0.25
+    }
+    # each bench's figures, as the rows of the rectifier's limits name them
+    variable benches {
+        p1v953  {p1v_dbm pdel_err_pct pout_err_pct}
+        peak953 {pce_peak_pct pdel_err_pct pout_err_pct}
+        pce953  {span25_db pdel_err_pct pout_err_pct}
     }
     variable done {}
     variable notes {}
+    variable guides [file normalize [file join [file dirname [info script]] .. guide]]
 }
 
 # The search works in delivered power, where the figures lie. A target of delivered power is
@@ -65,7 +73,8 @@ proc short::by_del {} {
 # base extrapolates its noise); moved at most max_move_db. Where the guide is a straight line
 # this is the interpolation between the points, and it follows the guide's bend over a wide
 # bracket. With no point run, the guide's own. Only points that rectify (V_DC at least
-# rectifies_from) count, where there are any.
+# rectifies_from) count, where there are any; for the range's low end (p's aim_low) only those
+# that do not, where there are any.
 proc short::aim {p g pdel} {
     set pts [by_del]
     if {![llength $pts]} { return [guide_pav_for $g $pdel] }
@@ -74,7 +83,11 @@ proc short::aim {p g pdel} {
     # (1.4 dB of available power at ss_0 at its lowest point) is not its offset where it
     # rectifies (0.1 dB where it makes 1.0 V; the signoff run of 2026-12-23, 08:29 UTC)
     set on [lmap q $pts { if {[dict get $q vdc] < [dict get $p rectifies_from]} continue; set q }]
-    if {[llength $on]} {
+    # the range's low end is aimed from the points that do not rectify, where there are any
+    set off [lmap q $pts { if {[dict get $q vdc] >= [dict get $p rectifies_from]} continue; set q }]
+    if {[dict exists $p aim_low] && [dict get $p aim_low] && [llength $off]} {
+        set pts $off
+    } elseif {[llength $on]} {
         set pts $on
     } elseif {$pdel > [dict get [lindex $pts end] pdel_dbm]} {
         # none rectifies yet, and the target lies higher: the guide's available power moved by
@@ -239,10 +252,17 @@ proc short::held {key level dir} {
 
 # The delivered power where key reaches level, estimated from point q by the guide's curve
 # moved along delivered power onto q: the guide's crossing of level less its crossing of q's
-# value, on the same branch (PCE rises to its peak and falls after it). Where the guide never
+# value, on the same branch (PCE rises to its peak and falls after it, and a point on the other
+# side of the guide's peak has none). Where the guide never
 # takes q's value on that branch, a step by the guide's slope at q, when it has the branch's
 # sign. "" when neither serves.
 proc short::estimate {g key level dir q} {
+    # a point of PCE on the other side of the guide's peak lies on the other branch
+    if {$key eq "pce_pct"} {
+        set xp [guide_peak $g -Inf Inf]
+        set x [dict get $q pdel_dbm]
+        if {($dir eq "rising" && $x > $xp) || ($dir eq "falling" && $x < $xp)} { return "" }
+    }
     set xl [guide_cross $g $key $level $dir]
     set xq [guide_cross $g $key [dict get $q $key] $dir]
     if {$xl ne "" && $xq ne ""} { return [expr {[dict get $q pdel_dbm] + $xl - $xq}] }
@@ -351,7 +371,9 @@ proc short::crossing {p e dut g name key level dir} {
                     set best $xe; set bd [expr {abs($xe - [dict get $n pdel_dbm])}]
                 }
             }
-            if {$best ne ""} { set xs $best }
+            # neither end on the crossing's branch of the guide: a straight line through them
+            # may span the peak, so the middle
+            set xs [expr {$best ne "" ? $best : ($xa + $xb) / 2.0}]
         }
         set xs [expr {$xs + ($xb - $xs > $xs - $xa ? 1 : -1) * 0.4 * $tol}]
         if {$again} { set xs [expr {($xa + $xb) / 2.0}] }
@@ -381,7 +403,7 @@ proc short::end {p e dut g name side} {
     # an end's search looks at delivered power, which settles long before V_DC (at 0.16 V a
     # point of cc_tenfold's took 8 segments to 2%): its points are scouts to end_pct; span25 and
     # p1v read PCE and V_DC at the range's ends, so an end near 25% or 1.0 V is firmed
-    set pe [dict replace $p scout_pct [dict get $p end_pct]]
+    set pe [dict replace $p scout_pct [dict get $p end_pct] aim_low [expr {$side eq "lo"}]]
     for {set k 0} {$k < [dict get $p max_ends]} {incr k} {
         set q [point $pe $e $dut $g ${name}_$k $lvl]
         if {[in_band $p $q pce_pct [dict get $p pcelevel]] || [in_band $p $q vdc [dict get $p vlevel]]} {
@@ -413,8 +435,20 @@ proc short::peak {p e dut g} {
         if {$best eq "" || [dict get $q pce_pct] > [dict get $best pce_pct]} { set best $q }
     }
     if {$best eq ""} { error "short: the guide holds no point within the range" }
+    # the point run nearest the guide's peak, within tol_db of it, is the middle one (the
+    # bench's first point, which its climb placed there)
     set x [dict get $best pdel_dbm]
-    foreach {tag dx} [list pk_m [expr {-$h}] pk_c 0.0 pk_p $h] { point $p $e $dut $g $tag [expr {$x + $dx}] }
+    set mid ""
+    foreach q [by_del] {
+        set dq [expr {abs([dict get $q pdel_dbm] - $x)}]
+        if {$dq <= $tol && ($mid eq "" || $dq < abs([dict get $mid pdel_dbm] - $x))} { set mid $q }
+    }
+    if {$mid eq ""} {
+        point $p $e $dut $g pk_c $x
+    } else {
+        set x [dict get $mid pdel_dbm]
+    }
+    foreach {tag dx} [list pk_m [expr {-$h}] pk_p $h] { point $p $e $dut $g $tag [expr {$x + $dx}] }
     # PCE goes with V_DC squared, so 0.5% still to come in V_DC is about 0.6 points of PCE at
     # the peak: the best point is firmed to peak_settle_pct, then every point that its drift
     # could still lift to the best (PCE times 1 + twice its drift to come), and the rounds run
@@ -517,13 +551,156 @@ proc short::vertex {a b c} {
     return [expr {-$B / (2.0 * $A)}]
 }
 
-# The short form in a run folder: e as pcesweep::run_in takes it, g a read guide. Returns
-# {figures points pnps notes}.
-proc short::run_in {given e g} {
+# The options of one run of ngspice at available power pav from state ic (rf::segment).
+proc short::opts {p e dut pav ic periods} {
+    set header [expr {[dict exists $e header] ? [dict get $e header] : ""}]
+    return [dict create header $header netlist $dut cell [dict get $p cell] \
+                ports [dict get $p ports] freq [dict get $p freq] rs [dict get $p rs] rl [dict get $p rl] \
+                vs [rf::vs_for [rf::watts $pav] [dict get $p rs]] periods $periods steps [dict get $p steps] \
+                ic $ic nodes [dict get $p rails] mid [dict get $p mid] cells [dict get $p cells] \
+                settle_from [dict get $p settle_from] \
+                title "[dict get $p cell] at [format %.3f $pav] dBm available"]
+}
+
+# One segment of the climb, and the settling at its end (stand-ins replace them in the tests).
+proc short::climb_segment {o dir tag} { return [rf::segment $o $dir $tag] }
+proc short::hold {o dir tag limit max_seg} { return [rf::point $o $dir $tag $limit $max_seg] }
+
+# The first point of a bench, along the tag's path: RF on from 0 V, the EMF raised in segments
+# of climb_periods, each from the state the one before reached, until a segment's delivered
+# power comes within half of tol_db of pdel; then settled at that EMF. The first segment runs
+# at the guide's available power for pdel; each next one steps up by the change that the
+# guide, or past two segments the block's own slope, puts between the delivered power measured
+# and pdel, from climb_min_db to climb_step_db. A climb that has not reached pdel after
+# max_climb segments, or at max_move_db past the guide's top of the range, is settled where it
+# ends, with a line that says so. The point stands whatever its cells do: it lies on the tag's
+# path, and is not counted among the runs that replace a point.
+proc short::first {p e dut g tag pdel} {
+    variable done
+    variable notes
+    set dir [expr {[dict exists $e dir] ? [dict get $e dir] : ""}]
+    set a [snap_db [guide_pav_for $g $pdel]]
+    set top [expr {[guide_pav_for $g [dict get $p hi_dbm]] + [dict get $p max_move_db]}]
+    set want [expr {$pdel - 0.5 * [dict get $p tol_db]}]
+    set ic {}
+    set hist {}
+    for {set k 1} {1} {incr k} {
+        set r [climb_segment [opts $p $e $dut $a $ic [dict get $p climb_periods]] $dir ${tag}_c$k]
+        set d [dict get $r pdel_dbm]
+        lappend hist [list $a $d]
+        set ic [dict get $r ic]
+        if {$d >= $want} break
+        if {$k >= [dict get $p max_climb] || $a >= $top} {
+            lappend notes [format "%s: the climb ended at %.3f dBm available after %d segments, delivering %.3f dBm against the %.3f dBm aimed at; the point stands there" \
+                               $tag $a $k $d $pdel]
+            break
+        }
+
+        # the next step up
+        set step [expr {[guide_pav_for $g $pdel] - [guide_pav_for $g $d]}]
+        if {[llength $hist] >= 2} {
+            lassign [lindex $hist end-1] a1 d1
+            if {$a != $a1 && $d != $d1} {
+                set slope [expr {min(max(($d - $d1) / ($a - $a1), 0.5), 3.0)}]
+                set step [expr {($pdel - $d) / $slope}]
+            }
+        }
+        set step [expr {min(max($step, [dict get $p climb_min_db]), [dict get $p climb_step_db])}]
+        set a [snap_db [expr {min($a + $step, $top)}]]
+    }
+
+    # settled from the state reached; a peak point to settle_pct, any other a scout
+    set pct [dict get $p [expr {[string match pk* $tag] ? "settle_pct" : "scout_pct"}]]
+    set q [hold [opts $p $e $dut $a $ic [dict get $p periods]] $dir $tag $pct [dict get $p max_seg]]
+    dict set q periods [expr {[dict get $q periods] + $k * [dict get $p climb_periods]}]
+    dict set q pav_dbm $a
+    dict set q tag $tag
+    dict set q steps [rf::cell_steps [dict get $q ic] [dict get $p cells]]
+    dict set q ramped 0
+    dict set q climbed $k
+    dict set q aim_dbm $pdel
+    dict set q settled_to [achieved $p $q $pct]
+    if {$dir ne ""} { rf::write_state [file join $dir $tag.state] [dict get $q ic] }
+    lappend done $q
+    note $e $q
+    return $q
+}
+
+# p1v953: the first point where the guide makes vlevel, then the crossing's bracket. A crossing
+# outside the range prints the range's end it lies beyond, with a line.
+proc short::p1v_bench {p e dut g} {
+    variable notes
+    set lvl [dict get $p vlevel]
+    set x [guide_cross $g vdc $lvl rising]
+    if {$x eq ""} { error "short: the guide's V_DC never reaches $lvl V" }
+    first $p $e $dut $g v1_c $x
+    set lo [dict get $p lo_dbm]; set hi [dict get $p hi_dbm]
+    set br [crossing $p $e $dut $g v1 vdc $lvl rising]
+    if {$br ne ""} {
+        lassign $br a b
+        set x [sweep::lerp [dict get $a vdc] [dict get $a pdel_dbm] [dict get $b vdc] [dict get $b pdel_dbm] $lvl]
+        if {$x >= $lo && $x <= $hi} { return $x }
+    }
+    # a crossing held beyond an end of the range lies outside it as well
+    if {[dict get [lindex [by_del] 0] vdc] >= $lvl || ($br ne "" && $x < $lo)} {
+        lappend notes "p1v_dbm: V_DC is at or over $lvl V already at [dict get $p lo_dbm] dBm delivered; the range's start is printed"
+        return [dict get $p lo_dbm]
+    }
+    lappend notes "p1v_dbm: V_DC stays under $lvl V up to [dict get $p hi_dbm] dBm delivered; the range's end is printed"
+    return [dict get $p hi_dbm]
+}
+
+# peak953: the first point at the guide's peak, then the peak's search (short::peak).
+proc short::peak_bench {p e dut g} {
+    set lo [dict get $p lo_dbm]; set hi [dict get $p hi_dbm]
+    first $p $e $dut $g pk_c [guide_peak $g $lo $hi]
+    peak $p $e $dut $g
+    return [sweep::peak [pcesweep::sorted [by_del]] pce_pct $lo $hi]
+}
+
+# pce953: the first point where the guide's PCE rises through pcelevel, the rising crossing,
+# the range's low end, the falling crossing and the high end; the span of PCE at or over the
+# level on those points. A block whose PCE never reaches it has a span of 0, printed with a line.
+proc short::pce_bench {p e dut g} {
+    variable notes
+    set lvl [dict get $p pcelevel]
+    set x [guide_cross $g pce_pct $lvl rising]
+    if {$x eq ""} { error "short: the guide's PCE never reaches $lvl%" }
+    first $p $e $dut $g r25_c $x
+    set r25 [crossing $p $e $dut $g r25 pce_pct $lvl rising]
+    end $p $e $dut $g elo lo
+    if {$r25 ne "" || [dict get [lindex [by_del] 0] pce_pct] >= $lvl} {
+        crossing $p $e $dut $g f25 pce_pct $lvl falling
+    }
+    end $p $e $dut $g ehi hi
+    set span [dict get [pcesweep::figures [dict replace $p figures span25_db] [pcesweep::sorted [by_del]]] span25_db]
+    if {$span == 0.0} {
+        lappend notes "span25_db: PCE stays under $lvl% from [dict get $p lo_dbm] to [dict get $p hi_dbm] dBm delivered; a span of 0 dB is printed"
+    }
+    return $span
+}
+
+# The guide's delivered power at its best PCE within lo..hi.
+proc short::guide_peak {g lo hi} {
+    set best ""
+    foreach q [dict get $g points] {
+        if {[dict get $q pdel_dbm] < $lo || [dict get $q pdel_dbm] > $hi} continue
+        if {$best eq "" || [dict get $q pce_pct] > [dict get $best pce_pct]} { set best $q }
+    }
+    if {$best eq ""} { error "short: the guide holds no point within the range" }
+    return [dict get $best pdel_dbm]
+}
+
+# One of the three benches in a run folder: e as pcesweep::run_in takes it, g a read guide.
+# Returns {figures points pnps notes}: the bench's figure, and pdel_err_pct and pout_err_pct as
+# the worst over its own points.
+proc short::run_in {bench given e g} {
     variable defaults
+    variable benches
     variable done {}
     variable notes {}
-    set p [dict merge $pcesweep::defaults $defaults $given]
+    if {![dict exists $benches $bench]} { error "short: no bench $bench (one of [join [dict keys $benches] {, }])" }
+    set p [dict merge $pcesweep::defaults $defaults [list figures [dict get $benches $bench]] $given]
     if {[dict exists $e dir]} { file delete [file join [dict get $e dir] short.txt] }
     if {[list {*}[dict get $g nodes]] ne [list {*}[dict get $p rails]]} {
         error "short: the guide's nodes are not the bench's state nodes"
@@ -531,33 +708,33 @@ proc short::run_in {given e g} {
     set ::pcesweep::ramps 0
     lassign [pcesweep::prepare $p $e] dut pnps
 
-    # the points the figures need, in rising power
-    end $p $e $dut $g elo lo
-    set v1 [crossing $p $e $dut $g v1 vdc [dict get $p vlevel] rising]
-    set r25 [crossing $p $e $dut $g r25 pce_pct [dict get $p pcelevel] rising]
-    peak $p $e $dut $g
-    set f25 [crossing $p $e $dut $g f25 pce_pct [dict get $p pcelevel] falling]
-    end $p $e $dut $g ehi hi
-    set pts [pcesweep::sorted $done]
-
-    # a crossing the range does not hold prints the range's end
     set fig [dict create]
-    foreach f [dict get $p figures] {
-        if {$f eq "p1v_dbm"} {
-            if {[catch {sweep::p_at $pts vdc [dict get $p vlevel]} v]} {
-                set first [lindex $pts 0]
-                if {[dict get $first vdc] >= [dict get $p vlevel]} {
-                    set v [dict get $p lo_dbm]
-                    lappend notes "p1v_dbm: V_DC is at or over [dict get $p vlevel] V already at the lowest point; the range's start is printed"
-                } else {
-                    set v [dict get $p hi_dbm]
-                    lappend notes "p1v_dbm: V_DC stays under [dict get $p vlevel] V up to [dict get $p hi_dbm] dBm delivered; the range's end is printed"
-                }
-            }
-            dict set fig $f $v
-        } else {
-            dict set fig $f [dict get [pcesweep::figures [dict merge $p [list figures $f]] $pts] $f]
-        }
+    set main [lindex [dict get $p figures] 0]
+    dict set fig $main [[string map {953 _bench} $bench] $p $e $dut $g]
+    set pts [pcesweep::sorted $done]
+    foreach f {pdel_err_pct pout_err_pct} {
+        dict set fig $f [dict get [pcesweep::figures [dict replace $p figures $f] $pts] $f]
     }
     return [list $fig $pts $pnps $notes]
+}
+
+# A bench as signoff runs it: the corner's guide (benches/guide, `make guide`), the run
+# folder's points.md, each figure printed as "name = value", and each note on stderr.
+proc short::main {bench argv} {
+    if {[catch {
+        set e [pcesweep::env]
+        set corner $::env(SIGNOFF_CORNER)
+        set g [guide::read [file join $short::guides $corner.guide]]
+        lassign [run_in $bench $argv $e $g] fig pts pnps notes
+        set f [open [file join [dict get $e dir] points.md] w]
+        puts $f "# $bench points, corner $corner, $pnps p+ terminals with substrate PNPs\n"
+        puts -nonewline $f [pcesweep::table $pts]
+        foreach n $notes { puts $f "\n$n" }
+        close $f
+        foreach n $notes { puts stderr "$bench: $n" }
+        dict for {k v} $fig { puts [format "%s = %.6g" $k $v] }
+    } msg]} {
+        puts stderr "$bench: $msg"
+        exit 1
+    }
 }
