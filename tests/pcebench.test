@@ -638,6 +638,21 @@ test pce-pnp-insert "a PNP for each PMOS p+ terminal with its model's area; none
     list $count [llength $pnp] $a
 } -result {4 8 {{{0 vmid xdut.x1} 1.52e-12} {{0 vmid vdd} 2e-12} {{0 vmid vdd} 2.72e-12} {{0 vmid vdd} 2.72e-12}}}
 
+test pce-pnp-merge "merged, one PNP a pair of nets, pieces joined by wiring resistors one net, m the count it stands for" -body {
+    lassign [netlist::with_pnps [file join $::pcefix wired.spice] 1] text count
+    set lines [lsort [lsearch -all -inline -glob [split $text \n] xqsub_*]]
+    list $count $lines
+} -result {6 {{xqsub_b_s 0 b s pnpMPA a=2e-12 p=9e-06 m=3} {xqsub_b_xa 0 b xa pnpMPA a=1.26e-12 p=8.38e-06 m=2} {xqsub_b_xb 0 b xb pnpMPA a=1.52e-12 p=8.38e-06 m=1}}}
+
+test pce-pnp-merge-pair "merged on the pair fixture: the dummy's two terminals and the source one instance of three" -body {
+    lassign [netlist::with_pnps [file join $::pcefix pair.spice] 1] text count
+    set f [open [file join $::pcedir pnpm.spice] w]; puts $f $text; close $f
+    set d [netlist::flatten [netlist::read [file join $::pcedir pnpm.spice]] block {rfp rfn vdd vmid 0} xdut]
+    set pnp [lmap x $d { expr {[dict get $x kind] eq "pnp" ? $x : [continue]} }]
+    set a [lmap x $pnp { if {[string match xdut.xp1.* [dict get $x path]]} { list [dict get $x nodes] [dict get $x params a] [dict get $x params m] } else continue }]
+    list $count [llength $pnp] $a
+} -result {4 4 {{{0 vmid xdut.x1} 1.52e-12 1} {{0 vmid vdd} 2.48e-12 3}}}
+
 test pce-junctions-default "the kit's default areas, even and odd finger counts" -body {
     # even ng=8, w=64u: as = 8u (2 z1 + 3 z2) = 14.56p, ad = 8u z2/2 8 = 12.16p
     lassign [list [netlist::junctions {w 64u ng 8}] [netlist::junctions {w 8u ng 1}]] e o

@@ -414,7 +414,8 @@ proc short::end {p e dut g name side} {
     error "short: $name: no point past [dict get $p ${side}_dbm] dBm delivered in [dict get $p max_ends] points"
 }
 
-# The peak: three points about the guide's, 0.7 tol_db apart in delivered power, then rounds
+# The peak: three points about the guide's, 0.7 tol_db apart in delivered power (the middle one
+# the point run nearest it, where one lies within 3 tol_db), then rounds
 # until the best point has a neighbour within tol_db on either side. Where no point lies within
 # 3 dB on one side of the best, the peak may lie further out: a step out to the top of the
 # parabola through the best and its two nearest points, 1 to 8 times 0.7 tol_db; with no top,
@@ -435,13 +436,14 @@ proc short::peak {p e dut g} {
         if {$best eq "" || [dict get $q pce_pct] > [dict get $best pce_pct]} { set best $q }
     }
     if {$best eq ""} { error "short: the guide holds no point within the range" }
-    # the point run nearest the guide's peak, within tol_db of it, is the middle one (the
-    # bench's first point, which its climb placed there)
+    # the point run nearest the guide's peak, within 3 tol_db of it, is the middle one: the
+    # bench's first point, which its climb placed there (on gates_wrong_phase's block at fs_0
+    # it delivered 0.31 dB under the climb's aim)
     set x [dict get $best pdel_dbm]
     set mid ""
     foreach q [by_del] {
         set dq [expr {abs([dict get $q pdel_dbm] - $x)}]
-        if {$dq <= $tol && ($mid eq "" || $dq < abs([dict get $mid pdel_dbm] - $x))} { set mid $q }
+        if {$dq <= 3.0 * $tol && ($mid eq "" || $dq < abs([dict get $mid pdel_dbm] - $x))} { set mid $q }
     }
     if {$mid eq ""} {
         point $p $e $dut $g pk_c $x

@@ -14,8 +14,8 @@ inside Magic started with the kit's magicrc); no kit cell or macro is used.
 Both need PDK_ROOT set to the folder that holds the ihp-sg13g2 kit; the Makefile sets
 PDK=ihp-sg13g2.
 `.ci/run` installs what the project uses and calls `make test`. Other views: `make layout`
-(build/mag/*.mag, the primitives), `make blocks` (rect_ldcf and rect_sb from them, which CI does not
-build yet: signoff/pending says why), `make signoff`, `make sizing`,
+(build/mag/*.mag: the primitives, then rect_ldcf and rect_sb from them), `make blocks` (the two
+blocks alone), `make signoff`, `make sizing`,
 `make guide` (after a change to the rectifier's schematic or the RF benches' code, which a test
 asks for), `make isoring`; `make suite T=NAME.test` runs one tcltest file.
 
@@ -49,7 +49,8 @@ port named GND would short the midpoint to VSS in simulation (test pce-gnd-trap)
     signoff/    the three configurations, the locked limits and corners, pending
     benches/    ngspice decks and tclsh drivers; lib/ holds the RF benches' code (netlist
                 reader and PNP insertion, one RF point, the PCE sweep and its short form, the
-                guide, the power methods); guide/ the short form's guides (`make guide`);
-                sweep.tcl runs either form outside signoff; feedr.tcl the RF feeds' resistance
+                guide, the power methods); p1v953.tcl, peak953.tcl and pce953.tcl, the short
+                form's three benches; guide/ their guides (`make guide`); sweep.tcl runs the full
+                sweep or a bench outside signoff; feedr.tcl the RF feeds' resistance
     tests/      tcltest suites, faults/*.patch (planted faults), fixtures
     docs/       review.md (the design review's findings and what shows each fixed), budget.md
