@@ -208,6 +208,9 @@ proc short::firm {p e dut g q pct} {
     dict set p settle_pct $pct
     set n [pcesweep::point $p $e $dut [dict get $q tag]_f [dict get $q pav_dbm] [dict get $q next]]
     dict set n aim_dbm [dict get $q aim_dbm]
+    # the periods of both runs, and the climb that placed the point
+    if {[dict exists $q periods] && [dict exists $n periods]} { dict incr n periods [dict get $q periods] }
+    if {[dict exists $q climbed]} { dict set n climbed [dict get $q climbed] }
     dict set n settled_to [achieved $p $n $pct]
     set done [lmap x $done { expr {[dict get $x pav_dbm] == [dict get $q pav_dbm] ? $n : $x} }]
     note $e $n
