@@ -209,6 +209,23 @@ test short-span-none "pce953 on a block whose PCE never reaches 25%: a span of 0
     list [dict get $fig span25_db] [string match "*stays under 25.0%*span of 0 dB*" [lindex $notes end]]
 } -cleanup { set ::pscale 1.0; unstub_short; unstub_prepare } -result {0.0 1}
 
+test short-peak-ends "peak953's figure and agreement figures with the best point at either end of its points, in both orders" -body {
+    set a {pav_dbm 1 pdel_dbm -1.0 vdc 3.0 pce_pct 51.0 err_pct 2.5 pout_err_pct 0.02}
+    set b {pav_dbm 2 pdel_dbm 0.0 vdc 3.1 pce_pct 50.5 err_pct 2.1 pout_err_pct 0.01}
+    set c {pav_dbm 3 pdel_dbm 1.0 vdc 3.2 pce_pct 50.0 err_pct 2.9 pout_err_pct 0.03}
+    set out {}
+    foreach pts [list [list $a $b $c] [list $c $b $a]] {
+        set p [dict replace $pcesweep::defaults figures {pce_peak_pct pdel_err_pct pout_err_pct}]
+        lappend out [pcesweep::figures $p [pcesweep::sorted $pts]]
+    }
+    # the best at the high end: PCE rising through the points
+    set pts [list [dict replace $a pce_pct 49.0] $b [dict replace $c pce_pct 52.0]]
+    foreach order [list $pts [lreverse $pts]] {
+        lappend out [dict get [pcesweep::figures [dict replace $pcesweep::defaults figures pce_peak_pct] [pcesweep::sorted $order]] pce_peak_pct]
+    }
+    set out
+} -result {{pce_peak_pct 51.0 pdel_err_pct 2.9 pout_err_pct 0.03} {pce_peak_pct 51.0 pdel_err_pct 2.9 pout_err_pct 0.03} 52.0 52.0}
+
 test short-unknown-bench "a bench name the short form does not know fails" -body {
     short::run_in pce954 {} {} {}
 } -returnCodes error -match glob -result {*no bench pce954*}
