@@ -636,9 +636,7 @@ proc short::first {p e dut g tag pdel} {
 proc short::p1v_bench {p e dut g} {
     variable notes
     set lvl [dict get $p vlevel]
-    set x [guide_cross $g vdc $lvl rising]
-    if {$x eq ""} { error "short: the guide's V_DC never reaches $lvl V" }
-    first $p $e $dut $g v1_c $x
+    first $p $e $dut $g v1_c [guide_rise $g vdc $lvl]
     set lo [dict get $p lo_dbm]; set hi [dict get $p hi_dbm]
     set br [crossing $p $e $dut $g v1 vdc $lvl rising]
     if {$br ne ""} {
@@ -669,9 +667,7 @@ proc short::peak_bench {p e dut g} {
 proc short::pce_bench {p e dut g} {
     variable notes
     set lvl [dict get $p pcelevel]
-    set x [guide_cross $g pce_pct $lvl rising]
-    if {$x eq ""} { error "short: the guide's PCE never reaches $lvl%" }
-    first $p $e $dut $g r25_c $x
+    first $p $e $dut $g r25_c [guide_rise $g pce_pct $lvl]
     set r25 [crossing $p $e $dut $g r25 pce_pct $lvl rising]
     end $p $e $dut $g elo lo
     if {$r25 ne "" || [dict get [lindex [by_del] 0] pce_pct] >= $lvl} {
@@ -683,6 +679,14 @@ proc short::pce_bench {p e dut g} {
         lappend notes "span25_db: PCE stays under $lvl% from [dict get $p lo_dbm] to [dict get $p hi_dbm] dBm delivered; a span of 0 dB is printed"
     }
     return $span
+}
+
+# The guide's delivered power where key first rises through level: a bench's place for its
+# first point; a guide that never gets there can't place it.
+proc short::guide_rise {g key level} {
+    set x [guide_cross $g $key $level rising]
+    if {$x eq ""} { error "short: the guide's $key never reaches $level" }
+    return $x
 }
 
 # The guide's delivered power at its best PCE within lo..hi.
