@@ -138,7 +138,8 @@ proc rf::aitken {x1 x2 x3} {
 # pdel_dbm, pce_pct, pout_w (v*i of the load through its probe), pout_err_pct (that against
 # V_DC^2 / R_L), moved_pct (V_DC's move over the last tenth), remain_pct (the drift of V_DC still
 # to come, by Aitken's extrapolation over windows a quarter of the segment apart, Inf when
-# unknown), mid_remain_pct (the same of the midpoint, o's mid, "" without one), all in % of
+# unknown), mid_remain_pct (the same of the midpoint, o's mid, "" without one), with o's
+# mid_move set mid_moved_pct (the midpoint's move from the first window to the third), all in % of
 # V_DC (of 0.1 V where V_DC is less: near zero output the ratio is noise), err_pct, ic (each
 # state node's mean over the last tenth) and next (each node extrapolated, the start of a
 # further segment).
@@ -177,12 +178,17 @@ proc rf::segment {o dir tag} {
         lassign [aitken {*}$w] xinf r
         dict set next $n $xinf
         if {$n eq "vdd"} { set remain [expr {$r eq "Inf" ? "Inf" : 100.0 * $r / $scale}] }
-        if {$n eq $mid} { set mid_remain [expr {$r eq "Inf" ? "Inf" : 100.0 * $r / $scale}] }
+        if {$n eq $mid} {
+            set mid_remain [expr {$r eq "Inf" ? "Inf" : 100.0 * $r / $scale}]
+            set mid_moved [expr {100.0 * abs([lindex $w 2] - [lindex $w 0]) / $scale}]
+        }
         incr k
     }
 
     set rl [dict get $o rl]
-    return [dict create vs [dict get $o vs] pav_dbm [dbm [pav [dict get $o vs] [dict get $o rs]]] \
+    set extra {}
+    if {[dict exists $o mid_move] && [dict get $o mid_move] && $mid ne ""} { set extra [list mid_moved_pct $mid_moved] }
+    return [dict create {*}$extra vs [dict get $o vs] pav_dbm [dbm [pav [dict get $o vs] [dict get $o rs]]] \
                 vdc $vdc pdel_w $pvi pdel_four_w $pfour pdel_dbm [dbm $pvi] \
                 pce_pct [expr {100.0 * $vdc * $vdc / $rl / $pvi}] pout_w $pout pout_err_pct $pout_err \
                 moved_pct [expr {100.0 * abs([dict get $m vdc_last] - [dict get $m vdc_before]) / $scale}] \
@@ -254,6 +260,10 @@ proc rf::mid_next {hist D top} {
 # 30 mV over 12 segments while V_DC moved under 0.02%. Under floor volts of V_DC only
 # the move counts: the block does not rectify there, its inner nodes creep as junction leakage
 # sets them, and none of its figures leans on such a point beyond its lying under the levels.
+# Where the record gives mid_moved_pct (the short form's points), a midpoint that moved the
+# limit or more across the windows holds the point back too, however slowly it approaches: a
+# short form's point started after a climb from 0 V at ss_0 settled with its midpoint 0.15 V
+# off, creeping too slowly to extrapolate, and V_DC rose 0.65% over the next 1200 periods.
 proc rf::settled {r limit {floor 0.0}} {
     set m [dict get $r moved_pct]
     if {[dict get $r vdc] >= $floor} {
@@ -263,6 +273,7 @@ proc rf::settled {r limit {floor 0.0}} {
             set q [dict get $r mid_remain_pct]
             if {$q ne "" && $q ne "Inf" && $q >= $limit} { return 0 }
         }
+        if {[dict exists $r mid_moved_pct] && [dict get $r mid_moved_pct] >= $limit} { return 0 }
     }
     return [expr {$m < $limit}]
 }

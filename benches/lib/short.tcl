@@ -9,7 +9,7 @@ namespace eval short {
         periods 60 max_seg 8 tol_db 0.25 max_steps 6 max_widen 5 widen_db 2.0 end_margin_db 0.3
         max_ends 6 max_peak 8 peak_settle_pct 0.2 max_move_db 10.0
         scout_pct 2.0 end_pct 10.0 band_v 0.03 band_pce 1.5
-        climb_periods 60 max_climb 8 climb_step_db 4.0 climb_min_db 0.25
+        climb_periods 60 max_climb 8 climb_step_db 4.0 climb_min_db 0.25 mid_move 1
     }
     # each bench's figures, as the rows of the rectifier's limits name them
     variable benches {
@@ -173,14 +173,15 @@ proc short::point {p e dut g tag pdel} {
 }
 
 # The drift a point's last segment leaves, in % of V_DC: the largest of its move over the last
-# tenth and the drifts still to come of V_DC and of the midpoint (rf::settled's terms), or, for
+# tenth, the drifts still to come of V_DC and of the midpoint and the midpoint's move across the
+# windows (rf::settled's terms), or, for
 # a point under settle_from, its move alone; at most pct, the limit it was settled to (a record
 # without the terms, as a search test's stand-in for ngspice gives, counts as fully settled).
 proc short::achieved {p q pct} {
     if {![dict exists $q moved_pct]} { return 0.0 }
     set a [dict get $q moved_pct]
     if {[dict get $q vdc] >= [dict get $p settle_from]} {
-        foreach k {remain_pct mid_remain_pct} {
+        foreach k {remain_pct mid_remain_pct mid_moved_pct} {
             if {![dict exists $q $k]} continue
             set v [dict get $q $k]
             if {$v eq "" || $v eq "Inf"} continue
@@ -563,7 +564,7 @@ proc short::opts {p e dut pav ic periods} {
                 ports [dict get $p ports] freq [dict get $p freq] rs [dict get $p rs] rl [dict get $p rl] \
                 vs [rf::vs_for [rf::watts $pav] [dict get $p rs]] periods $periods steps [dict get $p steps] \
                 ic $ic nodes [dict get $p rails] mid [dict get $p mid] cells [dict get $p cells] \
-                settle_from [dict get $p settle_from] \
+                settle_from [dict get $p settle_from] mid_move [dict get $p mid_move] \
                 title "[dict get $p cell] at [format %.3f $pav] dBm available"]
 }
 
