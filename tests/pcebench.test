@@ -202,6 +202,44 @@ test pce-point-repeat-far "two ends further apart than a fifth of the limit do n
     unset ::ends
 } -returnCodes error -match glob -result {*did not settle in 3 segments*an unknown still to come*}
 
+# a stand-in whose V_DC has settled while its midpoint moves 1% of V_DC across the windows
+# of each segment, or of the first n of them
+proc mid_segment {n} {
+    rename ::rf::segment ::rf::segment_kept
+    set ::n 0; set ::mid_n $n
+    proc ::rf::segment {o dir tag} {
+        incr ::n
+        set mv [expr {$::n <= $::mid_n ? 1.0 : 0.01}]
+        dict create vdc 1.0 moved_pct 0.01 remain_pct 0.01 mid_remain_pct Inf mid_moved_pct $mv \
+            next {vdd 1.0 vmid 0.5} ic {vdd 1.0 vmid 0.5} win {vdd {1 1 1} vmid {0.49 0.495 0.5}} D 1e-8
+    }
+}
+proc unmid_segment {} {
+    rename ::rf::segment {}
+    rename ::rf::segment_kept ::rf::segment
+    unset ::n ::mid_n
+}
+
+test pce-settled-mid-moved "a midpoint that moved the limit across the windows holds a settled V_DC back, a smaller move does not" -body {
+    set r [dict create vdc 1.0 moved_pct 0.01 remain_pct 0.01 mid_remain_pct Inf]
+    list [rf::settled [dict replace $r mid_moved_pct 0.5] 0.5 0.1] [rf::settled [dict replace $r mid_moved_pct 0.49] 0.5 0.1] \
+         [rf::settled [dict replace $r mid_moved_pct 5.0 vdc 0.05] 0.5 0.1]
+} -result {0 1 1}
+
+test pce-point-mid-holds "a midpoint that keeps moving holds the point back three segments, then it stands" -setup {
+    mid_segment 99
+} -body {
+    set r [rf::point [dict create periods 60 nodes {vdd vmid} mid vmid] . x 0.5 8]
+    list [dict get $r segs] [dict get $r mid_held]
+} -cleanup unmid_segment -result {4 4}
+
+test pce-point-mid-stops "a midpoint that stops moving after two segments settles the point at the third" -setup {
+    mid_segment 2
+} -body {
+    set r [rf::point [dict create periods 60 nodes {vdd vmid} mid vmid mid_holds 3] . x 0.5 8]
+    list [dict get $r segs] [dict exists $r mid_held]
+} -cleanup unmid_segment -result {3 0}
+
 test pce-aitken "Aitken's extrapolation of 1 - e^-t/tau: the limit; a stalled trend gives Inf" -body {
     set x [lmap t {1 2 3} { expr {2.0 * (1 - exp(-$t / 2.0))} }]
     lassign [rf::aitken {*}$x] xinf r

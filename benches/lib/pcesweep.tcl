@@ -79,7 +79,6 @@ proc pcesweep::point {p e dut tag pav_dbm ic} {
                cells [dict get $p cells] ramp [dict get $p ramp_periods] rectifies_from [dict get $p rectifies_from] \
                settle_from [dict get $p settle_from] \
                title "[dict get $p cell] at [format %.3f $pav_dbm] dBm available"]
-    if {[dict exists $p mid_move]} { dict set o mid_move [dict get $p mid_move] }
     set r [rf::valid_point $o [dict get $e dir] $tag [dict get $p settle_pct] [dict get $p max_seg] \
                ramps [dict get $p max_ramps]]
     dict set r pav_dbm $pav_dbm

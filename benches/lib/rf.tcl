@@ -260,10 +260,12 @@ proc rf::mid_next {hist D top} {
 # 30 mV over 12 segments while V_DC moved under 0.02%. Under floor volts of V_DC only
 # the move counts: the block does not rectify there, its inner nodes creep as junction leakage
 # sets them, and none of its figures leans on such a point beyond its lying under the levels.
-# Where the record gives mid_moved_pct (the short form's points), a midpoint that moved the
-# limit or more across the windows holds the point back too, however slowly it approaches: a
-# short form's point started after a climb from 0 V at ss_0 settled with its midpoint 0.15 V
-# off, creeping too slowly to extrapolate, and V_DC rose 0.65% over the next 1200 periods.
+# Where the record gives mid_moved_pct (the short form's first point, after its climb from
+# 0 V), a midpoint that moved the limit or more across the windows holds the point back too,
+# however slowly it approaches: at ss_0 such a point settled with its midpoint 0.15 V off,
+# creeping too slowly to extrapolate, and V_DC rose 0.65% over the next 1200 periods. How much
+# V_DC follows the midpoint differs from corner to corner, so rf::point lets that term hold a
+# point back for a bounded count of segments only.
 proc rf::settled {r limit {floor 0.0}} {
     set m [dict get $r moved_pct]
     if {[dict get $r vdc] >= $floor} {
@@ -288,8 +290,10 @@ proc rf::settled {r limit {floor 0.0}} {
 # the two rails' currents moves it, through both halves of C_S. Its next start is where its
 # drift rate is zero (rf::mid_next), the other nodes following it (rf::recentre). A ramp in o
 # applies to the first segment only, which then runs ramp more periods; o's settle_from is
-# the floor of rf::settled. At most max_seg segments; a point that has not settled then is an
-# error. Returns the last segment's record with segs (the count run) and periods (the periods
+# the floor of rf::settled. A segment that V_DC's terms would pass but the midpoint's move
+# (mid_moved_pct) holds back counts toward o's mid_holds (3 unless given), past which the point
+# stands, its record giving mid_held. At most max_seg segments; a point that has not settled
+# then is an error. Returns the last segment's record with segs (the count run) and periods (the periods
 # simulated in all).
 proc rf::point {o dir tag limit max_seg} {
     set base [dict get $o periods]
@@ -300,6 +304,8 @@ proc rf::point {o dir tag limit max_seg} {
     set total 0
     set hist {}
     set last ""
+    set held 0
+    set mid_holds [expr {[dict exists $o mid_holds] ? [dict get $o mid_holds] : 3}]
     for {set s 1} {$s <= $max_seg} {incr s} {
         set r [segment $o $dir ${tag}_s$s]
         incr total [dict get $o periods]
@@ -314,6 +320,14 @@ proc rf::point {o dir tag limit max_seg} {
         }
         set last $end
         if {[settled $r $limit $floor]} { return $r }
+
+        # the midpoint's move holds a point back for mid_holds segments at most: at fs_0 one
+        # climbed 0.6 V over eight segments, the secant's step held to a tenth of the rail
+        # each, while V_DC stayed within 0.3%
+        if {[dict exists $r mid_moved_pct] && [settled [dict remove $r mid_moved_pct] $limit $floor]} {
+            dict set r mid_held [incr held]
+            if {$held > $mid_holds} { return $r }
+        }
 
         # start the next segment: from the extrapolated state, or after a ramp from the state
         # reached (the windows of a ramped segment lie on the ramp, not on an approach: one at

@@ -9,7 +9,7 @@ namespace eval short {
         periods 60 max_seg 8 tol_db 0.25 max_steps 6 max_widen 5 widen_db 2.0 end_margin_db 0.3
         max_ends 6 max_peak 8 peak_settle_pct 0.2 max_move_db 10.0
         scout_pct 2.0 end_pct 10.0 band_v 0.03 band_pce 1.5
-        climb_periods 60 max_climb 8 climb_step_db 4.0 climb_min_db 0.25 mid_move 1
+        climb_periods 60 max_climb 8 climb_step_db 4.0 climb_min_db 0.25
     }
     # each bench's figures, as the rows of the rectifier's limits name them
     variable benches {
@@ -564,7 +564,7 @@ proc short::opts {p e dut pav ic periods} {
                 ports [dict get $p ports] freq [dict get $p freq] rs [dict get $p rs] rl [dict get $p rl] \
                 vs [rf::vs_for [rf::watts $pav] [dict get $p rs]] periods $periods steps [dict get $p steps] \
                 ic $ic nodes [dict get $p rails] mid [dict get $p mid] cells [dict get $p cells] \
-                settle_from [dict get $p settle_from] mid_move [dict get $p mid_move] \
+                settle_from [dict get $p settle_from] \
                 title "[dict get $p cell] at [format %.3f $pav] dBm available"]
 }
 
@@ -617,7 +617,13 @@ proc short::first {p e dut g tag pdel} {
 
     # settled from the state reached; a peak point to settle_pct, any other a scout
     set pct [dict get $p [expr {[string match pk* $tag] ? "settle_pct" : "scout_pct"}]]
-    set q [hold [opts $p $e $dut $a $ic [dict get $p periods]] $dir $tag $pct [dict get $p max_seg]]
+    # the climb leaves the storage rail's midpoint where the two rails' charging put it, which
+    # every later point inherits: its move across the windows holds this point back too
+    # (rf::settled; at ss_0 one left 0.15 V off, creeping too slowly to extrapolate, put the
+    # rising 25% crossing 0.10 dB above the full sweep's)
+    set o [opts $p $e $dut $a $ic [dict get $p periods]]
+    dict set o mid_move 1
+    set q [hold $o $dir $tag $pct [dict get $p max_seg]]
     dict set q periods [expr {[dict get $q periods] + $k * [dict get $p climb_periods]}]
     dict set q pav_dbm $a
     dict set q tag $tag
