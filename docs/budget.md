@@ -147,18 +147,22 @@ a bench at once, as signoff starts them, on 2026-12-23 with `nproc` = 8:
 
     for d in build/signoff/primitives.sim.rdiv/spec/rdiv/*/; do /usr/bin/time -f "%e %U $d" sh -c "$(cat $d/run.log.cmd)" & done; wait
 
+The three RF benches were timed in the CI run of section "The extracted rectifier in CI", from
+each corner's run folder to its last file, on the clean block and on every faulty block a fault
+entry runs them on.
+
 | bench | runs | worst run (wall s) | where | minutes |
 |---|---|---|---|---|
 | cmim | 1 corner | 0.16 | tt_27 | 1 |
 | npn18 | 11 corners | 0.81 | ss_85 | 1 |
 | rdiv | 11 corners | 0.33 | sf_85 | 1 |
 | source | 11 corners (schematic) | 0.28 | fs_0 | 1 |
-| pce953 | 11 corners (extracted, short form), and each spec fault's 11 | 728 | fs_0, gates_wrong_phase's block | 61 |
+| p1v953 | 11 corners, extracted, and 11 for each of gates_wrong_phase_p1v and dc_link_open_p1v | 200 | fs_85, dc_link_open's block (clean block: 86, sf_0) | 20 |
+| peak953 | 11 corners, and 11 for each of cc_tenfold and gates_wrong_phase_pce | 371 | ss_0, gates_wrong_phase's block (clean block: 89, ss_85) | 35 |
+| pce953 | 11 corners, and 11 for gates_wrong_phase_span | 310 | fs_0, gates_wrong_phase's block (clean block: 144, ss_0) | 30 |
 
-pce953's worst run is the extracted short form's on gates_wrong_phase's block in the fault check
-of the signoff run with the blocks built (2026-12-23, 08:29 UTC, section "pce953's short form",
-the time from its run folder to its last file); the clean block's worst in that run was 238 s
-(ss_85), and on the schematic 208 s (fs_85, the table above).
+A faulty block's runs share the cores with four other fault streams, two corners of each at a
+time, so its worst run is about twice what the same periods cost on the clean block.
 
 ## The drawn rectifier
 
@@ -172,183 +176,206 @@ TopMetal2 buses, 6 um wide, under and over the block.
 
 | figure | rect_ldcf | rect_sb | run |
 |---|---|---|---|
-| area | 68,144 um2 | 68,144 um2 | `signoff run signoff/rectifier.toml`, 2026-12-23 (05:18 UTC, the blocks built by `make blocks`) |
+| area | 68,144 um2 | 68,144 um2 | the CI run of section "The extracted rectifier in CI" |
 | wiring capacitance (`CELL.wiring_fF`) | 1111 fF | 1083 fF | same run |
-| resistors in the extracted netlist | 1963 | 1882 | same run |
-| RF feed, worst branch (port to a C_c's driven plate) | 0.412 Ohm on RFP and on RFN (12 cap terminals each) | | `tclsh benches/feedr.tcl build/signoff/rectifier/netlists/rect_ldcf.spice RFP` (and RFN) |
-| extraction (the pex check, both blocks at once) | 7 s wall | | same run |
+| resistors in the extracted netlist | 2067 | 2060 | same run (`grep -ci '^R'` on each netlist) |
+| RF feed, worst branch (port to a C_c's driven plate) | 0.412 Ohm on RFP and on RFN (12 cap terminals each) | | `tclsh benches/feedr.tcl build/signoff/rectifier/netlists/rect_ldcf.spice RFP` (and RFN), on the netlist of `signoff run signoff/rectifier.toml`, 2026-12-23, 05:18 UTC |
+| extraction (the pex check, both blocks at once) | 9 s wall | | the CI run |
 
-The MIM arrays are most of the area: 96 C_c units and 64 C_S units of 12.86 um with their spacing
-take about 29,000 um2 alone, the figure of the area stretch row, so that row is out of reach with
-this C_S and the stacked C_c. The feed's resistance is the node analysis of Magic's R network of
-each net (benches/feedr.tcl); a second computation, a nodal solve in Python of the same netlist,
-gave the same 0.412 Ohm.
+Magic names the pieces of its R network differently from one extraction to the next, so the
+netlists of two runs differ in their names. The CI runs of commits c1d7196 and d07a837 gave the
+same resistor count and wiring capacitance. The MIM arrays are most of the area: 96 C_c
+units and 64 C_S units of 12.86 um with their spacing take about 29,000 um2 alone, the figure of
+the area stretch row, so that row is out of reach with this C_S and the stacked C_c. The feed's
+resistance is the node analysis of Magic's R network of each net (benches/feedr.tcl); a second
+computation, a nodal solve in Python of the same netlist, gave the same 0.412 Ohm.
 
-## pce953's short form
+## The short form on the extracted rectifier
 
-signoff runs pce953 on the extracted rect_ldcf as its short form (benches/lib/short.tcl). The
-guide of each corner is the full sweep of the schematic at that corner (benches/guide, `make
-guide`). The search works in delivered power, where the figures lie: V_DC and PCE against
-delivered power stay close to the guide's even on a broken block, while the available power
-that gives a delivered power does not (cc_tenfold's block needs about 9 dB more for 1.0 V at
-tt_27, 13.25 against 4.38 dBm, in the signoff run below and its fault check). So each
-point aims at a delivered power, and the block's own points turn it into available power: from
-the point run nearest in delivered power, along the guide's change of available power, scaled
-by the block's own change against the guide's between two points around the target (or two
-points at least 2 dB apart outside them). Before any point rectifies, the lowest point's V_DC
-places the guide instead: in the signoff run below at tt_27, the extracted block's lowest point
-lies 0.78 dB of available power off the guide by its delivered power but 0.01 dB by its V_DC,
-and the block makes 1.0 V 0.12 dB under the guide's available power.
+signoff measures the extracted rect_ldcf with three command benches on one library
+(benches/lib/short.tcl): p1v953 for P for 1.0 V, peak953 for the peak PCE and pce953 for the
+span of 25% and the ends of the range. Each prints its figure and its own worst pdel_err_pct and
+pout_err_pct, adds the substrate PNPs to the netlist, and reads the guide of its corner, the full
+sweep of the schematic there (benches/guide, `make guide`). A spec fault runs only the bench of
+its row.
 
-The points, in rising power: one at or under -15 dBm delivered; the brackets of the 1.0 V
-crossing and of the rising 25% crossing (a bracket already held by the points run is taken as
-it is); three points about the guide's peak, then more until the best has a neighbour within
-0.25 dB delivered on each side (a step out to the top of a parabola where the peak lies off
-the guide's); the bracket of the falling 25% crossing; one at or over +10 dBm. A crossing's
-first point lies where the guide's curve, moved onto the nearest point that rectifies, crosses
-the level; a bracket that does not hold widens by steps that at least double; one that holds is
-refined until its two points lie within 0.25 dB delivered, each next point aimed 0.1 dB past
-the interpolated crossing toward the bracket's far end. Each point starts from the nearest point
-run, moved by the guide's change between the two delivered powers.
+The search works in delivered power, where the figures lie: V_DC and PCE against delivered power
+stay close to the guide's even on a broken block, while the available power that gives a
+delivered power does not (cc_tenfold's block needs about 9 dB more for 1.0 V, 13.25 against 4.38
+dBm at tt_27, in the signoff run of 08:29 UTC below). Each point aims at a delivered power, and
+the block's own points turn it into available power: from the point run nearest in delivered
+power, along the guide's change of available power, scaled by the block's own change against
+the guide's between two points around the target.
 
-Settling: segments of 60 periods until V_DC's drift still to come, by extrapolation to zero
+**The first point.** Each bench climbs from 0 V along the tag's path: RF on from 0 V at the
+guide's available power for the bench's place (the 1.0 V crossing, the peak, or the rising 25%
+crossing), in segments of 60 periods, each from the state the one before reached, until a
+segment's delivered power comes within half of tol_db (0.125 dB) of the place. Between segments
+the EMF steps up by 0.25 to 4 dB, by the guide's change between the delivered power measured and
+the place, or past two segments by the block's own slope. A climb that has not arrived after 8
+segments stands where it ended, with a line saying so. That point's state and available power
+place the rest. On the clean block each climb took one segment at every corner; on
+cc_tenfold's block six, on dc_link_open's three or four and on gates_wrong_phase's one or two
+(the CI run). The first point then settles like any other, except that the storage rail's
+midpoint, which the climb leaves cold, holds its settling back for up to three segments while it
+still moves the limit (rf::point's mid_holds).
+
+**The rest.** p1v953 refines the 1.0 V bracket until its two points lie within 0.25 dB
+delivered, each next point aimed 0.1 dB past the interpolated crossing toward the bracket's far
+end; a bracket that does not hold widens by steps that at least double, and a crossing past the
+range prints the range's end with a line saying so. peak953 takes its climbed point as the middle of
+three and runs one 0.175 dB delivered to each side of it, then more until the best has a
+neighbour within 0.25 dB on each side, stepping out to the top of a parabola where the peak lies
+off the guide's. pce953 runs the rising and falling 25% brackets,
+one point at or under -15 dBm delivered and one at or over +10 dBm, and prints a span of 0 with
+a line where the PCE never reaches 25%.
+
+**Settling.** Segments of 60 periods until V_DC's drift still to come, by extrapolation to zero
 drift, is under the limit, and so is the storage rail's midpoint's where its approach
-extrapolates (rf::settled): on the extracted block at ss_0 near the peak V_DC moved 0.05% in a
-segment while the midpoint relaxed by 55 mV, and over the next 340 periods V_DC fell 0.85% with
-it (a run of 400 periods from that point's start, ngspice on the signoff deck). The limit is
-0.2% for the peak's points (PCE goes with V_DC squared) and 0.5% for a point a figure leans on:
-the two points of each crossing's bracket, and any point within 1.5 points of 25% or 3% of
-1.0 V. Every other point is a scout, settled to 2% (an end's search, which looks at delivered
-power, to 10%) and firmed to the limit, from its own extrapolated state, only if a figure comes
-to lean on it; the peak's points settle to 0.5%, and the best, and any point whose drift to
-come could lift it to the best, are firmed to 0.2%. Every point goes through the valid-state
-rule.
+extrapolates (rf::settled). The limit is 0.2% for the peak's points (PCE goes with V_DC squared)
+and 0.5% for a point a figure leans on. Every other point is a scout, settled to 2% and firmed
+to its limit, from its own extrapolated state, only if a figure comes to lean on it. Every point
+goes through the valid-state rule. A check of the rule at ss_0: the peak's first point of the
+single short-form bench on the extracted netlist (commit 6a828bc), its first segment's deck run
+again for 400 periods with ngspice, went from 3.676 V at 50 periods to 3.645 V at 400, following
+the midpoint from 1.917 V to 1.830 V; before the midpoint's drift counted, that point was taken
+as settled after 60 periods and read a peak 1.0 point over its neighbours.
 
-### The clean block at the eleven corners
+**The substrate PNPs, one a net.** The extracted netlist holds 216 p+ terminals, each given the
+kit's pnpMPA (emitter at the terminal, base at the body, collector at VSS). Where several
+terminals' three nodes are the same nets apart from wiring resistance, the benches add one PNP
+of m equal to their count instead (`netlist::with_pnps` with merge; tests pce-pnp-merge and
+pce-pnp-merge-pair); the extracted netlist itself is not reduced. The comparison on one
+extracted netlist, that of `signoff run signoff/rectifier.toml --only drc,lvs,pex` (2026-12-23,
+13:07 UTC), the full sweep at each corner (`tclsh benches/sweep.tcl one CORNER full-terminal
+NETLIST DIR` and `... full ...`, commit 408a32d):
 
-`signoff run signoff/rectifier.toml` with the blocks built by `make blocks`, 2026-12-23 (08:29
-UTC, the bench code of commit 155b0ee): the spec check took 317 s of wall time on 8 cores
-(drc, lvs and pex 15 s before it), 15,240 periods and 1,817 core-seconds of pce953 in all, 30
-core-minutes, about 0.12 core-seconds a period. core-s is the time from the corner's run folder
-to its last file, one ngspice process on one thread, eight corners at a time.
+| corner | PNPs | pce_peak % | p1v dBm | span25 dB | core-s |
+|---|---|---|---|---|---|
+| tt_27 | one a p+ terminal | 59.767 | -3.5532 | 11.027 | 1020 |
+| tt_27 | one a net | 59.766 | -3.5529 | 11.040 | 937 |
+| ss_0 | one a p+ terminal | 59.215 | -3.0734 | 10.707 | 1386 |
+| ss_0 | one a net | 59.215 | -3.0731 | 10.721 | 1286 |
 
-| corner | points | segments | periods | core-s | pce_peak % | p1v dBm | span25 dB | pdel_err % | pout_err % |
-|---|---|---|---|---|---|---|---|---|---|
-| ff_0 | 13 | 18 | 1320 | 163 | 65.70 | -3.838 | 12.50 | 2.75 | 0.004 |
-| ff_85 | 14 | 19 | 1500 | 175 | 56.27 | -4.191 | 11.05 | 2.07 | 0.005 |
-| fs_0 | 13 | 18 | 1380 | 153 | 63.61 | -3.472 | 11.46 | 2.71 | 0.004 |
-| fs_85 | 11 | 16 | 1320 | 136 | 52.92 | -3.807 | 9.66 | 2.12 | 0.005 |
-| sf_0 | 15 | 20 | 1500 | 195 | 61.56 | -3.378 | 11.53 | 2.76 | 0.012 |
-| sf_85 | 13 | 17 | 1260 | 141 | 51.47 | -3.658 | 9.84 | 2.22 | 0.006 |
-| ss_0 | 15 | 22 | 1620 | 197 | 59.31 | -3.050 | 10.68 | 2.76 | 0.011 |
-| ss_85 | 16 | 25 | 2040 | 238 | 48.82 | -3.366 | 8.84 | 2.25 | 0.008 |
-| tt_0 | 14 | 16 | 1080 | 138 | 62.95 | -3.406 | 11.51 | 2.72 | 0.007 |
-| tt_27 | 13 | 18 | 1320 | 166 | 59.93 | -3.547 | 11.01 | 2.51 | 0.005 |
-| tt_85 | 12 | 14 | 900 | 115 | 52.56 | -3.719 | 9.81 | 2.15 | 0.005 |
-
-The short form costs 1.9 to 4.0 core-minutes a corner on the clean block, 2.75 on average:
-about the architecture's 2, and more than its 3 at sf_0, ss_0 and ss_85, where the first point
-that rectifies and the peak's take the most segments.
+The merged PNPs move the figures by at most 0.001 points and 0.014 dB, within the 0.1 dB and 0.3
+points that merging must meet, and save 7 to 8% of a full sweep.
 
 ### Against the full sweep and a stale guide
 
-| run | corner | points | periods | core-s | pce_peak % | p1v dBm | span25 dB | pdel_err % | pout_err % |
-|---|---|---|---|---|---|---|---|---|---|
-| the signoff run above, short | tt_27 | 13 | 1320 | 166 | 59.93 | -3.547 | 11.01 | 2.51 | 0.005 |
-| `tclsh benches/sweep.tcl one tt_27 full` on the same extracted netlist | tt_27 | 30 | 10720 | 1143 | 59.77 | -3.553 | 11.03 | 2.55 | 0.011 |
-| the signoff run above, short | ss_0 | 15 | 1620 | 197 | 59.31 | -3.050 | 10.68 | 2.76 | 0.011 |
-| `tclsh benches/sweep.tcl one ss_0 full`, the same netlist | ss_0 | 30 | 14400 | 1585 | 59.22 | -3.073 | 10.71 | 2.77 | 0.022 |
-| `tclsh benches/sweep.tcl one tt_27 short` with ss_0's guide | tt_27 | 19 | 1440 | 183 | 60.03 | -3.530 | 10.98 | 2.51 | 0.014 |
+Each bench was run outside signoff on the same netlist as the comparison above (`tclsh
+benches/sweep.tcl one CORNER BENCH NETLIST DIR GUIDE`, commit d07a837), with its own corner's
+guide and with the other corner's, and held against the full sweep with merged PNPs:
 
-The full sweeps ran the bench code of commit 0a7ed0f, whose RF point runner (benches/lib/rf.tcl,
-pcesweep.tcl) is the signoff run's; the stale-guide run that of 155b0ee, the signoff run's. Their
-core-s were taken with seven to nine ngspice processes on the 8 cores.
+| run | corner | guide | pce_peak % | p1v dBm | span25 dB |
+|---|---|---|---|---|---|
+| full sweep | tt_27 | | 59.766 | -3.553 | 11.040 |
+| the three benches | tt_27 | tt_27 | 59.81 | -3.530 | 10.967 |
+| the three benches | tt_27 | ss_0 (stale) | 59.90 | -3.508 | 11.055 |
+| full sweep | ss_0 | | 59.215 | -3.073 | 10.721 |
+| the three benches | ss_0 | ss_0 | 59.33 | -3.050 | 10.637 |
+| the three benches | ss_0 | tt_27 (stale) | 59.21 | -3.041 | 10.613 |
 
-- Against the full sweep of the same extracted netlist the short form gives the same figures
-  within 0.1 dB and 0.5 points: at tt_27 0.16 points of peak, 0.006 dB of P for 1.0 V and
-  0.02 dB of span; at ss_0 0.10 points, 0.024 dB and 0.03 dB. It costs an eighth to a ninth of
-  the full sweep.
-- With a stale guide (ss_0's at tt_27) it gives the same figures as with its own, 0.10 points
-  of peak, 0.017 dB of P for 1.0 V and 0.03 dB of span apart, at about the same cost.
-- A check of the settling rule at ss_0: the peak's first point of `tclsh benches/sweep.tcl one
-  ss_0 short` on the extracted netlist (the code of commit 6a828bc), its first segment's deck run
-  again for 400 periods with ngspice. V_DC went from 3.676 V at 50 periods to 3.645 V at 400,
-  following the midpoint from 1.917 V to 1.830 V. Before the midpoint's drift counted, the
-  short form took that point as settled after 60 periods and read a peak of 60.36% there,
-  1.0 point over its neighbours; with it (commit 8e3e6a9) the point ran 3 segments to 3.644 V.
+With their own guides the benches give the full sweep's figures within 0.12 points and 0.084
+dB. With a stale guide they hold within 0.13 points and 0.045 dB of P for 1.0 V, but pce953's
+span at ss_0 with tt_27's guide lies 0.108 dB under the full sweep's, just past the 0.1 dB the
+check allows (0.094 dB against the sweep with one PNP a terminal). That case is a listed miss.
+Its cause is not found by a run yet. The span is the difference of two crossings, each
+interpolated in a bracket of up to 0.25 dB delivered, so the two errors can add. In this case
+the span errs low, toward failing span_25.
 
-### Faulty blocks, and CI
+## The extracted rectifier in CI
 
-The same signoff run's faults check (3325 s of wall time) ran pce953 on each spec fault's
-extracted block in four streams at once, one a fault, each running its eleven corners one after
-another on one ngspice process: cc_tenfold's stream took 32.0 minutes, gates_wrong_phase's two
-54.6 and 55.0 (the same block twice, for pce_peak and for p_1v), dc_link_open's 53.4. The
-whole sign-off took 3643 s, 60.7 minutes: 15 s of drc, lvs and pex, 317 s of the clean
-corners, then the faults.
+The figures of this section come from `bash .ci/run` on a clean clone of commit d07a837 with an
+empty HOME (2026-12-23, 16:01 to 16:34 UTC, `nproc` = 8), which ran `signoff run
+signoff/rectifier.toml` with both blocks built by `make layout`. A corner's s is the time from
+its run folder to its last file, one ngspice process on one thread at a time. In the spec check
+signoff ran eight corners at a time; in the faults check each fault stream ran two corners at a
+time, five streams at once.
 
-| corner | cc_tenfold: points | periods | pce_peak % | span25 dB | gates_wrong_phase: points | periods | pce_peak % | p1v dBm | span25 dB |
-|---|---|---|---|---|---|---|---|---|---|
-| ff_0 | 16 | 1800 | 65.44 | 12.55 | 21 | 2500 | 49.56 | -4.148 | 10.58 |
-| ff_85 | 18 | 1320 | 56.08 | 11.00 | 22 | 2140 | 43.78 | -4.233 | 8.91 |
-| fs_0 | 16 | 1320 | 63.44 | 11.55 | 20 | 3640 | 48.25 | -4.004 | 10.05 |
-| fs_85 | 17 | 1560 | 52.77 | 9.65 | 23 | 2320 | 41.78 | -4.073 | 8.22 |
-| sf_0 | 19 | 1740 | 61.35 | 11.52 | 26 | 3100 | 47.52 | -3.394 | 8.85 |
-| sf_85 | 15 | 1080 | 51.22 | 9.81 | 22 | 2200 | 40.54 | -3.535 | 7.33 |
-| ss_0 | 18 | 1440 | 58.96 | 10.70 | 18 | 2080 | 45.65 | -3.413 | 8.76 |
-| ss_85 | 16 | 1200 | 48.58 | 8.79 | 20 | 2200 | 38.79 | -3.386 | 6.77 |
-| tt_0 | 17 | 1560 | 62.69 | 11.57 | 19 | 2620 | 48.25 | -3.709 | 9.54 |
-| tt_27 | 16 | 1560 | 59.71 | 11.04 | 18 | 2380 | 46.19 | -3.742 | 9.00 |
-| tt_85 | 15 | 1200 | 52.43 | 9.83 | 25 | 2260 | 41.28 | -3.825 | 7.79 |
+### The clean block at the eleven corners
 
-cc_tenfold's block costs 1080 to 1800 periods a corner (15,780 in all), about the clean block's;
-gates_wrong_phase's 2080 to 3640 (27,440 in all, about 5.0 core-minutes a corner at 0.12
-core-seconds a period). On it the first point that rectifies reverses cell n1 and is run again
-along the tag's path (about 520 periods at tt_27), and its best point lies 1.0 to 1.4 dB under the
-guide's on a flat top (about 960 periods at tt_27). dc_link_open's block ended 9 of its 11 corners
-with a third run along the tag's path, which fails the run (its cells n2 and n3 reverse above
-the peak, and each point started from a lower one's healthy state counts anew); that entry is
-aimed at p_1v, which can catch nothing while p_1v is unmet.
+| corner | p1v953 periods | s | p1v dBm | peak953 periods | s | pce_peak % | pce953 periods | s | span25 dB | pdel_err % | pout_err % |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| ff_0 | 540 | 51 | -3.835 | 420 | 41 | 65.66 | 840 | 106 | 12.45 | 2.73 | 0.0049 |
+| ff_85 | 600 | 61 | -4.172 | 480 | 49 | 56.14 | 780 | 91 | 11.06 | 2.07 | 0.0053 |
+| fs_0 | 540 | 66 | -3.484 | 720 | 72 | 63.63 | 1080 | 133 | 11.48 | 2.71 | 0.0054 |
+| fs_85 | 360 | 38 | -3.787 | 480 | 52 | 52.82 | 840 | 97 | 9.66 | 2.12 | 0.0046 |
+| sf_0 | 900 | 86 | -3.322 | 480 | 51 | 61.59 | 1140 | 128 | 11.53 | 2.75 | 0.0134 |
+| sf_85 | 780 | 73 | -3.660 | 480 | 52 | 51.39 | 1020 | 115 | 9.87 | 2.21 | 0.0089 |
+| ss_0 | 600 | 62 | -3.050 | 540 | 56 | 59.34 | 1200 | 144 | 10.64 | 2.76 | 0.0174 |
+| ss_85 | 540 | 57 | -3.330 | 840 | 89 | 48.71 | 900 | 105 | 8.81 | 2.24 | 0.0119 |
+| tt_0 | 480 | 56 | -3.417 | 720 | 72 | 62.95 | 1080 | 136 | 11.56 | 2.71 | 0.0085 |
+| tt_27 | 540 | 58 | -3.531 | 480 | 46 | 59.81 | 1080 | 136 | 10.97 | 2.51 | 0.0082 |
+| tt_85 | 660 | 70 | -3.755 | 480 | 47 | 52.59 | 900 | 105 | 9.75 | 2.15 | 0.0044 |
 
-With the blocks in `make layout`, CI would pass its 60 minutes on the rectifier's sign-off alone,
-so `make layout` leaves them out (signoff/pending). The short form on gates_wrong_phase's block
-has to come down to about 3 core-minutes a corner for that stream to end in about 35 minutes.
+pdel_err and pout_err are the worst of the three benches at the corner (pce953's at every
+corner). p1v953 ran 6,540 periods in 678 s, peak953 6,120 in 627 s and pce953 10,860 in 1,296
+s: 23,520 periods and 43 core-minutes for the eleven corners, about 0.11 core-seconds a period
+and 3.9 core-minutes a corner, against 15,240 periods and 30 core-minutes for the single bench
+at commit 155b0ee (08:29 UTC below). Split, the three benches run points twice where one bench
+shared them (each its own climb and its own points at the ends of its brackets), the price of a
+fault stream that pays only for its row. The spec check took 380 s of wall time.
 
-Attempts at that block's cost, periods a corner (`tclsh benches/sweep.tcl one CORNER short` on
-the extracted netlist of the fault check's copy, unless the signoff run is named):
+Against the specification, p_1v is met only at ff_85 (-4.17 against at most -4 dBm) and missed
+by 0.95 dB at ss_0, so it stays on the open list. The peak's least margin is 13.71 points at
+ss_85 (48.71 against 35%), the span's 0.81 dB at ss_85 (8.81 against 8 dB).
 
-| short form | tt_27 | tt_0 | ss_85 |
-|---|---|---|---|
-| as at commit e1683a2 (a shift of available power from the guide, no scouts), on the netlist of an earlier fault check of the same day | 2500 | | 2560 |
-| the signoff run above (commit 155b0ee) | 2380 | 2620 | 2200 |
-| the peak's first three points 2.8 tol_db apart where the middle one's PCE lies a tenth off the guide's, ends aimed 0.5 dB past the range (commit 8f445cb, 2026-12-23) | 2380 | 2020 | 2320 |
+### Faulty blocks
 
-| the first point that should rectify run along the tag's path at once, RF from 0 V (a scratch copy of commit 90b7659, 2026-12-23) | 2260 | | 1840 |
-| the midpoint's secant (rf::mid_next) only under 0.3 V of V_DC, each later segment from the extrapolated state (a scratch copy of commit 90b7659's code, 2026-12-23) | 2380 | | 2200 |
-| each point's start with the midpoint at the reference point's share of the rail (rf::recentre), a scratch copy of the same code, 2026-12-23 | 2380 | | 2200 |
-| rf::recentre moving the midpoint past a node under VSS where each half scales by 0.5 to 2, a scratch copy of the same code, 2026-12-23 | 2320 | | 2380 |
+| corner | cc_tenfold, peak953: periods | pce_peak % | gates_wrong_phase_pce, peak953: periods | pce_peak % | gates_wrong_phase_p1v, p1v953: periods | p1v dBm | gates_wrong_phase_span, pce953: periods | span25 dB | dc_link_open_p1v, p1v953: periods | p1v dBm |
+|---|---|---|---|---|---|---|---|---|---|---|
+| ff_0 | 600 | 65.40 | 960 | 49.61 | 600 | -4.073 | 1020 | 10.39 | 600 | -5.501 |
+| ff_85 | 540 | 55.96 | 900 | 43.75 | 420 | -4.182 | 780 | 8.81 | 540 | -5.116 |
+| fs_0 | 720 | 63.36 | 1020 | 47.91 | 660 | -3.954 | 1440 | 9.94 | 840 | -5.467 |
+| fs_85 | 660 | 52.68 | 1080 | 41.79 | 780 | -4.021 | 840 | 8.11 | 600 | -4.984 |
+| sf_0 | 840 | 61.37 | 1320 | 47.51 | 420 | -3.332 | 1080 | 8.71 | 600 | -4.717 |
+| sf_85 | 720 | 51.19 | 1200 | 40.56 | 300 | -3.547 | 900 | 7.26 | 420 | -4.077 |
+| ss_0 | 780 | 58.96 | 1560 | 45.88 | 660 | -3.329 | 780 | 8.55 | 780 | -4.549 |
+| ss_85 | 600 | 48.37 | 900 | 38.93 | 660 | -3.346 | 960 | 6.60 | 540 | -3.995 |
+| tt_0 | 600 | 62.66 | 780 | 48.27 | 480 | -3.693 | 960 | 9.45 | 780 | -5.134 |
+| tt_27 | 660 | 59.52 | 1200 | 46.23 | 600 | -3.690 | 840 | 8.83 | 660 | -5.006 |
+| tt_85 | 540 | 52.25 | 1260 | 41.32 | 420 | -3.751 | 960 | 7.63 | 600 | -4.574 |
+| stream | 15.6 min | | 25.7 min | | 12.0 min | | 23.1 min | | 15.2 min | |
 
-The third gave no clear gain (its first point at tt_27 crept 720 periods before settling) and
-was taken back. The fourth saved 5 to 16% on this block but cost the clean block 26% more at
-tt_27 (1660 periods against 1320; 1420 against 1620 at ss_0), and at fs_0 this block's first
-peak point crept 1080 periods (3520 in all, against 3640): not kept. What stays costly on this
-block is points whose midpoint creeps, too slowly to extrapolate, for several doubled segments.
-The fifth left this block where it was (3640 periods at fs_0, the same) and moved the clean
-block both ways (1620 periods at tt_27 against 1320, 1200 at ss_0 against 1620): not kept. The
-sixth did not touch this block's starts at all: rf::recentre keeps a state with a node under
-VSS as it is, and this block's reversed cell n1 puts one there (its first peak point still
-started at 3.74 V and 1.56 V on the midpoint, for 3.00 V and 0.92 V settled, 7 segments). It
-put the clean block at 1320 periods at tt_27 and ss_0 (against 1320 and 1620) and cc_tenfold's
-at 1560 at tt_27 (the same): a candidate for the clean block that would need its own signoff run
-and comparison with the full sweep before it stands, not taken in now.
+- gates_wrong_phase_span is caught: its span falls under 8 dB at ss_85, sf_85 and tt_85.
+- cc_tenfold and gates_wrong_phase_pce are not caught: their peaks stay over 35% at every
+  corner. C_c cut tenfold is lossless, so PCE against delivered power barely moves.
+- gates_wrong_phase_p1v and dc_link_open_p1v can't catch while p_1v is unmet on the clean block.
+  Both blocks reach 1.0 V at lower delivered power than the clean block at most corners, so
+  neither would catch with p_1v met.
+- dc_link_open's block completed every corner. Its cells n2 and n3 already stand reversed at
+  the climbed first point (n2 by 1.27 V at ss_0), which lies on the tag's path, and every later
+  point starts from it, so no point counts as reversed anew.
 
-The same guard holds back the midpoint's secant on this block: with cell n1 reversed, node C
-lies under VSS in every state past the first rectifying point, rf::recentre keeps each
-segment's start as extrapolated, and the midpoint approaches its state by Aitken's
-extrapolation alone (the segment starts of its first peak point at fs_0 are each the
-extrapolation of the segment before). The seventh attempt let the recentring act there (each half scaled by
-0.5 to 2 at most): 2320 periods at tt_27, 2380 at ss_85 and 3880 at fs_0 (against 2380, 2200
-and 3640), the clean block the same (1320 and 1620 at tt_27 and ss_0): no gain, not kept.
+The most costly stream is peak953 on gates_wrong_phase's block, 12,180 periods. Its best point
+lies on a flat top about 1 dB under the guide's, so the peak search runs 7 to 11 points where
+the clean block needs 4 or 5.
 
-CI as it stands, with the blocks left out of `make layout`: `bash .ci/run` on a clean clone with
-an empty HOME took 40 s of wall time on 8 cores and printed "459 passed, 0 failed" (2026-12-23,
-commit 1678548).
+### Sign-off and CI against the budget
+
+| what | measured | budget (architecture, section 8) |
+|---|---|---|
+| longest fault stream (gates_wrong_phase_pce) | 25.7 min | at most 30 min |
+| the rectifier's sign-off (16:02:40 to 16:34:52) | 32.2 min: 15 s of drc, lvs and pex, 380 s of spec, 1551 s of faults | at most 35 min on 8 cores |
+| all of CI (GNU `time` on `bash .ci/run`) | 33.1 min | at most 45 min on 8 cores, and the limit of 60 |
+
+The RF benches spent 43 core-minutes on the clean block and 175 on the faulty blocks (10,489 s
+of corner time for 42,960 periods, with ten processes on eight cores). At the clean block's 0.11
+core-seconds a period the faulty blocks' periods are about 79 core-minutes, so the rectifier's
+sign-off on a 2-core machine would take about 61 minutes and CI would pass its 60. That is a
+known risk of a 2-core machine, not a reason to drop a corner, row or fault.
+
+### Before the split
+
+The first signoff run with the blocks built (2026-12-23, 08:29 UTC, commit 155b0ee) measured
+all five figures with one bench. Its spec check took 317 s and 30 core-minutes, but each fault
+stream paid for every point of the sweep: cc_tenfold's stream took 32.0 minutes,
+gates_wrong_phase's two 54.6 and 55.0, dc_link_open's 53.4, and the whole sign-off 60.7
+minutes. Seven attempts at gates_wrong_phase's cost within one bench (wider peak points, a first
+point along the tag's path, the midpoint's secant, recentring the midpoint, each in a scratch
+copy) moved it by at most 16% and were not kept. On that block the first rectifying point
+reverses cell n1, and its points crept for several doubled segments. The split into three
+benches, each climbing to its own first point, brought the longest stream to 25.7 minutes.
+
+CI as it stands: `bash .ci/run` on a clean clone of commit d07a837 with an empty HOME took 33.1
+minutes of wall time on 8 cores and printed "481 passed, 0 failed" (2026-12-23, 16:01 UTC).
