@@ -32,16 +32,21 @@ build it. A row names a run only where that run was made.
 | R19 | the rail limiter brings npn13G2 onto a 4 V rail, and only the monitor held V_CE to 1.6 V | to build | locked row rectifier:spec:vce_10dbm (stress.vce_max_v at most 1.6 V) and lim_rail's drc, lvs and pex, listed in signoff/rectifier.toml and on signoff/pending until lim_rail and the stress bench exist |
 | R22 | N = 2 against 16 gives a trip sigma near 2% before resistor and mirror mismatch | fixed in part | N = 8 in `npn18_n8`; the generator refuses N under 8 naming R22 (test hbt-n-under); the trip's Monte Carlo waits for the monitor |
 | P1 | (found building the benches) ngspice takes any node named gnd as its ground, node 0, even a port of a subcircuit: the storage rail's midpoint, GND in the architecture, would be shorted to VSS in every simulation | fixed | the midpoint port is named VMID in rectifier/rect_ldcf.spice and rect_sb.spice; test pce-gnd-trap: a 1 kOhm divider through a subcircuit port draws 1 mA from 1 V when the port is gnd (its lower resistor shorted) and 0.5 mA when it is vmid |
-| R24 | coupling capacitors cut tenfold hardly move PCE against delivered power, so spec:pce_peak may not catch the fault | listed, not caught | the patch tests/faults/cc_tenfold.patch cuts every C_c tenfold in the schematic and the layout alike (units of 4.03 um, 25.0 fF); in the fault check of `signoff run signoff/rectifier.toml` with the blocks built (2026-12-23, 08:29 UTC) the short form on its extracted block gave a peak of 48.6% (ss_85) to 65.4% (ff_0), over the row's 35% at all eleven corners (docs/budget.md, "pce953's short form"); it stays a listed fault with these figures; neither the design nor the row is changed to catch it |
-| R25 | one pair's gates on the wrong phase is caught only where the clean peak is lowest | listed, not caught where run | the patch tests/faults/gates_wrong_phase.patch gives the NMOS pair of cell n1 its XB bar from X, in the layout (a Metal4 link between its bars) and in the schematic alike; in the same fault check the short form on its extracted block gave a peak of 38.8% (ss_85) to 49.6% (ff_0), over 35% at all eleven corners, so pce_peak does not catch it; its span falls under span_25's 8 dB at ss_85, sf_85 and tt_85 (6.8 to 7.8 dB), a row no fault entry aims at; gates_wrong_phase_p1v and dc_link_open_p1v stay listed while p_1v is unmet |
+| R24 | coupling capacitors cut tenfold hardly move PCE against delivered power, so spec:pce_peak may not catch the fault | listed, not caught | the patch tests/faults/cc_tenfold.patch cuts every C_c tenfold in the schematic and the layout alike (units of 4.03 um, 25.0 fF); in the faults check of the CI run of commit d07a837 (2026-12-23, 16:01 UTC, docs/budget.md, "The extracted rectifier in CI") peak953 on its extracted block gave a peak of 48.37% (ss_85) to 65.40% (ff_0), over the row's 35% at all eleven corners; it stays a listed fault with these figures (signoff/pending); neither the design nor the row is changed to catch it |
+| R25 | one pair's gates on the wrong phase is caught only where the clean peak is lowest | caught by span_25 | the patch tests/faults/gates_wrong_phase.patch gives the NMOS pair of cell n1 its XB bar from X, in the layout (a Metal4 link between its bars) and in the schematic alike; in the faults check of the CI run of commit d07a837 (2026-12-23, 16:01 UTC, docs/budget.md, "The extracted rectifier in CI") its entry gates_wrong_phase_span is caught (pce953: 6.60 dB at ss_85, 7.26 at sf_85, 7.63 at tt_85 against at least 8); gates_wrong_phase_pce is not (peak953: 38.93% at ss_85 to 49.61% at ff_0), nor can gates_wrong_phase_p1v and dc_link_open_p1v catch while p_1v is unmet; all three stay listed with their figures (signoff/pending, R37) |
 | R26 | attempts a and b of the p_1v study scored states with a reversed cell | fixed | the valid-state rule in benches/lib/rf.tcl (rf::valid_point): every settled point reports its six cell steps; a point with a cell reversed anew at V_DC of 0.3 V or more is replaced by a run along the tag's path (RF on from 0 V, the EMF ramped over 160 periods within the run, then settled), whose state stands; at most two a corner; tests pce-valid-*; pce953, the sizing study and the p_1v study go through it; attempts a and b run again under it: sizing/results/p1v_study.md (`make p1v`, 2026-12-23): a gives -3.36 dBm (dtbj.ss_0, the worse of -3.44 without the tub bipolars and -3.36 with them, as before the rule), b gives -1.73 dBm, 1.17 dB worse than the base's -2.90 dBm, so its earlier -3.46 dBm came from the reversed state; along the tag's path b's cell p1 runs reversed by 2.56 V at its 1.0 V point |
 | R27 | rdiv's `minutes = 0.01` timed out under load | fixed | every bench's `minutes` is at least five times its measured worst run and at least 1 (signoff/primitives.toml, signoff/rectifier.toml); the worst runs and the commands that measured them are in docs/budget.md, section "Bench guards" |
-| R28 | the full sweep on the extracted rectifier would cost about ten times the schematic | built | pce953's short form (benches/lib/short.tcl), guided by the schematic's full sweep of each corner (benches/guide, `make guide`), searching in delivered power with the block's own map of available power: on the extracted rect_ldcf, 13 points and 1320 periods at tt_27 against 30 points and 10720 periods for the full sweep of the same netlist, the figures within 0.16 points and 0.02 dB, and at ss_0 within 0.10 points and 0.03 dB (docs/budget.md, "pce953's short form") |
-| R29 | the benches' targets leave no room in CI's budget | measured | docs/budget.md, "pce953's short form": with rect_ldcf built, the clean run's spec check took 317 s wall on 8 cores (30 core-minutes of pce953 for 11 corners, 2.75 a corner); a spec fault runs its 11 corners one after another on one core, and gates_wrong_phase's block costs about 4.8 core-minutes a corner (cc_tenfold's about 3.1), so one such fault takes about 53 minutes and the rectifier's sign-off about an hour: `make layout` leaves the blocks out of CI (signoff/pending) until the short form costs about 3 core-minutes a corner on that block |
+| R28 | the full sweep on the extracted rectifier would cost about ten times the schematic | built | the short form as three benches, p1v953, peak953 and pce953 (benches/lib/short.tcl), guided by the schematic's full sweep of each corner (benches/guide, `make guide`), searching in delivered power with the block's own map of available power: 23,520 periods and 43 core-minutes for the eleven corners in the CI run of commit d07a837 (2026-12-23, 16:01 UTC, docs/budget.md, "The extracted rectifier in CI"); on the netlist of 13:07 UTC the benches gave the full sweep's figures within 0.12 points and 0.084 dB at tt_27 and ss_0, the full sweeps 9,920 and 12,320 periods a corner (docs/budget.md, "Against the full sweep and a stale guide") |
+| R29 | the benches' targets leave no room in CI's budget | met on 8 cores | in the CI run of commit d07a837 (2026-12-23, 16:01 UTC, docs/budget.md, "The extracted rectifier in CI") the longest fault stream took 25.7 minutes (peak953 on gates_wrong_phase's block), the rectifier's sign-off 32.2 and all of CI 33.1, against 30, 35 and 45; both blocks are in `make layout`; on 2 cores the sign-off would take about 61 minutes by the periods run, a stated risk (docs/budget.md, "Sign-off and CI against the budget") |
 | R30 | a short settle window passes a drift that the midpoint's time constant hides | built | every point, in the full sweep and the short form, settles only when V_DC's extrapolation to zero drift (Aitken over three windows a quarter of the segment apart) leaves under the limit to come, and so does the storage rail's midpoint's where its approach extrapolates (rf::settled; tests pce-settled, pce-settled-mid, pce-point-*, pce-aitken): on the extracted block at ss_0 a point near the peak whose V_DC moved 0.05% in its first segment fell 0.85% over the next 340 periods with the midpoint, and had read a peak of 60.36% against its neighbours' 59.3%; under 0.1 V of V_DC only the move over the last tenth counts (pce-settled-floor); the short form with another corner's guide (ss_0's at tt_27) gives the same figures within 0.10 points and 0.03 dB at about the same cost (docs/budget.md) |
-| R31 | a really reversed cell makes every point rerun until a time-out | built in part | a run along the tag's path stands whatever its cells do, and a point whose reversed cells were not rectifying in its start stands without a rerun (pce-valid-inherited, pce-valid-idle); the runs are bounded at two a corner, a third fails the run at once (pce-valid-third); a crossing outside the range prints the range's end with a line (short form, test short-never); not met for dc_link_open's block, whose short form ended 9 of 11 corners on a third run (F2) |
+| R31 | a really reversed cell makes every point rerun until a time-out | built | a run along the tag's path stands whatever its cells do, and a point whose reversed cells were not rectifying in its start stands without a rerun (pce-valid-inherited, pce-valid-idle); the runs are bounded at two a corner, a third fails the run at once (pce-valid-third); a crossing outside the range prints the range's end with a line (tests short-never, short-p1v); a bench's climbed first point stands on the tag's path and later points start from it, so dc_link_open's block, whose cells n2 and n3 stand reversed there, completed all eleven corners of p1v953 in the CI run of commit d07a837 (2026-12-23, 16:01 UTC, docs/budget.md, "The extracted rectifier in CI") (F2) |
 | R32 | a rerun at the point's power that disagreed failed a healthy block | fixed | the run along the tag's path ramps the EMF from 0 V within the run (test pce-ramp-deck) and replaces the point; the bench fails only when that run does not settle (pce-valid-ramp-unsettled); every corner of `signoff sim signoff/rectifier.toml pce953 --schematic` completes under the rule (docs/budget.md) |
 | R33 | the short form's pdel_agree never sees the ends of the range | built | the short form always runs a point at or under -15 dBm delivered and one at or over +10 dBm (short::end; test short-figures checks both ends) |
 | R34 | no row held the load's power against V_DC^2 / R_L | built | locked row pout_agree: pce953 prints pout_err_pct, the worst point's difference between the mean of v times i through the load's own probe (VIL) and V_DC^2 / R_L (power::load); tests pce-pout-r (0 within rounding), pce-pout-probe (2%), pce-pout-wrong-rl (100%) and the unreadable samples; on the schematic worst 0.185% at ss_0 (its lowest point, V_DC 0.6 mV), under 0.001% at the 1.0 V crossing; the hand calculation at one point is in docs/budget.md |
 | F1 | (found running the valid-state rule) at the top of the range at 85 C the negative rail's lowest cell n1 runs reversed on the tag's path too, its node C up to 0.35 V below VSS | measured, to build | the schematic sweeps of docs/budget.md (RF benches on the schematic) at tt_85, ss_85, ff_85 and fs_85: the run along the tag's path gives the settled start's steps within 10 mV (n1 from -0.02 to -0.35 V, at fs_85 n2 -0.013 V too); n1's NBL tub (ISO at C) then stands forward-biased against its pwell and the substrate at VSS; the stress bench (vpair_10dbm, rail_10dbm) and lim_rail, which holds the rail under that power, are to show it gone or harmless |
-| F2 | (found in the fault check of 2026-12-23) on dc_link_open's block cells n2 and n3 reverse above its peak, and the short form, whose points start from the nearest point run, starts each point there from a lower point's healthy state, so each counts as reversed anew: 9 of the 11 corners ended on a third run along the tag's path, which fails the run | listed | the entry it touches, dc_link_open_p1v, is aimed at p_1v, unmet on the clean block, so nothing is lost now; the points above the reversal would need a start on the tag's path past it (a run along the path already made there) to stand as inherited; a start from the nearest point under the target would not do, since that point's cells are healthy; not built yet, on signoff/pending with the entry |
+| F2 | (found in the fault check of 2026-12-23) on dc_link_open's block cells n2 and n3 reverse above its peak, and the single short-form bench, whose points started from the nearest point run, started each point there from a lower point's healthy state, so each counted as reversed anew: 9 of the 11 corners ended on a third run along the tag's path, which fails the run | fixed by the climb | each bench now climbs to its first point along the tag's path and starts its later points from it; in the CI run of commit d07a837 (2026-12-23, 16:01 UTC, docs/budget.md, "The extracted rectifier in CI") p1v953 on dc_link_open's block completed every corner with no rerun, its block reaching 1.0 V at -4.00 (ss_85) to -5.50 dBm (ff_0), lower than the clean block at every corner, so the entry dc_link_open_p1v stays listed (signoff/pending) |
+| R35 | the first budget of the split did not follow from the measured figures | met on 8 cores | architecture section 8's budget (a fault stream at most 30 minutes, the rectifier's sign-off 35, CI 45 on 8 cores) measured in the CI run of commit d07a837 (2026-12-23, 16:01 UTC, docs/budget.md, "The extracted rectifier in CI"): streams of 12.0 to 25.7 minutes, sign-off 32.2, CI 33.1; each bench's periods and seconds a corner on the clean block and on each faulty block it serves are in docs/budget.md, "The extracted rectifier in CI"; a 2-core machine would take about 61 minutes for the sign-off, a stated risk |
+| R36 | split, peak953 and p1v953 start at the guide's available power, far from the place on a block whose input differs | built, one listed miss | each bench climbs from 0 V along the tag's path until the measured delivered power reaches its place (short::first; tests short-climb-stops, short-climb-first, short-climb-bound, short-climb-top); in the CI run of commit d07a837 (2026-12-23, 16:01 UTC, docs/budget.md, "The extracted rectifier in CI") cc_tenfold's block took six climbing segments, the clean block one; the benches against the full sweep of the same netlist at tt_27 and ss_0 are within 0.12 points and 0.084 dB; with a stale guide pce953's span at ss_0 (tt_27's guide) lies 0.108 dB under the full sweep's, past the 0.1 dB the check allows: a listed miss (docs/budget.md, "Against the full sweep and a stale guide") |
+| R37 | gates_wrong_phase's extracted block keeps its peak and reaches 1.0 V at lower power, so only span_25 sees it | built | the entry gates_wrong_phase_span (fails spec:span_25) is caught in the CI run of commit d07a837 (2026-12-23, 16:01 UTC, docs/budget.md, "The extracted rectifier in CI") (6.60 dB at ss_85, 7.26 at sf_85, 7.63 at tt_85); gates_wrong_phase_pce (peak 38.93 to 49.61%) and gates_wrong_phase_p1v (1.0 V at -3.33 to -4.18 dBm, lower than the clean block at 9 of 11 corners) stay listed misses with these figures on signoff/pending |
+| R38 | p_1v's out-of-reach record set unlike figures side by side and left attempts without netlist, corner or baseline | to build | no out_of_reach record is written; p_1v stays unmet on signoff/pending with its extracted figure (-3.05 dBm at ss_0, met only at ff_85 with -4.17, the CI run of commit d07a837 (2026-12-23, 16:01 UTC, docs/budget.md, "The extracted rectifier in CI")); the record with each attempt's netlist, corner, run and baseline, and the wrong-phase block's lower P for 1.0 V explained, is the next issue's |
+| R39 | split benches could drop the substrate PNPs or carry a wrong load unseen | built | p1v953, peak953 and pce953 are command benches on one library (benches/lib/short.tcl) that adds the PNPs (`pcesweep::prepare`) and prints each bench's own pdel_err_pct and pout_err_pct, bound by the locked rows pdel_agree_p1v, pout_agree_p1v, pdel_agree_peak, pout_agree_peak, pdel_agree and pout_agree; in the CI run of commit d07a837 (2026-12-23, 16:01 UTC, docs/budget.md, "The extracted rectifier in CI") the worst were 2.14%, 0.0009%, 2.69%, 0.0014%, 2.76% and 0.017%; the figure names are held to the limits' rows by test short-figure-names |
