@@ -12,7 +12,7 @@ LIB     := $(wildcard impkit/*.tcl)
 CELLS   := $(filter-out sizes,$(basename $(notdir $(wildcard cells/*.tcl))))
 CONFIGS := primitives rectifier monitor
 
-.PHONY: all layout blocks isoring signoff sizing size-study guide sweep p1v test suite clean
+.PHONY: all layout blocks isoring signoff sizing size-study guide sweep crossings rectable p1v test suite clean
 all: layout signoff
 
 # the blocks, from the primitives' views: rectifier/NAME.tcl draws build/mag/NAME.mag after the
@@ -63,6 +63,18 @@ guide:
 C ?= tt_27
 sweep:
 	tclsh benches/sweep.tcl one $(C) full build/signoff/rectifier/netlists/rect_ldcf.spice build/sweep/$(C)
+
+# the extracted rect_ldcf's three benches at the corner crossings of benches/crossings.toml,
+# outside CI, into docs/rectifier.md (about 40 core-minutes); the netlist is signoff's extraction
+crossings:
+	tclsh benches/crossings.tcl build/signoff/rectifier/netlists/rect_ldcf.spice --write docs/rectifier.md
+
+# the user guide's figures table, from the committed records of a signoff run and a schematic run
+RUN ?= docs/runs/ci-d07a837
+SCH ?= docs/runs/schematic-d07a837
+rectable:
+	tclsh docs/rectable.tcl --write docs/rectifier.md "$$(cat $(RUN)/label)" $(RUN)/report.json $(RUN)/values.csv \
+		"$$(cat $(SCH)/label)" $(SCH)/values.csv
 
 # the p_1v sensitivity study of the rectifier at ss_0 (sizing/results/p1v_study.md): about 31
 # core-minutes on two ngspice processes; it reuses a run whose code, netlist and corner are

@@ -30,10 +30,12 @@ proc one {corner form netlist dir {guide ""}} {
     set dir [file normalize $dir]
     set netlist [file normalize $netlist]
     set c ""
-    foreach x [::vth_sweep::read_corners [file join $root signoff corners.toml]] {
-        if {[dict get $x name] eq $corner} { set c $x }
+    foreach file {signoff/corners.toml benches/crossings.toml} {
+        foreach x [::vth_sweep::read_corners [file join $root $file]] {
+            if {[dict get $x name] eq $corner} { set c $x }
+        }
     }
-    if {$c eq ""} { error "sweep: no corner $corner in signoff/corners.toml" }
+    if {$c eq ""} { error "sweep: no corner $corner in signoff/corners.toml or benches/crossings.toml" }
     file mkdir $dir
     set h [open [file join $dir header.spice] w]; puts -nonewline $h [::rectsize::header $c $::env(PDK_ROOT)]; close $h
     set e [list netlist $netlist header [file join $dir header.spice] dir $dir]
