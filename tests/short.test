@@ -185,6 +185,43 @@ test short-p1v "p1v953 on the synthetic block 0.3 dB off its guide: the crossing
     list [expr {abs([dict get $fig p1v_dbm] - $x) < 0.05}] [expr {$::runs <= 6}] [dict get $fig pdel_err_pct]
 } -cleanup { unstub_short; unstub_prepare } -result {1 1 0.5}
 
+# Scouts that read V_DC 6% high and settle to 1.5%; a firmed run (tag ..._f) reads the model.
+proc stub_high_scouts {} {
+    proc ::pcesweep::point {p e dut tag pav ic} {
+        incr ::runs
+        lassign [model $pav] x v pce
+        set k [expr {[string match *_f $tag] ? 1.0 : 1.06}]
+        set m [expr {[string match *_f $tag] ? 0.0 : 1.5}]
+        dict create pav_dbm $pav pdel_dbm $x vdc [expr {$k * $v}] pce_pct [expr {$k * $k * $pce}] err_pct 0.5 \
+            pout_err_pct 0.01 moved_pct $m ic [dict create vdd $v] next [dict create vdd $v] tag $tag
+    }
+    proc ::short::hold {o dir tag limit max_seg} {
+        incr ::runs
+        set pav [rf::dbm [rf::pav [dict get $o vs] [dict get $o rs]]]
+        lassign [model $pav] x v pce
+        dict create pdel_dbm $x vdc [expr {1.06 * $v}] pce_pct [expr {1.1236 * $pce}] err_pct 0.5 pout_err_pct 0.01 \
+            moved_pct 1.5 ic [dict create vdd $v] next [dict create vdd $v] periods 60
+    }
+}
+
+test short-bracket-lost "a bracket lost when a scout that read high is firmed: the search goes on and holds the crossing" -setup {
+    set ::shift 0.05; set ::vscale 1.0; stub_short; stub_high_scouts; stub_prepare
+} -body {
+    lassign [short::run_in p1v953 {rails {vdd} cells {}} {} [synth_guide]] fig pts
+    lassign {-15.0 5.0} lo hi
+    for {set i 0} {$i < 60} {incr i} {
+        set x [expr {($lo + $hi) / 2.0}]
+        if {6.0 * exp(-pow(($x - 3.0) / 7.0, 2)) * pow(10, $x / 10.0) < 1.0} { set lo $x } else { set hi $x }
+    }
+    list [expr {abs([dict get $fig p1v_dbm] - $x) < 0.05}] [expr {[llength [lsearch -all -glob [lmap q $pts { dict get $q tag }] v1l1*]] > 0}]
+} -cleanup { unstub_short; unstub_prepare } -result {1 1}
+
+test short-bracket-lost-bound "a bracket lost more than max_lost times fails, never a figure" -setup {
+    set ::shift 0.05; set ::vscale 1.0; stub_short; stub_high_scouts; stub_prepare
+} -body {
+    short::run_in p1v953 {rails {vdd} cells {} max_lost 0} {} [synth_guide]
+} -cleanup { unstub_short; unstub_prepare } -returnCodes error -match glob -result {*bracket of vdc = 1.0 was lost 0 times*}
+
 test short-peak-bench "peak953 on the synthetic block: the peak to 0.1 points, its figures alone" -setup {
     set ::shift 0.3; set ::vscale 1.0; stub_short; stub_prepare
 } -body {

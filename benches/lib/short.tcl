@@ -9,7 +9,7 @@ namespace eval short {
         periods 60 max_seg 8 tol_db 0.25 max_steps 6 max_widen 5 widen_db 2.0 end_margin_db 0.3
         max_ends 6 max_peak 8 peak_settle_pct 0.2 max_move_db 10.0
         scout_pct 2.0 end_pct 10.0 band_v 0.03 band_pce 1.5
-        climb_periods 60 max_climb 8 climb_step_db 4.0 climb_min_db 0.25
+        climb_periods 60 max_climb 8 climb_step_db 4.0 climb_min_db 0.25 max_lost 2
     }
     # each bench's figures, as the rows of the rectifier's limits name them
     variable benches {
@@ -284,9 +284,11 @@ proc short::estimate {g key level dir q} {
 # block's own slope over its last two points where there are two, when the estimate fails), at
 # most max_widen, each at least twice the one before and at most widen_db times its count; then
 # steps inside the bracket until its two points lie within tol_db of delivered power, and both
-# are firmed. Returns {a b} (the points either side, a the lower), or "" when the crossing lies
+# are firmed. Where firming moves both across the level so that no bracket is held (a scout
+# that read a little high), the search starts again from the points run, at most max_lost
+# times. Returns {a b} (the points either side, a the lower), or "" when the crossing lies
 # outside lo..hi delivered.
-proc short::crossing {p e dut g name key level dir} {
+proc short::crossing {p e dut g name key level dir {lost 0}} {
     set tol [dict get $p tol_db]
     set br [held $key $level $dir]
     if {$br eq ""} {
@@ -355,7 +357,13 @@ proc short::crossing {p e dut g name key level dir} {
             set fb [firm $p $e $dut $g $b [dict get $p settle_pct]]
             if {$fa eq $a && $fb eq $b} { return [list $a $b] }
             set br [held $key $level $dir]
-            if {$br eq ""} { error "short: $name: the bracket of $key = $level was lost when its points were settled to [dict get $p settle_pct]%" }
+            if {$br eq ""} {
+                if {$lost >= [dict get $p max_lost]} {
+                    error "short: $name: the bracket of $key = $level was lost $lost times when its points were settled to [dict get $p settle_pct]%"
+                }
+                incr lost
+                return [crossing $p $e $dut $g ${name}l$lost $key $level $dir $lost]
+            }
             lassign $br a b
             continue
         }
