@@ -71,7 +71,7 @@ crossings:
 
 # the user guide's figures table, from the committed records of a signoff run and a schematic run
 RUN ?= docs/runs/ci-d07a837
-SCH ?= docs/runs/schematic-d07a837
+SCH ?= docs/runs/schematic-f143026
 rectable:
 	tclsh docs/rectable.tcl --write docs/rectifier.md "$$(cat $(RUN)/label)" $(RUN)/report.json $(RUN)/values.csv \
 		"$$(cat $(SCH)/label)" $(SCH)/values.csv
