@@ -17,7 +17,9 @@ PDK=ihp-sg13g2.
 (build/mag/*.mag: the primitives, then rect_ldcf and rect_sb from them), `make blocks` (the two
 blocks alone), `make signoff`, `make sizing`,
 `make guide` (after a change to the rectifier's schematic or the RF benches' code, which a test
-asks for), `make isoring`; `make suite T=NAME.test` runs one tcltest file.
+asks for), `make isoring`, `make crossings` (the three RF benches at the corner crossings of
+benches/crossings.toml, outside CI), `make rectable` (the figures table of docs/rectifier.md
+from the run records in docs/runs); `make suite T=NAME.test` runs one tcltest file.
 
 ## Tools the project needs
 
@@ -51,6 +53,10 @@ port named GND would short the midpoint to VSS in simulation (test pce-gnd-trap)
                 reader and PNP insertion, one RF point, the PCE sweep and its short form, the
                 guide, the power methods); p1v953.tcl, peak953.tcl and pce953.tcl, the short
                 form's three benches; guide/ their guides (`make guide`); sweep.tcl runs the full
-                sweep or a bench outside signoff; feedr.tcl the RF feeds' resistance
+                sweep or a bench outside signoff; feedr.tcl the RF feeds' resistance;
+                crossings.tcl the corner crossings
     tests/      tcltest suites, faults/*.patch (planted faults), fixtures
-    docs/       review.md (the design review's findings and what shows each fixed), budget.md
+    docs/       review.md (the design review's findings and what shows each fixed), budget.md (what
+                each bench, sign-off and CI costs, with the runs that measured it), rectifier.md
+                (the user guide of rect_ldcf: ports, placement, figures at every corner, faults,
+                crossings and P for 1.0 V), runs/ (the records of the runs its table is made from)

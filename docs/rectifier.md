@@ -77,6 +77,14 @@ At every corner the extracted block keeps at least 13.7 points of margin on the 
 dB on the span (ss_85 for both). P for 1.0 V is met only at ff_85. It is the open row of the
 block, and its record is the last section below.
 
+The wiring costs nothing measurable here. Against its schematic the extracted block reaches 1.0
+V 0.11 to 0.20 dB lower, its span is 0.49 to 0.63 dB wider, and its peak lies within 0.43
+points, at every corner. The cause of the gain has not been studied by a run. The extracted
+netlist gives each finger its drawn drain and source areas (ad, as, pd, ps, with pre_layout=0,
+and none where two fingers share a diffusion), while the schematic's lines give only w, l and
+ng and leave the areas to the model's estimate, so the junction capacitances differ. That is
+the first place to look.
+
 ## Planted faults
 
 The specification's faults are planted in a copy of the project by signoff, schematic and layout
