@@ -385,9 +385,7 @@ proc ::p1v::bjt_group {d} {
 }
 
 # The accounting of the delivered power at the point where V_DC = vlevel on the base sweep at
-# corner: the point settled by rf::point from the sweep's state, then one run of 60 periods
-# from it whose last 20 periods are sampled with the channel and junction currents of every
-# MOS (PSP's operating-point outputs) and the collector and base currents of every added PNP.
+# corner: the point started from the lower bracketing point's state and measured (measure).
 proc ::p1v::analysis {name} {
     variable root
     variable build
@@ -408,20 +406,62 @@ proc ::p1v::analysis {name} {
     lassign [crossing [dict get $base points] $vlevel] pav a b
     variable sweep_params
     set p [dict merge $pcesweep::defaults $sweep_params]
-    set o [dict create header $bdir/header.spice netlist $bdir/dut.spice cell $cell \
-               ports [dict get $p ports] freq [dict get $p freq] rs [dict get $p rs] rl [dict get $p rl] \
-               vs [rf::vs_for [rf::watts $pav] [dict get $p rs]] periods [dict get $p periods] \
-               steps [dict get $p steps] ic [dict get $a ic] nodes [dict get $p rails] mid [dict get $p mid] \
-               cells [dict get $p cells] ramp [dict get $p ramp_periods] rectifies_from [dict get $p rectifies_from] \
-               settle_from [dict get $p settle_from] \
-               title "$cell at [format %.3f $pav] dBm available, the p1v analysis"]
-    spew $dir/probed.spice [probe_mos [slurp $bdir/dut.spice]]
+    set o [point_opts $p $bdir/header.spice $cell $pav [dict get $a ic] "$cell at [format %.3f $pav] dBm available, the p1v analysis"]
+    set m [measure $o $p $dir $bdir/dut.spice $corner]
+    set res [dict merge [dict create status ok name $name run $run corner $corner pav_dbm $pav] $m \
+                 [dict create date [clock format [clock seconds] -format %Y-%m-%d -gmt 1] \
+                      md5 [dict get $base md5] cpu_s [cpu_s] wall_s [expr {([clock milliseconds] - $t0) / 1000.0}]]]
+    spew $dir/result.txt $res
+    puts "p1v.$name = V_DC [format %.4f [dict get $res vdc]] V at [format %.3f [rf::dbm [dict get $res pdel]]] dBm delivered, rest [format %.2f [expr {100 * [dict get $res rest] / [dict get $res pdel]}]]%"
+    return $res
+}
+
+# The options of the analysis point (rf::valid_point): at available power pav from state ic.
+proc ::p1v::point_opts {p header cell pav ic title} {
+    return [dict create header $header netlist "" cell $cell \
+                ports [dict get $p ports] freq [dict get $p freq] rs [dict get $p rs] rl [dict get $p rl] \
+                vs [rf::vs_for [rf::watts $pav] [dict get $p rs]] periods [dict get $p periods] \
+                steps [dict get $p steps] ic $ic nodes [dict get $p rails] mid [dict get $p mid] \
+                cells [dict get $p cells] ramp [dict get $p ramp_periods] rectifies_from [dict get $p rectifies_from] \
+                settle_from [dict get $p settle_from] title $title]
+}
+
+# A MOS with its drain on the cell's X or Y node and its source on L or H, as the schematic
+# draws every pair. Extraction names each finger's terminals by the layout, so a finger may
+# come with its source on X or Y: its drain and source are swapped back. The net of an
+# extracted node is its name up to "__".
+proc ::p1v::cell_oriented {d} {
+    lassign [dict get $d nodes] dn gn sn bn
+    set xy {apply {{n} { regexp {^xdut\.[xy]_[a-z0-9]+$} [regsub {__.*$} $n {}] }}}
+    if {[{*}$xy $sn] && ![{*}$xy $dn]} { dict set d nodes [list $sn $gn $dn $bn] }
+    return $d
+}
+
+# One point measured at the state the settling reaches. The netlist dut with every MOS terminal
+# in series with a 0 V probe (probe_mos); the point settled by rf::point from o's ic under the
+# valid-state rule, then one run of 60 periods from it whose last 20 periods are sampled with
+# the channel and junction currents of every MOS (PSP's operating-point outputs) and the
+# collector and base currents of every added PNP. Options: -nodes, more node voltages to
+# sample; -cols, a variable of the caller's to take the samples. Returns the figures: settle
+# vdc pdel pfour pl acc per bj ratios rf1 rest fit window.
+proc ::p1v::measure {o p dir dut corner args} {
+    set more {}
+    set keep 0
+    foreach {k v} $args {
+        switch -- $k {
+            -nodes { set more $v }
+            -cols  { upvar 1 $v colsOut; set keep 1 }
+            default { error "p1v: measure takes -nodes and -cols, not $k" }
+        }
+    }
+    spew $dir/probed.spice [probe_mos [slurp $dut]]
     dict set o netlist $dir/probed.spice
     set ramps 0
     set pt [rf::valid_point $o $dir settle [dict get $p settle_pct] [dict get $p max_seg] ramps [dict get $p max_ramps]]
     dict unset o ramp
     # the devices and the vectors to save
-    set devs [netlist::flatten [netlist::read $bdir/dut.spice] $cell [dict get $p ports] xdut]
+    set cell [dict get $o cell]
+    set devs [netlist::flatten [netlist::read $dut] $cell [dict get $p ports] xdut]
     set vecs {}; set nodes [dict create rfp 1 rfn 1 vdd 1]
     foreach d $devs {
         switch -- [dict get $d kind] {
@@ -434,6 +474,7 @@ proc ::p1v::analysis {name} {
         }
         foreach n [dict get $d nodes] { if {$n ne "0"} { dict set nodes $n 1 } }
     }
+    foreach n $more { if {$n ne "0"} { dict set nodes $n 1 } }
     set vecs [concat [lmap n [dict keys $nodes] { format v(%s) $n }] {i(vip) i(vin)} $vecs]
     set T [expr {1.0 / [dict get $p freq]}]
     set np 60; set nw 20
@@ -482,7 +523,7 @@ proc ::p1v::analysis {name} {
     foreach d $devs {
         if {[dict get $d kind] ne "mos"} continue
         set cls [expr {[string match *nmos [dict get $d model]] ? "nmos" : "pmos"}]
-        set r [mos_share $cols $d "n.[dict get $d path].n[dict get $d model]" [dict get $fit $cls] $t1 $tstop]
+        set r [mos_share $cols [cell_oriented $d] "n.[dict get $d path].n[dict get $d model]" [dict get $fit $cls] $t1 $tstop]
         # the device's whole dissipation from its terminals
         set pd {}
         foreach t {d g s b} node [dict get $d nodes] {
@@ -522,13 +563,9 @@ proc ::p1v::analysis {name} {
     }
     set lost [expr {$pl + $ppnp}]
     foreach cls {nmos pmos} { set lost [expr {$lost + [dict get $acc $cls p_dev]}] }
-    set res [dict create status ok name $name run $run corner $corner pav_dbm $pav settle $pt vdc $vdc pdel $pdel pfour $pfour pl $pl \
-                 acc $acc per $per bj $bj ratios $ratios rf1 $rf1 rest [expr {$pdel - $lost}] \
-                 fit $fit window [list $t1 $tstop $nw] date [clock format [clock seconds] -format %Y-%m-%d -gmt 1] \
-                 md5 [dict get $base md5] cpu_s [cpu_s] wall_s [expr {([clock milliseconds] - $t0) / 1000.0}]]
-    spew $dir/result.txt $res
-    puts "p1v.$name = V_DC [format %.4f $vdc] V at [format %.3f [rf::dbm $pdel]] dBm delivered, rest [format %.2f [expr {100 * ($pdel - $lost) / $pdel}]]%"
-    return $res
+    if {$keep} { set colsOut $cols }
+    return [dict create settle $pt vdc $vdc pdel $pdel pfour $pfour pl $pl acc $acc per $per bj $bj ratios $ratios \
+                rf1 $rf1 rest [expr {$pdel - $lost}] fit $fit window [list $t1 $tstop $nw]]
 }
 
 

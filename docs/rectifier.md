@@ -79,11 +79,12 @@ block, and its record is the last section below.
 
 The wiring costs nothing measurable here. Against its schematic the extracted block reaches 1.0
 V 0.11 to 0.20 dB lower, its span is 0.49 to 0.63 dB wider, and its peak lies within 0.43
-points, at every corner. The cause of the gain has not been studied by a run. The extracted
+points, at every corner. The cause of the gain has not been isolated by a run. The extracted
 netlist gives each finger its drawn drain and source areas (ad, as, pd, ps, with pre_layout=0,
 and none where two fingers share a diffusion), while the schematic's lines give only w, l and
-ng and leave the areas to the model's estimate, so the junction capacitances differ. That is
-the first place to look.
+ng and leave the areas to the model's estimate. At the 1.0 V point at ss_0 the MOS charge
+currents take 2.7 uW on the extracted block against 47.2 uW at the sensitivity study's
+schematic point (whose C_c was 2 pF), and the wiring takes back 23.8 uW of that.
 
 ## Planted faults
 
@@ -158,4 +159,62 @@ budget document's check with a stale guide found to move the span by up to 0.108
 
 ## P for 1.0 V
 
-<!-- p1v record -->
+P for 1.0 V is the delivered power at which V_DC reaches 1.0 V across 10 kOhm. The
+specification asks for at most -4 dBm. The drawn block's best is -3.05 dBm at ss_0 and it meets
+the row only at ff_85, so the row stays open with that figure. The study of the extracted block
+at ss_0 is the report "P for 1.0 V on the extracted rectifier at ss_0" (`tclsh
+sizing/p1v_extracted.tcl --all`), and the earlier study on the schematic is "P for 1.0 V at ss_0:
+the sensitivity study of the rectifier" (`make p1v`).
+
+### The attempts, each against its own baseline
+
+| attempt | netlist | corner | P for 1.0 V (dBm) | baseline, same netlist and corner (dBm) | change (dB) | run |
+|---|---|---|---|---|---|---|
+| a: each NMOS body at its own gate, one tub per device | schematic, C_c 2 pF, without the tub bipolars | ss_0 | -3.44 | -2.90 (base.ss_0) | -0.53 | dt.ss_0 of the sensitivity study |
+| a, the same | the same, with the tub's PNP and NPN added | ss_0 | -3.36 | -2.90 | -0.46 | dtbj.ss_0 |
+| b: each NMOS body at a third of its cell's step | schematic, C_c 2 pF | ss_0 | -1.73 | -2.90 | +1.17 | fb3.ss_0 |
+| c: each NMOS twice as wide | schematic, C_c 2 pF | ss_0 | -2.66 | -2.90 | +0.25 | wn.ss_0 |
+| a, as a netlist edit of the drawn block | extracted netlist of the CI run, each pair NMOS finger's body moved to its gate | ss_0 | -3.61 | -3.05 (bench.clean.ss_0, the CI run's figure again) | -0.56 | bench.dt.ss_0 of the extracted study |
+
+Only attempt a lowers P for 1.0 V, by about half a dB on both netlists. Carried onto the drawn
+block as a netlist edit it gives -3.61 dBm, still 0.39 dB short. That edit leaves out what a
+drawn version would add. Each NMOS would need an NBL tub of its own with its pwell on its gate,
+so the tub's pwell/NBL junction and the n+/pwell/NBL NPN would be forward biased while the
+device conducts (design review R21). On the schematic those bipolars took back 0.08 dB of the
+gain and cut the peak from 59.1% to 45.9% and the span from 11.15 to 9.06 dB at ss_0 (dtbj.ss_0
+against dt.ss_0). Attempt a was therefore not drawn: it needs a new primitive with two tubs a
+pair, it would not meet the row even without its bipolars, and with them it would cost most of
+the span's margin.
+
+### What limits the drawn block
+
+At its 1.0 V point at ss_0 (an.clean.ss_0 of the extracted study) the load takes 20.18% of the
+delivered power, where 25.1% is needed for -4 dBm. NMOS forward conduction takes 41.69%, PMOS
+forward conduction 32.24% and the wiring 4.80%. At the peak of its current each NMOS finger
+clears its threshold (0.705 V at ss_0) by only 0.20 V, less than its current-weighted drop of
+0.33 to 0.34 V, so the NMOS conduct in saturation. The PMOS, whose threshold the LDCF body bias
+lowers, get 0.30 to 0.31 V of overdrive. Only more current per volt of NMOS overdrive or a lower
+NMOS threshold against the swing moves the largest loss. The hv devices are at their least
+length, and a wider NMOS (attempt c) lost more in its charge currents than it gained.
+
+### Why the wrong-phase fault reaches 1.0 V lower
+
+The fault's block reaches 1.0 V at -3.33 dBm at ss_0, 0.28 dB under the clean block. In every
+rectifying cell of both blocks the step and the two drops add up to 0.77 to 0.78 V against a
+swing of 0.84 to 0.86 V, and each cell passes the load's 100 uA. A cell therefore absorbs about
+the same RF power whatever its step, and only the step's part reaches the load. In the fault,
+cell n1 stands reversed by 0.574 V. Its NMOS, both gated from X, carry no channel current, and
+the load's current crosses the cell through their forward-biased junctions and the nwell of
+cell n2's PMOS. The other five cells then make 1.572 V, 0.28 to 0.34 V each against 0.10 to 0.26
+V in the clean block, and their larger steps leave less of the swing for the drops (PMOS drop
+0.14 to 0.17 V against 0.19 to 0.32 V). The five cells lose 231.8 uW in forward conduction where
+the clean block's six lose 366.4 uW. That saving exceeds the 103.7 uW that the reversed cell
+and the junctions cost, so the fault delivers 30 uW less at 1.0 V (-0.27 dB in the analysis,
+-0.28 dB in the CI run). No device works better in the fault. The pwell/NBL and NBL/substrate
+junctions of cell n1's tub stand forward biased by the same 0.574 V, and the extracted netlist
+has no element for either, so the fault's figure holds for the netlist as extracted.
+
+The fault points at a second lever: at this current a cell that stands a larger step converts
+more of its RF share, so a block of fewer cells could reach 1.0 V with less loss. No block with
+fewer cells has been run, and fewer cells also lower V_DC at the top of the range, so no figure
+stands for that direction yet.

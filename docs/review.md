@@ -48,5 +48,7 @@ build it. A row names a run only where that run was made.
 | R35 | the first budget of the split did not follow from the measured figures | met on 8 cores | architecture section 8's budget (a fault stream at most 30 minutes, the rectifier's sign-off 35, CI 45 on 8 cores) measured in the CI run of commit d07a837 (2026-12-23, 16:01 UTC, docs/budget.md, "The extracted rectifier in CI"): streams of 12.0 to 25.7 minutes, sign-off 32.2, CI 33.1; each bench's periods and seconds a corner on the clean block and on each faulty block it serves are in docs/budget.md, "The extracted rectifier in CI"; a 2-core machine would take about 61 minutes for the sign-off, a stated risk |
 | R36 | split, peak953 and p1v953 start at the guide's available power, far from the place on a block whose input differs | built, one listed miss | each bench climbs from 0 V along the tag's path until the measured delivered power reaches its place (short::first; tests short-climb-stops, short-climb-first, short-climb-bound, short-climb-top); in the CI run of commit d07a837 (2026-12-23, 16:01 UTC, docs/budget.md, "The extracted rectifier in CI") cc_tenfold's block took six climbing segments, the clean block one; the benches against the full sweep of the same netlist at tt_27 and ss_0 are within 0.12 points and 0.084 dB; with a stale guide pce953's span at ss_0 (tt_27's guide) lies 0.108 dB under the full sweep's, past the 0.1 dB the check allows: a listed miss (docs/budget.md, "Against the full sweep and a stale guide") |
 | R37 | gates_wrong_phase's extracted block keeps its peak and reaches 1.0 V at lower power, so only span_25 sees it | built | the entry gates_wrong_phase_span (fails spec:span_25) is caught in the CI run of commit d07a837 (2026-12-23, 16:01 UTC, docs/budget.md, "The extracted rectifier in CI") (6.60 dB at ss_85, 7.26 at sf_85, 7.63 at tt_85); gates_wrong_phase_pce (peak 38.93 to 49.61%) and gates_wrong_phase_p1v (1.0 V at -3.33 to -4.18 dBm, lower than the clean block at 9 of 11 corners) stay listed misses with these figures on signoff/pending |
-| R38 | p_1v's out-of-reach record set unlike figures side by side and left attempts without netlist, corner or baseline | to build | no out_of_reach record is written; p_1v stays unmet on signoff/pending with its extracted figure (-3.05 dBm at ss_0, met only at ff_85 with -4.17, the CI run of commit d07a837 (2026-12-23, 16:01 UTC, docs/budget.md, "The extracted rectifier in CI")); the record with each attempt's netlist, corner, run and baseline, and the wrong-phase block's lower P for 1.0 V explained, is the next issue's |
+| R38 | p_1v's out-of-reach record set unlike figures side by side and left attempts without netlist, corner or baseline | recorded, row open | the rectifier user guide, section "P for 1.0 V": each attempt with its netlist, corner, run and baseline on the same netlist and corner (attempt a -0.46 dB on the schematic, -0.56 dB as a netlist edit of the extracted block, -3.61 dBm, still 0.39 dB short), why attempt a was not drawn, what limits the drawn block (NMOS forward conduction, 41.7% of the delivered power at 0.20 V of overdrive) and why gates_wrong_phase's block reaches 1.0 V 0.28 dB lower (its reversed cell n1 leaves five cells at larger steps and smaller drops), from `tclsh sizing/p1v_extracted.tcl --all` on the CI run's netlists (tests tests/p1v_extracted.test); p_1v stays on signoff/pending with -3.05 dBm at ss_0; no out_of_reach record is written |
 | R39 | split benches could drop the substrate PNPs or carry a wrong load unseen | built | p1v953, peak953 and pce953 are command benches on one library (benches/lib/short.tcl) that adds the PNPs (`pcesweep::prepare`) and prints each bench's own pdel_err_pct and pout_err_pct, bound by the locked rows pdel_agree_p1v, pout_agree_p1v, pdel_agree_peak, pout_agree_peak, pdel_agree and pout_agree; in the CI run of commit d07a837 (2026-12-23, 16:01 UTC, docs/budget.md, "The extracted rectifier in CI") the worst were 2.14%, 0.0009%, 2.69%, 0.0014%, 2.76% and 0.017%; the figure names are held to the limits' rows by test short-figure-names |
+| F3 | (found running the three benches on the schematic) a crossing's bracket was lost when a climbed scout that read V_DC high was firmed, so p1v953 failed at 5 of 11 corners and pce953 at 6 of `signoff sim signoff/rectifier.toml BENCH --schematic`, though never on the extracted block in CI | fixed | short::crossing searches again from the points run, at most max_lost (2) times (tests short-bracket-lost, short-bracket-lost-bound); the same sims then completed every corner (the schematic record of the rectifier user guide's table); a run that completed before is unchanged |
+| F4 | (found at the corner crossings) slow MOS with the best-case MIM is the block's hardest case | listed | `make crossings` on the CI run's netlist: p_1v misses at 7 of 8 crossings, worst -3.04 dBm at ss_bcs_0 (0.01 dB over ss_0), and ss_bcs_85 holds the least peak (48.35%) and span (8.48 dB) margins of every corner run; on signoff/pending (rectifier:crossings:p_1v) to join the locked corners |
