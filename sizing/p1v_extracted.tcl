@@ -8,9 +8,12 @@ namespace eval ::p1vx {
     variable script [file normalize [info script]]
     variable build build/p1v_extracted
     variable jobs 2
-    # The CI run whose extracted netlists and p1v953 folders the analysis starts from (--ci DIR).
-    # The folders are that run's own, copied into each run folder here before use.
-    variable ci /work/runs/ci-d07a837
+    # The CI run whose extracted netlists and p1v953 folders the analysis starts from (--ci DIR):
+    # netlists/BLOCK.rect_ldcf.spice and folders/BLOCK.p1v953.ss_0, BLOCK clean or
+    # gates_wrong_phase, copied from that run's build/signoff/rectifier (netlists/, spec/p1v953/ss_0,
+    # and the same under faults/gates_wrong_phase_p1v/run). Each is copied again into the run
+    # folder here before use.
+    variable ci [file join $root build ci-run]
     variable ci_what "the CI run of commit d07a837 (2026-12-23, 16:01 UTC)"
     variable corner ss_0
     variable blocks {clean gates_wrong_phase}
