@@ -322,20 +322,23 @@ ss_85 (48.71 against 35%), the span's 0.81 dB at ss_85 (8.81 against 8 dB).
 
 ### Faulty blocks
 
-| corner | cc_tenfold, peak953: periods | pce_peak % | gates_wrong_phase_pce, peak953: periods | pce_peak % | gates_wrong_phase_p1v, p1v953: periods | p1v dBm | gates_wrong_phase_span, pce953: periods | span25 dB | dc_link_open_p1v, p1v953: periods | p1v dBm |
-|---|---|---|---|---|---|---|---|---|---|---|
-| ff_0 | 600 | 65.40 | 960 | 49.61 | 600 | -4.073 | 1020 | 10.39 | 600 | -5.501 |
-| ff_85 | 540 | 55.96 | 900 | 43.75 | 420 | -4.182 | 780 | 8.81 | 540 | -5.116 |
-| fs_0 | 720 | 63.36 | 1020 | 47.91 | 660 | -3.954 | 1440 | 9.94 | 840 | -5.467 |
-| fs_85 | 660 | 52.68 | 1080 | 41.79 | 780 | -4.021 | 840 | 8.11 | 600 | -4.984 |
-| sf_0 | 840 | 61.37 | 1320 | 47.51 | 420 | -3.332 | 1080 | 8.71 | 600 | -4.717 |
-| sf_85 | 720 | 51.19 | 1200 | 40.56 | 300 | -3.547 | 900 | 7.26 | 420 | -4.077 |
-| ss_0 | 780 | 58.96 | 1560 | 45.88 | 660 | -3.329 | 780 | 8.55 | 780 | -4.549 |
-| ss_85 | 600 | 48.37 | 900 | 38.93 | 660 | -3.346 | 960 | 6.60 | 540 | -3.995 |
-| tt_0 | 600 | 62.66 | 780 | 48.27 | 480 | -3.693 | 960 | 9.45 | 780 | -5.134 |
-| tt_27 | 660 | 59.52 | 1200 | 46.23 | 600 | -3.690 | 840 | 8.83 | 660 | -5.006 |
-| tt_85 | 540 | 52.25 | 1260 | 41.32 | 420 | -3.751 | 960 | 7.63 | 600 | -4.574 |
-| stream | 15.6 min | | 25.7 min | | 12.0 min | | 23.1 min | | 15.2 min | |
+Periods a corner on each faulty block, and each stream's wall time (the figures themselves are in
+the rectifier user guide, section "Planted faults"):
+
+| corner | cc_tenfold, peak953 | gates_wrong_phase_pce, peak953 | gates_wrong_phase_p1v, p1v953 | gates_wrong_phase_span, pce953 | dc_link_open_p1v, p1v953 |
+|---|---|---|---|---|---|
+| ff_0 | 600 | 960 | 600 | 1020 | 600 |
+| ff_85 | 540 | 900 | 420 | 780 | 540 |
+| fs_0 | 720 | 1020 | 660 | 1440 | 840 |
+| fs_85 | 660 | 1080 | 780 | 840 | 600 |
+| sf_0 | 840 | 1320 | 420 | 1080 | 600 |
+| sf_85 | 720 | 1200 | 300 | 900 | 420 |
+| ss_0 | 780 | 1560 | 660 | 780 | 780 |
+| ss_85 | 600 | 900 | 660 | 960 | 540 |
+| tt_0 | 600 | 780 | 480 | 960 | 780 |
+| tt_27 | 660 | 1200 | 600 | 840 | 660 |
+| tt_85 | 540 | 1260 | 420 | 960 | 600 |
+| stream | 15.6 min | 25.7 min | 12.0 min | 23.1 min | 15.2 min |
 
 - gates_wrong_phase_span is caught: its span falls under 8 dB at ss_85, sf_85 and tt_85.
 - cc_tenfold and gates_wrong_phase_pce are not caught: their peaks stay over 35% at every

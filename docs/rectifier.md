@@ -100,7 +100,22 @@ alike, and each is run on its row's bench at every corner (the faults check of t
 | gates_wrong_phase_p1v | the same as gates_wrong_phase_span | p_1v | can't catch while p_1v is unmet: -3.33 (ss_0) to -4.18 dBm (ff_85) |
 | dc_link_open_p1v | the same as dc_link_open_lvs | p_1v | can't catch while p_1v is unmet: -4.00 (ss_85) to -5.50 dBm (ff_0) |
 
-Each corner's figures of the faulty blocks are in the budget document (section "Faulty blocks").
+Each faulty block at every corner, on its entry's bench:
+
+| corner | cc_tenfold: pce_peak % | gates_wrong_phase_pce: pce_peak % | gates_wrong_phase_span: span25 dB | gates_wrong_phase_p1v: p1v dBm | dc_link_open_p1v: p1v dBm |
+|---|---|---|---|---|---|
+| ff_0 | 65.40 | 49.61 | 10.39 | -4.073 | -5.501 |
+| ff_85 | 55.96 | 43.75 | 8.81 | -4.182 | -5.116 |
+| fs_0 | 63.36 | 47.91 | 9.94 | -3.954 | -5.467 |
+| fs_85 | 52.68 | 41.79 | 8.11 | -4.021 | -4.984 |
+| sf_0 | 61.37 | 47.51 | 8.71 | -3.332 | -4.717 |
+| sf_85 | 51.19 | 40.56 | 7.26 | -3.547 | -4.077 |
+| ss_0 | 58.96 | 45.88 | 8.55 | -3.329 | -4.549 |
+| ss_85 | 48.37 | 38.93 | 6.60 | -3.346 | -3.995 |
+| tt_0 | 62.66 | 48.27 | 9.45 | -3.693 | -5.134 |
+| tt_27 | 59.52 | 46.23 | 8.83 | -3.690 | -5.006 |
+| tt_85 | 52.25 | 41.32 | 7.63 | -3.751 | -4.574 |
+
 The entries that are not caught stay on the open list with these figures.
 
 - cc_tenfold is not caught because C_c is nearly lossless. A smaller C_c divides the RF voltage
