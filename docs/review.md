@@ -51,4 +51,4 @@ build it. A row names a run only where that run was made.
 | R38 | p_1v's out-of-reach record set unlike figures side by side and left attempts without netlist, corner or baseline | recorded, row open | the rectifier user guide, section "P for 1.0 V": each attempt with its netlist, corner, run and baseline on the same netlist and corner (attempt a -0.46 dB on the schematic, -0.56 dB as a netlist edit of the extracted block, -3.61 dBm, still 0.39 dB short), why attempt a was not drawn, what limits the drawn block (NMOS forward conduction, 41.7% of the delivered power at 0.20 V of overdrive) and why gates_wrong_phase's block reaches 1.0 V 0.28 dB lower (its reversed cell n1 leaves five cells at larger steps and smaller drops), from `tclsh sizing/p1v_extracted.tcl --all` on the CI run's netlists (tests tests/p1v_extracted.test); p_1v stays on signoff/pending with -3.05 dBm at ss_0; no out_of_reach record is written |
 | R39 | split benches could drop the substrate PNPs or carry a wrong load unseen | built | p1v953, peak953 and pce953 are command benches on one library (benches/lib/short.tcl) that adds the PNPs (`pcesweep::prepare`) and prints each bench's own pdel_err_pct and pout_err_pct, bound by the locked rows pdel_agree_p1v, pout_agree_p1v, pdel_agree_peak, pout_agree_peak, pdel_agree and pout_agree; in the CI run of commit d07a837 (2026-12-23, 16:01 UTC, docs/budget.md, "The extracted rectifier in CI") the worst were 2.14%, 0.0009%, 2.69%, 0.0014%, 2.76% and 0.017%; the figure names are held to the limits' rows by test short-figure-names |
 | F3 | (found running the three benches on the schematic) a crossing's bracket was lost when a climbed scout that read V_DC high was firmed, so p1v953 failed at 5 of 11 corners and pce953 at 6 of `signoff sim signoff/rectifier.toml BENCH --schematic`, though never on the extracted block in CI | fixed | short::crossing searches again from the points run, at most max_lost (2) times (tests short-bracket-lost, short-bracket-lost-bound); the same sims then completed every corner (the schematic record of the rectifier user guide's table); a run that completed before is unchanged |
-| F4 | (found at the corner crossings) slow MOS with the best-case MIM is the block's hardest case | listed | `make crossings` on the CI run's netlist: p_1v misses at 7 of 8 crossings, worst -3.04 dBm at ss_bcs_0 (0.01 dB over ss_0), and ss_bcs_85 holds the least peak (48.35%) and span (8.48 dB) margins of every corner run; on signoff/pending (rectifier:crossings:p_1v) to join the locked corners |
+| F4 | (found at the corner crossings) slow MOS with the best-case MIM is the block's hardest case | listed | `make crossings` on the CI run's netlist: p_1v misses at 7 of 8 crossings, worst -3.04 dBm at ss_bcs_0 (0.01 dB over ss_0), and ss_bcs_85 holds the least peak (48.35%) and span (8.48 dB) margins of every corner run; on signoff/pending (in the row of p_1v) to join the locked corners |
