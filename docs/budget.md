@@ -381,4 +381,11 @@ reverses cell n1, and its points crept for several doubled segments. The split i
 benches, each climbing to its own first point, brought the longest stream to 25.7 minutes.
 
 CI as it stands: `bash .ci/run` on a clean clone of commit d07a837 with an empty HOME took 33.1
-minutes of wall time on 8 cores and printed "481 passed, 0 failed" (2026-12-23, 16:01 UTC).
+minutes of wall time on 8 cores and printed "481 passed, 0 failed" (2026-12-23, 16:01 UTC). The
+same on commit 3c26df5 (17:20 UTC, the benches' code of d07a837 but for the fix of a lost
+bracket, which acts only where a bench failed before) printed "525 passed, 0 failed" in 39.0
+minutes, while two ngspice processes of a design study shared the machine. Its spec check took
+477 s, its faults check 1825 s, and its longest stream, peak953 on gates_wrong_phase's block,
+30.3 minutes, over the stream budget of 30, with the rectifier's sign-off at 38.4 minutes, over
+its 35. The budget holds on a machine that runs CI alone, with 4.3 minutes to spare on the
+longest stream, and not with two more processes on it.
