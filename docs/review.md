@@ -37,7 +37,7 @@ build it. A row names a run only where that run was made.
 | R26 | attempts a and b of the p_1v study scored states with a reversed cell | fixed | the valid-state rule in benches/lib/rf.tcl (rf::valid_point): every settled point reports its six cell steps; a point with a cell reversed anew at V_DC of 0.3 V or more is replaced by a run along the tag's path (RF on from 0 V, the EMF ramped over 160 periods within the run, then settled), whose state stands; at most two a corner; tests pce-valid-*; pce953, the sizing study and the p_1v study go through it; attempts a and b run again under it: sizing/results/p1v_study.md (`make p1v`, 2026-12-23): a gives -3.36 dBm (dtbj.ss_0, the worse of -3.44 without the tub bipolars and -3.36 with them, as before the rule), b gives -1.73 dBm, 1.17 dB worse than the base's -2.90 dBm, so its earlier -3.46 dBm came from the reversed state; along the tag's path b's cell p1 runs reversed by 2.56 V at its 1.0 V point |
 | R27 | rdiv's `minutes = 0.01` timed out under load | fixed | every bench's `minutes` is at least five times its measured worst run and at least 1 (signoff/primitives.toml, signoff/rectifier.toml); the worst runs and the commands that measured them are in docs/budget.md, section "Bench guards" |
 | R28 | the full sweep on the extracted rectifier would cost about ten times the schematic | built | the short form as three benches, p1v953, peak953 and pce953 (benches/lib/short.tcl), guided by the schematic's full sweep of each corner (benches/guide, `make guide`), searching in delivered power with the block's own map of available power: 23,520 periods and 43 core-minutes for the eleven corners in the CI run of commit d07a837 (2026-12-23, 16:01 UTC, docs/budget.md, "The extracted rectifier in CI"); on the netlist of 13:07 UTC the benches gave the full sweep's figures within 0.12 points and 0.084 dB at tt_27 and ss_0, the full sweeps 9,920 and 12,320 periods a corner (docs/budget.md, "Against the full sweep and a stale guide") |
-| R29 | the benches' targets leave no room in CI's budget | met on 8 cores | in the CI run of commit d07a837 (2026-12-23, 16:01 UTC, docs/budget.md, "The extracted rectifier in CI") the longest fault stream took 25.7 minutes (peak953 on gates_wrong_phase's block), the rectifier's sign-off 32.2 and all of CI 33.1, against 30, 35 and 45; both blocks are in `make layout`; on 2 cores the sign-off would take about 61 minutes by the periods run, a stated risk (docs/budget.md, "Sign-off and CI against the budget") |
+| R29 | the benches' targets leave no room in CI's budget | met on 8 cores | in the CI run of commit d07a837 (2026-12-23, 16:01 UTC, docs/budget.md, "The extracted rectifier in CI") the longest fault stream took 25.7 minutes (peak953 on gates_wrong_phase's block), the rectifier's sign-off 32.2 and all of CI 33.1, against 30, 35 and 45; both blocks are in `make layout`; on 2 cores the sign-off would take about 61 minutes by the periods run, a stated risk (docs/budget.md, "Sign-off and CI against the budget"); the CI run of commit 3c26df5, with two more ngspice processes on the machine, took 30.3 minutes on that stream and 38.4 on the sign-off, over both budgets (docs/budget.md, "Before the split", last paragraph) |
 | R30 | a short settle window passes a drift that the midpoint's time constant hides | built | every point, in the full sweep and the short form, settles only when V_DC's extrapolation to zero drift (Aitken over three windows a quarter of the segment apart) leaves under the limit to come, and so does the storage rail's midpoint's where its approach extrapolates (rf::settled; tests pce-settled, pce-settled-mid, pce-point-*, pce-aitken): on the extracted block at ss_0 a point near the peak whose V_DC moved 0.05% in its first segment fell 0.85% over the next 340 periods with the midpoint, and had read a peak of 60.36% against its neighbours' 59.3%; under 0.1 V of V_DC only the move over the last tenth counts (pce-settled-floor); the short form with another corner's guide (ss_0's at tt_27) gives the same figures within 0.10 points and 0.03 dB at about the same cost (docs/budget.md) |
 | R31 | a really reversed cell makes every point rerun until a time-out | built | a run along the tag's path stands whatever its cells do, and a point whose reversed cells were not rectifying in its start stands without a rerun (pce-valid-inherited, pce-valid-idle); the runs are bounded at two a corner, a third fails the run at once (pce-valid-third); a crossing outside the range prints the range's end with a line (tests short-never, short-p1v); a bench's climbed first point stands on the tag's path and later points start from it, so dc_link_open's block, whose cells n2 and n3 stand reversed there, completed all eleven corners of p1v953 in the CI run of commit d07a837 (2026-12-23, 16:01 UTC, docs/budget.md, "The extracted rectifier in CI") (F2) |
 | R32 | a rerun at the point's power that disagreed failed a healthy block | fixed | the run along the tag's path ramps the EMF from 0 V within the run (test pce-ramp-deck) and replaces the point; the bench fails only when that run does not settle (pce-valid-ramp-unsettled); every corner of `signoff sim signoff/rectifier.toml pce953 --schematic` completes under the rule (docs/budget.md) |
