@@ -14,6 +14,9 @@
 # draws at most 0.5 uA from 4.2 V at every corner: 0.32 uA at tt_27, 0.49 uA at ff_85 (itrip_ua
 # of `signoff sim signoff/primitives.toml rdiv`). rdiv_rppd_ptat: 8 rppd segments of
 # 1 x 77.5 um, about 20 kOhm each at tt_27.
+# The rail limiter's: rdiv_rhigh_lim, 45 rhigh segments of 0.5 x 30 um (about 100 kOhm each
+# at tt_27); rdiv_rppd_lim, 9 rppd segments of 1 x 20 um (about 5.2 kOhm each); niso_shunt, the
+# shunt's upper NMOS, 4 fingers of 10 um, the hv models' widest finger.
 # npn18_n8: 8 npn13G2 units (side A) against 64 (side B), common centroid in 8 rows of 9, in a
 # ring of 38 dummy units (impkit::npn_pair says why).
 set impkit_sizes {
@@ -26,6 +29,9 @@ set impkit_sizes {
     rdiv_rhigh_trip {type rhigh w 0.50 l 145.0 n 28 space 0.48}
     rdiv_rppd_ptat  {type rppd w 1.00 l 77.5 n 8 space 0.48}
     niso_casc    {type n w 2.0 l 0.45 nf 2}
+    rdiv_rhigh_lim {type rhigh w 0.50 l 30.0 n 45 space 0.48}
+    rdiv_rppd_lim  {type rppd w 1.00 l 20.0 n 9 space 0.48}
+    niso_shunt   {type n w 10.0 l 0.45 nf 4}
     cmim_cc      {rows 2 cols 2 w 12.86 l 12.86}
     cmim_ccs     {rows 4 cols 2 w 12.86 l 12.86}
     cmim_cs      {rows 4 cols 8 w 12.86 l 12.86}
