@@ -19,6 +19,10 @@
 # shunt's upper NMOS, 4 fingers of 10 um, the hv models' widest finger.
 # npn18_n8: 8 npn13G2 units (side A) against 64 (side B), common centroid in 8 rows of 9, in a
 # ring of 38 dummy units (impkit::npn_pair says why).
+# The rail limiter's MOS cells: each device of the schematic written as one finger of w
+# becomes 2 fingers of w/2, since impkit::mos draws an even finger count; nmos_lim_shunt is
+# the shunt's lower NMOS, as wide as niso_shunt. nmos_lim_mirror's source strap is 0.5 um, so
+# that a via stack on its drain bar keeps M2.b from the strap inside a 1 um finger.
 set impkit_sizes {
     xpair_n_rect {type n w 8.0 l 0.45 nf 8}
     xpair_p_rect {type p w 8.0 l 0.40 nf 8}
@@ -35,4 +39,8 @@ set impkit_sizes {
     cmim_cc      {rows 2 cols 2 w 12.86 l 12.86}
     cmim_ccs     {rows 4 cols 2 w 12.86 l 12.86}
     cmim_cs      {rows 4 cols 8 w 12.86 l 12.86}
+    pmos_lim_mirror {type p w 2.0 l 2.0 nf 2}
+    pmos_lim_casc   {type p w 2.0 l 0.40 nf 2}
+    nmos_lim_mirror {type n w 1.0 l 2.0 nf 2 s_strap 0.5}
+    nmos_lim_shunt  {type n w 10.0 l 0.45 nf 4}
 }

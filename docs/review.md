@@ -25,8 +25,8 @@ build it. A row names a run only where that run was made.
 | R14 | P for 1.0 V stalls at ss_0 and sizing alone may not reach -4 dBm | measured | sizing/results/p1v_study.md (`make p1v`, 2026-12-23, every point under the valid-state rule): at V_DC = 1.0 V at ss_0 the channels' forward conduction takes 71% of the delivered power, set by gate drive (0.20 V over V_th for the NMOS, 0.30 V for the PMOS, at the peak of the current); three attempts: own-gate NMOS -3.36 dBm with the tub bipolars (-3.44 without, the worse counts), NMOS body at a third of the cell's DC -1.73 dBm, NMOS twice as wide -2.66 dBm, against the base -2.90 dBm; the best, a, is 0.64 dB short and its 1.0 V point holds cells n1, n3 and p1 reversed by about 0.05 V along the tag's path; the row stays unmet at ss_0; the sizing study's one-at-a-time moves of W and C_c are in sizing/results/size_rect.md |
 | R15 | one 1 dB step of available power moves delivered power by up to 5 dB, so crossings interpolated across it are coarse | fixed | pce953 bisects each crossing of 1.0 V and 25% and refines the peak until the bracket spans at most 0.25 dB delivered (benches/lib/pcesweep.tcl); test pce-sweep-synth; in the schematic runs of docs/budget.md (RF benches on the schematic) each 1 dB grid step moved delivered power by 1.23 to 3.68 dB (the grid points of the 11 corners' points tables, 2026-12-23) |
 | R16 | on thick-oxide devices the SB peer peaks above LDCF and its rail reaches 8 V | to build | rect_sb's schematic is written (rectifier/rect_sb.spice); peer953 and limit, and each block's lim_rail, are still to build |
-| R17 | a comparator on the rail swings it by volts | to build | lim_rail as a linear shunt regulator with a stated dominant pole and phase margin; rail_10dbm reads the largest instantaneous rail (locked text), on signoff/pending |
-| R18 | no bench starts cold at +10 dBm, and a dead "shunt on" state would stop a -15 dBm cold start | to build | stress with RF switched on from 0 V, and the limiter's start-up fault, come with lim_rail |
+| R17 | a comparator on the rail swings it by volts | schematic built, layout to draw | lim_rail is a linear shunt regulator whose dominant pole is its shunt gate, SG (about 14 kHz at tt_27, a 2 pF MIM and about 13 MOhm): `signoff sim signoff/rectifier.toml lim --schematic` with the rows of benches/lim_rows.toml merged in a copy of the project (2026-12-23, 18:54 to 19:00 UTC) gave a phase margin of 107.0 to 112.1 degrees at every corner, worst over R_out 1.5 and 3 kOhm, 100 uA and 1 mA of shunt and the wcs and bcs C_S, a knee of 3.877 to 4.050 V and the rail at 1 mA at most 4.105 V (the lim_rail design note); the fast start from 0 V peaks at 4.213 V at ss_0, over 4.2 V, a listed miss; rail_10dbm reads the largest instantaneous rail (locked text), on signoff/pending; lim_rail is not drawn yet, so its rows are not in signoff/rectifier.toml |
+| R18 | no bench starts cold at +10 dBm, and a dead "shunt on" state would stop a -15 dBm cold start | schematic built in part | lim_rail has nothing to start: its pair takes its current from the divider tap, and R_pd holds SG at VSS with no current; the lim bench's slow start (EMF ramped to 6.2 V in 20 us behind 1.5 kOhm, no .ic) keeps the shunt under 10 uA below 0.9 x knee at every corner (at most 9.83 uA, fs_0), its fast start (100 ns) peaks at 4.213 V at ss_0; stress with RF switched on from 0 V, and the start-up fault, wait for the drawn block |
 | R20 | with one limiter in both blocks vlim_below_peer measures the limiter's slope | to build | one identical lim_rail, the row reported as built with the cores' figures beside it |
 | R21 | the own-gate NMOS forward-biases its pwell/NBL junction and its n+/pwell/NBL NPN, which no bench models | measured | attempt a of the p_1v study, scored with the tub PNP (the kit's pnpMPA scaled to the tub) and the n+/pwell/NBL NPN (sizing/p1v_npn.lib, a stated gain of 10) added: -3.36 dBm with them, -3.44 without, the worse reported; peak PCE falls from 59.1% to 45.9% with them (runs dt.ss_0, dtbj.ss_0 of 2026-12-23 in sizing/results/p1v_study.md); not taken into the block |
 | R19 | the rail limiter brings npn13G2 onto a 4 V rail, and only the monitor held V_CE to 1.6 V | to build | locked row rectifier:spec:vce_10dbm (stress.vce_max_v at most 1.6 V) and lim_rail's drc, lvs and pex, listed in signoff/rectifier.toml and on signoff/pending until lim_rail and the stress bench exist |
