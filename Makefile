@@ -17,7 +17,7 @@ all: layout signoff
 
 # the blocks, from the primitives' views: rectifier/NAME.tcl draws build/mag/NAME.mag after the
 # primitives it places. `make layout` builds every cell and both blocks; `make blocks` the blocks
-BLOCKS  := rect_ldcf rect_sb
+BLOCKS  := rect_ldcf rect_sb lim_rail
 
 layout: $(CELLS:%=build/mag/%.mag) $(BLOCKS:%=build/mag/%.mag)
 
@@ -33,7 +33,7 @@ $(BLOCKS:%=build/mag/%.mag): build/mag/%.mag: rectifier/%.tcl rectifier/block.tc
 
 # NBL-isolated tubs: every NBL region closed by an nwell ring tied to one net, read from the
 # drawn cells (extraction can't see an open ring: the nwell pieces join through the NBL)
-ISO_CELLS := $(filter xpair_n_% niso_%,$(CELLS))
+ISO_CELLS := $(filter xpair_n_% niso_% nmos_lim_%,$(CELLS))
 isoring: $(ISO_CELLS:%=build/mag/%.mag)
 	tclsh impkit/isoring.tcl $^
 

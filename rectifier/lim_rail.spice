@@ -41,15 +41,15 @@ XRE EB TAIL VSS rdiv_rppd_lim
 XNA DA NC CA CA DA VSS niso_casc
 XNB DB NC CB CB DB VSS niso_casc
 * PMOS diodes and their copies
-XPA DA DA VDD VDD sg13_hv_pmos w=4u l=2u ng=1
-XPB DB DB VDD VDD sg13_hv_pmos w=4u l=2u ng=1
-XPA2 PA2 DA VDD VDD sg13_hv_pmos w=4u l=2u ng=1
-XPB2 PB2 DB VDD VDD sg13_hv_pmos w=4u l=2u ng=1
-XPCA SG PC PA2 PA2 sg13_hv_pmos w=4u l=0.4u ng=1
-XPCB ND PC PB2 PB2 sg13_hv_pmos w=4u l=0.4u ng=1
+XPA DA DA VDD VDD sg13_hv_pmos w=4u l=2u ng=2
+XPB DB DB VDD VDD sg13_hv_pmos w=4u l=2u ng=2
+XPA2 PA2 DA VDD VDD sg13_hv_pmos w=4u l=2u ng=2
+XPB2 PB2 DB VDD VDD sg13_hv_pmos w=4u l=2u ng=2
+XPCA SG PC PA2 PA2 sg13_hv_pmos w=4u l=0.4u ng=2
+XPCB ND PC PB2 PB2 sg13_hv_pmos w=4u l=0.4u ng=2
 * NMOS mirror of side B
-XND ND ND VSS VSS sg13_hv_nmos w=2u l=2u ng=1
-XNM SG ND VSS VSS sg13_hv_nmos w=2u l=2u ng=1
+XND ND ND VSS VSS sg13_hv_nmos w=2u l=2u ng=2
+XNM SG ND VSS VSS sg13_hv_nmos w=2u l=2u ng=2
 * dominant pole and pull-down
 XCSG SG VSS cmim_ccs
 XRPD SG RPD_TAP RPD_HYS VSS rdiv_rhigh_trip

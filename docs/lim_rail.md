@@ -6,7 +6,7 @@ its knee it draws a fraction of a microampere at 1.0 V and tens of microamperes 
 so the top of the PCE span is kept. It is a linear regulator with one dominant pole, built from
 impkit's primitives and the kit's hv devices only (architecture, section 1, "Rail limiter").
 
-The schematic is `rectifier/lim_rail.spice`. The layout is not drawn yet.
+The schematic is `rectifier/lim_rail.spice` and the layout `rectifier/lim_rail.tcl` (`make layout`), 43,360 um2, which passes drc, lvs and pex in `signoff run signoff/rectifier.toml`. The layout places the library's cells and four MOS cells of the limiter (pmos_lim_mirror, pmos_lim_casc, nmos_lim_mirror, nmos_lim_shunt, each of two or four fingers, signed off in signoff/primitives.toml). The figures below are of the schematic with one finger for each of the eight small MOS, before they became the two fingers of half the width that the layout draws; the bench has not been run on the extracted layout yet, and lim_rail is not yet placed in rect_ldcf and rect_sb.
 
 ## Ports
 

@@ -37,7 +37,7 @@ V_DC is VDD - VSS. The figures below are into a 10 kOhm load from VDD to VSS.
   branch from a port to a C_c plate is 0.41 Ohm.
 - Never name VMID `gnd` in a netlist. ngspice takes any node named gnd as its ground, even a
   subcircuit port, and would short the midpoint to VSS.
-- Without the rail limiter (lim_rail, not built yet) the rail reaches 4.0 to 5.4 V at +10 dBm
+- Without the rail limiter (lim_rail, drawn but not yet placed in the block) the rail reaches 4.0 to 5.4 V at +10 dBm
   delivered over the corners (the sizing study's table "The rail and C_c at +10 dBm", on the
   schematic). A block on that rail must stand it until the limiter is placed.
 - The extraction does not see the vertical PNP under each PMOS p+ terminal (p+, nwell,
