@@ -1,6 +1,8 @@
 #!/usr/bin/env tclsh
 # Rectifier corner crossings
 
+source [file join [file dirname [info script]] .. docs rectable.tcl]
+
 namespace eval crossings {
     variable benches {p1v953 peak953 pce953}
     variable rows {p_1v pce_peak span_25 pdel_agree_p1v pdel_agree_peak pdel_agree pout_agree_p1v pout_agree_peak pout_agree}
@@ -42,11 +44,6 @@ proc crossings::figures {text} {
     return $out
 }
 
-# Margin to the bound, positive where the row is met.
-proc crossings::margin {value sense bound} {
-    return [expr {$sense eq "most" ? $bound - $value : $value - $bound}]
-}
-
 # The table and the misses: results is corner -> bench -> figures, guides corner -> guide.
 proc crossings::table {results guides lim} {
     variable rows
@@ -69,18 +66,13 @@ proc crossings::table {results guides lim} {
             set b [dict get $l bench]; set fig [dict get $l figure]
             if {![dict exists $byb $b $fig]} { error "crossings: $corner: $b printed no $fig" }
             set v [dict get $byb $b $fig]
-            set m [margin $v [dict get $l sense] [dict get $l bound]]
-            append line [format " %s (%s%s) |" [fmt $v] [expr {$m < 0 ? "" : "+"}] [fmt $m]]
+            set m [rectable::margin $v [dict get $l sense] [dict get $l bound]]
+            append line [format " %s (%s%s) |" [rectable::fmt $v] [expr {$m < 0 ? "" : "+"}] [rectable::fmt $m]]
             if {$m < 0} { lappend misses [list $corner $row $v [dict get $l unit] [dict get $l sense] [dict get $l bound]] }
         }
         append out "$line\n"
     }
     return [list $out $misses]
-}
-
-proc crossings::fmt {v} {
-    if {abs($v) >= 0.1 || $v == 0} { return [format %.2f $v] }
-    return [format %.2g $v]
 }
 
 # Replace the generated part of a document between its two marker lines.
@@ -172,7 +164,7 @@ proc crossings::main {argv} {
         append text "\nMissed at a crossing:\n\n"
         foreach m $misses {
             lassign $m c row v unit sense bound
-            append text "- $row at $c: [fmt $v] $unit against at $sense $bound\n"
+            append text "- $row at $c: [rectable::fmt $v] $unit against at $sense $bound\n"
         }
     } else {
         append text "\nEvery row of the table is met at every crossing.\n"
