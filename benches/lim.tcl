@@ -22,8 +22,9 @@ proc lim::main {argv} {
     set f [open $::env(SIGNOFF_NETLIST)]; set text [read $f]; close $f
     set cell [dict get $o cell]
     foreach mode {tian probe} {
-        set f [open [file join $dir $mode.spice] w]; puts -nonewline $f [rewrite $text $cell $mode]; close $f
+        set f [open [file join $dir $mode.spice] w]; puts -nonewline $f [rewrite $text $cell $mode n]; close $f
     }
+    dict set o fingers $n
     dict set o header [file normalize $::env(SIGNOFF_HEADER)]
     dict set o netlist [file normalize $::env(SIGNOFF_NETLIST)]
     dict set o opened [file join [file normalize $dir] tian.spice]

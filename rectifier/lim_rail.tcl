@@ -335,9 +335,45 @@ foreach net $lim::nets {
     dict set pins $net $r
 }
 
-# Label the top-level ports
-foreach {port idx} {VDD 1 SG 2} {
-    impkit::label $port m3 {*}[dict get $pins $port] $idx
+# Bring VDD and VSS out to the cell's left edge for the rectifier that places it: a via stack
+# on each net's track, at the first place from the track's left end that keeps 0.5 um from every
+# Metal4 stub, and a landing from there to the edge, VSS on Metal5 and VDD on TopMetal1. The
+# ports are these landings, so the current of the shunt enters and leaves where the block feeds it.
+proc lim::landing {net hi track_x1 track_x2 h} {
+    variable stubs
+    lassign [track $net] t1 t2
+    set tc [expr {($t1 + $t2) / 2.0}]
+    for {set x [expr {$track_x1 + 0.6}]} {$x + 0.6 <= $track_x2} {set x [expr {$x + 0.1}]} {
+        set pad [list [expr {$x - 0.5}] [expr {$tc - 0.5}] [expr {$x + 0.5}] [expr {$tc + 0.5}]]
+        set clear 1
+        foreach s $stubs {
+            lassign $s layer sx1 sy1 sx2 sy2
+            if {$layer ne "m4"} continue
+            if {[impkit::overlaps [impkit::grow $pad 0.5] [list $sx1 $sy1 $sx2 $sy2]]} { set clear 0; break }
+        }
+        if {$clear} {
+            impkit::stack 3 $hi {*}$pad
+            return [list [expr {$x + 0.5}] [expr {$tc - $h / 2.0}] [expr {$tc + $h / 2.0}]]
+        }
+    }
+    error "lim_rail: no place on the $net track clears the Metal4 stubs"
 }
-impkit::label VSS m1 $mx1 $my1 $mx2 [expr {$my1 + $mw}] 3
+magic::select top cell
+set lim_x1 [lindex [magic::box values] 0]
+magic::select clear
+set lands [dict create]
+foreach {net hi layer h} {VSS 5 m5 3.0 VDD 6 m6 2.4} {
+    lassign [dict get $pins $net] tx1 - tx2 -
+    lassign [lim::landing $net $hi [expr {max($tx1, $mx1 + $mw + 0.5)}] $tx2 $h] x2 y1 y2
+    dict set lands $net [list $layer $lim_x1 $y1 $x2 $y2]
+    impkit::wire $layer $lim_x1 $y1 $x2 $y2
+}
+if {[lindex [dict get $lands VSS] 3] + 1.0 > [lindex [dict get $lands VDD] 3] - 1.0} {
+    error "lim_rail: the VSS landing reaches the VDD stack"
+}
+
+# Label the top-level ports
+impkit::label VDD {*}[dict get $lands VDD] 1
+impkit::label SG m3 {*}[dict get $pins SG] 2
+impkit::label VSS {*}[dict get $lands VSS] 3
 impkit::cell_end lim_rail build/mag

@@ -75,6 +75,32 @@ test lim-open-loop "the shunt's gate is split for Tian's method, exactly once" -
 
 test lim-no-shunt "a cell without its shunt fails" -body {
     lim::rewrite ".subckt lim_rail VDD SG VSS\nXM2 SG ND VSS VSS sg13_hv_nmos w=2u l=2u ng=1\n.ends" lim_rail probe
-} -returnCodes error -match glob -result {*0 shunt devices*}
+} -returnCodes error -match glob -result {*no shunt device*}
+
+# An R-C extraction splits the shunt into fingers on pieces of SG and VSS (NET__*), the drain
+# and source alternating; the mirror whose drain is on SG and the dummy whose gate is on VSS
+# are not the shunt.
+set lim_ext ".subckt lim_rail VDD SG VSS
+X50 mid_t13 SG__label1xt12 VSS__label0xt90 VSS__label0xt93 sg13_hv_nmos w=10u l=0.45u
+X51 VSS__label0xt90 SG__label1xt13 mid_t12 VSS__label0xt89 sg13_hv_nmos w=10u l=0.45u
+X46 SG__label1xt6 nd VSS__label0xt100 VSS__label0xt99 sg13_hv_nmos w=1u l=2u
+X74 VSS__label0xt95 VSS__label0xt192 VSS__label0xt95 VSS__label0xt193 sg13_hv_nmos w=10u l=0.45u
+.ends"
+
+test lim-fingers-tian "each extracted finger's gate moves to the break" -body {
+    set t [lim::rewrite $lim_ext lim_rail tian n]
+    list $n [regexp {X50 mid_t13 sgb_tian VSS__label0xt90 } $t] [regexp {X51 VSS__label0xt90 sgb_tian mid_t12 } $t] \
+        [regexp {X46 SG__label1xt6 nd } $t] [regexp {X74 VSS__label0xt95 VSS__label0xt192 } $t] [regexp -all {sgb_tian} $t]
+} -result {2 1 1 1 1 3}
+
+test lim-fingers-probe "each extracted finger's VSS side, drain or source, gets its own probe" -body {
+    set t [lim::rewrite $lim_ext lim_rail probe n]
+    list $n [regexp {Vshunt1 shunt_src1 VSS__label0xt90 0} $t] [regexp {X50 mid_t13 SG__label1xt12 shunt_src1 } $t] \
+        [regexp {Vshunt2 shunt_src2 VSS__label0xt90 0} $t] [regexp {X51 shunt_src2 SG__label1xt13 mid_t12 } $t]
+} -result {2 1 1 1 1}
+
+test lim-no-cell "a netlist without the cell fails" -body {
+    lim::rewrite ".subckt other VDD SG VSS\nXM1 MID SG VSS VSS sg13_hv_nmos w=40u l=0.45u ng=4\n.ends" lim_rail tian
+} -returnCodes error -match glob -result {*no subcircuit lim_rail*}
 
 cleanupTests

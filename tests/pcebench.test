@@ -446,6 +446,31 @@ test pce-ramp-deck "the run along the tag's path ramps the EMF from 0 over its p
          [regexp -line {^BSN sn 0 V = -0.4 } $ramped] [regexp {VSP} $ramped] [regexp -line {^VIL vdd vload 0$} $plain]
 } -result {1 0 1 1 0 1}
 
+test pce-hold-deck "hold_off puts a 0 V source from the shunt gate to VSS; without it there is none" -body {
+    set o [dict create header h.spice netlist n.spice cell c ports {rfp rfn vdd vmid 0} freq 1e9 rs 50.0 \
+               rl 10e3 vs 0.8 periods 100 steps 20 ic {} nodes {vdd} title t]
+    set plain [rf::deck $o]
+    dict set o hold xdut.sg_lim
+    set held [rf::deck $o]
+    dict set o hold ""
+    set empty [rf::deck $o]
+    list [regexp {VHOLD} $plain] [regexp -line {^VHOLD xdut.sg_lim 0 0$} $held] [regexp {VHOLD} $empty]
+} -result {0 1 0}
+
+test pce-hold-no-node "a shunt gate to hold off that is not a node of the block fails" -setup {
+    set e [list netlist [file join $::pcefix wired.spice] header h.spice dir [file join $::pcedir hold]]
+} -body {
+    set p [dict merge $pcesweep::defaults {cell wired ports {xa xb s b} rails {xa} pnp 0 hold_off 1 shunt_gate xdut.sg_lim}]
+    pcesweep::prepare $p $e
+} -returnCodes error -match glob -result {*shunt gate xdut.sg_lim to hold off is not a node of wired*}
+
+test pce-hold-node "a shunt gate that is a node of the block passes the check" -setup {
+    set e [list netlist [file join $::pcefix wired.spice] header h.spice dir [file join $::pcedir hold]]
+} -body {
+    set p [dict merge $pcesweep::defaults {cell wired ports {xa xb s b} rails {xa} pnp 0 hold_off 1 shunt_gate xdut.xa_1}]
+    lindex [pcesweep::prepare $p $e] 1
+} -result 0
+
 # --- the load's power through its own probe against V_DC^2 / R_L (row pout_agree) ---
 
 test pce-pout-r "an R load: v*i through the probe equals V_DC^2 / R_L within rounding" -body {

@@ -119,54 +119,77 @@ proc lim::overshoot {rows t0 dir} {
 
 # ---------------------------------------------------------------- netlists and decks
 
-# The block's netlist with its shunt reached from outside. The shunt is the one sg13_hv_nmos
-# of the cell whose gate is the cell's second port and whose source is its third. Anything but
-# exactly one is an error. tian: its gate is renamed, with a 0 V source in series and a 0 A
-# current source into the amplifier's side at the break (Tian's method). probe: a 0 V source
-# in series with its source, Vshunt, reads its current.
-proc lim::rewrite {text cell mode} {
+# True when net is the port's net or, in an R-C extraction, one of its pieces (PORT__*).
+proc lim::on_net {net port} {
+    set net [string tolower $net]
+    set port [string tolower $port]
+    return [expr {$net eq $port || [string match "${port}__*" $net]}]
+}
+
+# The block's netlist with its shunt reached from outside. The shunt is every sg13_hv_nmos of
+# the cell whose gate is on the cell's second port (SG) and whose drain or source, and only
+# one of them, is on its third (VSS): one device in the schematic, one a finger in an
+# extraction. None is an error. tian: each finger's gate moves to one node, sgb_tian, with a
+# 0 V source from SG to it and a 0 A current source into SG at the break (Tian's method).
+# probe: each finger's VSS side moves to a node of its own, with a 0 V source Vshunt1, Vshunt2
+# ... from it to the net it left, which reads that finger's current. The number of fingers is
+# set in countvar when one is named.
+proc lim::rewrite {text cell mode {countvar ""}} {
+    if {$mode ni {tian probe}} { error "lim: mode '$mode'" }
+    if {$countvar ne ""} { upvar 1 $countvar count }
     set out {}
     set in 0
     set found 0
+    set seen 0
     foreach line [split $text \n] {
         set t [string tolower [string trim $line]]
         if {[regexp {^\.subckt\s+(\S+)\s+(.*)$} $t -> name ports] && $name eq [string tolower $cell]} {
             if {[llength $ports] < 3} { error "lim: $cell has ports '$ports', not VDD SG VSS" }
             lassign $ports vdd sg vss
             set in 1
+            set seen 1
             lappend out $line
-            if {$mode eq "tian"} {
-                lappend out "Vtian $sg sgb_tian dc 0 ac {vac}" "Itian 0 $sg dc 0 ac {iac}"
-            } elseif {$mode eq "probe"} {
-                lappend out "Vshunt shunt_src $vss 0"
-            } else {
-                error "lim: mode '$mode'"
-            }
+            if {$mode eq "tian"} { lappend out "Vtian $sg sgb_tian dc 0 ac {vac}" "Itian 0 $sg dc 0 ac {iac}" }
             continue
         }
         if {$in && [regexp {^\.ends} $t]} { set in 0 }
-        if {$in && [regexp {^x\S+} $t] && [lsearch -exact $t sg13_hv_nmos] == 5 \
-                && [lindex $t 2] eq $sg && [lindex $t 3] eq $vss} {
-            set line [join [lreplace $line [expr {$mode eq "tian" ? 2 : 3}] [expr {$mode eq "tian" ? 2 : 3}] \
-                                [expr {$mode eq "tian" ? "sgb_tian" : "shunt_src"}]]]
-            incr found
+        if {$in && [regexp {^x\S+} $t] && [lsearch -exact $t sg13_hv_nmos] == 5 && [on_net [lindex $t 2] $sg]} {
+            set d [on_net [lindex $t 1] $vss]
+            set s [on_net [lindex $t 3] $vss]
+            if {$d != $s} {
+                incr found
+                set words [regexp -all -inline {\S+} $line]
+                if {$mode eq "tian"} {
+                    set words [lreplace $words 2 2 sgb_tian]
+                } else {
+                    set k [expr {$d ? 1 : 3}]
+                    lappend out "Vshunt$found shunt_src$found [lindex $words $k] 0"
+                    set words [lreplace $words $k $k shunt_src$found]
+                }
+                set line [join $words]
+            }
         }
         lappend out $line
     }
-    if {$found != 1} { error "lim: $found shunt devices (sg13_hv_nmos, gate on SG, source on VSS) in $cell, not 1" }
+    if {!$seen} { error "lim: the netlist holds no subcircuit $cell" }
+    if {!$found} { error "lim: no shunt device (sg13_hv_nmos, gate on SG, drain or source on VSS) in $cell" }
+    set count $found
     return [join $out \n]\n
 }
 
 # The V-I deck: the rail fed from a swept source behind rsrc (a current sweep whose matrix
 # stays well conditioned where the rail is stiff), the rail swept with SG held at VSS, and the
 # rail swept with SG free up to vlow.
+# Every deck puts 1 TOhm from each node to ground (rshunt): a stacked MIM's midpoint has no DC
+# path, and an extraction splits it into pieces, whose operating point at ss_0 failed gmin
+# stepping without it. At 4.4 V that is 4.4 pA a node.
 proc lim::deck_vi {o} {
     dict with o {}
     return [join [list "* lim V-I" ".include $header" ".include $netlist" \
         "Xon vdd sg 0 $cell" "Vsrc src 0 0" "Rsrc src vdd $rsrc" \
         "Xoff vdd_off sg_off 0 $cell" "Voff vdd_off 0 0" "Vsg sg_off 0 0" \
         "Xlow vdd_low sg_low 0 $cell" "Vlow vdd_low 0 0" \
-        ".options itl1=500 itl2=500" \
+        ".options itl1=500 itl2=500 rshunt=1e12" \
         .control "set num_threads=1" "set wr_singlescale" "option numdgt=12" \
         "dc vsrc 0 [expr {$vmax + $isweep * $rsrc}] $vsrc_step" "let ion = (v(src) - v(vdd)) / $rsrc" \
         "wrdata vi_on.dat ion v(vdd)" "destroy all" \
@@ -182,7 +205,7 @@ proc lim::deck_ac {o idc rrail crail vrail tag} {
     dict with o {}
     return [join [list "* lim loop $tag" ".include $header" ".include $opened" \
         ".param vac=1 iac=0" "Xlim vdd sg 0 $cell" "Iin 0 vdd $idc" "Rrail vdd 0 $rrail" "Crail vdd 0 $crail" \
-        ".nodeset v(vdd)=$vrail" ".options itl1=500 itl2=500" \
+        ".nodeset v(vdd)=$vrail" ".options itl1=500 itl2=500 rshunt=1e12" \
         .control "set num_threads=1" "set wr_singlescale" "option numdgt=12" op "print v(vdd) v(sg)" \
         "ac dec $ppd $fstart $fstop" "let vx1 = v(sg)" "let ix1 = v.xlim.vtian#branch" \
         "alterparam vac=0" "alterparam iac=1" reset "ac dec $ppd $fstart $fstop" \
@@ -200,22 +223,24 @@ proc lim::deck_step {o idc rrail crail vrail tag} {
     set pw [expr {$step_hold - $step_rise}]
     return [join [list "* lim step $tag" ".include $header" ".include $netlist" \
         "Xlim vdd sg 0 $cell" "Iin 0 vdd $idc" "Istep 0 vdd pulse(0 $step_by $t1 $step_rise $step_rise $pw 1)" \
-        "Rrail vdd 0 $rrail" "Crail vdd 0 $crail" ".nodeset v(vdd)=$vrail" ".options itl1=500 itl2=500" \
+        "Rrail vdd 0 $rrail" "Crail vdd 0 $crail" ".nodeset v(vdd)=$vrail" ".options itl1=500 itl2=500 rshunt=1e12" \
         ".tran 0.2n [expr {3 * $step_hold}] 0 0.5n" \
         .control "set num_threads=1" "set wr_singlescale" "option numdgt=12" "save v(vdd)" run "wrdata $tag.dat v(vdd)" .endc .end] \n]\n
 }
 
 # Start-up: the rectifier as an EMF ramped from 0 V to ramp_to in ramp_time behind R_out, with
 # R_L and C_S on the rail and no .ic. The limiter's current and the shunt's are read through
-# their own probes.
+# their own probes, the shunt's as the sum over its fingers (o's fingers, from rewrite).
 proc lim::deck_start {o rout crail ramp_time tag} {
     dict with o {}
+    set saves {}
+    for {set k 1} {$k <= $fingers} {incr k} { lappend saves v.xlim.vshunt$k#branch }
     return [join [list "* lim start $tag" ".include $header" ".include $probed" \
         "Xlim vlim sg 0 $cell" "Vprobe vdd vlim 0" \
         "Vemf emf 0 pwl(0 0 $ramp_time $ramp_to)" "Rout emf vdd $rout" "RL vdd 0 $rl" "Crail vdd 0 $crail" \
-        ".options itl1=500 itl2=500" ".tran 0.5n [expr {$ramp_time + $ramp_stop}] 0 [expr {max(1e-9, $ramp_time / 2000)}] uic" \
-        .control "set num_threads=1" "set wr_singlescale" "option numdgt=12" "save v(vdd) i(vprobe) v.xlim.vshunt#branch" run \
-        "wrdata $tag.dat v(vdd) i(vprobe) v.xlim.vshunt#branch" .endc .end] \n]\n
+        ".options itl1=500 itl2=500 rshunt=1e12" ".tran 0.5n [expr {$ramp_time + $ramp_stop}] 0 [expr {max(1e-9, $ramp_time / 2000)}] uic" \
+        .control "set num_threads=1" "set wr_singlescale" "option numdgt=12" "save v(vdd) i(vprobe) $saves" run \
+        "let ishunt = [join $saves { + }]" "wrdata $tag.dat v(vdd) i(vprobe) ishunt" .endc .end] \n]\n
 }
 
 # Run a deck in dir under tag. A failed run or an ngspice error line is an error naming the log.

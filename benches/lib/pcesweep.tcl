@@ -16,6 +16,7 @@ namespace eval pcesweep {
                {p1 vmid xdut.a} {p2 xdut.a xdut.b} {p3 xdut.b vdd}}
         ramp_periods 160 max_ramps 2 rectifies_from 0.3 settle_from 0.1
         pnp 1 pnp_merge 1 figures {pce_peak_pct p1v_dbm span25_db pdel_err_pct pout_err_pct}
+        hold_off 0 shunt_gate xdut.sg_lim
     }
     # runs along the tag's path so far in this sweep (one corner)
     variable ramps 0
@@ -36,7 +37,8 @@ proc pcesweep::env {} {
 
 # Prepare the run folder: the kit's .spiceinit, the netlist with the PNPs added (one a p+
 # terminal, or one a pair of nets with pnp_merge) or as given, and a check that every rail node
-# named for .ic is a node of the block. Returns the netlist path the decks include and the
+# named for .ic, and the shunt gate when hold_off is set (given as "hold_off 1" to a bench, for
+# the cores' figures with lim_rail's shunt held off), is a node of the block. Returns the netlist path the decks include and the
 # count of p+ terminals that the PNPs stand for.
 proc pcesweep::prepare {p e} {
     set dir [dict get $e dir]
@@ -49,6 +51,9 @@ proc pcesweep::prepare {p e} {
     foreach d $devs { foreach n [dict get $d nodes] { dict set nodes $n 1 } }
     foreach r [dict get $p rails] {
         if {![dict exists $nodes $r]} { error "pcesweep: the rail node $r is not a node of $cell" }
+    }
+    if {[dict get $p hold_off] && ![dict exists $nodes [dict get $p shunt_gate]]} {
+        error "pcesweep: the shunt gate [dict get $p shunt_gate] to hold off is not a node of $cell"
     }
     set out [file join $dir dut.spice]
     if {[dict get $p pnp]} {
@@ -77,7 +82,7 @@ proc pcesweep::point {p e dut tag pav_dbm ic} {
                vs [rf::vs_for [rf::watts $pav_dbm] [dict get $p rs]] periods [dict get $p periods] \
                steps [dict get $p steps] ic $ic nodes [dict get $p rails] mid [dict get $p mid] \
                cells [dict get $p cells] ramp [dict get $p ramp_periods] rectifies_from [dict get $p rectifies_from] \
-               settle_from [dict get $p settle_from] \
+               settle_from [dict get $p settle_from] hold [expr {[dict get $p hold_off] ? [dict get $p shunt_gate] : ""}] \
                title "[dict get $p cell] at [format %.3f $pav_dbm] dBm available"]
     set r [rf::valid_point $o [dict get $e dir] $tag [dict get $p settle_pct] [dict get $p max_seg] \
                ramps [dict get $p max_ramps]]

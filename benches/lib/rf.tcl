@@ -20,7 +20,9 @@ proc rf::watts {dbm} { return [expr {1e-3 * pow(10.0, $dbm / 10.0)}] }
 # rl, vs, periods, steps (time steps per period), ic (a dict node -> volts, may be empty), nodes
 # (the state nodes: each one's mean is reported over the last tenth and over one period at each
 # of three times D apart, D a quarter of the segment, for the extrapolation), title, and
-# optionally ramp (periods over which the EMF rises from 0, the tag's path). The samples of RFP,
+# optionally ramp (periods over which the EMF rises from 0, the tag's path) and hold (a node of
+# the block, its limiter's shunt gate, held at VSS by a 0 V source, VHOLD, so that the shunt
+# stays off and the core is measured alone; empty or absent: none). The samples of RFP,
 # RFN, VDD and the load current go to the file tag.tail in the run folder.
 proc rf::deck {o {tag run}} {
     dict with o {}
@@ -45,6 +47,7 @@ proc rf::deck {o {tag run}} {
     }
     lappend lines "RSP sp rfpi [expr {$rs / 2.0}]" "RSN sn rfni [expr {$rs / 2.0}]" \
         "VIP rfpi rfp 0" "VIN rfni rfn 0" "VIL vdd vload 0" "RL vload 0 $rl"
+    if {[info exists hold] && $hold ne ""} { lappend lines "VHOLD $hold 0 0" }
     if {[dict size $ic]} {
         lappend lines ".ic [join [lmap {n v} $ic { format {v(%s)=%.6g} $n $v }]]"
     }
