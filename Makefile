@@ -31,9 +31,6 @@ $(BLOCKS:%=build/mag/%.mag): build/mag/%.mag: rectifier/%.tcl rectifier/block.tc
 		$(CELLS:%=build/mag/%.mag) $(LIB)
 	IMPKIT_DRIVER=$< $(MAGIC) impkit/drive.tcl > build/mag/$*.out 2>&1 || { cat build/mag/$*.out; exit 1; }
 
-# both rectifiers place lim_rail
-build/mag/rect_ldcf.mag build/mag/rect_sb.mag: build/mag/lim_rail.mag
-
 # NBL-isolated tubs: every NBL region closed by an nwell ring tied to one net, read from the
 # drawn cells (extraction can't see an open ring: the nwell pieces join through the NBL)
 ISO_CELLS := $(filter xpair_n_% niso_% nmos_lim_%,$(CELLS))

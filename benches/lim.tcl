@@ -35,8 +35,8 @@ proc lim::main {argv} {
     puts stderr "lim: V-I curve"
     run $dir vi [deck_vi $o]
     set on [lmap r [read_table [file join $dir vi_on.dat] 3] { lrange $r 1 2 }]
-    set off [read_table [file join $dir vi_off.dat] 2]
-    set low [read_table [file join $dir vi_low.dat] 2]
+    set off [lmap r [read_table [file join $dir vi_off.dat] 3] { lrange $r 1 2 }]
+    set low [lmap r [read_table [file join $dir vi_low.dat] 3] { lrange $r 1 2 }]
     set fig [vi_figures $on $off $low [dict get $o ishunt] [dict get $o imax]]
     set knee [dict get $fig knee_v]
     set ioff [at $off $knee 0 1]

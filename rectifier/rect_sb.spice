@@ -17,8 +17,6 @@
 .include ../cells/cmim_cc.spice
 .include ../cells/cmim_ccs.spice
 .include ../cells/cmim_cs.spice
-* the rail limiter, the same cell in both rectifiers
-.include lim_rail.spice
 
 .subckt rect_sb RFP RFN VDD VMID VSS
 * cell p1: L = VMID, H = A
@@ -57,6 +55,4 @@ XMN_n3 X_n3 Y_n3 D D VMID VSS xpair_n_rect
 XMP_n3 X_n3 Y_n3 VMID VMID xpair_p_rect
 XCS_top VDD VMID cmim_cs
 XCS_bot VMID VSS cmim_cs
-* the rail limiter across the storage rail; its shunt gate SG_LIM is its own
-XLIM VDD SG_LIM VSS lim_rail
 .ends rect_sb

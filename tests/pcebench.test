@@ -716,6 +716,15 @@ test pce-pnp-merge-pair "merged on the pair fixture: the dummy's two terminals a
     list $count [llength $pnp] $a
 } -result {4 4 {{{0 vmid xdut.x1} 1.52e-12 1} {{0 vmid vdd} 2.48e-12 3}}}
 
+test pce-pnp-body-tied "no PNP for a p+ terminal on its body's net, a piece of it across wiring included; the others stand" -body {
+    set out {}
+    foreach merge {0 1} {
+        lassign [netlist::with_pnps [file join $::pcefix body_tied.spice] $merge] text count
+        lappend out $count [lsort [lmap l [lsearch -all -inline -glob [split $text \n] xqsub_*] { lrange $l 0 3 }]]
+    }
+    set out
+} -result {4 {{xqsub_x0_d 0 s xa} {xqsub_x1_d 0 b xb} {xqsub_x2_d 0 b xa} {xqsub_x2_s 0 b s}} 4 {{xqsub_b_s 0 b s} {xqsub_b_xa 0 b xa} {xqsub_b_xb 0 b xb} {xqsub_s_xa 0 s xa}}}
+
 test pce-junctions-default "the kit's default areas, even and odd finger counts" -body {
     # even ng=8, w=64u: as = 8u (2 z1 + 3 z2) = 14.56p, ad = 8u z2/2 8 = 12.16p
     lassign [list [netlist::junctions {w 64u ng 8}] [netlist::junctions {w 8u ng 1}]] e o

@@ -1,14 +1,11 @@
 # pce953 guide files
 
 namespace eval guide {
-    # what a guide is made from: the block's schematic, its cells and lim_rail's, the corners
-    # and the full sweep's code
+    # what a guide is made from: the block's schematic, its cells, the corners and the full
+    # sweep's code
     variable sources {
         rectifier/rect_ldcf.spice cells/xpair_n_rect.spice cells/xpair_p_rect.spice
-        cells/cmim_cc.spice cells/cmim_ccs.spice cells/cmim_cs.spice
-        rectifier/lim_rail.spice cells/npn18_n8.spice cells/niso_casc.spice cells/niso_shunt.spice
-        cells/rdiv_rhigh_lim.spice cells/rdiv_rppd_lim.spice cells/rdiv_rhigh_trip.spice
-        signoff/corners.toml
+        cells/cmim_cc.spice cells/cmim_ccs.spice cells/cmim_cs.spice signoff/corners.toml
         benches/lib/netlist.tcl benches/lib/power.tcl benches/lib/rf.tcl benches/lib/sweep.tcl
         benches/lib/pcesweep.tcl
     }

@@ -2,7 +2,7 @@
 
 namespace eval lim {
     variable defaults {
-        cell lim_rail isweep 1.5e-3 imax 1e-3 rsrc 1e3 vmax 4.4 vlow 3.7 vstep 10e-3 vsrc_step 2e-3 ishunt 10e-6
+        cell lim_rail isweep 1.5e-3 imax 1e-3 rsrc 1e3 vmax 4.4 vlow 3.7 t_vi 5e-3 vi_points 3000 ishunt 10e-6
         rl 10e3 routs {1.5e3 3e3} ishunts {100e-6 1e-3}
         cs_half 8.004e-12 cap_wcs 1.1 cap_bcs 0.9
         fstart 10 fstop 1e9 ppd 20
@@ -177,24 +177,30 @@ proc lim::rewrite {text cell mode {countvar ""}} {
     return [join $out \n]\n
 }
 
-# The V-I deck: the rail fed from a swept source behind rsrc (a current sweep whose matrix
-# stays well conditioned where the rail is stiff), the rail swept with SG held at VSS, and the
-# rail swept with SG free up to vlow.
+# The V-I deck, one slow transient from 0 V with no .ic: the rail fed from a source ramped
+# behind rsrc up to vmax + isweep rsrc (a current sweep whose matrix stays well conditioned
+# where the rail is stiff), the rail ramped to vmax with SG held at VSS, and the rail ramped to
+# vlow with SG free, each over t_vi. A DC sweep of the extracted cell at ss_0 took more than the
+# bench's 25 minutes: every npn13G2 that is off, its 38 dummies always, sends each point's
+# operating point into gmin stepping. The ramps are slow: t_vi of 5 ms moves the rail 1.2 mV a
+# microsecond at most, so the current into the cell's own capacitance, a few pF, is under
+# 3 nA, and the time step is capped at t_vi / vi_points, 2 mV of the on ramp.
 # Every deck puts 1 TOhm from each node to ground (rshunt): a stacked MIM's midpoint has no DC
-# path, and an extraction splits it into pieces, whose operating point at ss_0 failed gmin
-# stepping without it. At 4.4 V that is 4.4 pA a node.
+# path, and an extraction splits it into pieces. At 4.4 V that is 4.4 pA a node.
 proc lim::deck_vi {o} {
     dict with o {}
+    set von [expr {$vmax + $isweep * $rsrc}]
+    set dt [expr {$t_vi / $vi_points}]
     return [join [list "* lim V-I" ".include $header" ".include $netlist" \
-        "Xon vdd sg 0 $cell" "Vsrc src 0 0" "Rsrc src vdd $rsrc" \
-        "Xoff vdd_off sg_off 0 $cell" "Voff vdd_off 0 0" "Vsg sg_off 0 0" \
-        "Xlow vdd_low sg_low 0 $cell" "Vlow vdd_low 0 0" \
-        ".options itl1=500 itl2=500 rshunt=1e12" \
+        "Xon vdd sg 0 $cell" "Vsrc src 0 pwl(0 0 $t_vi $von)" "Rsrc src vdd $rsrc" \
+        "Xoff vdd_off sg_off 0 $cell" "Voff vdd_off 0 pwl(0 0 $t_vi $vmax)" "Vsg sg_off 0 0" \
+        "Xlow vdd_low sg_low 0 $cell" "Vlow vdd_low 0 pwl(0 0 $t_vi $vlow)" \
+        ".options itl1=500 itl2=500 rshunt=1e12" ".tran $dt $t_vi 0 $dt" \
         .control "set num_threads=1" "set wr_singlescale" "option numdgt=12" \
-        "dc vsrc 0 [expr {$vmax + $isweep * $rsrc}] $vsrc_step" "let ion = (v(src) - v(vdd)) / $rsrc" \
-        "wrdata vi_on.dat ion v(vdd)" "destroy all" \
-        "dc voff 0 $vmax $vstep" "wrdata vi_off.dat -i(voff)" "destroy all" \
-        "dc vlow 0 $vlow $vstep" "wrdata vi_low.dat -i(vlow)" .endc .end] \n]\n
+        "save v(src) v(vdd) v(vdd_off) i(voff) v(vdd_low) i(vlow)" run \
+        "let ion = (v(src) - v(vdd)) / $rsrc" "let ioff = -i(voff)" "let ilow = -i(vlow)" \
+        "wrdata vi_on.dat ion v(vdd)" "wrdata vi_off.dat v(vdd_off) ioff" "wrdata vi_low.dat v(vdd_low) ilow" \
+        .endc .end] \n]\n
 }
 
 # One loop deck: the rail held by a Norton source (idc into R_rail = R_out || R_L) and the rail's

@@ -200,7 +200,11 @@ proc netlist::junctions {params} {
 # The netlist text with the kit's pnpMPA added for each p+ terminal of every PMOS (drain and
 # source): emitter at the terminal, base at the body, collector at node 0, the bench's VSS
 # (the p-substrate), area and perimeter those of the junction the PMOS model has there. A
-# terminal of zero area gets none. With merge, the PNPs whose emitters lie on one net and whose
+# terminal of zero area gets none, nor does one on its body's net (counting nodes joined by
+# wiring resistors as one net): its emitter-base junction is shorted, so no bipolar current
+# flows, and what stays, the nwell's reverse-biased junction to the substrate on a DC net, is
+# left out (such a PNP, as added at first, left its collector node singular in ngspice for
+# lim_rail's cascodes, whose bodies are on their sources). With merge, the PNPs whose emitters lie on one net and whose
 # bases lie on one net, counting nodes joined by wiring resistors (R elements) as one net, are
 # one instance of m copies of their mean junction: every current and charge of the kit's
 # pnpMPA scales with its area or, on the collector's side, with the instance, so that is their
@@ -216,12 +220,14 @@ proc netlist::with_pnps {path {merge 0}} {
     set count 0
     dict for {s def} $subs {
         set terms {}
+        set root [wiring_nets [dict get $def devices]]
         foreach d [dict get $def devices] {
             if {[dict get $d kind] ne "mos" || ![string match *_pmos [dict get $d model]]} continue
             lassign [dict get $d nodes] dn gn sn bn
             set j [junctions [dict get $d params]]
             foreach {t node a p} [list d $dn [dict get $j ad] [dict get $j pd] s $sn [dict get $j as] [dict get $j ps]] {
                 if {$a <= 0} continue
+                if {[net_of $root $node] eq [net_of $root $bn]} continue
                 lappend terms [list [dict get $d name] $t $bn $node $a $p]
                 incr count
             }
@@ -233,7 +239,6 @@ proc netlist::with_pnps {path {merge 0}} {
             }
             continue
         }
-        set root [wiring_nets [dict get $def devices]]
         set groups [dict create]
         foreach x $terms {
             lassign $x name t bn node a p
