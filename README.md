@@ -14,8 +14,8 @@ inside Magic started with the kit's magicrc); no kit cell or macro is used.
 Both need PDK_ROOT set to the folder that holds the ihp-sg13g2 kit; the Makefile sets
 PDK=ihp-sg13g2.
 `.ci/run` installs what the project uses and calls `make test`. Other views: `make layout`
-(build/mag/*.mag: the primitives, then rect_ldcf and rect_sb from them), `make blocks` (the two
-blocks alone), `make signoff`, `make sizing`,
+(build/mag/*.mag: the primitives, then rect_ldcf, rect_sb and lim_rail from them), `make blocks`
+(the three blocks alone), `make signoff`, `make sizing`,
 `make guide` (after a change to the rectifier's schematic or the RF benches' code, which a test
 asks for), `make isoring`, `make crossings` (the three RF benches at the corner crossings of
 benches/crossings.toml, outside CI), `make rectable` (the figures table of docs/rectifier.md
@@ -46,7 +46,8 @@ port named GND would short the midpoint to VSS in simulation (test pce-gnd-trap)
                 isoring.tcl, the ring-closure check of NBL tubs (`make isoring`)
     cells/      NAME.tcl draws build/mag/NAME.mag; NAME.spice is its schematic; sizes.tcl
     rectifier/  rect_ldcf and rect_sb: .spice the schematics, .tcl the layout drivers (block.tcl,
-                shared); sizes.tcl and cc_volts.tcl, written by the sizing study
+                shared); lim_rail, the storage rail's limiter (not yet placed in the two); sizes.tcl
+                and cc_volts.tcl, written by the sizing study
     sizing/     the body-effect fit of sg13_hv (`make sizing`), the sizing study, its results
     signoff/    the three configurations, the locked limits and corners, pending
     benches/    ngspice decks and tclsh drivers; lib/ holds the RF benches' code (netlist
@@ -54,9 +55,10 @@ port named GND would short the midpoint to VSS in simulation (test pce-gnd-trap)
                 guide, the power methods); p1v953.tcl, peak953.tcl and pce953.tcl, the short
                 form's three benches; guide/ their guides (`make guide`); sweep.tcl runs the full
                 sweep or a bench outside signoff; feedr.tcl the RF feeds' resistance;
-                crossings.tcl the corner crossings
+                crossings.tcl the corner crossings; lim.tcl and lib/lim.tcl the limiter's bench
     tests/      tcltest suites, faults/*.patch (planted faults), fixtures
     docs/       review.md (the design review's findings and what shows each fixed), budget.md (what
                 each bench, sign-off and CI costs, with the runs that measured it), rectifier.md
                 (the user guide of rect_ldcf: ports, placement, figures at every corner, faults,
-                crossings and P for 1.0 V), runs/ (the records of the runs its table is made from)
+                crossings and P for 1.0 V), runs/ (the records of the runs its table is made from),
+                lim_rail.md (the limiter's design note and figures)

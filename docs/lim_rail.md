@@ -6,15 +6,17 @@ its knee it draws a fraction of a microampere at 1.0 V and tens of microamperes 
 so the top of the PCE span is kept. It is a linear regulator with one dominant pole, built from
 impkit's primitives and the kit's hv devices only (architecture, section 1, "Rail limiter").
 
-The schematic is `rectifier/lim_rail.spice` and the layout `rectifier/lim_rail.tcl` (`make layout`), 43,360 um2, which passes drc, lvs and pex in `signoff run signoff/rectifier.toml`. The layout places the library's cells and four MOS cells of the limiter (pmos_lim_mirror, pmos_lim_casc, nmos_lim_mirror, nmos_lim_shunt, each of two or four fingers, signed off in signoff/primitives.toml). The figures below are of the schematic with one finger for each of the eight small MOS, before they became the two fingers of half the width that the layout draws; the bench has not been run on the extracted layout yet, and lim_rail is not yet placed in rect_ldcf and rect_sb.
+The schematic is `rectifier/lim_rail.spice` and the layout `rectifier/lim_rail.tcl` (`make layout`), 43,360 um2, which passes drc, lvs and pex in `signoff run signoff/rectifier.toml`. The layout places the library's cells and four MOS cells of the limiter (pmos_lim_mirror, pmos_lim_casc, nmos_lim_mirror, nmos_lim_shunt, each of two or four fingers, signed off in signoff/primitives.toml). VDD and VSS leave on landings at the cell's left edge, VDD on TopMetal1 and VSS on Metal5, each on a via stack onto its channel track, so that a block feeds the shunt's current there.
+
+lim_rail is not placed in rect_ldcf and rect_sb yet. Placed, it made one RF period of the rectifier's benches cost three times as much, which would take the fault streams past CI's 60 minutes (design review F5). Its rows in signoff/rectifier.toml hold it alone.
 
 ## Ports
 
 | port | direction | what it is |
 |---|---|---|
-| VDD | inout | top of the storage rail, the rectifier's VDD |
+| VDD | inout | top of the storage rail, the rectifier's VDD; a TopMetal1 landing at the left edge |
 | SG | inout | the shunt's gate. Leave it unconnected in a block. A testbench holds it at VSS with a source to keep the shunt off. |
-| VSS | ground | bottom of the storage rail, the substrate and the tile's ground |
+| VSS | ground | bottom of the storage rail, the substrate and the tile's ground; a Metal5 landing at the left edge |
 
 ## Circuit
 
@@ -76,12 +78,46 @@ gives 3.939 V at tt_27, 1.0% higher. Two terms account for it. REF at the knee i
 which gives 3.885 V. The base currents (15.7 nA) drop 13.5 mV across the divider's 0.86 MOhm
 Thevenin resistance, which moves the knee up by 51 mV. The sum is 3.936 V.
 
-## Figures
+## Figures of the extracted layout
+
+What was run: `signoff sim signoff/rectifier.toml lim --corner C` for each of the 11 corners, on
+the cell that `make layout` draws at commit d52635f, extracted by signoff with its R-C parasitics,
+in five copies of the project, three or four corners at a time beside other work (2026-12-23,
+22:15 to 22:45 UTC). The last column is each corner's wall time.
+
+| corner | knee V | slope Ohm | rail at 1 mA V | at 1.0 V uA | at 0.9 x knee uA | PM wcs deg | PM bcs deg | overshoot mV | shunt in slow start uA | fast start peak V | s |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| tt_27 | 3.941 | 65.9 | 4.019 | 0.230 | 16.8 | 112.7 | 112.8 | 216 | 1.67 | 3.998 | 225 |
+| tt_0 | 3.935 | 62.4 | 4.007 | 0.216 | 14.8 | 111.6 | 111.7 | 211 | 3.69 | 4.040 | 209 |
+| tt_85 | 3.945 | 75.7 | 4.039 | 0.270 | 20.8 | 115.2 | 115.4 | 224 | 0.47 | 4.009 | 191 |
+| ss_0 | 4.003 | 60.8 | 4.071 | 0.173 | 13.5 | 112.2 | 112.3 | 206 | 1.38 | **4.448** | 236 |
+| ss_85 | 4.053 | 72.8 | 4.141 | 0.216 | 19.0 | 116.0 | 116.1 | 216 | 0.20 | **4.289** | 654 |
+| ff_0 | 3.894 | 65.1 | 3.971 | 0.287 | 16.5 | 111.0 | 111.1 | 214 | 8.00 | 3.953 | 194 |
+| ff_85 | 3.875 | 81.1 | 3.982 | 0.359 | 23.1 | 114.4 | 114.7 | 229 | 1.06 | 3.967 | 256 |
+| sf_0 | 3.939 | 61.7 | 4.009 | 0.216 | 14.9 | 112.0 | 112.1 | 213 | 1.48 | 4.124 | 253 |
+| sf_85 | 3.950 | 74.3 | 4.041 | 0.270 | 20.9 | 115.6 | 115.8 | 226 | 0.23 | 4.023 | 196 |
+| fs_0 | 3.932 | 63.1 | 4.005 | 0.216 | 14.8 | 111.2 | 111.3 | 210 | 8.60 | 3.960 | 234 |
+| fs_85 | 3.937 | 77.4 | 4.037 | 0.270 | 20.7 | 114.8 | 115.0 | 223 | 0.98 | 3.997 | 241 |
+
+Every row of signoff/rectifier.toml holds at every corner but the fast start's peak. The knee
+spreads from 3.875 V (ff_85) to 4.053 V (ss_85), 37 mV under its 4.09 V. The rail with 1 mA forced
+in stays at or under 4.141 V (ss_85). The phase margin is at least 111.0 degrees. The fast start
+peaks at 4.448 V at ss_0 and 4.289 V at ss_85, over the 4.2 V of the rail's contract, and that row
+is open (see "Known limits"). Against the schematic, the slope is about twice as steep (60.8 to
+81.1 against 28.2 to 44.5 Ohm): the extraction adds the wiring's resistance from the landings to
+the shunt, and the schematic's small MOS were then one finger each.
+
+At tt_27 the extracted knee, 3.941 V, lies 1.1% over the hand calculation's 3.900 V (see "Knee
+against the hand calculation", where the schematic's 3.939 V is taken apart).
+
+## Figures of the schematic
 
 What was run: `signoff sim signoff/rectifier.toml lim --schematic --corner C` for each of the 11
 corners, in four copies of the project with `benches/lim_rows.toml` merged into
-`signoff/rectifier.toml`, four corners at a time. This ran on 2026-12-23, 18:54 to 19:00 UTC, with
-the schematic as committed here.
+`signoff/rectifier.toml`, four corners at a time. This ran on 2026-12-23, 18:54 to 19:00 UTC, on
+the schematic with one finger for each of the eight small MOS (before the two fingers of half the
+width that the layout draws) and with the V-I curves as DC sweeps (before the ramps of the bench
+now).
 
 | corner | knee V | slope Ohm | rail at 1 mA V | at 1.0 V uA | at 0.9 x knee uA | PM wcs deg | PM bcs deg | overshoot mV | shunt in slow start uA | fast start peak V | s |
 |---|---|---|---|---|---|---|---|---|---|---|---|
@@ -106,8 +142,8 @@ row is open (see "Known limits").
 
 `benches/lim.tcl` is a command bench on `benches/lib/lim.tcl`. It runs the limiter alone at the
 corner signoff gives it and prints `name = value` lines. A failed run, an ngspice error, an
-unparsed line or a figure outside the swept range ends it with an error. It takes 52 to 139 s a
-corner on one core.
+unparsed line or a figure outside the swept range ends it with an error. On the extracted cell it
+took 191 to 654 s (ss_85, whose operating points go into gmin stepping) a corner on one core, four corners at a time beside other work.
 
 | figure | what it is |
 |---|---|
@@ -121,8 +157,16 @@ corner on one core.
 | start_shunt_ua | largest shunt current while the rail is under 0.9 x knee, slow start |
 | start_max_v, start_final_v | largest rail and final rail, fast start |
 
-The V-I curve feeds the rail from a source swept behind 1 kOhm up to 1.5 mA. A pure current
-sweep needs gmin stepping near the knee, where the rail is stiff, and took minutes at ss_0.
+The V-I curves are slow transient ramps from 0 V with no .ic, 5 ms long, the time step capped at
+2 mV of the steepest ramp: the rail fed from a source ramped behind 1 kOhm up to 1.5 mA, the rail
+ramped to 4.4 V with SG held at VSS, and the rail ramped to 3.7 V with SG free. A DC sweep of the
+extracted cell at ss_0 ran past the bench's 25 minutes, every point in gmin stepping: an
+npn13G2 that is off, as the pair's 38 dummies always are, sends ngspice's operating point there
+(design review F6). At 5 ms the current into the cell's own few pF is under 3 nA. On the
+schematic at tt_27 the ramps gave a knee of 3.938 V against 3.934 V from DC sweeps, the rail at
+1 mA 3.986 against 3.985 V, and 0.229 against 0.228 uA at 1.0 V (2026-12-23, 22:15 and 22:26 UTC).
+Every deck puts 1 TOhm from each node to ground (ngspice's rshunt), since a stacked MIM's
+midpoint has no DC path.
 
 The loop gain is measured by Tian's method at the shunt's gate. The bench splits that one net in
 its copy of the netlist and inserts a series voltage source and a current source. It runs eight
@@ -141,7 +185,7 @@ rectifier is an EMF behind 1.5 kOhm, with R_L and the bcs C_S on the rail. The E
 kOhm). It takes 20 us in the slow start and 100 ns in the fast one, the rise that design review
 R18 names for RF switched on at +10 dBm.
 
-The rows for signoff are in `benches/lim_rows.toml`. Run the tests with `make suite T=lim.test`.
+The rows are in `signoff/rectifier.toml`. Run the tests with `make suite T=lim.test`.
 
 ## Dominant pole
 
@@ -164,18 +208,28 @@ is no substitute for the stress bench on the extracted block.
 
 ## Known limits
 
-- The fast start peaks at 4.213 V at ss_0, over 4.2 V. A 1.5 pF path from VDD to SG brings it
+- The fast start peaks at 4.448 V at ss_0 and 4.289 V at ss_85 on the extracted cell (4.213 V at
+  ss_0 on the schematic), over 4.2 V. The 1 pF path from VDD to SG lifts the shunt's gate only a
+  third as fast as the rail, and at the slow corners the shunt conducts late: at ss_0 it carries
+  13 uA at 3.40 V, 70 ns into the 100 ns ramp, and 815 uA at 4.41 V, 106 ns in, after which the
+  rail falls to 3.83 V and climbs to 4.08 V with the loop. A 1.5 pF path brought the schematic
   to 4.151 V, but then the shunt conducts 96 uA (ss_0) and 186 uA (fs_0) under 0.9 x knee in the
-  slow start, against the 10 uA that marks the knee. Both forms were run with this bench on
-  2026-12-23. The
-  committed 1 pF is the one that keeps the shunt off below the knee. Row `lim_start_peak` stays
-  open, and `rail_10dbm` on the built block is the binding figure.
-- In the slow start the shunt carries up to 9.8 uA below 0.9 x knee at ff_0 and fs_0, just under
-  the row's 10 uA. Its cause has not been traced. The 1 pF path from VDD to SG is the likely
-  one, because a 1.5 pF path raised it to 96 uA (ss_0) and 186 uA (fs_0). At -15 dBm the rail stays near
-  30 mV, far under the shunt's threshold, so a cold start there is not loaded.
-- At 0.9 x knee the limiter draws 13.5 to 23.2 uA, mostly the reference and its copies. Against
-  the 350 uA that R_L then takes, this is 4 to 7%.
+  slow start, against the 10 uA that marks the knee (both forms run with this bench on the
+  schematic, 2026-12-23). The committed 1 pF keeps the shunt off below the knee. Row
+  `lim_start_peak` stays open, and `rail_10dbm` on the built block is the binding figure. A path
+  that responds to a fast rise only (a capacitor onto a gate with a short RC to VSS, as an ESD
+  clamp has) has not been tried.
+- In the slow start the shunt carries up to 8.60 uA below 0.9 x knee at fs_0 and 8.00 uA at
+  ff_0 on the extracted cell (9.83 and 9.58 uA on the schematic), under the row's 10 uA. The 1 pF
+  path from VDD to SG is the likely cause, since a 1.5 pF path raised it to 96 uA (ss_0) and 186 uA
+  (fs_0). At -15 dBm the rail stays near 30 mV, far under the shunt's threshold, so a cold start
+  there is not loaded.
+- At 0.9 x knee the limiter draws 13.5 to 23.1 uA on the extracted cell, mostly the reference and
+  its copies. Against the 350 uA that R_L then takes, this is 4 to 7%.
+- lim_rail is not placed in rect_ldcf and rect_sb. Placed, one RF period of the extracted block
+  cost three times as much: the 110 npn13G2 of npn18_n8 and the larger network (design review
+  F5). The next form is a reference pair of fewer units without dummies on one net, with the
+  divider's taps moved for the pair's higher V_BE.
 - The span at ss_85 was estimated, not swept. The rectifier's schematic with the substrate PNPs
   was run at its falling 25% point (9.683 dBm available, 3.175 V), from that point's settled
   state, for 300 periods with and without lim_rail on the rail (2026-12-23). The rail fell by
