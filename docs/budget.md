@@ -283,6 +283,29 @@ Its cause is not found by a run yet. The span is the difference of two crossings
 interpolated in a bracket of up to 0.25 dB delivered, so the two errors can add. In this case
 the span errs low, toward failing span_25.
 
+## lim_rail in the block (design review F5)
+
+lim_rail placed in rect_ldcf (commit 131d5e9, taken back at commit d52635f) made the extracted
+block 5,714 lines against 2,850: 662 devices against 376, 3,092 resistors against 2,067 and 1,957
+capacitors against 404. One segment of pce953 at tt_27, the point r25_c_s1 of `signoff sim
+signoff/rectifier.toml pce953 --corner tt_27` (60 periods, 1,208 time points), was run again from
+copies of its deck in a scratch folder with ngspice's `rusage all`, on netlists edited for timing
+only, one to three at once on the same machine (2026-12-23, 21:55 to 22:05 UTC):
+
+| netlist | operating point s | transient s | total s |
+|---|---|---|---|
+| the CI run of commit d07a837 (no limiter), PNPs merged | 0.06 | 5.59 | 5.65 |
+| with lim_rail, as extracted | 8.9 | 12.57 | 21.46 |
+| with lim_rail, its 38 dummy HBTs left out | 0.33 | 12.33 | 12.66 |
+| with lim_rail, all 110 HBTs left out | 0.12 | 8.14 | 8.26 |
+
+The operating point needed true gmin stepping with the dummies in: an npn13G2 with every terminal
+at 0 V, or with only its collector at 1 V, needs gmin stepping on its own. The 72 active HBTs cost
+about 4.2 s of transient a segment, the rest of the limiter about 2.5 s. At three times the cost a
+period, the longest fault stream of the CI run of commit d07a837 (25.7 minutes) would take over an
+hour, past CI's 60 minutes, and even without any HBT the block costs 1.46 times as much. So the
+limiter stays out of the block until its reference is cheaper to simulate.
+
 ## The extracted rectifier in CI
 
 The figures of this section come from `bash .ci/run` on a clean clone of commit d07a837 with an

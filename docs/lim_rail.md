@@ -228,8 +228,15 @@ is no substitute for the stress bench on the extracted block.
   its copies. Against the 350 uA that R_L then takes, this is 4 to 7%.
 - lim_rail is not placed in rect_ldcf and rect_sb. Placed, one RF period of the extracted block
   cost three times as much: the 110 npn13G2 of npn18_n8 and the larger network (design review
-  F5). The next form is a reference pair of fewer units without dummies on one net, with the
-  divider's taps moved for the pair's higher V_BE.
+  F5). The next form is a reference pair of fewer units without dummies on one net. A study of
+  one such form was run on the schematic in a scratch copy of the project (2026-12-23, 22:40 to
+  22:45 UTC, `signoff sim signoff/rectifier.toml lim --schematic`): one unit against eight, no
+  dummies, and the tail resistor one segment shorter (R_tail / R_e = 3, which keeps the
+  reference's zero-TC point, since each unit's V_BE rises by V_T ln 8). The knee stayed within
+  6 mV of the committed schematic's at tt_27, ss_0, ss_85, ff_85 and fs_0 (3.937 V against
+  3.938 V at tt_27, both with the ramps; the others against the table above), and the fast
+  start peaked at 4.171 V at ss_0, but the slow start's shunt current rose to 27.5 uA at fs_0,
+  over the 10 uA row. That form is not drawn, and its mismatch is not run.
 - The span at ss_85 was estimated, not swept. The rectifier's schematic with the substrate PNPs
   was run at its falling 25% point (9.683 dBm available, 3.175 V), from that point's settled
   state, for 300 periods with and without lim_rail on the rail (2026-12-23). The rail fell by
