@@ -299,12 +299,19 @@ only, one to three at once on the same machine (2026-12-23, 21:55 to 22:05 UTC):
 | with lim_rail, its 38 dummy HBTs left out | 0.33 | 12.33 | 12.66 |
 | with lim_rail, all 110 HBTs left out | 0.12 | 8.14 | 8.26 |
 
+A second set, run beside a CI run (so each time is longer, and only the ratios are read), took
+the HBT-free netlist further: with lim_rail's 88 rhigh and rppd segments (the kit's r3_cmc
+model, an OSDI device each) as plain resistors the transient fell from 1.63 to 1.33 times the
+limiter-free netlist's, and leaving out the 668 coupling capacitors of lim_rail's nets as well
+changed it by no more than the spread between runs (2026-12-23, 22:55 UTC).
+
 The operating point needed true gmin stepping with the dummies in: an npn13G2 with every terminal
 at 0 V, or with only its collector at 1 V, needs gmin stepping on its own. The 72 active HBTs cost
-about 4.2 s of transient a segment, the rest of the limiter about 2.5 s. At three times the cost a
-period, the longest fault stream of the CI run of commit d07a837 (25.7 minutes) would take over an
+about 4.2 s of transient a segment, the rest of the limiter about 2.5 s, about half of it its resistors. At three
+times the cost a period, the longest fault stream of the CI run of commit d07a837 (25.7 minutes) would take over an
 hour, past CI's 60 minutes, and even without any HBT the block costs 1.46 times as much. So the
-limiter stays out of the block until its reference is cheaper to simulate.
+limiter stays out of the block until it is cheaper to simulate: a reference of fewer HBTs and no
+dummies on one net, fewer resistor segments, and fewer periods in the RF benches' points.
 
 ## The extracted rectifier in CI
 
