@@ -237,8 +237,8 @@ is no substitute for the stress bench on the extracted block.
   3.938 V at tt_27, both with the ramps; the others against the table above), and the fast
   start peaked at 4.171 V at ss_0, but the slow start's shunt current rose to 27.5 uA at fs_0,
   over the 10 uA row. That current flows while the rail passes 1.8 to 2.7 V, where the pair's
-  currents are still tiny and the 1 pF path from VDD lifts SG; the 5 ms ramp of the V-I curve
-  shows no such hump (at most 1.3 uA there at fs_0). That form is not drawn, and its mismatch is
+  currents are still tiny and the 1 pF path from VDD lifts SG; on the 5 ms ramp of the V-I curve
+  the limiter's whole current there rises smoothly to 3.6 uA at fs_0, with no hump. That form is not drawn, and its mismatch is
   not run.
 - The span at ss_85 was estimated, not swept. The rectifier's schematic with the substrate PNPs
   was run at its falling 25% point (9.683 dBm available, 3.175 V), from that point's settled
