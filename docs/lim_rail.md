@@ -241,7 +241,7 @@ is no substitute for the stress bench on the extracted block.
   the limiter's whole current there rises smoothly to 3.6 uA at fs_0, with no hump. The same form with R_pd of four rhigh
   segments (about 1.9 MOhm, against 28) pulled SG down hard enough that the slow start's shunt
   current stayed under 0.04 uA at tt_27, ss_0, ff_0, fs_0 and ff_85, and the fast start peaked at
-  4.169 V (ss_0); but the knee rose by 55 to 75 mV (4.060 V at ss_0) and at ss_85 passed 4.11 V,
+  4.169 V (ss_0); but the knee rose by 62 to 75 mV (4.060 V at ss_0) and at ss_85 passed 4.11 V,
   where the bench stopped since 0.9 x knee lay past its 3.7 V sweep (same copy, 22:58 to 23:03
   UTC). A divider of 46 segments with REF still at 12 would bring the knee down by 2.2%. Neither
   form is drawn, and their mismatch is not run.
