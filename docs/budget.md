@@ -160,6 +160,7 @@ entry runs them on.
 | p1v953 | 11 corners, extracted, and 11 for each of gates_wrong_phase_p1v and dc_link_open_p1v | 200 | fs_85, dc_link_open's block (clean block: 86, sf_0) | 20 |
 | peak953 | 11 corners, and 11 for each of cc_tenfold and gates_wrong_phase_pce | 371 | ss_0, gates_wrong_phase's block (clean block: 89, ss_85) | 35 |
 | pce953 | 11 corners, and 11 for gates_wrong_phase_span | 310 | fs_0, gates_wrong_phase's block (clean block: 144, ss_0) | 30 |
+| lim | 11 corners, extracted lim_rail | 654 | ss_85, in `signoff sim` four corners at a time beside other work (361 in the CI run of commit 078f21c) | 55 |
 
 A faulty block's runs share the cores with four other fault streams, two corners of each at a
 time, so its worst run is about twice what the same periods cost on the clean block.
@@ -397,6 +398,28 @@ of corner time for 42,960 periods, with ten processes on eight cores). At the cl
 core-seconds a period the faulty blocks' periods are about 79 core-minutes, so the rectifier's
 sign-off on a 2-core machine would take about 61 minutes and CI would pass its 60. That is a
 known risk of a 2-core machine, not a reason to drop a corner, row or fault.
+
+### With lim_rail's bench (the CI run of commit 078f21c)
+
+`bash .ci/run` on a clean clone of commit 078f21c with an empty HOME (2026-12-23, 22:39 to 23:19
+UTC, `nproc` = 8, the machine running CI alone) printed "545 passed, 0 failed" in 38.9 minutes.
+Its rectifier sign-off ran the lim bench on the extracted lim_rail at the eleven corners beside
+the three RF benches, and cc_tenfold's patch applied and ran this time.
+
+| what | measured | budget (architecture, section 8) |
+|---|---|---|
+| longest fault stream (gates_wrong_phase_pce, 22:54:56 to 23:18:38) | 23.7 min | at most 30 min |
+| the rectifier's sign-off | 38.4 min: 30 s of drc, lvs and pex, 849 s of spec, 1424 s of faults | at most 35 min on 8 cores: **over by 3.4 min** |
+| all of CI (GNU `time` on `bash .ci/run`) | 38.9 min | at most 45 min on 8 cores, and the limit of 60 |
+
+The lim bench took 199 to 361 s a corner (ss_85 the longest; 2,625 core-seconds for the eleven),
+about 44 core-minutes beside the RF benches' 52, and its corners started last, after the RF
+benches' (22:47 to 22:51), so the spec check took 849 s against 380 s without it. The other
+streams took 20.8 (gates_wrong_phase_span), 14.0 (cc_tenfold), 13.7 (dc_link_open_p1v) and 11.3
+minutes (gates_wrong_phase_p1v). The sign-off is over its budget by the limiter's bench; a corner
+of the bench spends about a third of its time on the V-I ramps, a third on the eight loop
+responses (each an operating point and two AC sweeps) and a third on the steps and starts
+(tt_27: 67, 72, 53 and 28 s).
 
 ### Before the split
 
