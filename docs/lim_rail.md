@@ -243,8 +243,13 @@ is no substitute for the stress bench on the extracted block.
   current stayed under 0.04 uA at tt_27, ss_0, ff_0, fs_0 and ff_85, and the fast start peaked at
   4.169 V (ss_0); but the knee rose by 62 to 75 mV (4.060 V at ss_0) and at ss_85 passed 4.11 V,
   where the bench stopped since 0.9 x knee lay past its 3.7 V sweep (same copy, 22:58 to 23:03
-  UTC). A divider of 46 segments with REF still at 12 would bring the knee down by 2.2%. Neither
-  form is drawn, and their mismatch is not run.
+  UTC). With the divider cut to 44
+  segments as well (REF still at 12, so the knee falls by 2.2%), every row held at every corner
+  of the schematic: knee 3.862 to 4.027 V, rail at 1 mA at most 4.136 V, phase margin at least
+  105.7 degrees, 0.358 uA at most at 1.0 V, 23.5 uA at most at 0.9 x knee, the slow start's shunt
+  current under 0.07 uA and the fast start's peak at most 4.079 V (ss_85), each corner's bench in
+  19 to 32 s (same copy, 2026-12-23, 23:23 to 23:25 UTC). None of these forms is drawn yet, and
+  their mismatch is not run.
 - The span at ss_85 was estimated, not swept. The rectifier's schematic with the substrate PNPs
   was run at its falling 25% point (9.683 dBm available, 3.175 V), from that point's settled
   state, for 300 periods with and without lim_rail on the rail (2026-12-23). The rail fell by
