@@ -1,6 +1,6 @@
 * rdiv_rhigh_lim: the rail limiter's divider from the storage rail, written apart from the
-* layout. 45 equal rhigh segments in series, XR1 at BOT up to XR45 at TOP. The taps count
-* segments above BOT: REF at 12 (the reference's bases, 12/45 of TOP), PC at 14 (the PMOS
+* layout. 44 equal rhigh segments in series, XR1 at BOT up to XR44 at TOP. The taps count
+* segments above BOT: REF at 12 (the reference's bases, 12/44 of TOP), PC at 14 (the PMOS
 * cascode gates), NC at 21 (the HBT cascode gates), SHC at 26 (the shunt's cascode gate).
 * XRD1 and XRD2 are the dummies at the row's ends, both ends on BOT and on TOP, so they carry
 * no current. The third terminal of each is the substrate under it, node 0 (the tile's
@@ -51,7 +51,6 @@ XR40 n39 n40 0 rhigh w=0.5u l=30u b=0 m=1
 XR41 n40 n41 0 rhigh w=0.5u l=30u b=0 m=1
 XR42 n41 n42 0 rhigh w=0.5u l=30u b=0 m=1
 XR43 n42 n43 0 rhigh w=0.5u l=30u b=0 m=1
-XR44 n43 n44 0 rhigh w=0.5u l=30u b=0 m=1
-XR45 n44 TOP 0 rhigh w=0.5u l=30u b=0 m=1
+XR44 n43 TOP 0 rhigh w=0.5u l=30u b=0 m=1
 XRD2 TOP TOP 0 rhigh w=0.5u l=30u b=0 m=1
 .ends

@@ -14,8 +14,10 @@
 # draws at most 0.5 uA from 4.2 V at every corner: 0.32 uA at tt_27, 0.49 uA at ff_85 (itrip_ua
 # of `signoff sim signoff/primitives.toml rdiv`). rdiv_rppd_ptat: 8 rppd segments of
 # 1 x 77.5 um, about 20 kOhm each at tt_27.
-# The rail limiter's: rdiv_rhigh_lim, 45 rhigh segments of 0.5 x 30 um (about 100 kOhm each
-# at tt_27); rdiv_rppd_lim, 9 rppd segments of 1 x 20 um (about 5.2 kOhm each); niso_shunt, the
+# The rail limiter's: rdiv_rhigh_lim, 44 rhigh segments of 0.5 x 30 um (about 100 kOhm each
+# at tt_27); rdiv_rppd_lim, 8 rppd segments of 1 x 20 um (about 5.2 kOhm each); rdiv_rhigh_pd,
+# the shunt gate's pull-down, 4 rhigh segments of 0.5 x 145 um (about 1.9 MOhm); npn18_n1, the
+# reference's 1:8 pair of one unit against eight in one row, without dummies; niso_shunt, the
 # shunt's upper NMOS, 4 fingers of 10 um, the hv models' widest finger.
 # npn18_n8: 8 npn13G2 units (side A) against 64 (side B), common centroid in 8 rows of 9, in a
 # ring of 38 dummy units (impkit::npn_pair says why).
@@ -30,11 +32,13 @@ set impkit_sizes {
     ring_p_rect  {type p w 20.0 h 20.0}
     ring_n_rect  {type n w 20.0 h 20.0}
     npn18_n8     {n 8 ratio 8 dummies 1}
+    npn18_n1     {n 1 ratio 8 dummies 0 use limiter}
     rdiv_rhigh_trip {type rhigh w 0.50 l 145.0 n 28 space 0.48}
     rdiv_rppd_ptat  {type rppd w 1.00 l 77.5 n 8 space 0.48}
     niso_casc    {type n w 2.0 l 0.45 nf 2}
-    rdiv_rhigh_lim {type rhigh w 0.50 l 30.0 n 45 space 0.48}
-    rdiv_rppd_lim  {type rppd w 1.00 l 20.0 n 9 space 0.48}
+    rdiv_rhigh_lim {type rhigh w 0.50 l 30.0 n 44 space 0.48}
+    rdiv_rppd_lim  {type rppd w 1.00 l 20.0 n 8 space 0.48}
+    rdiv_rhigh_pd  {type rhigh w 0.50 l 145.0 n 4 space 0.48}
     niso_shunt   {type n w 10.0 l 0.45 nf 4}
     cmim_cc      {rows 2 cols 2 w 12.86 l 12.86}
     cmim_ccs     {rows 4 cols 2 w 12.86 l 12.86}

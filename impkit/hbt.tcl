@@ -208,7 +208,9 @@ proc impkit::npn_pattern_check {who pattern n ratio} {
     return $grid
 }
 
-# The pair. Parameters: n (A units, at least 8: design review R22), ratio (8, the only ratio
+# The pair. Parameters: n (A units, at least 8 for the monitor's use, design review R22; at
+# least 1 with use limiter, the rail limiter's reference, whose knee need not match the
+# monitor's accuracy), use (monitor or limiter), ratio (8, the only ratio
 # the npn18 cells are drawn for), pattern (rows of A and B from the top; empty for the
 # default), dummies (1: a ring of dummy units around the array; 0: none), track_w and
 # track_space (the Metal3 tracks), line_w (the Metal1 base lines), spine_w and spine_space
@@ -216,10 +218,19 @@ proc impkit::npn_pattern_check {who pattern n ratio} {
 # Metal1 strip down the right edge), outer (the drawing's box) and the unit counts.
 proc impkit::npn_pair {p} {
     set who impkit::npn_pair
-    set p [params $who {n 8 ratio 8 pattern {} dummies 1 track_w 0.40 track_space 0.40
+    set p [params $who {n 8 ratio 8 pattern {} dummies 1 use monitor track_w 0.40 track_space 0.40
                         line_w 0.30 spine_w 0.50 spine_space 0.50} $p]
-    set n [need_count $who $p n 8 " (design review R22: the kit's HBT mismatch is a 10% area\
-        spread per instance, and N = 8 keeps the monitor's trip sigma near 1.1%)"]
+    switch -- [dict get $p use] {
+        monitor {
+            set n [need_count $who $p n 8 " (design review R22: the kit's HBT mismatch is a 10% area\
+                spread per instance, and N = 8 keeps the monitor's trip sigma near 1.1%)"]
+        }
+        limiter {
+            set n [need_count $who $p n 1 " (the rail limiter's knee need not match the monitor's\
+                accuracy)"]
+        }
+        default { error "$who: parameter use = '[dict get $p use]' is not monitor or limiter" }
+    }
     set ratio [dict get $p ratio]
     if {$ratio != 8} {
         error "$who: parameter ratio = $ratio is not 8 (the npn18 pair's delta-Vbe is (kT/q) ln 8)"

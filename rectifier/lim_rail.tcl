@@ -96,7 +96,8 @@ proc lim::pin {inst port net how at dir} {
     }
 }
 
-# Find two stubs of different nets closer than their metal's spacing
+# Find two stubs of different nets closer than their metal's spacing, or two of one net side by
+# side with a notch under it
 proc lim::check {} {
     variable stubs
     set n [llength $stubs]
@@ -104,7 +105,16 @@ proc lim::check {} {
         lassign [lindex $stubs $i] la ax1 ay1 ax2 ay2 na
         for {set j [expr {$i + 1}]} {$j < $n} {incr j} {
             lassign [lindex $stubs $j] lb bx1 by1 bx2 by2 nb
-            if {$la ne $lb || $na eq $nb} continue
+            if {$la ne $lb} continue
+            if {$na eq $nb} {
+                # two stubs of one net side by side leave a notch under the metal's spacing
+                # (the boxes hold 0.05 um of margin each side)
+                set gx [expr {max($bx1 - $ax2, $ax1 - $bx2) + 0.1}]
+                if {$gx > 1e-9 && $gx < 0.22 && $ay1 < $by2 && $by1 < $ay2} {
+                    return "$la stubs of $na leave a notch near x [impkit::fmt $ax1]"
+                }
+                continue
+            }
             if {$ax1 < $bx2 + 0.22 && $bx1 < $ax2 + 0.22 && $ay1 < $by2 + 0.22 && $by1 < $ay2 + 0.22} {
                 return "$la stubs of $na and $nb collide near x [impkit::fmt $ax1]"
             }
@@ -118,14 +128,14 @@ impkit::cell_begin lim_rail
 # Read the primitive views and their ports' layers
 set lim_ports [dict create]
 set boxes [dict create]
-foreach c {npn18_n8 niso_casc niso_shunt rdiv_rhigh_lim rdiv_rppd_lim rdiv_rhigh_trip cmim_cc cmim_ccs
+foreach c {npn18_n1 niso_casc niso_shunt rdiv_rhigh_lim rdiv_rppd_lim rdiv_rhigh_pd cmim_cc cmim_ccs
            pmos_lim_mirror pmos_lim_casc nmos_lim_mirror nmos_lim_shunt} {
     set pr [impkit::cell_ports $c]
     dict set boxes $c [dict get $pr _bbox]
     dict set lim_ports $c $pr
 }
 foreach {c layers} {
-    npn18_n8 {CA m2 CB m2 B m2 EA m2 EB m2 VSS m1}
+    npn18_n1 {CA m2 CB m2 B m2 EA m2 EB m2 VSS m1}
     niso_casc {D m1 G m1 S m2 B m1 ISO m1 VSS m1}
     niso_shunt {D m1 G m1 S m2 B m1 ISO m1 VSS m1}
     nmos_lim_mirror {D m1 G m1 S m2 B m1 ISO m1 VSS m1}
@@ -134,7 +144,7 @@ foreach {c layers} {
     pmos_lim_casc {D m1 G m1 S m2 B m1}
     rdiv_rhigh_lim {TOP m1 SHC m1 NC m1 PC m1 REF m1 BOT m1}
     rdiv_rppd_lim {A m1 M m1 B m1}
-    rdiv_rhigh_trip {TOP m1 TAP m1 HYS m1 BOT m1}
+    rdiv_rhigh_pd {A m1 B m1}
 } {
     dict for {p l} $layers { dict set lim_ports $c _layer_$p $l }
 }
@@ -143,7 +153,7 @@ foreach {c layers} {
 set hc [lim::channel_h]
 set gap 4.0
 set g_stack 4.2
-set lower {XQ npn18_n8 XRE rdiv_rppd_lim XDIV rdiv_rhigh_lim XMS1 nmos_lim_shunt XMS2 niso_shunt}
+set lower {XQ npn18_n1 XRE rdiv_rppd_lim XDIV rdiv_rhigh_lim XMS1 nmos_lim_shunt XMS2 niso_shunt}
 set caps {XCX1 cmim_ccs XCX2 cmim_ccs XCSG cmim_ccs XCF1 cmim_cc XCF2 cmim_cc XCRB cmim_cc}
 set upper {
     XNA niso_casc XNB niso_casc XPA pmos_lim_mirror XPA2 pmos_lim_mirror XPB pmos_lim_mirror
@@ -195,12 +205,12 @@ proc lim::row {names x y edge} {
     return $plan
 }
 
-# Plan the trip divider, the reference and the shunt over the caps below the channel, and the
+# Plan the pull-down, the reference and the shunt over the caps below the channel, and the
 # cascodes and mirrors above it
 proc lim::floorplan {shift_caps shift_upper} {
     upvar #0 boxes boxes hc hc gap gap lower lower caps caps upper upper
-    lassign [dict get $boxes rdiv_rhigh_trip] x1 y1 x2 y2
-    set plan [list [list XRPD rdiv_rhigh_trip [expr {-$x1}] [expr {-3.0 - $y2}]]]
+    lassign [dict get $boxes rdiv_rhigh_pd] x1 y1 x2 y2
+    set plan [list [list XRPD rdiv_rhigh_pd [expr {-$x1}] [expr {-3.0 - $y2}]]]
     set x0 [expr {$x2 - $x1 + $gap}]
     set ylow 0.0
     foreach {name cell} $lower {
@@ -217,7 +227,7 @@ proc lim::route {} {
     upvar #0 lim_fp fp lim_ports lim_ports
 
     # Take the reference and the dividers up
-    foreach {port net how at} {TOP SG m4 c BOT VSS m4 c} { lim::pin XRPD $port $net $how $at up }
+    foreach {port net how at} {A SG m4 c B VSS m4 c} { lim::pin XRPD $port $net $how $at up }
     foreach {port net} {CB CB CA CA EB EB EA TAIL B REF} { lim::pin XQ $port $net m2 c up }
     foreach {port net how at} {A EB m2 c M TAIL m2 c B VSS m4 c} { lim::pin XRE $port $net $how $at up }
     foreach {port net how at} {NC NC m2 c TOP VDD m2 c BOT VSS m4 c REF REF m4 c PC PC m4 c SHC SHC m4 c} {
@@ -288,7 +298,7 @@ proc lim::route {} {
 # Shift the caps and the upper row until no stub meets a stub of another net
 set found 0
 foreach shift_caps {0.0 0.45 0.9 1.35 1.8 2.25 2.7 3.15 3.6 4.05 4.5 4.95 5.4 5.85 6.3} {
-    for {set k 0} {$k < 40} {incr k} {
+    for {set k 0} {$k < 200} {incr k} {
         set shift_upper [expr {0.45 * $k}]
         set lim_fp [lim::floorplan $shift_caps $shift_upper]
         set lim::stubs {}

@@ -173,6 +173,14 @@ test hbt-n-on "N on 8 draws" -body {
     hbt_draws {n 8 dummies 0}
 } -result ok
 
+test hbt-limiter-n "the limiter's use draws N = 1; N = 0 is refused there, and N = 1 for the monitor's use" -body {
+    list [hbt_draws {n 1 dummies 0 use limiter}] [hbt_refused {n 0 dummies 0 use limiter}] [hbt_refused {n 1 dummies 0}]
+} -match glob -result {ok {impkit::npn_pair: parameter n = 0 must be at least 1 (the rail limiter's*} {impkit::npn_pair: parameter n = 1 must be at least 8 (design review R22:*}}
+
+test hbt-use-unknown "a use other than monitor or limiter is refused" -body {
+    hbt_refused {n 8 use trip}
+} -result {impkit::npn_pair: parameter use = 'trip' is not monitor or limiter}
+
 test hbt-ratio "a ratio other than 8 refused, one under and one over" -body {
     list [hbt_refused {ratio 7}] [hbt_refused {ratio 9}]
 } -result [list "impkit::npn_pair: parameter ratio = 7 is not 8 (the npn18 pair's delta-Vbe is (kT/q) ln 8)" \
