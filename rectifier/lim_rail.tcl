@@ -382,6 +382,41 @@ if {[lindex [dict get $lands VSS] 3] + 1.0 > [lindex [dict get $lands VDD] 3] - 
     error "lim_rail: the VSS landing reaches the VDD stack"
 }
 
+# Take the shunt's current on the landings' layers to the shunt: a via stack on the net's track
+# over the stub of the shunt's terminal (XMS2's drain for VDD, XMS1's source for VSS), kept 0.5 um
+# from every Metal4 stub of another net, and the landing carried on to it. Along the channel's
+# 0.5 um Metal3 tracks the extracted cell put 73 to 80 Ohm between the VDD port and the upper
+# shunt device's drains and 32 to 35 Ohm between VSS and the lower one's sources.
+proc lim::shunt_tap {net hi x0} {
+    variable stubs
+    lassign [track $net] t1 t2
+    set tc [expr {($t1 + $t2) / 2.0}]
+    for {set k 0} {$k < 200} {incr k} {
+        set x [expr {$x0 + ($k % 2 ? 1 : -1) * ($k / 2) * 0.1}]
+        set pad [list [expr {$x - 0.5}] [expr {$tc - 0.5}] [expr {$x + 0.5}] [expr {$tc + 0.5}]]
+        set clear 1
+        foreach s $stubs {
+            lassign $s layer sx1 sy1 sx2 sy2 snet
+            if {$layer ne "m4" || $snet eq $net} continue
+            if {[impkit::overlaps [impkit::grow $pad 0.5] [list $sx1 $sy1 $sx2 $sy2]]} { set clear 0; break }
+        }
+        if {$clear} {
+            impkit::stack 3 $hi {*}$pad
+            return [expr {$x + 0.5}]
+        }
+    }
+    error "lim_rail: no place on the $net track near the shunt clears the Metal4 stubs"
+}
+lassign [impkit::at $fp $lim_ports XMS2 D] dx1 - dx2 -
+lassign [impkit::at $fp $lim_ports XMS1 S] sx1 - - -
+foreach {net hi x0} [list VDD 6 [impkit::snap [expr {($dx1 + $dx2) / 2.0}]] VSS 5 [impkit::snap [expr {$sx1 + 0.3}]]] {
+    lassign [dict get $pins $net] - - tx2 -
+    set xe [lim::shunt_tap $net $hi [expr {min($x0, $tx2 - 0.6)}]]
+    lassign [dict get $lands $net] layer lx1 ly1 lx2 ly2
+    impkit::wire $layer $lx2 $ly1 [expr {max($xe, $lx2)}] $ly2
+    puts "lim_rail: $net carried on [string toupper $layer] from x [impkit::fmt $lx2] to [impkit::fmt $xe] um"
+}
+
 # Label the top-level ports
 impkit::label VDD {*}[dict get $lands VDD] 1
 impkit::label SG m3 {*}[dict get $pins SG] 2
