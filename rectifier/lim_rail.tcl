@@ -1,8 +1,10 @@
 # Rail limiter layout
 
 namespace eval lim {
-    # Channel tracks, bottom up
-    variable nets {VSS SG VDD REF SHC NC PC CA CB TAIL EB DA DB PA2 PB2 ND MID}
+    # Channel tracks, bottom up. VSSH and VDDH are tracks of VSS and VDD that carry the shunt's
+    # current alone: each meets the rest of its net only at the cell's port, so no other device
+    # of the limiter stands on wiring that carries the shunt's current (Kelvin connection).
+    variable nets {MID VSSH VSS SG REF SHC VDD VDDH NC PC CA CB TAIL EB DA DB PA2 PB2 ND}
     variable pitch 1.2
     variable track_w 0.5
     variable stub_w 0.3
@@ -263,7 +265,10 @@ proc lim::route {} {
     # Take the NMOS mirror down and the shunt up
     # The ISO rings of XND, XNM and XMS1 have no net in the schematic. They are tied to VSS
     # with the tub's body, so neither junction of the NBL is biased.
-    foreach {inst d g s b iso} {XND ND ND VSS VSS VSS XNM SG ND VSS VSS VSS XMS1 MID SG VSS VSS VSS XMS2 VDD SHC MID MID VDD} {
+    # The shunt's drains and sources carry up to milliamps: each goes to its track by a stub
+    # every 0.7 um (D, on Metal4 from the drain bar) or 1.0 um (S, on Metal2 from the source
+    # strap), each with its own via cuts, where the other devices have one.
+    foreach {inst d g s b iso} {XND ND ND VSS VSS VSS XNM SG ND VSS VSS VSS XMS1 MID SG VSSH VSS VSS XMS2 VDDH SHC MID MID VDD} {
         set cell [dict get $fp $inst cell]
         lassign [dict get $lim_ports $cell B] bx1 - bx2 -
         lassign [dict get $lim_ports $cell ISO] ix1 - ix2 -
@@ -271,12 +276,25 @@ proc lim::route {} {
         lassign [dict get $lim_ports $cell G] gx1 - gx2 -
         if {$inst in {XMS1 XMS2}} {
             lassign {up m4 m2} dir dhow ghow
+            lassign [dict get $lim_ports $cell D] dx1 - dx2 -
+            set d_at {}
+            for {set a 0.4} {$a < $dx2 - $dx1 - 0.3} {set a [expr {$a + 0.7}]} { lappend d_at $a }
+            # every 1.0 um along the source strap, 0.75 um clear of the gate's stub
+            lassign [impkit::at $fp $lim_ports $inst S] sx1 - sx2 -
+            lassign [impkit::at $fp $lim_ports $inst G] ax1 - ax2 -
+            set xg [impkit::snap [expr {$ax1 + ($gx2 - $gx1 - 0.4)}]]
+            set s_at {}
+            for {set a 0.3} {$a < $sx2 - $sx1 - 0.25} {set a [expr {$a + 1.0}]} {
+                if {abs($sx1 + $a - $xg) >= 0.75} { lappend s_at $a }
+            }
         } else {
             lassign {dn m2 m4} dir dhow ghow
+            set d_at c
+            set s_at 0.3
         }
-        lim::pin $inst D $d $dhow c $dir
+        foreach at $d_at { lim::pin $inst D $d $dhow $at $dir }
         lim::pin $inst G $g $ghow [expr {$gx2 - $gx1 - 0.4}] $dir
-        lim::pin $inst S $s m2 0.3 $dir
+        foreach at $s_at { lim::pin $inst S $s m2 $at $dir }
         lim::pin $inst B $b ring [expr {$bx2 - $bx1 - 0.4}] $dir
         lim::pin $inst ISO $iso ring [expr {$ix2 - $ix1 - 0.6}] $dir
         lim::pin $inst VSS VSS ring [expr {$vx2 - $vx1 - 0.5}] $dir
@@ -382,8 +400,8 @@ if {[lindex [dict get $lands VSS] 3] + 1.0 > [lindex [dict get $lands VDD] 3] - 
     error "lim_rail: the VSS landing reaches the VDD stack"
 }
 
-# Take the shunt's current on the landings' layers to the shunt: a via stack on the net's track
-# over the stub of the shunt's terminal (XMS2's drain for VDD, XMS1's source for VSS), kept 0.5 um
+# Take the shunt's current on the landings' layers to the shunt: a via stack on the shunt's own
+# track (VDDH, VSSH) near the shunt's terminal (XMS2's drain for VDD, XMS1's source for VSS), kept 0.5 um
 # from every Metal4 stub of another net, and the landing carried on to it. Along the channel's
 # 0.5 um Metal3 tracks the extracted cell put 73 to 80 Ohm between the VDD port and the upper
 # shunt device's drains and 32 to 35 Ohm between VSS and the lower one's sources.
@@ -409,12 +427,14 @@ proc lim::shunt_tap {net hi x0} {
 }
 lassign [impkit::at $fp $lim_ports XMS2 D] dx1 - dx2 -
 lassign [impkit::at $fp $lim_ports XMS1 S] sx1 - - -
-foreach {net hi x0} [list VDD 6 [impkit::snap [expr {($dx1 + $dx2) / 2.0}]] VSS 5 [impkit::snap [expr {$sx1 + 0.3}]]] {
-    lassign [dict get $pins $net] - - tx2 -
-    set xe [lim::shunt_tap $net $hi [expr {min($x0, $tx2 - 0.6)}]]
+foreach {net hi x0} [list VDD 6 [impkit::snap [expr {($dx1 + $dx2) / 2.0}]] VSS 5 [impkit::snap [expr {$sx1 + 2.8}]]] {
+    lassign [dict get $pins ${net}H] - - tx2 -
+    set xe [lim::shunt_tap ${net}H $hi [expr {min($x0, $tx2 - 0.6)}]]
     lassign [dict get $lands $net] layer lx1 ly1 lx2 ly2
-    impkit::wire $layer $lx2 $ly1 [expr {max($xe, $lx2)}] $ly2
-    puts "lim_rail: $net carried on [string toupper $layer] from x [impkit::fmt $lx2] to [impkit::fmt $xe] um"
+    lassign [lim::track ${net}H] t1 t2
+    set tc [expr {($t1 + $t2) / 2.0}]
+    impkit::wire $layer $lx2 [expr {min($ly1, $tc - 0.5)}] [expr {max($xe, $lx2)}] [expr {max($ly2, $tc + 0.5)}]
+    puts "lim_rail: $net carried on [string toupper $layer] from x [impkit::fmt $lx2] to [impkit::fmt $xe] um, onto the ${net}H track"
 }
 
 # Label the top-level ports
