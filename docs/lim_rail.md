@@ -248,8 +248,22 @@ is no substitute for the stress bench on the extracted block.
   of the schematic: knee 3.862 to 4.027 V, rail at 1 mA at most 4.136 V, phase margin at least
   105.7 degrees, 0.358 uA at most at 1.0 V, 23.5 uA at most at 0.9 x knee, the slow start's shunt
   current under 0.07 uA and the fast start's peak at most 4.079 V (ss_85), each corner's bench in
-  19 to 32 s (same copy, 2026-12-23, 23:23 to 23:25 UTC). None of these forms is drawn yet, and
-  their mismatch is not run.
+  19 to 32 s (same copy, 2026-12-23, 23:23 to 23:25 UTC). Their mismatch is not run.
+- That last form is drawn on the branch lim-lean (commit 78ee399, not on main): npn18_n1 (one
+  unit against eight in one row, `impkit::npn_pair` with use limiter), rdiv_rppd_lim of 8
+  segments, rdiv_rhigh_pd (R_pd, 4 segments) and rdiv_rhigh_lim of 44, 38,840 um2; the new
+  cells pass drc, lvs and pex in `signoff run signoff/primitives.toml --only drc,lvs,pex` and
+  lim_rail in signoff/rectifier.toml. On the extracted cell (`signoff sim signoff/rectifier.toml
+  lim`, 2026-12-23, 23:27 to 23:34 UTC) each corner took 115 to 152 s, the slow start's shunt
+  current stayed under 0.03 uA and the phase margin over 108 degrees, but the slope was 200 to
+  230 Ohm against 57 to 97 on the schematic, so the rail at 1 mA reached 4.287 V at ss_85 and the
+  fast start 4.336 V at ss_0, both over 4.2 V. The cause is in the wiring, which both layouts
+  share: across the extracted resistors alone, the VDD port lies 73 to 80 Ohm from the upper
+  shunt device's drains and the VSS port 32 to 35 Ohm from the lower one's sources, since the
+  shunt's current runs along the channel's 0.5 um Metal3 tracks from the landings at the left
+  edge. The loop hides part of that series resistance, and a lower R_pd leaves it less loop gain
+  to do so. The next layout takes the shunt's current on wide straps from the landings to the
+  shunt.
 - The span at ss_85 was estimated, not swept. The rectifier's schematic with the substrate PNPs
   was run at its falling 25% point (9.683 dBm available, 3.175 V), from that point's settled
   state, for 300 periods with and without lim_rail on the rail (2026-12-23). The rail fell by

@@ -52,5 +52,5 @@ build it. A row names a run only where that run was made.
 | R39 | split benches could drop the substrate PNPs or carry a wrong load unseen | built | p1v953, peak953 and pce953 are command benches on one library (benches/lib/short.tcl) that adds the PNPs (`pcesweep::prepare`) and prints each bench's own pdel_err_pct and pout_err_pct, bound by the locked rows pdel_agree_p1v, pout_agree_p1v, pdel_agree_peak, pout_agree_peak, pdel_agree and pout_agree; in the CI run of commit d07a837 (2026-12-23, 16:01 UTC, docs/budget.md, "The extracted rectifier in CI") the worst were 2.14%, 0.0009%, 2.69%, 0.0014%, 2.76% and 0.017%; the figure names are held to the limits' rows by test short-figure-names |
 | F3 | (found running the three benches on the schematic) a crossing's bracket was lost when a climbed scout that read V_DC high was firmed, so p1v953 failed at 5 of 11 corners and pce953 at 6 of `signoff sim signoff/rectifier.toml BENCH --schematic`, though never on the extracted block in CI | fixed | short::crossing searches again from the points run, at most max_lost (2) times (tests short-bracket-lost, short-bracket-lost-bound); the same sims then completed every corner (the schematic record of the rectifier user guide's table); a run that completed before is unchanged |
 | F4 | (found at the corner crossings) slow MOS with the best-case MIM is the block's hardest case | listed | `make crossings` on the CI run's netlist: p_1v misses at 7 of 8 crossings, worst -3.04 dBm at ss_bcs_0 (0.01 dB over ss_0), and ss_bcs_85 holds the least peak (48.35%) and span (8.48 dB) margins of every corner run; on signoff/pending (in the row of p_1v) to join the locked corners |
-| F5 | (found placing lim_rail in rect_ldcf) the drawn limiter triples the RF benches' cost a period, and an npn13G2 that is off sends ngspice's operating point into gmin stepping | measured; the placement waits for a cheaper reference | lim_rail placed right of rect_ldcf's outer ring (commit 131d5e9; drc, lvs and pex of the three cells passed in `signoff run signoff/rectifier.toml --only drc,lvs,pex`, 2026-12-23, 21:39 UTC) made the extracted rect_ldcf 5,714 lines against 2,850 (662 devices against 376, 1,957 capacitors against 404). One 60-period segment of pce953 at tt_27 (r25_c_s1 of `signoff sim signoff/rectifier.toml pce953 --corner tt_27`, 1,208 time points, ngspice's `rusage all`) took 21.5 s of analysis against 5.6 s on the netlist of the CI run of commit d07a837: 8.9 s in the operating point, which needed true gmin stepping, and 12.6 s in the transient. Timing-only edits of that netlist in a scratch folder: without the 38 dummy HBTs (every terminal on VSS) the operating point converged in 51 iterations and the transient took 12.3 s; without all 110 HBTs the transient took 8.1 s. One npn13G2 with every terminal at 0 V, or with only its collector at 1 V, needs gmin stepping in ngspice's operating point on its own ("The temperature limiting function received NaN"). At three times the cost a period the longest fault stream (25.7 min in the CI run of commit d07a837) would pass CI's 60 minutes, so the placement was taken back (commit d52635f): rect_ldcf and rect_sb are as before, and lim_rail's figures are of lim_rail alone. Next: a reference pair of fewer units without dummies on one net; with N = 2 against 16 each unit's V_BE rises by V_T ln 4, about 36 mV, which moves the knee up by about 0.13 V at the divider's 45/12, so the divider's taps change with it. The bench side is ready: a bench holds the shunt off with `hold_off 1` (tests pce-hold-deck, pce-hold-no-node, pce-hold-node), and no substrate PNP stands on a PMOS terminal on its body's net, which lim_rail's cascodes and rect_sb's PMOS have (an emitter shorted to its base left ngspice a singular collector node; test pce-pnp-body-tied) |
+| F5 | (found placing lim_rail in rect_ldcf) the drawn limiter triples the RF benches' cost a period, and an npn13G2 that is off sends ngspice's operating point into gmin stepping | measured; the placement waits for a cheaper reference | lim_rail placed right of rect_ldcf's outer ring (commit 131d5e9; drc, lvs and pex of the three cells passed in `signoff run signoff/rectifier.toml --only drc,lvs,pex`, 2026-12-23, 21:39 UTC) made the extracted rect_ldcf 5,714 lines against 2,850 (662 devices against 376, 1,957 capacitors against 404). One 60-period segment of pce953 at tt_27 (r25_c_s1 of `signoff sim signoff/rectifier.toml pce953 --corner tt_27`, 1,208 time points, ngspice's `rusage all`) took 21.5 s of analysis against 5.6 s on the netlist of the CI run of commit d07a837: 8.9 s in the operating point, which needed true gmin stepping, and 12.6 s in the transient. Timing-only edits of that netlist in a scratch folder: without the 38 dummy HBTs (every terminal on VSS) the operating point converged in 51 iterations and the transient took 12.3 s; without all 110 HBTs the transient took 8.1 s. One npn13G2 with every terminal at 0 V, or with only its collector at 1 V, needs gmin stepping in ngspice's operating point on its own ("The temperature limiting function received NaN"). At three times the cost a period the longest fault stream (25.7 min in the CI run of commit d07a837) would pass CI's 60 minutes, so the placement was taken back (commit d52635f): rect_ldcf and rect_sb are as before, and lim_rail's figures are of lim_rail alone. Next: a leaner limiter; a form with one unit against eight and no dummies, R_tail/R_e of 3, R_pd of four rhigh segments and a divider of 44 holds every row of lim on the schematic and is drawn on the branch lim-lean (commit 78ee399), where each extracted corner took 115 to 152 s against 191 to 654 s, but the shunt's current runs 73 to 80 Ohm from the VDD port and 32 to 35 Ohm from VSS along the channel's Metal3 tracks, which the lower loop gain no longer hides (slope 200 to 230 Ohm, the rail at 1 mA 4.287 V at ss_85), so wide straps to the shunt come first (the lim_rail design note, "Known limits"). The bench side is ready: a bench holds the shunt off with `hold_off 1` (tests pce-hold-deck, pce-hold-no-node, pce-hold-node), and no substrate PNP stands on a PMOS terminal on its body's net, which lim_rail's cascodes and rect_sb's PMOS have (an emitter shorted to its base left ngspice a singular collector node; test pce-pnp-body-tied) |
 | F6 | (found running the lim bench on the extracted layout) the V-I curve's DC sweep at ss_0 ran past the bench's 25 minutes | fixed | every point of the sweep went into gmin stepping (the off npn13G2 of F5), and the on sweep stopped at 2.79 V; the three curves are now slow transient ramps from 0 V (5 ms, time step capped at 2 mV of the on ramp), and the whole bench took 236 s at ss_0 on the extracted cell; on the schematic at tt_27 the ramps and the DC sweeps gave a knee of 3.938 against 3.934 V, the rail at 1 mA 3.986 against 3.985 V, a slope of 36.3 against 36.9 Ohm, 0.229 against 0.228 uA at 1.0 V and 16.77 against 16.72 uA at 0.9 x knee (`signoff sim signoff/rectifier.toml lim --schematic --corner tt_27`, the DC sweeps with the bench as at commit c4c0279, 2026-12-23, 22:15 and 22:26 UTC) |
