@@ -262,8 +262,12 @@ is no substitute for the stress bench on the extracted block.
   shunt device's drains and the VSS port 32 to 35 Ohm from the lower one's sources, since the
   shunt's current runs along the channel's 0.5 um Metal3 tracks from the landings at the left
   edge. The loop hides part of that series resistance, and a lower R_pd leaves it less loop gain
-  to do so. The next layout takes the shunt's current on wide straps from the landings to the
-  shunt.
+  to do so. Carrying the landings on (VDD on TopMetal1, VSS on Metal5) to the shunt's stubs
+  (commit 1674adb on that branch) cut those paths to 40 and 22 to 24 Ohm, but the extracted slope
+  fell only to 193 Ohm at ss_85 and 166 at ss_0 (the rail at 1 mA 4.250 V at ss_85, the fast
+  start 4.314 V at ss_0, 2026-12-23, 23:35 to 23:39 UTC): single via cuts at the shunt's
+  terminals stay in the path, and the lower loop gain of the stronger pull-down remains. That
+  form stays off main.
 - The span at ss_85 was estimated, not swept. The rectifier's schematic with the substrate PNPs
   was run at its falling 25% point (9.683 dBm available, 3.175 V), from that point's settled
   state, for 300 periods with and without lim_rail on the rail (2026-12-23). The rail fell by
