@@ -402,7 +402,9 @@ known risk of a 2-core machine, not a reason to drop a corner, row or fault.
 ### With lim_rail's bench (the CI run of commit 078f21c)
 
 `bash .ci/run` on a clean clone of commit 078f21c with an empty HOME (2026-12-23, 22:39 to 23:19
-UTC, `nproc` = 8, the machine running CI alone) printed "545 passed, 0 failed" in 38.9 minutes.
+UTC, `nproc` = 8) printed "545 passed, 0 failed" in 38.9 minutes. It did not run alone: one
+ngspice process of a schematic study of lim_rail ran beside it from 22:40 to 22:45 UTC, and up to
+three timing runs of the table above around 22:55 UTC.
 Its rectifier sign-off ran the lim bench on the extracted lim_rail at the eleven corners beside
 the three RF benches, and cc_tenfold's patch applied and ran this time.
 
