@@ -160,7 +160,7 @@ entry runs them on.
 | p1v953 | 11 corners, extracted, and 11 for each of gates_wrong_phase_p1v and dc_link_open_p1v | 200 | fs_85, dc_link_open's block (clean block: 86, sf_0) | 20 |
 | peak953 | 11 corners, and 11 for each of cc_tenfold and gates_wrong_phase_pce | 371 | ss_0, gates_wrong_phase's block (clean block: 89, ss_85) | 35 |
 | pce953 | 11 corners, and 11 for gates_wrong_phase_span | 310 | fs_0, gates_wrong_phase's block (clean block: 144, ss_0) | 30 |
-| lim | 11 corners, extracted lim_rail | 654 | ss_85, in `signoff sim` four corners at a time beside other work (361 in the CI run of commit 078f21c) | 55 |
+| lim | 11 corners, extracted lim_rail | 654 | ss_85, in `signoff sim` four corners at a time beside other work (211 in the CI run of commit 9a52df6, 361 in that of 078f21c) | 55 |
 
 A faulty block's runs share the cores with four other fault streams, two corners of each at a
 time, so its worst run is about twice what the same periods cost on the clean block.
@@ -399,29 +399,32 @@ core-seconds a period the faulty blocks' periods are about 79 core-minutes, so t
 sign-off on a 2-core machine would take about 61 minutes and CI would pass its 60. That is a
 known risk of a 2-core machine, not a reason to drop a corner, row or fault.
 
-### With lim_rail's bench (the CI run of commit 078f21c)
+### With lim_rail's bench
 
-`bash .ci/run` on a clean clone of commit 078f21c with an empty HOME (2026-12-23, 22:39 to 23:19
-UTC, `nproc` = 8) printed "545 passed, 0 failed" in 38.9 minutes. It did not run alone: one
-ngspice process of a schematic study of lim_rail ran beside it from 22:40 to 22:45 UTC, and up to
-three timing runs of the table above around 22:55 UTC.
+`bash .ci/run` on a clean clone of commit 9a52df6 with an empty HOME (2026-12-24, 00:14 to 00:48
+UTC, `nproc` = 8, the machine running CI alone) printed "545 passed, 0 failed" in 33.6 minutes.
 Its rectifier sign-off ran the lim bench on the extracted lim_rail at the eleven corners beside
-the three RF benches, and cc_tenfold's patch applied and ran this time.
+the three RF benches, and cc_tenfold's patch applied and ran.
 
 | what | measured | budget (architecture, section 8) |
 |---|---|---|
-| longest fault stream (gates_wrong_phase_pce, 22:54:56 to 23:18:38) | 23.7 min | at most 30 min |
-| the rectifier's sign-off | 38.4 min: 30 s of drc, lvs and pex, 849 s of spec, 1424 s of faults | at most 35 min on 8 cores: **over by 3.4 min** |
-| all of CI (GNU `time` on `bash .ci/run`) | 38.9 min | at most 45 min on 8 cores, and the limit of 60 |
+| longest fault stream (gates_wrong_phase_pce, 00:26:19 to 00:48:14) | 21.9 min | at most 30 min |
+| the rectifier's sign-off | 33.4 min: about 30 s of drc, lvs and pex, 655 s of spec, 1317 s of faults | at most 35 min on 8 cores |
+| all of CI (GNU `time` on `bash .ci/run`) | 33.6 min | at most 45 min on 8 cores, and the limit of 60 |
 
-The lim bench took 199 to 361 s a corner (ss_85 the longest; 2,625 core-seconds for the eleven),
-about 44 core-minutes beside the RF benches' 52, and its corners started last, after the RF
-benches' (22:47 to 22:51), so the spec check took 849 s against 380 s without it. The other
-streams took 20.8 (gates_wrong_phase_span), 14.0 (cc_tenfold), 13.7 (dc_link_open_p1v) and 11.3
-minutes (gates_wrong_phase_p1v). The sign-off is over its budget by the limiter's bench; a corner
-of the bench spends about a third of its time on the V-I ramps, a third on the eight loop
-responses (each an operating point and two AC sweeps) and a third on the steps and starts
-(tt_27: 67, 72, 53 and 28 s).
+The lim bench took 139 to 211 s a corner (ss_85 the longest), and its corners started after most
+of the RF benches' (00:20 to 00:23 UTC), so the spec check took 655 s against 380 s without it.
+The other streams took 18.9 (gates_wrong_phase_span), 12.7 (cc_tenfold), 12.6
+(dc_link_open_p1v) and 10.2 minutes (gates_wrong_phase_p1v). A corner of the bench spends about
+a third of its time on the V-I ramps, a third on the eight loop responses (each an operating
+point and two AC sweeps) and a third on the steps and starts.
+
+The same sign-off is over its budget on a busier machine. The CI run of commit 078f21c
+(2026-12-23, 22:39 to 23:19 UTC) had one ngspice process of a schematic study of lim_rail beside
+it from 22:40 to 22:45 UTC, and up to three timing runs of the table in "lim_rail in the block"
+around 22:55 UTC. It took 38.9 minutes: longest stream 23.7 min, the rectifier's sign-off 38.4
+min (spec 849 s, faults 1424 s), with the lim bench at 199 to 361 s a corner. The margin under 35
+minutes is 1.6 minutes on a machine running CI alone.
 
 ### Before the split
 
