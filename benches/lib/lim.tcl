@@ -9,6 +9,9 @@ namespace eval lim {
         step_from 0.5e-3 step_by 0.5e-3 step_rise 1e-9 step_hold 1e-6
         ramp_to 6.2 ramp_fast 100e-9 ramp_slow 20e-6 ramp_stop 3e-6
     }
+    # the options of every deck: 1 TOhm from each node to ground (rshunt), since a stacked MIM's
+    # midpoint has no DC path and an extraction splits it into pieces (4.4 pA a node at 4.4 V)
+    variable options ".options itl1=500 itl2=500 rshunt=1e12"
 }
 
 # Number check: a value that is not a finite number is an error naming what it was.
@@ -185,9 +188,8 @@ proc lim::rewrite {text cell mode {countvar ""}} {
 # operating point into gmin stepping. The ramps are slow: t_vi of 5 ms moves the rail 1.2 mV a
 # microsecond at most, so the current into the cell's own capacitance, a few pF, is under
 # 3 nA, and the time step is capped at t_vi / vi_points, 2 mV of the on ramp.
-# Every deck puts 1 TOhm from each node to ground (rshunt): a stacked MIM's midpoint has no DC
-# path, and an extraction splits it into pieces. At 4.4 V that is 4.4 pA a node.
 proc lim::deck_vi {o} {
+    variable options
     dict with o {}
     set von [expr {$vmax + $isweep * $rsrc}]
     set dt [expr {$t_vi / $vi_points}]
@@ -195,7 +197,7 @@ proc lim::deck_vi {o} {
         "Xon vdd sg 0 $cell" "Vsrc src 0 pwl(0 0 $t_vi $von)" "Rsrc src vdd $rsrc" \
         "Xoff vdd_off sg_off 0 $cell" "Voff vdd_off 0 pwl(0 0 $t_vi $vmax)" "Vsg sg_off 0 0" \
         "Xlow vdd_low sg_low 0 $cell" "Vlow vdd_low 0 pwl(0 0 $t_vi $vlow)" \
-        ".options itl1=500 itl2=500 rshunt=1e12" ".tran $dt $t_vi 0 $dt" \
+        $options ".tran $dt $t_vi 0 $dt" \
         .control "set num_threads=1" "set wr_singlescale" "option numdgt=12" \
         "save v(src) v(vdd) v(vdd_off) i(voff) v(vdd_low) i(vlow)" run \
         "let ion = (v(src) - v(vdd)) / $rsrc" "let ioff = -i(voff)" "let ilow = -i(vlow)" \
@@ -208,10 +210,11 @@ proc lim::deck_vi {o} {
 # set to vrail, its value on the V-I curve: the operating point otherwise falls back on gmin
 # stepping and takes a minute.
 proc lim::deck_ac {o idc rrail crail vrail tag} {
+    variable options
     dict with o {}
     return [join [list "* lim loop $tag" ".include $header" ".include $opened" \
         ".param vac=1 iac=0" "Xlim vdd sg 0 $cell" "Iin 0 vdd $idc" "Rrail vdd 0 $rrail" "Crail vdd 0 $crail" \
-        ".nodeset v(vdd)=$vrail" ".options itl1=500 itl2=500 rshunt=1e12" \
+        ".nodeset v(vdd)=$vrail" $options \
         .control "set num_threads=1" "set wr_singlescale" "option numdgt=12" op "print v(vdd) v(sg)" \
         "ac dec $ppd $fstart $fstop" "let vx1 = v(sg)" "let ix1 = v.xlim.vtian#branch" \
         "alterparam vac=0" "alterparam iac=1" reset "ac dec $ppd $fstart $fstop" \
@@ -223,13 +226,14 @@ proc lim::deck_ac {o idc rrail crail vrail tag} {
 # A current step into the rail: from step_from of shunt current to step_from + step_by and
 # back, with the rail's C_S and R_out || R_L, the rail's node set as in deck_ac.
 proc lim::deck_step {o idc rrail crail vrail tag} {
+    variable options
     dict with o {}
     set t1 $step_hold
     set t2 [expr {2 * $step_hold}]
     set pw [expr {$step_hold - $step_rise}]
     return [join [list "* lim step $tag" ".include $header" ".include $netlist" \
         "Xlim vdd sg 0 $cell" "Iin 0 vdd $idc" "Istep 0 vdd pulse(0 $step_by $t1 $step_rise $step_rise $pw 1)" \
-        "Rrail vdd 0 $rrail" "Crail vdd 0 $crail" ".nodeset v(vdd)=$vrail" ".options itl1=500 itl2=500 rshunt=1e12" \
+        "Rrail vdd 0 $rrail" "Crail vdd 0 $crail" ".nodeset v(vdd)=$vrail" $options \
         ".tran 0.2n [expr {3 * $step_hold}] 0 0.5n" \
         .control "set num_threads=1" "set wr_singlescale" "option numdgt=12" "save v(vdd)" run "wrdata $tag.dat v(vdd)" .endc .end] \n]\n
 }
@@ -238,13 +242,14 @@ proc lim::deck_step {o idc rrail crail vrail tag} {
 # R_L and C_S on the rail and no .ic. The limiter's current and the shunt's are read through
 # their own probes, the shunt's as the sum over its fingers (o's fingers, from rewrite).
 proc lim::deck_start {o rout crail ramp_time tag} {
+    variable options
     dict with o {}
     set saves {}
     for {set k 1} {$k <= $fingers} {incr k} { lappend saves v.xlim.vshunt$k#branch }
     return [join [list "* lim start $tag" ".include $header" ".include $probed" \
         "Xlim vlim sg 0 $cell" "Vprobe vdd vlim 0" \
         "Vemf emf 0 pwl(0 0 $ramp_time $ramp_to)" "Rout emf vdd $rout" "RL vdd 0 $rl" "Crail vdd 0 $crail" \
-        ".options itl1=500 itl2=500 rshunt=1e12" ".tran 0.5n [expr {$ramp_time + $ramp_stop}] 0 [expr {max(1e-9, $ramp_time / 2000)}] uic" \
+        $options ".tran 0.5n [expr {$ramp_time + $ramp_stop}] 0 [expr {max(1e-9, $ramp_time / 2000)}] uic" \
         .control "set num_threads=1" "set wr_singlescale" "option numdgt=12" "save v(vdd) i(vprobe) $saves" run \
         "let ishunt = [join $saves { + }]" "wrdata $tag.dat v(vdd) i(vprobe) ishunt" .endc .end] \n]\n
 }

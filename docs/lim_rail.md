@@ -210,8 +210,8 @@ is no substitute for the stress bench on the extracted block.
 
 - The fast start peaks at 4.448 V at ss_0 and 4.289 V at ss_85 on the extracted cell (4.213 V at
   ss_0 on the schematic), over 4.2 V. The 1 pF path from VDD to SG lifts the shunt's gate only a
-  third as fast as the rail, and at the slow corners the shunt conducts late: at ss_0 it carries
-  13 uA at 3.40 V, 70 ns into the 100 ns ramp, and 815 uA at 4.41 V, 106 ns in, after which the
+  third as fast as the rail, and at the slow corners the shunt conducts late: at ss_0 (the fast
+  start of the extracted table's run) it carries 13 uA at 3.40 V, 70 ns into the 100 ns ramp, and 815 uA at 4.41 V, 106 ns in, after which the
   rail falls to 3.83 V and climbs to 4.08 V with the loop. A 1.5 pF path brought the schematic
   to 4.151 V, but then the shunt conducts 96 uA (ss_0) and 186 uA (fs_0) under 0.9 x knee in the
   slow start, against the 10 uA that marks the knee (both forms run with this bench on the
@@ -220,11 +220,11 @@ is no substitute for the stress bench on the extracted block.
   that responds to a fast rise only (a capacitor onto a gate with a short RC to VSS, as an ESD
   clamp has) has not been tried.
 - In the slow start the shunt carries up to 8.60 uA below 0.9 x knee at fs_0 and 8.00 uA at
-  ff_0 on the extracted cell (9.83 and 9.58 uA on the schematic), under the row's 10 uA. The 1 pF
+  ff_0 on the extracted cell (9.83 and 9.58 uA on the schematic; both tables above), under the row's 10 uA. The 1 pF
   path from VDD to SG is the likely cause, since a 1.5 pF path raised it to 96 uA (ss_0) and 186 uA
   (fs_0). At -15 dBm the rail stays near 30 mV, far under the shunt's threshold, so a cold start
   there is not loaded.
-- At 0.9 x knee the limiter draws 13.5 to 23.1 uA on the extracted cell, mostly the reference and
+- At 0.9 x knee the limiter draws 13.5 to 23.1 uA on the extracted cell (the table above), mostly the reference and
   its copies. Against the 350 uA that R_L then takes, this is 4 to 7%.
 - lim_rail is not placed in rect_ldcf and rect_sb. Placed, one RF period of the extracted block
   cost three times as much: the 110 npn13G2 of npn18_n8 and the larger network (design review
