@@ -210,8 +210,8 @@ is no substitute for the stress bench on the extracted block.
 
 - The fast start peaks at 4.448 V at ss_0 and 4.289 V at ss_85 on the extracted cell (4.213 V at
   ss_0 on the schematic), over 4.2 V. The 1 pF path from VDD to SG lifts the shunt's gate only a
-  third as fast as the rail, and at the slow corners the shunt conducts late: at ss_0 it carries
-  13 uA at 3.40 V, 70 ns into the 100 ns ramp, and 815 uA at 4.41 V, 106 ns in, after which the
+  third as fast as the rail, and at the slow corners the shunt conducts late: at ss_0 (the fast
+  start of the extracted table's run) it carries 13 uA at 3.40 V, 70 ns into the 100 ns ramp, and 815 uA at 4.41 V, 106 ns in, after which the
   rail falls to 3.83 V and climbs to 4.08 V with the loop. A 1.5 pF path brought the schematic
   to 4.151 V, but then the shunt conducts 96 uA (ss_0) and 186 uA (fs_0) under 0.9 x knee in the
   slow start, against the 10 uA that marks the knee (both forms run with this bench on the
@@ -220,11 +220,11 @@ is no substitute for the stress bench on the extracted block.
   that responds to a fast rise only (a capacitor onto a gate with a short RC to VSS, as an ESD
   clamp has) has not been tried.
 - In the slow start the shunt carries up to 8.60 uA below 0.9 x knee at fs_0 and 8.00 uA at
-  ff_0 on the extracted cell (9.83 and 9.58 uA on the schematic), under the row's 10 uA. The 1 pF
+  ff_0 on the extracted cell (9.83 and 9.58 uA on the schematic; both tables above), under the row's 10 uA. The 1 pF
   path from VDD to SG is the likely cause, since a 1.5 pF path raised it to 96 uA (ss_0) and 186 uA
   (fs_0). At -15 dBm the rail stays near 30 mV, far under the shunt's threshold, so a cold start
   there is not loaded.
-- At 0.9 x knee the limiter draws 13.5 to 23.1 uA on the extracted cell, mostly the reference and
+- At 0.9 x knee the limiter draws 13.5 to 23.1 uA on the extracted cell (the table above), mostly the reference and
   its copies. Against the 350 uA that R_L then takes, this is 4 to 7%.
 - lim_rail is not placed in rect_ldcf and rect_sb. Placed, one RF period of the extracted block
   cost three times as much: the 110 npn13G2 of npn18_n8 and the larger network (design review
@@ -248,8 +248,26 @@ is no substitute for the stress bench on the extracted block.
   of the schematic: knee 3.862 to 4.027 V, rail at 1 mA at most 4.136 V, phase margin at least
   105.7 degrees, 0.358 uA at most at 1.0 V, 23.5 uA at most at 0.9 x knee, the slow start's shunt
   current under 0.07 uA and the fast start's peak at most 4.079 V (ss_85), each corner's bench in
-  19 to 32 s (same copy, 2026-12-23, 23:23 to 23:25 UTC). None of these forms is drawn yet, and
-  their mismatch is not run.
+  19 to 32 s (same copy, 2026-12-23, 23:23 to 23:25 UTC). Their mismatch is not run.
+- That last form is drawn on the branch lim-lean (commit 78ee399, not on main): npn18_n1 (one
+  unit against eight in one row, `impkit::npn_pair` with use limiter), rdiv_rppd_lim of 8
+  segments, rdiv_rhigh_pd (R_pd, 4 segments) and rdiv_rhigh_lim of 44, 38,840 um2; the new
+  cells pass drc, lvs and pex in `signoff run signoff/primitives.toml --only drc,lvs,pex` and
+  lim_rail in signoff/rectifier.toml. On the extracted cell (`signoff sim signoff/rectifier.toml
+  lim`, 2026-12-23, 23:27 to 23:34 UTC) each corner took 115 to 152 s, the slow start's shunt
+  current stayed under 0.03 uA and the phase margin over 108 degrees, but the slope was 200 to
+  230 Ohm against 57 to 97 on the schematic, so the rail at 1 mA reached 4.287 V at ss_85 and the
+  fast start 4.336 V at ss_0, both over 4.2 V. The cause is in the wiring, which both layouts
+  share: across the extracted resistors alone, the VDD port lies 73 to 80 Ohm from the upper
+  shunt device's drains and the VSS port 32 to 35 Ohm from the lower one's sources, since the
+  shunt's current runs along the channel's 0.5 um Metal3 tracks from the landings at the left
+  edge. The loop hides part of that series resistance, and a lower R_pd leaves it less loop gain
+  to do so. Carrying the landings on (VDD on TopMetal1, VSS on Metal5) to the shunt's stubs
+  (commit 1674adb on that branch) cut those paths to 40 and 22 to 24 Ohm, but the extracted slope
+  fell only to 193 Ohm at ss_85 and 166 at ss_0 (the rail at 1 mA 4.250 V at ss_85, the fast
+  start 4.314 V at ss_0, 2026-12-23, 23:35 to 23:39 UTC): single via cuts at the shunt's
+  terminals stay in the path, and the lower loop gain of the stronger pull-down remains. That
+  form stays off main.
 - The span at ss_85 was estimated, not swept. The rectifier's schematic with the substrate PNPs
   was run at its falling 25% point (9.683 dBm available, 3.175 V), from that point's settled
   state, for 300 periods with and without lim_rail on the rail (2026-12-23). The rail fell by
