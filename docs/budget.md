@@ -160,7 +160,7 @@ entry runs them on.
 | p1v953 | 11 corners, extracted, and 11 for each of gates_wrong_phase_p1v and dc_link_open_p1v | 200 | fs_85, dc_link_open's block (clean block: 86, sf_0) | 20 |
 | peak953 | 11 corners, and 11 for each of cc_tenfold and gates_wrong_phase_pce | 371 | ss_0, gates_wrong_phase's block (clean block: 89, ss_85) | 35 |
 | pce953 | 11 corners, and 11 for gates_wrong_phase_span | 310 | fs_0, gates_wrong_phase's block (clean block: 144, ss_0) | 30 |
-| lim | 11 corners, extracted lim_rail | 654 | ss_85, in `signoff sim` four corners at a time beside other work (211 in the CI run of commit 9a52df6, 361 in that of 078f21c) | 55 |
+| lim | 11 corners, extracted lim_rail | 166 | ss_85, in `signoff sim` six corners at a time (2026-12-24, 02:57 to 03:02 UTC); the earlier form's worst was 654 s, ss_85 beside other work | 20 |
 
 A faulty block's runs share the cores with four other fault streams, two corners of each at a
 time, so its worst run is about twice what the same periods cost on the clean block.
@@ -313,6 +313,29 @@ times the cost a period, the longest fault stream of the CI run of commit d07a83
 hour, past CI's 60 minutes, and even without any HBT the block costs 1.46 times as much. So the
 limiter stays out of the block until it is cheaper to simulate: a reference of fewer HBTs and no
 dummies on one net, fewer resistor segments, and fewer periods in the RF benches' points.
+
+The lean form (the lim_rail design note) has that reference: 9 npn13G2, no dummies, and 62 rhigh
+and rppd segments. Placed in rect_ldcf in a scratch copy of the project (drc, lvs and pex passed
+in `signoff run signoff/rectifier.toml --only drc,lvs,pex`, 2026-12-24, 03:08 UTC), the
+extracted block has 3,842 circuit equations in a pce953 deck against 2,550. The segment f25_0_s1
+of `signoff sim signoff/rectifier.toml pce953 --corner tt_27` (60 periods, 1,208 time points,
+10.87 dBm available) was run again from copies of its deck with `rusage all`, with at most one
+other ngspice process beside each (2026-12-24, 03:15 to 03:25 UTC):
+
+| netlist | transient s | load s | equations |
+|---|---|---|---|
+| without lim_rail (the block of main, same segment, 10.88 dBm) | 6.82 | 4.81 | 2,550 |
+| with the lean lim_rail, as extracted | 14.86 | 10.23 | 3,842 |
+| the same, its 62 r3_cmc segments as plain resistors (timing only) | 10.05 | 6.73 | 3,532 |
+
+The limiter's resistor segments cost 4.8 s of the 8.0 s it adds: each OSDI r3_cmc instance
+brings about five internal nodes and a costly evaluation. The 9 HBTs, 52 MOS fingers and the
+wiring make up the other 3.2 s. At 2.2 times the cost a period the longest fault stream (21.9
+minutes in the CI run of commit 9a52df6) would take about 48 minutes, past its 30. The operating
+point of that deck also met a singular matrix (at a VDD node of the limiter) before its dynamic
+gmin stepping converged, and the RF benches count that as a failed run. The placement waits
+for a divider of fewer and longer segments, R_pd and the tail of fewer segments, and cheaper
+points.
 
 ## The extracted rectifier in CI
 

@@ -1,14 +1,14 @@
 # lim_rail
 
 lim_rail is the shunt limiter of the storage rail. It sits from VDD to VSS inside rect_ldcf and
-rect_sb and holds the rail near 3.94 V when the rectifier delivers more than the load takes. Below
+rect_sb and holds the rail near 3.92 V when the rectifier delivers more than the load takes. Below
 its knee it draws a fraction of a microampere at 1.0 V and tens of microamperes at 0.9 x knee,
 so the top of the PCE span is kept. It is a linear regulator with one dominant pole, built from
 impkit's primitives and the kit's hv devices only (architecture, section 1, "Rail limiter").
 
-The schematic is `rectifier/lim_rail.spice` and the layout `rectifier/lim_rail.tcl` (`make layout`), 43,360 um2, which passes drc, lvs and pex in `signoff run signoff/rectifier.toml`. The layout places the library's cells and four MOS cells of the limiter (pmos_lim_mirror, pmos_lim_casc, nmos_lim_mirror, nmos_lim_shunt, each of two or four fingers, signed off in signoff/primitives.toml). VDD and VSS leave on landings at the cell's left edge, VDD on TopMetal1 and VSS on Metal5, each on a via stack onto its channel track, so that a block feeds the shunt's current there.
+The schematic is `rectifier/lim_rail.spice` and the layout `rectifier/lim_rail.tcl` (`make layout`), 39,325 um2, which passes drc, lvs and pex in `signoff run signoff/rectifier.toml`. The layout places the library's cells and four MOS cells of the limiter (pmos_lim_mirror, pmos_lim_casc, nmos_lim_mirror, nmos_lim_shunt, each of two or four fingers, signed off in signoff/primitives.toml). VDD and VSS leave on landings at the cell's left edge, VDD on TopMetal1 and VSS on Metal5, each on a via stack onto its channel track, so that a block feeds the shunt's current there. The shunt's drains and sources have tracks of their own (VDDH, VSSH), reached from the landings by a TopMetal1 and a Metal5 strap; they meet the rest of VDD and VSS only at the landings, so no other device of the limiter stands on wiring that carries the shunt's current (see "Layout").
 
-lim_rail is not placed in rect_ldcf and rect_sb yet. Placed, it made one RF period of the rectifier's benches cost three times as much, which would take the fault streams past CI's 60 minutes (design review F5). Its rows in signoff/rectifier.toml hold it alone.
+lim_rail is not placed in rect_ldcf and rect_sb yet. Placed, it made one RF period of the rectifier's benches cost more than twice as much, which would take the fault streams past their budget (design review F5; docs/budget.md, "lim_rail in the block"). Its rows in signoff/rectifier.toml hold it alone.
 
 ## Ports
 
@@ -20,19 +20,21 @@ lim_rail is not placed in rect_ldcf and rect_sb yet. Placed, it made one RF peri
 
 ## Circuit
 
-**Reference.** An rhigh divider of 45 equal segments (`rdiv_rhigh_lim`, about 4.4 MOhm) puts
-REF at 12/45 of the rail. REF drives the tied bases of the 1:8 npn13G2 pair `npn18_n8`. Side B
-(64 units) has the emitter resistor R_e and both sides share the tail resistor R_tail
-(`rdiv_rppd_lim`, R_tail / R_e = 7/2). This is the Brokaw cell of the monitor. The two collector
-currents are equal where REF is the pair's zero-TC base voltage, about 1.04 V, and side A wins
-above it. The divider also gives the cascode gates: NC at 21/45, PC at 14/45 and SHC at 26/45.
+**Reference.** An rhigh divider of 44 equal segments (`rdiv_rhigh_lim`, about 4.4 MOhm) puts
+REF at 12/44 of the rail. REF drives the tied bases of the 1:8 npn13G2 pair `npn18_n1`, one unit
+against eight in one row, without dummies (`impkit::npn_pair` with use limiter; the monitor's
+`npn18_n8` keeps its eight against 64). Side B has the emitter resistor R_e and both sides share
+the tail resistor R_tail (`rdiv_rppd_lim`, 8 rppd segments, R_tail / R_e = 6/2). This is the
+Brokaw cell of the monitor. The two collector currents are equal where REF is the pair's zero-TC
+base voltage, and side A wins above it. The divider also gives the cascode gates: NC at 21/44,
+PC at 14/44 and SHC at 26/44.
 
 **Error amplifier.** Two `niso_casc` NMOS cascodes (gate NC) sit on the collectors and hold each
 HBT's V_CE under 1.6 V. Two hv PMOS diodes (4/2 um) take the collector currents. Side A's current
 is copied into SG, and side B's is copied through an NMOS mirror (2/2 um) out of SG, so SG rises
 when the rail passes the knee. PMOS cascodes with their bodies on their sources (gate PC) keep the
-copies' drains within 3.3 V of VDD. R_pd (`rdiv_rhigh_trip` end to end, about 13 MOhm) and
-C_SG (`cmim_ccs`, 2 pF) load SG.
+copies' drains within 3.3 V of VDD. R_pd (`rdiv_rhigh_pd`, 4 rhigh segments of 0.5 x 145 um,
+about 1.9 MOhm) and C_SG (`cmim_ccs`, 2 pF) load SG.
 
 **Shunt.** Two stacked hv NMOS of 40 um in 4 fingers, l = 0.45 um. The lower one sits in the
 substrate with its gate on SG. The upper one (`niso_shunt`, gate on SHC) has its own NBL tub
@@ -50,100 +52,112 @@ is off.
 
 ## Operating point at the knee
 
-An operating point of the schematic at tt_27 with VDD held at the knee, 3.939 V, by a source
-(ngspice, 2026-12-23).
-The limiter then draws 32.9 uA: 10 uA in the shunt by the knee's definition, about 10.5 uA in the
-pair, the same in the copies, and 0.9 uA in the divider.
+An operating point of the schematic at tt_27 with VDD held at the knee, 3.916 V, by a source
+(ngspice, 2026-12-24, 03:13 UTC, the schematic of this commit). The limiter then draws 35.5 uA:
+10 uA in the shunt by the knee's definition, about 11 uA in the pair, the same in the copies, and
+0.9 uA in the divider.
 
 | node or device | value |
 |---|---|
-| REF | 1.036 V |
-| TAIL | 0.382 V |
-| V_BE, side A unit | 0.654 V at 0.65 uA |
-| V_BE, side B unit | 0.599 V at 82 nA |
-| V_CE, side A | 0.80 V |
-| collector currents, A and B | 5.21 uA, 5.25 uA |
-| beta, side A unit | 663 |
-| SG | 0.590 V |
-| shunt midpoint MID | 1.689 V |
-| cascode gates NC, PC, SHC | 1.828 V, 1.212 V, 2.268 V |
+| REF | 1.0545 V |
+| TAIL, EB | 0.343 V, 0.400 V |
+| V_BE, side A unit | 0.711 V at 5.59 uA |
+| V_BE, side B unit | 0.655 V at 0.673 uA |
+| V_CE, sides A and B | 0.865 V, 0.811 V |
+| collector currents, A and B | 5.59 uA, 5.38 uA |
+| beta, side A and side B unit | 736, 664 |
+| SG | 0.596 V |
+| shunt midpoint MID | 1.720 V |
+| cascode gates NC, PC, SHC | 1.859 V, 1.233 V, 2.306 V |
 
-Side B's units run below the model's valid V_BE range of 0.65 to 0.96 V, as the monitor's do
-(design review R23). Keeping them inside it takes about 12 uA a unit, over 1.5 mA for the pair.
+Both sides' units run inside the model's valid V_BE range of 0.65 to 0.96 V, side B's at its
+lower edge.
 
 ## Knee against the hand calculation
 
-The hand calculation is V_BG (R_top + R_bot) / R_bot = 1.04 V x 45/12 = 3.900 V. The bench
-gives 3.939 V at tt_27, 1.0% higher. Two terms account for it. REF at the knee is 1.036 V,
-which gives 3.885 V. The base currents (15.7 nA) drop 13.5 mV across the divider's 0.86 MOhm
-Thevenin resistance, which moves the knee up by 51 mV. The sum is 3.936 V.
+The hand calculation is V_BG (R_top + R_bot) / R_bot = 1.04 V x 44/12 = 3.813 V. The bench gives
+3.916 V on the schematic and 3.921 V on the extracted cell at tt_27, 2.7% and 2.8% higher. Two
+terms account for it. REF at the knee is 1.0545 V rather than the 1.04 V of design review R23, which
+gives 3.867 V. The base currents (15.7 nA) drop 13.7 mV across the divider's 0.87 MOhm
+Thevenin resistance, which moves the knee up by 50 mV. The sum is 3.917 V, against the bench's
+3.916 V.
 
 ## Figures of the extracted layout
 
 What was run: `signoff sim signoff/rectifier.toml lim --corner C` for each of the 11 corners, on
-the cell that `make layout` draws at commit d52635f, extracted by signoff with its R-C parasitics,
-in five copies of the project, three or four corners at a time beside other work (2026-12-23,
-22:15 to 22:45 UTC). The last column is each corner's wall time.
+the cell that `make layout` draws at this commit, extracted by signoff with its R-C parasitics,
+in six copies of the project, six corners at a time (2026-12-24, 02:57 to 03:02 UTC). The last
+column is each corner's wall time.
 
 | corner | knee V | slope Ohm | rail at 1 mA V | at 1.0 V uA | at 0.9 x knee uA | PM wcs deg | PM bcs deg | overshoot mV | shunt in slow start uA | fast start peak V | s |
 |---|---|---|---|---|---|---|---|---|---|---|---|
-| tt_27 | 3.941 | 65.9 | 4.019 | 0.230 | 16.8 | 112.7 | 112.8 | 216 | 1.67 | 3.998 | 225 |
-| tt_0 | 3.935 | 62.4 | 4.007 | 0.216 | 14.8 | 111.6 | 111.7 | 211 | 3.69 | 4.040 | 209 |
-| tt_85 | 3.945 | 75.7 | 4.039 | 0.270 | 20.8 | 115.2 | 115.4 | 224 | 0.47 | 4.009 | 191 |
-| ss_0 | 4.003 | 60.8 | 4.071 | 0.173 | 13.5 | 112.2 | 112.3 | 206 | 1.38 | **4.448** | 236 |
-| ss_85 | 4.053 | 72.8 | 4.141 | 0.216 | 19.0 | 116.0 | 116.1 | 216 | 0.20 | **4.289** | 654 |
-| ff_0 | 3.894 | 65.1 | 3.971 | 0.287 | 16.5 | 111.0 | 111.1 | 214 | 8.00 | 3.953 | 194 |
-| ff_85 | 3.875 | 81.1 | 3.982 | 0.359 | 23.1 | 114.4 | 114.7 | 229 | 1.06 | 3.967 | 256 |
-| sf_0 | 3.939 | 61.7 | 4.009 | 0.216 | 14.9 | 112.0 | 112.1 | 213 | 1.48 | 4.124 | 253 |
-| sf_85 | 3.950 | 74.3 | 4.041 | 0.270 | 20.9 | 115.6 | 115.8 | 226 | 0.23 | 4.023 | 196 |
-| fs_0 | 3.932 | 63.1 | 4.005 | 0.216 | 14.8 | 111.2 | 111.3 | 210 | 8.60 | 3.960 | 234 |
-| fs_85 | 3.937 | 77.4 | 4.037 | 0.270 | 20.7 | 114.8 | 115.0 | 223 | 0.98 | 3.997 | 241 |
+| tt_27 | 3.921 | 71.1 | 4.014 | 0.235 | 17.0 | 111.4 | 111.8 | 220 | 0.013 | 3.957 | 119 |
+| tt_0 | 3.912 | 63.5 | 3.994 | 0.221 | 15.0 | 110.5 | 111.0 | 216 | 0.009 | 3.932 | 119 |
+| tt_85 | 3.930 | 91.4 | 4.054 | 0.269 | 21.1 | 113.5 | 114.0 | 228 | 0.028 | 4.006 | 129 |
+| ss_0 | 3.974 | 60.5 | 4.051 | 0.177 | 13.7 | 111.4 | 111.8 | 214 | 0.008 | 4.125 | 155 |
+| ss_85 | 4.033 | 86.5 | 4.147 | 0.216 | 19.3 | 114.4 | 114.9 | 225 | 0.017 | 4.098 | 166 |
+| ff_0 | 3.878 | 70.2 | 3.970 | 0.293 | 16.8 | 109.7 | 110.2 | 214 | 0.007 | 3.942 | 123 |
+| ff_85 | 3.868 | 102.8 | 4.011 | 0.358 | 23.5 | 112.6 | 113.1 | 228 | 0.037 | 3.994 | 130 |
+| sf_0 | 3.918 | 63.2 | 4.000 | 0.221 | 15.1 | 110.8 | 111.3 | 218 | 0.003 | 3.948 | 132 |
+| sf_85 | 3.940 | 90.6 | 4.061 | 0.269 | 21.3 | 113.8 | 114.3 | 230 | 0.012 | 4.021 | 129 |
+| fs_0 | 3.905 | 64.0 | 3.989 | 0.221 | 14.9 | 110.2 | 110.7 | 214 | 0.026 | 3.918 | 114 |
+| fs_85 | 3.920 | 92.6 | 4.047 | 0.270 | 21.0 | 113.2 | 113.7 | 226 | 0.062 | 3.993 | 121 |
 
-Every row of signoff/rectifier.toml holds at every corner but the fast start's peak. The knee
-spreads from 3.875 V (ff_85) to 4.053 V (ss_85), 37 mV under its 4.09 V. The rail with 1 mA forced
-in stays at or under 4.141 V (ss_85). The phase margin is at least 111.0 degrees. The fast start
-peaks at 4.448 V at ss_0 and 4.289 V at ss_85, over the 4.2 V of the rail's contract, and that row
-is open (see "Known limits"). Against the schematic, the slope is about twice as steep (60.8 to
-81.1 against 28.2 to 44.5 Ohm): the extraction adds the wiring's resistance from the landings to
-the shunt, and the schematic's small MOS were then one finger each.
-
-At tt_27 the extracted knee, 3.941 V, lies 1.1% over the hand calculation's 3.900 V (see "Knee
-against the hand calculation", where the schematic's 3.939 V is taken apart).
+Every row of signoff/rectifier.toml holds at every corner. The knee spreads from 3.868 V (ff_85)
+to 4.033 V (ss_85), 57 mV under its 4.09 V. The rail with 1 mA forced in stays at or under 4.147 V
+(ss_85), 53 mV under 4.2 V. The phase margin is at least 109.7 degrees (ff_0). The fast start
+peaks at 4.125 V (ss_0), 75 mV under 4.2 V. The slow start's shunt current stays under 0.07 uA.
+At 0.9 x knee the limiter draws at most 23.5 uA (ff_85), 1.5 uA under the row's 25 uA, the
+row's least margin. Against the schematic (next table) the extraction raises the knee by 4 to 6
+mV and the slope by 4 to 6 Ohm.
 
 ## Figures of the schematic
 
 What was run: `signoff sim signoff/rectifier.toml lim --schematic --corner C` for each of the 11
-corners, in four copies of the project with `benches/lim_rows.toml` merged into
-`signoff/rectifier.toml`, four corners at a time. This ran on 2026-12-23, 18:54 to 19:00 UTC, on
-the schematic with one finger for each of the eight small MOS (before the two fingers of half the
-width that the layout draws) and with the V-I curves as DC sweeps (before the ramps of the bench
-now).
+corners, in six copies of the project, six corners at a time (2026-12-24, 03:10 to 03:12 UTC),
+with the schematic of this commit.
 
 | corner | knee V | slope Ohm | rail at 1 mA V | at 1.0 V uA | at 0.9 x knee uA | PM wcs deg | PM bcs deg | overshoot mV | shunt in slow start uA | fast start peak V | s |
 |---|---|---|---|---|---|---|---|---|---|---|---|
-| tt_27 | 3.939 | 31.9 | 3.983 | 0.228 | 16.8 | 108.7 | 108.9 | 212 | 1.81 | 3.908 | 91 |
-| tt_0 | 3.932 | 28.8 | 3.971 | 0.214 | 14.8 | 107.8 | 107.9 | 207 | 4.24 | 3.891 | 65 |
-| tt_85 | 3.944 | 40.5 | 4.003 | 0.268 | 20.9 | 110.8 | 111.2 | 222 | 0.46 | 3.939 | 97 |
-| ss_0 | 3.998 | 28.2 | 4.036 | 0.172 | 13.5 | 108.6 | 108.6 | 204 | 1.50 | **4.213** | 63 |
-| ss_85 | 4.050 | 38.9 | 4.105 | 0.214 | 19.0 | 111.8 | 112.1 | 217 | 0.19 | 4.057 | 139 |
-| ff_0 | 3.893 | 30.5 | 3.935 | 0.286 | 16.6 | 107.0 | 107.3 | 208 | 9.58 | 3.893 | 54 |
-| ff_85 | 3.877 | 44.5 | 3.946 | 0.357 | 23.2 | 109.6 | 110.3 | 226 | 1.07 | 3.914 | 103 |
-| sf_0 | 3.935 | 28.2 | 3.973 | 0.214 | 14.9 | 108.1 | 108.3 | 209 | 1.71 | 3.904 | 52 |
-| sf_85 | 3.948 | 39.4 | 4.005 | 0.268 | 20.9 | 111.1 | 111.6 | 224 | 0.22 | 3.952 | 101 |
-| fs_0 | 3.929 | 29.4 | 3.970 | 0.214 | 14.8 | 107.5 | 107.6 | 205 | 9.83 | 3.881 | 58 |
-| fs_85 | 3.938 | 41.9 | 4.001 | 0.269 | 20.8 | 110.5 | 110.9 | 221 | 0.96 | 3.928 | 85 |
+| tt_27 | 3.916 | 66.5 | 4.004 | 0.234 | 17.0 | 107.5 | 107.8 | 210 | 0.014 | 3.940 | 30 |
+| tt_0 | 3.907 | 59.3 | 3.985 | 0.220 | 15.0 | 106.6 | 106.9 | 205 | 0.010 | 3.916 | 24 |
+| tt_85 | 3.924 | 86.3 | 4.042 | 0.269 | 21.1 | 109.6 | 109.9 | 219 | 0.028 | 3.988 | 29 |
+| ss_0 | 3.969 | 56.5 | 4.042 | 0.177 | 13.7 | 107.5 | 107.7 | 205 | 0.008 | 4.069 | 29 |
+| ss_85 | 4.027 | 81.8 | 4.136 | 0.216 | 19.3 | 110.5 | 110.8 | 218 | 0.017 | 4.079 | 26 |
+| ff_0 | 3.873 | 65.5 | 3.959 | 0.293 | 16.8 | 105.8 | 106.1 | 202 | 0.007 | 3.924 | 25 |
+| ff_85 | 3.862 | 96.8 | 3.999 | 0.358 | 23.5 | 108.7 | 109.1 | 218 | 0.037 | 3.977 | 27 |
+| sf_0 | 3.914 | 59.0 | 3.990 | 0.220 | 15.1 | 106.9 | 107.2 | 207 | 0.004 | 3.933 | 20 |
+| sf_85 | 3.934 | 85.4 | 4.049 | 0.269 | 21.3 | 109.9 | 110.3 | 221 | 0.013 | 4.002 | 26 |
+| fs_0 | 3.901 | 59.7 | 3.979 | 0.220 | 14.9 | 106.3 | 106.6 | 203 | 0.029 | 3.900 | 19 |
+| fs_85 | 3.914 | 87.3 | 4.035 | 0.269 | 21.0 | 109.3 | 109.6 | 218 | 0.064 | 3.974 | 24 |
 
-The knee spreads from 3.877 V (ff_85) to 4.050 V (ss_85), mostly with the HBT corner, which
-moves V_BE and so V_BG. The rail stays at or under 4.105 V with 1 mA forced into the limiter at
-every corner. The fast start peak at ss_0 is 4.213 V, over the 4.2 V of the rail's contract. That
-row is open (see "Known limits").
+The knee spreads from 3.862 V (ff_85) to 4.027 V (ss_85), mostly with the HBT corner, which moves
+V_BE and so V_BG.
+
+## Layout
+
+The shunt's current must not flow in wiring that another device of the limiter stands on. In an
+earlier drawing of this form (branch lim-lean, commits 78ee399 and 1674adb, not on main) the
+shunt's drains and sources sat on the same Metal3 tracks as the divider, the mirrors and the
+pair. The extracted slope was then 166 to 230 Ohm against 57 to 97 on the schematic, and the
+rail at 1 mA reached 4.25 V at ss_85. With 1 mA drawn from the lower shunt's sources, the VSS
+wiring of that drawing lifted the NMOS mirror's diode source by 14.7 mV and its output's by 5.2
+mV, and the divider's foot and the tail resistor's by about 4 mV: the mirror's offset and REF's
+lifted ground pass through the loop (REF's times 44/12), where a drop in the shunt's own path
+is divided by the loop gain. Now the shunt has tracks of its own, VDDH and VSSH, which meet VDD
+and VSS only at the landings; its drains reach VDDH by a Metal4 stub every 0.7 um along the drain
+bar, its sources VSSH by a Metal2 stub every 1.0 um along the source strap, each with its own
+cuts. Across the extracted resistors of this layout, 1 mA into the shunt moves no other device's
+VSS or VDD terminal by 2 mV or more; the shunt's own sources then stand 14 mV over the VSS port
+and its drains 24 mV under VDD (a scratch solve of the extracted netlist's wiring resistors,
+2026-12-24).
 
 ## The bench
 
 `benches/lim.tcl` is a command bench on `benches/lib/lim.tcl`. It runs the limiter alone at the
 corner signoff gives it and prints `name = value` lines. A failed run, an ngspice error, an
 unparsed line or a figure outside the swept range ends it with an error. On the extracted cell it
-took 191 to 654 s (ss_85, whose operating points go into gmin stepping) a corner on one core, four corners at a time beside other work.
+took 114 to 166 s (ss_85) a corner on one core, six corners at a time (the table above).
 
 | figure | what it is |
 |---|---|
@@ -161,10 +175,11 @@ The V-I curves are slow transient ramps from 0 V with no .ic, 5 ms long, the tim
 2 mV of the steepest ramp: the rail fed from a source ramped behind 1 kOhm up to 1.5 mA, the rail
 ramped to 4.4 V with SG held at VSS, and the rail ramped to 3.7 V with SG free. A DC sweep of the
 extracted cell at ss_0 ran past the bench's 25 minutes, every point in gmin stepping: an
-npn13G2 that is off, as the pair's 38 dummies always are, sends ngspice's operating point there
-(design review F6). At 5 ms the current into the cell's own few pF is under 3 nA. On the
-schematic at tt_27 the ramps gave a knee of 3.938 V against 3.934 V from DC sweeps, the rail at
-1 mA 3.986 against 3.985 V, and 0.229 against 0.228 uA at 1.0 V (2026-12-23, 22:15 and 22:26 UTC).
+npn13G2 that is off, as the 38 dummies of the earlier form's npn18_n8 always were, sends ngspice's operating point there
+(design review F6). The ramps stay with this form, which has no dummies. At 5 ms the current into the cell's own few pF is under 3 nA. On the
+schematic of the earlier form at tt_27 the ramps gave a knee of 3.938 V against 3.934 V from DC
+sweeps, the rail at 1 mA 3.986 against 3.985 V, and 0.229 against 0.228 uA at 1.0 V (2026-12-23,
+22:15 and 22:26 UTC).
 Every deck puts 1 TOhm from each node to ground (ngspice's rshunt), since a stacked MIM's
 midpoint has no DC path.
 
@@ -189,89 +204,54 @@ The rows are in `signoff/rectifier.toml`. Run the tests with `make suite T=lim.t
 
 ## Dominant pole
 
-The dominant pole is at SG, about 14 kHz at tt_27 (the loop gain's -3 dB point with R_out = 3
-kOhm and 1 mA of shunt current, DC loop gain 40.6 dB). SG has the highest resistance in the loop
-(R_pd in parallel with the mirror outputs, a few MOhm) and stays under 2 V, so one MIM unit
-array can load it. The rail's own pole is set by C_S and the rectifier and cannot be moved. The
-REF tap's pole is cancelled by the capacitive divider. The PMOS diodes and the NMOS mirror input
-are low-resistance nodes. Above the dominant pole, the path from VDD to SG through the 1 pF
-flattens the loop gain, and it crosses unity near the rail's pole, at 31 to 50 MHz with at least
-106.9 degrees of margin.
+The dominant pole is at SG, about 45 kHz at tt_27 on the schematic (the loop gain's -3 dB point
+with R_out = 3 kOhm, 1 mA of shunt current and the wcs C_S, DC loop gain 33.6 dB; read from the
+bench's loop response of the schematic run above, 20 points a decade). SG has the highest
+resistance in the loop (R_pd in parallel with the mirror outputs, under 2 MOhm) and stays under
+2 V, so one MIM unit array can load it. The rail's own pole is set by C_S and the rectifier and
+cannot be moved. The REF tap's pole is cancelled by the capacitive divider. The PMOS diodes and the
+NMOS mirror input are low-resistance nodes. Above the dominant pole, the path from VDD to SG
+through the 1 pF flattens the loop gain, and it crosses unity near the rail's pole, at 28 to 50
+MHz with at least 105.8 degrees of margin (both tables above).
 
 ## Device stress
 
-A DC sweep of the rail from 0 to 5.4 V with SG held at VSS was run at ss_0, ff_85, tt_27 and
-fs_0 (ngspice, 2026-12-23). There the largest HBT V_CE is 1.14 V. The largest drain-source voltages are
-3.09 V (the lower shunt device), 3.04 V (a PMOS copy), 2.33 V (an HBT cascode) and 2.32 V (the
-upper shunt device). Each stacked MIM unit sees at most 2.7 V. This covers the pairs listed and
-is no substitute for the stress bench on the extracted block.
+A DC sweep of the rail from 0 to 5.4 V with SG held at VSS was run on the schematic at tt_27,
+ss_0, ff_85 and fs_0 (ngspice, 2026-12-24, 03:14 UTC). There the largest HBT V_CE is 1.20 V
+(fs_0). The largest drain-source voltages are 3.15 V (the lower shunt device, ff_85), 3.04 V (a
+PMOS copy, ff_85), 2.62 V (a PMOS cascode), 2.45 V (the upper shunt device, ss_0) and 2.40 V (an
+HBT cascode, ss_0). A DC sweep gives the stacked MIM units' midpoints no value, so they are not
+covered here. This covers the pairs listed and is no substitute for the stress bench on the
+extracted block.
 
 ## Known limits
 
-- The fast start peaks at 4.448 V at ss_0 and 4.289 V at ss_85 on the extracted cell (4.213 V at
-  ss_0 on the schematic), over 4.2 V. The 1 pF path from VDD to SG lifts the shunt's gate only a
-  third as fast as the rail, and at the slow corners the shunt conducts late: at ss_0 (the fast
-  start of the extracted table's run) it carries 13 uA at 3.40 V, 70 ns into the 100 ns ramp, and 815 uA at 4.41 V, 106 ns in, after which the
-  rail falls to 3.83 V and climbs to 4.08 V with the loop. A 1.5 pF path brought the schematic
-  to 4.151 V, but then the shunt conducts 96 uA (ss_0) and 186 uA (fs_0) under 0.9 x knee in the
-  slow start, against the 10 uA that marks the knee (both forms run with this bench on the
-  schematic, 2026-12-23). The committed 1 pF keeps the shunt off below the knee. Row
-  `lim_start_peak` stays open, and `rail_10dbm` on the built block is the binding figure. A path
-  that responds to a fast rise only (a capacitor onto a gate with a short RC to VSS, as an ESD
-  clamp has) has not been tried.
-- In the slow start the shunt carries up to 8.60 uA below 0.9 x knee at fs_0 and 8.00 uA at
-  ff_0 on the extracted cell (9.83 and 9.58 uA on the schematic; both tables above), under the row's 10 uA. The 1 pF
-  path from VDD to SG is the likely cause, since a 1.5 pF path raised it to 96 uA (ss_0) and 186 uA
-  (fs_0). At -15 dBm the rail stays near 30 mV, far under the shunt's threshold, so a cold start
-  there is not loaded.
-- At 0.9 x knee the limiter draws 13.5 to 23.1 uA on the extracted cell (the table above), mostly the reference and
-  its copies. Against the 350 uA that R_L then takes, this is 4 to 7%.
-- lim_rail is not placed in rect_ldcf and rect_sb. Placed, one RF period of the extracted block
-  cost three times as much: the 110 npn13G2 of npn18_n8 and the larger network (design review
-  F5). The next form is a reference pair of fewer units without dummies on one net. A study of
-  one such form was run on the schematic in a scratch copy of the project (2026-12-23, 22:40 to
-  22:45 UTC, `signoff sim signoff/rectifier.toml lim --schematic`): one unit against eight, no
-  dummies, and the tail resistor one segment shorter (R_tail / R_e = 3, which keeps the
-  reference's zero-TC point, since each unit's V_BE rises by V_T ln 8). The knee stayed within
-  6 mV of the committed schematic's at tt_27, ss_0, ss_85, ff_85 and fs_0 (3.937 V against
-  3.938 V at tt_27, both with the ramps; the others against the table above), and the fast
-  start peaked at 4.171 V at ss_0, but the slow start's shunt current rose to 27.5 uA at fs_0,
-  over the 10 uA row. That current flows while the rail passes 1.8 to 2.7 V, where the pair's
-  currents are still tiny and the 1 pF path from VDD lifts SG; on the 5 ms ramp of the V-I curve
-  the limiter's whole current there rises smoothly to 3.6 uA at fs_0, with no hump. The same form with R_pd of four rhigh
-  segments (about 1.9 MOhm, against 28) pulled SG down hard enough that the slow start's shunt
-  current stayed under 0.04 uA at tt_27, ss_0, ff_0, fs_0 and ff_85, and the fast start peaked at
-  4.169 V (ss_0); but the knee rose by 62 to 75 mV (4.060 V at ss_0) and at ss_85 passed 4.11 V,
-  where the bench stopped since 0.9 x knee lay past its 3.7 V sweep (same copy, 22:58 to 23:03
-  UTC). With the divider cut to 44
-  segments as well (REF still at 12, so the knee falls by 2.2%), every row held at every corner
-  of the schematic: knee 3.862 to 4.027 V, rail at 1 mA at most 4.136 V, phase margin at least
-  105.7 degrees, 0.358 uA at most at 1.0 V, 23.5 uA at most at 0.9 x knee, the slow start's shunt
-  current under 0.07 uA and the fast start's peak at most 4.079 V (ss_85), each corner's bench in
-  19 to 32 s (same copy, 2026-12-23, 23:23 to 23:25 UTC). Their mismatch is not run.
-- That last form is drawn on the branch lim-lean (commit 78ee399, not on main): npn18_n1 (one
-  unit against eight in one row, `impkit::npn_pair` with use limiter), rdiv_rppd_lim of 8
-  segments, rdiv_rhigh_pd (R_pd, 4 segments) and rdiv_rhigh_lim of 44, 38,840 um2; the new
-  cells pass drc, lvs and pex in `signoff run signoff/primitives.toml --only drc,lvs,pex` and
-  lim_rail in signoff/rectifier.toml. On the extracted cell (`signoff sim signoff/rectifier.toml
-  lim`, 2026-12-23, 23:27 to 23:34 UTC) each corner took 115 to 152 s, the slow start's shunt
-  current stayed under 0.03 uA and the phase margin over 108 degrees, but the slope was 200 to
-  230 Ohm against 57 to 97 on the schematic, so the rail at 1 mA reached 4.287 V at ss_85 and the
-  fast start 4.336 V at ss_0, both over 4.2 V. The cause is in the wiring, which both layouts
-  share: across the extracted resistors alone, the VDD port lies 73 to 80 Ohm from the upper
-  shunt device's drains and the VSS port 32 to 35 Ohm from the lower one's sources, since the
-  shunt's current runs along the channel's 0.5 um Metal3 tracks from the landings at the left
-  edge. The loop hides part of that series resistance, and a lower R_pd leaves it less loop gain
-  to do so. Carrying the landings on (VDD on TopMetal1, VSS on Metal5) to the shunt's stubs
-  (commit 1674adb on that branch) cut those paths to 40 and 22 to 24 Ohm, but the extracted slope
-  fell only to 193 Ohm at ss_85 and 166 at ss_0 (the rail at 1 mA 4.250 V at ss_85, the fast
-  start 4.314 V at ss_0, 2026-12-23, 23:35 to 23:39 UTC): single via cuts at the shunt's
-  terminals stay in the path, and the lower loop gain of the stronger pull-down remains. That
-  form stays off main.
-- The span at ss_85 was estimated, not swept. The rectifier's schematic with the substrate PNPs
-  was run at its falling 25% point (9.683 dBm available, 3.175 V), from that point's settled
-  state, for 300 periods with and without lim_rail on the rail (2026-12-23). The rail fell by
-  23.7 mV, so PCE falls by about 1.5% of itself, or 0.37 points. At the 7.4 points a dB that the
-  sweep shows there, the crossing moves by about 0.05 dB. The extracted span of 8.81 dB would
-  then be about 8.76 dB. Delivered power was not measured in these runs, and the rectifier's
-  own sweep with the limiter is still to be run.
+- At 0.9 x knee the limiter draws 13.7 to 23.5 uA on the extracted cell (the table above), mostly
+  the reference and its copies, 1.5 uA under the row's 25 uA at ff_85. Against the 350 uA that
+  R_L then takes, this is 4 to 7%.
+- lim_rail is not placed in rect_ldcf and rect_sb. Placed (this layout, drc, lvs and pex passing
+  in a scratch copy), one 60-period segment of pce953 at tt_27 took 14.9 s of transient against
+  6.8 s without it, 4.8 s of the difference in the limiter's 62 rhigh and rppd segments, each an
+  OSDI r3_cmc instance (design review F5; docs/budget.md, "lim_rail in the block"). At that cost
+  the fault streams would pass their 30 minutes. The operating point of that segment also met a
+  singular matrix before its gmin stepping converged, which the RF benches count as a failed run.
+- The span at ss_85 with the limiter was estimated, not swept, and with the earlier form. The
+  rectifier's schematic with the substrate PNPs was run at its falling 25% point (9.683 dBm
+  available, 3.175 V), from that point's settled state, for 300 periods with and without that
+  form on the rail (2026-12-23). The rail fell by 23.7 mV, so PCE falls by about 1.5% of itself,
+  or 0.37 points. At the 7.4 points a dB that the sweep shows there, the crossing moves by about
+  0.05 dB, and the extracted span of 8.81 dB would be about 8.76 dB. This form draws within 0.4
+  uA of that form at 0.9 x knee at every corner (both tables).
+- The knee's mismatch is not run: no Monte Carlo of the limiter exists yet.
+
+## Earlier forms
+
+The first drawn form (commit d52635f and before) used `npn18_n8` (8 units against 64 with 38
+dummies), a divider of 45 segments, R_tail / R_e = 7/2 and R_pd of 28 rhigh segments (about 13
+MOhm). Extracted, it met every row but the fast start, which peaked at 4.448 V at ss_0 and 4.289 V
+at ss_85 (`signoff sim signoff/rectifier.toml lim`, 2026-12-23, 22:15 to 22:45 UTC): its 1 pF path
+from VDD to SG lifted the shunt's gate too slowly at the slow corners, against the weak pull-down;
+a 1.5 pF path turned the shunt on below the knee in the slow start (96 uA at ss_0 on the
+schematic). Each corner of its bench took 191 to 654 s, its operating points in gmin stepping. With the
+stronger R_pd of this form the slow start's shunt current stays under 0.07 uA with the same 1 pF
+path, and with the shunt's own tracks the fast start peaks at 4.125 V at most.
