@@ -14,8 +14,10 @@
 # draws at most 0.5 uA from 4.2 V at every corner: 0.32 uA at tt_27, 0.49 uA at ff_85 (itrip_ua
 # of `signoff sim signoff/primitives.toml rdiv`). rdiv_rppd_ptat: 8 rppd segments of
 # 1 x 77.5 um, about 20 kOhm each at tt_27.
-# The rail limiter's: rdiv_rhigh_lim, 44 rhigh segments of 0.5 x 30 um (about 100 kOhm each
-# at tt_27); rdiv_rppd_lim, 8 rppd segments of 1 x 20 um (about 5.2 kOhm each); rdiv_rhigh_pd,
+# The rail limiter's: rdiv_rhigh_lim, 22 rhigh segments of 0.5 x 60 um (about 200 kOhm each
+# at tt_27); rdiv_rppd_lim, 4 rppd segments of 1 x 40 um (about 10.4 kOhm each); both have as few
+# segments as their taps allow, since each segment is an OSDI r3_cmc instance whose cost a
+# time point the rectifier's RF benches pay once the limiter is in the block; rdiv_rhigh_pd,
 # the shunt gate's pull-down, 4 rhigh segments of 0.5 x 145 um (about 1.9 MOhm); npn18_n1, the
 # reference's 1:8 pair of one unit against eight in one row, without dummies; niso_shunt, the
 # shunt's upper NMOS, 4 fingers of 10 um, the hv models' widest finger.
@@ -36,8 +38,8 @@ set impkit_sizes {
     rdiv_rhigh_trip {type rhigh w 0.50 l 145.0 n 28 space 0.48}
     rdiv_rppd_ptat  {type rppd w 1.00 l 77.5 n 8 space 0.48}
     niso_casc    {type n w 2.0 l 0.45 nf 2}
-    rdiv_rhigh_lim {type rhigh w 0.50 l 30.0 n 44 space 0.48}
-    rdiv_rppd_lim  {type rppd w 1.00 l 20.0 n 8 space 0.48}
+    rdiv_rhigh_lim {type rhigh w 0.50 l 60.0 n 22 space 0.48}
+    rdiv_rppd_lim  {type rppd w 1.00 l 40.0 n 4 space 0.48}
     rdiv_rhigh_pd  {type rhigh w 0.50 l 145.0 n 4 space 0.48}
     niso_shunt   {type n w 10.0 l 0.45 nf 4}
     cmim_cc      {rows 2 cols 2 w 12.86 l 12.86}

@@ -4,7 +4,7 @@
 * REF tap of an rhigh divider from VDD. Side B has the emitter resistor, and both sides share
 * the tail resistor (Brokaw, R_tail / R_e = 3). The sides' collector currents are equal where
 * REF is the pair's zero-TC base voltage, so the knee is about V_BG (R_top + R_bot) / R_bot =
-* 1.04 V x 44/12, raised by what SG's pull-down asks of the amplifier.
+* 1.04 V x 22/6, raised by what SG's pull-down asks of the amplifier.
 * Error amplifier: NMOS cascodes (gates on NC) hold each HBT's V_CE under 1.6 V. PMOS diodes
 * take the two collector currents, side A is copied into SG and side B, through an NMOS
 * mirror, out of it. Above the knee side A wins and SG rises. PMOS cascodes (gates on PC)

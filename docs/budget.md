@@ -160,7 +160,7 @@ entry runs them on.
 | p1v953 | 11 corners, extracted, and 11 for each of gates_wrong_phase_p1v and dc_link_open_p1v | 200 | fs_85, dc_link_open's block (clean block: 86, sf_0) | 20 |
 | peak953 | 11 corners, and 11 for each of cc_tenfold and gates_wrong_phase_pce | 371 | ss_0, gates_wrong_phase's block (clean block: 89, ss_85) | 35 |
 | pce953 | 11 corners, and 11 for gates_wrong_phase_span | 310 | fs_0, gates_wrong_phase's block (clean block: 144, ss_0) | 30 |
-| lim | 11 corners, extracted lim_rail | 166 | ss_85, in `signoff sim` six corners at a time (2026-12-24, 02:57 to 03:02 UTC); the earlier form's worst was 654 s, ss_85 beside other work | 20 |
+| lim | 11 corners, extracted lim_rail | 226 | ss_0, in `signoff sim` three corners at a time beside a CI run (2026-12-24, 03:20 to 03:31 UTC); the first form's worst was 654 s, ss_85 beside other work | 20 |
 
 A faulty block's runs share the cores with four other fault streams, two corners of each at a
 time, so its worst run is about twice what the same periods cost on the clean block.
@@ -314,28 +314,37 @@ hour, past CI's 60 minutes, and even without any HBT the block costs 1.46 times 
 limiter stays out of the block until it is cheaper to simulate: a reference of fewer HBTs and no
 dummies on one net, fewer resistor segments, and fewer periods in the RF benches' points.
 
-The lean form (the lim_rail design note) has that reference: 9 npn13G2, no dummies, and 62 rhigh
-and rppd segments. Placed in rect_ldcf in a scratch copy of the project (drc, lvs and pex passed
-in `signoff run signoff/rectifier.toml --only drc,lvs,pex`, 2026-12-24, 03:08 UTC), the
-extracted block has 3,842 circuit equations in a pce953 deck against 2,550. The segment f25_0_s1
-of `signoff sim signoff/rectifier.toml pce953 --corner tt_27` (60 periods, 1,208 time points,
-10.87 dBm available) was run again from copies of its deck with `rusage all`, with at most one
-other ngspice process beside each (2026-12-24, 03:15 to 03:25 UTC):
+The lean form (the lim_rail design note) has that reference: 9 npn13G2 and no dummies. With its
+first divider of 44 segments and tail of 8 it had 62 rhigh and rppd segments; with the divider
+of 22 and the tail of 4 that it has now, 36. Each form was placed in rect_ldcf in a scratch copy
+of the project (drc, lvs and pex passed in `signoff run signoff/rectifier.toml --only
+drc,lvs,pex`, 2026-12-24, 03:08 and 03:21 UTC), and the segment f25_0_s1 of `signoff sim
+signoff/rectifier.toml pce953 --corner tt_27` (60 periods, 1,208 time points, 10.87 dBm
+available) was run again from copies of its deck with `rusage all`, one deck at a time on an
+otherwise idle machine (2026-12-24, 03:54 to 03:56 UTC; the block without the limiter twice):
 
-| netlist | transient s | load s | equations |
+| netlist | transient s | analysis s, with the operating point | circuit equations |
 |---|---|---|---|
-| without lim_rail (the block of main, same segment, 10.88 dBm) | 6.82 | 4.81 | 2,550 |
-| with the lean lim_rail, as extracted | 14.86 | 10.23 | 3,842 |
-| the same, its 62 r3_cmc segments as plain resistors (timing only) | 10.05 | 6.73 | 3,532 |
+| without lim_rail (the block of main, same segment, 10.88 dBm) | 7.00 to 8.00 | 7.00 to 8.07 | 2,550 |
+| with lim_rail, 36 r3_cmc segments, as extracted | 10.90 to 11.12 | 11.86 to 11.89 | 3,606 |
+| with lim_rail, 62 r3_cmc segments, as extracted | 13.45 | 14.51 | 3,842 |
 
-The limiter's resistor segments cost 4.8 s of the 8.0 s it adds: each OSDI r3_cmc instance
-brings about five internal nodes and a costly evaluation. The 9 HBTs, 52 MOS fingers and the
-wiring make up the other 3.2 s. At 2.2 times the cost a period the longest fault stream (21.9
-minutes in the CI run of commit 9a52df6) would take about 48 minutes, past its 30. The operating
-point of that deck also met a singular matrix (at a VDD node of the limiter) before its dynamic
-gmin stepping converged, and the RF benches count that as a failed run. The placement waits
-for a divider of fewer and longer segments, R_pd and the tail of fewer segments, and cheaper
-points.
+An earlier set of the same decks, with one other ngspice process beside each (2026-12-24, 03:15
+to 03:25 UTC), split the cost of the 62-segment form: with its r3_cmc segments edited into plain
+resistors for timing only, the transient fell from 14.86 to 10.05 s against 6.82 s without the
+limiter, and with lim_rail's schematic (plain resistors, no wiring, one PSP instance a device) in
+place of its extraction, to 7.98 s. So of the 8.0 s that form added, 4.8 s was its 62 r3_cmc
+instances (each brings about five internal nodes and a costly evaluation), 2.1 s the extracted
+wiring and the MOS split into fingers, and 1.2 s its devices as drawn in the schematic.
+
+The form with 36 segments still makes a period about 1.5 times as costly (transient 1.36 to 1.59
+times, the analysis with its operating point 1.47 to 1.70). The longest fault stream (21.9
+minutes in the CI run of commit 9a52df6) would take about 33 minutes, past its 30, and the
+rectifier's sign-off about 45 minutes, past its 35. Its operating point also met a singular
+matrix (at a limiter node) before its dynamic gmin stepping converged, and the RF benches count
+that as a failed run. The placement waits for cheaper points in the RF benches; the limiter
+itself can lose little more, since its schematic alone, with no resistor model and no wiring,
+already adds 17%.
 
 ## The extracted rectifier in CI
 
@@ -448,6 +457,12 @@ it from 22:40 to 22:45 UTC, and up to three timing runs of the table in "lim_rai
 around 22:55 UTC. It took 38.9 minutes: longest stream 23.7 min, the rectifier's sign-off 38.4
 min (spec 849 s, faults 1424 s), with the lim bench at 199 to 361 s a corner. The margin under 35
 minutes is 1.6 minutes on a machine running CI alone.
+
+The CI run of commit 4cb6303 (the lean lim_rail with its divider of 44; 2026-12-24, 03:14 to
+03:54 UTC, clean clone, empty HOME) printed "547 passed, 0 failed" in 39.8 minutes, with the
+rectifier's spec check at 831 s and its faults check at 1502 s. It did not run alone: up to three
+`signoff sim` runs of the lim bench, one of pce953 and the segment timings of "lim_rail in the
+block" ran beside it from 03:15 to 03:31 UTC, so its times are not the budget's measure.
 
 ### Before the split
 

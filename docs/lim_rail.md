@@ -20,14 +20,16 @@ lim_rail is not placed in rect_ldcf and rect_sb yet. Placed, it made one RF peri
 
 ## Circuit
 
-**Reference.** An rhigh divider of 44 equal segments (`rdiv_rhigh_lim`, about 4.4 MOhm) puts
-REF at 12/44 of the rail. REF drives the tied bases of the 1:8 npn13G2 pair `npn18_n1`, one unit
+**Reference.** An rhigh divider of 22 equal segments of 0.5 x 60 um (`rdiv_rhigh_lim`, about 4.4
+MOhm) puts REF at 6/22 of the rail. REF drives the tied bases of the 1:8 npn13G2 pair `npn18_n1`, one unit
 against eight in one row, without dummies (`impkit::npn_pair` with use limiter; the monitor's
 `npn18_n8` keeps its eight against 64). Side B has the emitter resistor R_e and both sides share
-the tail resistor R_tail (`rdiv_rppd_lim`, 8 rppd segments, R_tail / R_e = 6/2). This is the
+the tail resistor R_tail (`rdiv_rppd_lim`, 4 rppd segments of 1 x 40 um, R_tail / R_e = 3/1). This is the
 Brokaw cell of the monitor. The two collector currents are equal where REF is the pair's zero-TC
-base voltage, and side A wins above it. The divider also gives the cascode gates: NC at 21/44,
-PC at 14/44 and SHC at 26/44.
+base voltage, and side A wins above it. The divider also gives the cascode gates: NC at 10/22,
+PC at 7/22 and SHC at 13/22. Each resistor has as few segments as its taps allow, since every
+segment is an OSDI r3_cmc instance of the kit, whose cost each time point the rectifier's RF
+benches will pay with the limiter in the block (see "Earlier forms").
 
 **Error amplifier.** Two `niso_casc` NMOS cascodes (gate NC) sit on the collectors and hold each
 HBT's V_CE under 1.6 V. Two hv PMOS diodes (4/2 um) take the collector currents. Side A's current
@@ -53,32 +55,32 @@ is off.
 ## Operating point at the knee
 
 An operating point of the schematic at tt_27 with VDD held at the knee, 3.916 V, by a source
-(ngspice, 2026-12-24, 03:13 UTC, the schematic of this commit). The limiter then draws 35.5 uA:
+(ngspice, 2026-12-24, 03:33 UTC, the schematic of this commit). The limiter then draws 35.4 uA:
 10 uA in the shunt by the knee's definition, about 11 uA in the pair, the same in the copies, and
 0.9 uA in the divider.
 
 | node or device | value |
 |---|---|
-| REF | 1.0545 V |
-| TAIL, EB | 0.343 V, 0.400 V |
-| V_BE, side A unit | 0.711 V at 5.59 uA |
-| V_BE, side B unit | 0.655 V at 0.673 uA |
-| V_CE, sides A and B | 0.865 V, 0.811 V |
-| collector currents, A and B | 5.59 uA, 5.38 uA |
+| REF | 1.0546 V |
+| TAIL, EB | 0.343 V, 0.399 V |
+| V_BE, side A unit | 0.711 V at 5.63 uA |
+| V_BE, side B unit | 0.655 V at 0.677 uA |
+| V_CE, sides A and B | 0.777 V, 0.724 V |
+| collector currents, A and B | 5.63 uA, 5.42 uA |
 | beta, side A and side B unit | 736, 664 |
-| SG | 0.596 V |
-| shunt midpoint MID | 1.720 V |
-| cascode gates NC, PC, SHC | 1.859 V, 1.233 V, 2.306 V |
+| SG | 0.595 V |
+| shunt midpoint MID | 1.721 V |
+| cascode gates NC, PC, SHC | 1.770 V, 1.233 V, 2.306 V |
 
 Both sides' units run inside the model's valid V_BE range of 0.65 to 0.96 V, side B's at its
 lower edge.
 
 ## Knee against the hand calculation
 
-The hand calculation is V_BG (R_top + R_bot) / R_bot = 1.04 V x 44/12 = 3.813 V. The bench gives
-3.916 V on the schematic and 3.921 V on the extracted cell at tt_27, 2.7% and 2.8% higher. Two
+The hand calculation is V_BG (R_top + R_bot) / R_bot = 1.04 V x 22/6 = 3.813 V. The bench gives
+3.916 V on the schematic and 3.920 V on the extracted cell at tt_27, 2.7% and 2.8% higher. Two
 terms account for it. REF at the knee is 1.0545 V rather than the 1.04 V of design review R23, which
-gives 3.867 V. The base currents (15.7 nA) drop 13.7 mV across the divider's 0.87 MOhm
+gives 3.867 V. The base currents (15.8 nA) drop 13.7 mV across the divider's 0.87 MOhm
 Thevenin resistance, which moves the knee up by 50 mV. The sum is 3.917 V, against the bench's
 3.916 V.
 
@@ -86,52 +88,52 @@ Thevenin resistance, which moves the knee up by 50 mV. The sum is 3.917 V, again
 
 What was run: `signoff sim signoff/rectifier.toml lim --corner C` for each of the 11 corners, on
 the cell that `make layout` draws at this commit, extracted by signoff with its R-C parasitics,
-in six copies of the project, six corners at a time (2026-12-24, 02:57 to 03:02 UTC). The last
-column is each corner's wall time.
+in three copies of the project, three corners at a time beside a CI run (2026-12-24, 03:20 to
+03:31 UTC). The last column is each corner's wall time.
 
 | corner | knee V | slope Ohm | rail at 1 mA V | at 1.0 V uA | at 0.9 x knee uA | PM wcs deg | PM bcs deg | overshoot mV | shunt in slow start uA | fast start peak V | s |
 |---|---|---|---|---|---|---|---|---|---|---|---|
-| tt_27 | 3.921 | 71.1 | 4.014 | 0.235 | 17.0 | 111.4 | 111.8 | 220 | 0.013 | 3.957 | 119 |
-| tt_0 | 3.912 | 63.5 | 3.994 | 0.221 | 15.0 | 110.5 | 111.0 | 216 | 0.009 | 3.932 | 119 |
-| tt_85 | 3.930 | 91.4 | 4.054 | 0.269 | 21.1 | 113.5 | 114.0 | 228 | 0.028 | 4.006 | 129 |
-| ss_0 | 3.974 | 60.5 | 4.051 | 0.177 | 13.7 | 111.4 | 111.8 | 214 | 0.008 | 4.125 | 155 |
-| ss_85 | 4.033 | 86.5 | 4.147 | 0.216 | 19.3 | 114.4 | 114.9 | 225 | 0.017 | 4.098 | 166 |
-| ff_0 | 3.878 | 70.2 | 3.970 | 0.293 | 16.8 | 109.7 | 110.2 | 214 | 0.007 | 3.942 | 123 |
-| ff_85 | 3.868 | 102.8 | 4.011 | 0.358 | 23.5 | 112.6 | 113.1 | 228 | 0.037 | 3.994 | 130 |
-| sf_0 | 3.918 | 63.2 | 4.000 | 0.221 | 15.1 | 110.8 | 111.3 | 218 | 0.003 | 3.948 | 132 |
-| sf_85 | 3.940 | 90.6 | 4.061 | 0.269 | 21.3 | 113.8 | 114.3 | 230 | 0.012 | 4.021 | 129 |
-| fs_0 | 3.905 | 64.0 | 3.989 | 0.221 | 14.9 | 110.2 | 110.7 | 214 | 0.026 | 3.918 | 114 |
-| fs_85 | 3.920 | 92.6 | 4.047 | 0.270 | 21.0 | 113.2 | 113.7 | 226 | 0.062 | 3.993 | 121 |
+| tt_27 | 3.920 | 70.5 | 4.012 | 0.235 | 17.1 | 111.4 | 111.9 | 220 | 0.013 | 3.964 | 179 |
+| tt_0 | 3.911 | 63.0 | 3.992 | 0.221 | 15.1 | 110.5 | 111.0 | 216 | 0.009 | 3.940 | 188 |
+| tt_85 | 3.929 | 90.8 | 4.052 | 0.270 | 21.3 | 113.5 | 114.0 | 228 | 0.028 | 4.011 | 203 |
+| ss_0 | 3.973 | 60.0 | 4.049 | 0.177 | 13.8 | 111.4 | 111.9 | 214 | 0.008 | 4.149 | 226 |
+| ss_85 | 4.032 | 85.9 | 4.146 | 0.216 | 19.4 | 114.4 | 114.9 | 225 | 0.017 | 4.113 | 221 |
+| ff_0 | 3.876 | 69.7 | 3.968 | 0.294 | 16.9 | 109.7 | 110.2 | 215 | 0.007 | 3.942 | 99 |
+| ff_85 | 3.866 | 102.1 | 4.009 | 0.359 | 23.6 | 112.6 | 113.1 | 228 | 0.037 | 3.993 | 97 |
+| sf_0 | 3.918 | 62.6 | 3.998 | 0.221 | 15.2 | 110.8 | 111.4 | 218 | 0.003 | 3.957 | 105 |
+| sf_85 | 3.939 | 89.9 | 4.059 | 0.270 | 21.4 | 113.8 | 114.4 | 230 | 0.013 | 4.027 | 109 |
+| fs_0 | 3.904 | 63.5 | 3.987 | 0.221 | 15.0 | 110.2 | 110.8 | 214 | 0.027 | 3.925 | 190 |
+| fs_85 | 3.918 | 92.0 | 4.045 | 0.270 | 21.1 | 113.2 | 113.7 | 227 | 0.063 | 3.997 | 106 |
 
-Every row of signoff/rectifier.toml holds at every corner. The knee spreads from 3.868 V (ff_85)
-to 4.033 V (ss_85), 57 mV under its 4.09 V. The rail with 1 mA forced in stays at or under 4.147 V
-(ss_85), 53 mV under 4.2 V. The phase margin is at least 109.7 degrees (ff_0). The fast start
-peaks at 4.125 V (ss_0), 75 mV under 4.2 V. The slow start's shunt current stays under 0.07 uA.
-At 0.9 x knee the limiter draws at most 23.5 uA (ff_85), 1.5 uA under the row's 25 uA, the
-row's least margin. Against the schematic (next table) the extraction raises the knee by 4 to 6
-mV and the slope by 4 to 6 Ohm.
+Every row of signoff/rectifier.toml holds at every corner. The knee spreads from 3.866 V (ff_85)
+to 4.032 V (ss_85), 58 mV under its 4.09 V. The rail with 1 mA forced in stays at or under 4.146 V
+(ss_85), 54 mV under 4.2 V. The phase margin is at least 109.7 degrees (ff_0). The fast start
+peaks at 4.149 V (ss_0), 51 mV under 4.2 V, the least margin in volts. The slow start's shunt
+current stays under 0.07 uA. At 0.9 x knee the limiter draws at most 23.6 uA (ff_85), 1.4 uA
+under the row's 25 uA. Against the schematic (next table) the extraction raises the knee by 3
+to 5 mV, the slope by 4 to 6 Ohm and the fast start's peak by up to 105 mV (ss_0).
 
 ## Figures of the schematic
 
 What was run: `signoff sim signoff/rectifier.toml lim --schematic --corner C` for each of the 11
-corners, in six copies of the project, six corners at a time (2026-12-24, 03:10 to 03:12 UTC),
-with the schematic of this commit.
+corners, in two copies of the project, two corners at a time beside a CI run (2026-12-24, 03:17
+to 03:21 UTC), with the schematic of this commit.
 
 | corner | knee V | slope Ohm | rail at 1 mA V | at 1.0 V uA | at 0.9 x knee uA | PM wcs deg | PM bcs deg | overshoot mV | shunt in slow start uA | fast start peak V | s |
 |---|---|---|---|---|---|---|---|---|---|---|---|
-| tt_27 | 3.916 | 66.5 | 4.004 | 0.234 | 17.0 | 107.5 | 107.8 | 210 | 0.014 | 3.940 | 30 |
-| tt_0 | 3.907 | 59.3 | 3.985 | 0.220 | 15.0 | 106.6 | 106.9 | 205 | 0.010 | 3.916 | 24 |
-| tt_85 | 3.924 | 86.3 | 4.042 | 0.269 | 21.1 | 109.6 | 109.9 | 219 | 0.028 | 3.988 | 29 |
-| ss_0 | 3.969 | 56.5 | 4.042 | 0.177 | 13.7 | 107.5 | 107.7 | 205 | 0.008 | 4.069 | 29 |
-| ss_85 | 4.027 | 81.8 | 4.136 | 0.216 | 19.3 | 110.5 | 110.8 | 218 | 0.017 | 4.079 | 26 |
-| ff_0 | 3.873 | 65.5 | 3.959 | 0.293 | 16.8 | 105.8 | 106.1 | 202 | 0.007 | 3.924 | 25 |
-| ff_85 | 3.862 | 96.8 | 3.999 | 0.358 | 23.5 | 108.7 | 109.1 | 218 | 0.037 | 3.977 | 27 |
-| sf_0 | 3.914 | 59.0 | 3.990 | 0.220 | 15.1 | 106.9 | 107.2 | 207 | 0.004 | 3.933 | 20 |
-| sf_85 | 3.934 | 85.4 | 4.049 | 0.269 | 21.3 | 109.9 | 110.3 | 221 | 0.013 | 4.002 | 26 |
-| fs_0 | 3.901 | 59.7 | 3.979 | 0.220 | 14.9 | 106.3 | 106.6 | 203 | 0.029 | 3.900 | 19 |
-| fs_85 | 3.914 | 87.3 | 4.035 | 0.269 | 21.0 | 109.3 | 109.6 | 218 | 0.064 | 3.974 | 24 |
+| tt_27 | 3.916 | 66.3 | 4.004 | 0.235 | 17.1 | 107.6 | 107.9 | 210 | 0.014 | 3.937 | 19 |
+| tt_0 | 3.908 | 59.0 | 3.985 | 0.221 | 15.1 | 106.7 | 107.0 | 205 | 0.010 | 3.913 | 19 |
+| tt_85 | 3.925 | 85.9 | 4.043 | 0.270 | 21.3 | 109.7 | 110.0 | 220 | 0.029 | 3.986 | 37 |
+| ss_0 | 3.969 | 56.4 | 4.042 | 0.177 | 13.8 | 107.6 | 107.8 | 206 | 0.009 | 4.044 | 34 |
+| ss_85 | 4.028 | 81.4 | 4.137 | 0.216 | 19.4 | 110.6 | 110.9 | 218 | 0.017 | 4.077 | 33 |
+| ff_0 | 3.873 | 65.2 | 3.959 | 0.294 | 16.9 | 105.9 | 106.2 | 203 | 0.008 | 3.923 | 24 |
+| ff_85 | 3.862 | 96.5 | 3.999 | 0.359 | 23.6 | 108.8 | 109.2 | 218 | 0.038 | 3.977 | 22 |
+| sf_0 | 3.914 | 58.7 | 3.990 | 0.221 | 15.2 | 107.0 | 107.3 | 208 | 0.004 | 3.930 | 24 |
+| sf_85 | 3.934 | 85.2 | 4.049 | 0.270 | 21.4 | 110.1 | 110.4 | 222 | 0.013 | 4.001 | 25 |
+| fs_0 | 3.901 | 59.5 | 3.979 | 0.221 | 15.0 | 106.5 | 106.7 | 203 | 0.029 | 3.898 | 19 |
+| fs_85 | 3.914 | 87.1 | 4.036 | 0.270 | 21.1 | 109.4 | 109.7 | 218 | 0.065 | 3.973 | 24 |
 
-The knee spreads from 3.862 V (ff_85) to 4.027 V (ss_85), mostly with the HBT corner, which moves
+The knee spreads from 3.862 V (ff_85) to 4.028 V (ss_85), mostly with the HBT corner, which moves
 V_BE and so V_BG.
 
 ## Layout
@@ -157,7 +159,7 @@ and its drains 24 mV under VDD (a scratch solve of the extracted netlist's wirin
 `benches/lim.tcl` is a command bench on `benches/lib/lim.tcl`. It runs the limiter alone at the
 corner signoff gives it and prints `name = value` lines. A failed run, an ngspice error, an
 unparsed line or a figure outside the swept range ends it with an error. On the extracted cell it
-took 114 to 166 s (ss_85) a corner on one core, six corners at a time (the table above).
+took 97 to 226 s (ss_0) a corner on one core, three corners at a time beside a CI run (the table above).
 
 | figure | what it is |
 |---|---|
@@ -205,8 +207,9 @@ The rows are in `signoff/rectifier.toml`. Run the tests with `make suite T=lim.t
 ## Dominant pole
 
 The dominant pole is at SG, about 45 kHz at tt_27 on the schematic (the loop gain's -3 dB point
-with R_out = 3 kOhm, 1 mA of shunt current and the wcs C_S, DC loop gain 33.6 dB; read from the
-bench's loop response of the schematic run above, 20 points a decade). SG has the highest
+with R_out = 3 kOhm, 1 mA of shunt current and the wcs C_S, DC loop gain 33.7 dB; read from the
+loop response of `signoff sim signoff/rectifier.toml lim --schematic --corner tt_27`, 2026-12-24,
+03:34 UTC, 20 points a decade). SG has the highest
 resistance in the loop (R_pd in parallel with the mirror outputs, under 2 MOhm) and stays under
 2 V, so one MIM unit array can load it. The rail's own pole is set by C_S and the rectifier and
 cannot be moved. The REF tap's pole is cancelled by the capacitive divider. The PMOS diodes and the
@@ -217,22 +220,22 @@ MHz with at least 105.8 degrees of margin (both tables above).
 ## Device stress
 
 A DC sweep of the rail from 0 to 5.4 V with SG held at VSS was run on the schematic at tt_27,
-ss_0, ff_85 and fs_0 (ngspice, 2026-12-24, 03:14 UTC). There the largest HBT V_CE is 1.20 V
+ss_0, ff_85 and fs_0 (ngspice, 2026-12-24, 03:33 UTC). There the largest HBT V_CE is 1.08 V
 (fs_0). The largest drain-source voltages are 3.15 V (the lower shunt device, ff_85), 3.04 V (a
-PMOS copy, ff_85), 2.62 V (a PMOS cascode), 2.45 V (the upper shunt device, ss_0) and 2.40 V (an
-HBT cascode, ss_0). A DC sweep gives the stacked MIM units' midpoints no value, so they are not
-covered here. This covers the pairs listed and is no substitute for the stress bench on the
-extracted block.
+PMOS copy, ff_85), 2.62 V (a PMOS cascode, fs_0), 2.52 V (an HBT cascode, ss_0) and 2.45 V (the
+upper shunt device, ss_0). A DC sweep gives the stacked MIM units' midpoints no value, so they
+are not covered here. This covers the pairs listed and is no substitute for the stress bench on
+the extracted block.
 
 ## Known limits
 
-- At 0.9 x knee the limiter draws 13.7 to 23.5 uA on the extracted cell (the table above), mostly
-  the reference and its copies, 1.5 uA under the row's 25 uA at ff_85. Against the 350 uA that
+- At 0.9 x knee the limiter draws 13.8 to 23.6 uA on the extracted cell (the table above), mostly
+  the reference and its copies, 1.4 uA under the row's 25 uA at ff_85. Against the 350 uA that
   R_L then takes, this is 4 to 7%.
 - lim_rail is not placed in rect_ldcf and rect_sb. Placed (this layout, drc, lvs and pex passing
-  in a scratch copy), one 60-period segment of pce953 at tt_27 took 14.9 s of transient against
-  6.8 s without it, 4.8 s of the difference in the limiter's 62 rhigh and rppd segments, each an
-  OSDI r3_cmc instance (design review F5; docs/budget.md, "lim_rail in the block"). At that cost
+  in a scratch copy), one 60-period segment of pce953 at tt_27 took 10.9 to 11.1 s of transient
+  against 7.0 to 8.0 s without it; its 36 rhigh and rppd segments, each an OSDI r3_cmc instance,
+  are the largest part (design review F5; docs/budget.md, "lim_rail in the block"). At that cost
   the fault streams would pass their 30 minutes. The operating point of that segment also met a
   singular matrix before its gmin stepping converged, which the RF benches count as a failed run.
 - The span at ss_85 with the limiter was estimated, not swept, and with the earlier form. The
@@ -240,7 +243,7 @@ extracted block.
   available, 3.175 V), from that point's settled state, for 300 periods with and without that
   form on the rail (2026-12-23). The rail fell by 23.7 mV, so PCE falls by about 1.5% of itself,
   or 0.37 points. At the 7.4 points a dB that the sweep shows there, the crossing moves by about
-  0.05 dB, and the extracted span of 8.81 dB would be about 8.76 dB. This form draws within 0.4
+  0.05 dB, and the extracted span of 8.81 dB would be about 8.76 dB. This form draws within 0.5
   uA of that form at 0.9 x knee at every corner (both tables).
 - The knee's mismatch is not run: no Monte Carlo of the limiter exists yet.
 
@@ -255,3 +258,15 @@ a 1.5 pF path turned the shunt on below the knee in the slow start (96 uA at ss_
 schematic). Each corner of its bench took 191 to 654 s, its operating points in gmin stepping. With the
 stronger R_pd of this form the slow start's shunt current stays under 0.07 uA with the same 1 pF
 path, and with the shunt's own tracks the fast start peaks at 4.125 V at most.
+
+The lean form first had a divider of 44 segments of 0.5 x 30 um (taps REF 12, PC 14, NC 21, SHC
+26) and a tail of 8 rppd segments of 1 x 20 um (commit 4cb6303): 62 r3_cmc instances with the
+pull-down. Extracted, it met every row (`signoff sim signoff/rectifier.toml lim`, 2026-12-24,
+02:57 to 03:02 UTC): knee 3.868 to 4.033 V, the rail at 1 mA at most 4.147 V, the fast start at
+most 4.125 V (ss_0), at most 23.5 uA at 0.9 x knee. The divider of 22 and the tail of 4 keep REF's
+ratio, PC and SHC; NC moves from 21/44 to 20/44, which lowers each HBT's V_CE by about 90 mV at
+the knee. A divider of 11 segments of 0.5 x 120 um (REF 3, PC 4, NC 5, SHC 6, that is PC and SHC at
+16/44 and 24/44) was run on the schematic at the eleven corners (2026-12-24, 03:15 to 03:18 UTC)
+and left: its fast start peaked at 4.151 V at ss_0 against 4.069 V with the divider of 44, too
+little margin for the extraction's rise of up to 0.1 V; its other rows stayed within 0.2 uA and
+6 mV of the divider of 22.

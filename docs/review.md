@@ -25,11 +25,11 @@ build it. A row names a run only where that run was made.
 | R14 | P for 1.0 V stalls at ss_0 and sizing alone may not reach -4 dBm | measured | sizing/results/p1v_study.md (`make p1v`, 2026-12-23, every point under the valid-state rule): at V_DC = 1.0 V at ss_0 the channels' forward conduction takes 71% of the delivered power, set by gate drive (0.20 V over V_th for the NMOS, 0.30 V for the PMOS, at the peak of the current); three attempts: own-gate NMOS -3.36 dBm with the tub bipolars (-3.44 without, the worse counts), NMOS body at a third of the cell's DC -1.73 dBm, NMOS twice as wide -2.66 dBm, against the base -2.90 dBm; the best, a, is 0.64 dB short and its 1.0 V point holds cells n1, n3 and p1 reversed by about 0.05 V along the tag's path; the row stays unmet at ss_0; the sizing study's one-at-a-time moves of W and C_c are in sizing/results/size_rect.md |
 | R15 | one 1 dB step of available power moves delivered power by up to 5 dB, so crossings interpolated across it are coarse | fixed | pce953 bisects each crossing of 1.0 V and 25% and refines the peak until the bracket spans at most 0.25 dB delivered (benches/lib/pcesweep.tcl); test pce-sweep-synth; in the schematic runs of docs/budget.md (RF benches on the schematic) each 1 dB grid step moved delivered power by 1.23 to 3.68 dB (the grid points of the 11 corners' points tables, 2026-12-23) |
 | R16 | on thick-oxide devices the SB peer peaks above LDCF and its rail reaches 8 V | to build | rect_sb's schematic is written (rectifier/rect_sb.spice); peer953 and limit, and each block's lim_rail, are still to build |
-| R17 | a comparator on the rail swings it by volts | drawn and signed off alone, not placed | lim_rail is a linear shunt regulator whose dominant pole is its shunt gate, SG (about 45 kHz at tt_27 on the schematic, a 2 pF MIM and R_pd of about 1.9 MOhm); its rows are in signoff/rectifier.toml, and `signoff sim signoff/rectifier.toml lim` on the extracted cell of the lean form (2026-12-24, 02:57 to 03:02 UTC) gave a phase margin of 109.7 to 114.9 degrees at every corner, worst over R_out 1.5 and 3 kOhm, 100 uA and 1 mA of shunt and the wcs and bcs C_S, a knee of 3.868 to 4.033 V, the rail at 1 mA at most 4.147 V and the fast start from 0 V at most 4.125 V (ss_0), every row met (the lim_rail design note); rail_10dbm reads the largest instantaneous rail (locked text), on signoff/pending; lim_rail is not placed in rect_ldcf and rect_sb (F5) |
-| R18 | no bench starts cold at +10 dBm, and a dead "shunt on" state would stop a -15 dBm cold start | built on lim_rail alone | lim_rail has nothing to start: its pair takes its current from the divider tap, and R_pd holds SG at VSS with no current; the lim bench's slow start (EMF ramped to 6.2 V in 20 us behind 1.5 kOhm, no .ic) keeps the shunt under 0.07 uA below 0.9 x knee at every corner on the extracted cell, and its fast start (100 ns) peaks at 4.125 V at most (ss_0; the run of R17); stress with RF switched on from 0 V, and the start-up fault, wait for lim_rail in the block |
+| R17 | a comparator on the rail swings it by volts | drawn and signed off alone, not placed | lim_rail is a linear shunt regulator whose dominant pole is its shunt gate, SG (about 45 kHz at tt_27 on the schematic, a 2 pF MIM and R_pd of about 1.9 MOhm); its rows are in signoff/rectifier.toml, and `signoff sim signoff/rectifier.toml lim` on the extracted cell of the lean form with its divider of 22 segments (2026-12-24, 03:20 to 03:31 UTC) gave a phase margin of 109.7 to 114.9 degrees at every corner, worst over R_out 1.5 and 3 kOhm, 100 uA and 1 mA of shunt and the wcs and bcs C_S, a knee of 3.866 to 4.032 V, the rail at 1 mA at most 4.146 V and the fast start from 0 V at most 4.149 V (ss_0), every row met (the lim_rail design note); rail_10dbm reads the largest instantaneous rail (locked text), on signoff/pending; lim_rail is not placed in rect_ldcf and rect_sb (F5) |
+| R18 | no bench starts cold at +10 dBm, and a dead "shunt on" state would stop a -15 dBm cold start | built on lim_rail alone | lim_rail has nothing to start: its pair takes its current from the divider tap, and R_pd holds SG at VSS with no current; the lim bench's slow start (EMF ramped to 6.2 V in 20 us behind 1.5 kOhm, no .ic) keeps the shunt under 0.07 uA below 0.9 x knee at every corner on the extracted cell, and its fast start (100 ns) peaks at 4.149 V at most (ss_0; the run of R17); stress with RF switched on from 0 V, and the start-up fault, wait for lim_rail in the block |
 | R20 | with one limiter in both blocks vlim_below_peer measures the limiter's slope | to build | one identical lim_rail, the row reported as built with the cores' figures beside it |
 | R21 | the own-gate NMOS forward-biases its pwell/NBL junction and its n+/pwell/NBL NPN, which no bench models | measured | attempt a of the p_1v study, scored with the tub PNP (the kit's pnpMPA scaled to the tub) and the n+/pwell/NBL NPN (sizing/p1v_npn.lib, a stated gain of 10) added: -3.36 dBm with them, -3.44 without, the worse reported; peak PCE falls from 59.1% to 45.9% with them (runs dt.ss_0, dtbj.ss_0 of 2026-12-23 in sizing/results/p1v_study.md); not taken into the block |
-| R19 | the rail limiter brings npn13G2 onto a 4 V rail, and only the monitor held V_CE to 1.6 V | built in part | lim_rail's cascodes hold each HBT's V_CE at most 1.20 V in a DC sweep of the schematic to 5.4 V with SG at VSS at tt_27, ss_0, ff_85 and fs_0 (the lim_rail design note, "Device stress"); lim_rail passes drc, lvs and pex in signoff/rectifier.toml; the locked row rectifier:spec:vce_10dbm (stress.vce_max_v at most 1.6 V) stays on signoff/pending until the stress bench exists and lim_rail is in the block |
+| R19 | the rail limiter brings npn13G2 onto a 4 V rail, and only the monitor held V_CE to 1.6 V | built in part | lim_rail's cascodes hold each HBT's V_CE at most 1.08 V in a DC sweep of the schematic to 5.4 V with SG at VSS at tt_27, ss_0, ff_85 and fs_0 (the lim_rail design note, "Device stress"); lim_rail passes drc, lvs and pex in signoff/rectifier.toml; the locked row rectifier:spec:vce_10dbm (stress.vce_max_v at most 1.6 V) stays on signoff/pending until the stress bench exists and lim_rail is in the block |
 | R22 | N = 2 against 16 gives a trip sigma near 2% before resistor and mirror mismatch | fixed in part | N = 8 in `npn18_n8`; the generator refuses N under 8 naming R22 (test hbt-n-under); the trip's Monte Carlo waits for the monitor |
 | P1 | (found building the benches) ngspice takes any node named gnd as its ground, node 0, even a port of a subcircuit: the storage rail's midpoint, GND in the architecture, would be shorted to VSS in every simulation | fixed | the midpoint port is named VMID in rectifier/rect_ldcf.spice and rect_sb.spice; test pce-gnd-trap: a 1 kOhm divider through a subcircuit port draws 1 mA from 1 V when the port is gnd (its lower resistor shorted) and 0.5 mA when it is vmid |
 | R24 | coupling capacitors cut tenfold hardly move PCE against delivered power, so spec:pce_peak may not catch the fault | listed, not caught | the patch tests/faults/cc_tenfold.patch cuts every C_c tenfold in the schematic and the layout alike (units of 4.03 um, 25.0 fF); in the faults check of the CI run of commit d07a837 (2026-12-23, 16:01 UTC, docs/budget.md, "The extracted rectifier in CI") peak953 on its extracted block gave a peak of 48.37% (ss_85) to 65.40% (ff_0), over the row's 35% at all eleven corners; it stays a listed fault with these figures (signoff/pending); neither the design nor the row is changed to catch it |
@@ -52,5 +52,5 @@ build it. A row names a run only where that run was made.
 | R39 | split benches could drop the substrate PNPs or carry a wrong load unseen | built | p1v953, peak953 and pce953 are command benches on one library (benches/lib/short.tcl) that adds the PNPs (`pcesweep::prepare`) and prints each bench's own pdel_err_pct and pout_err_pct, bound by the locked rows pdel_agree_p1v, pout_agree_p1v, pdel_agree_peak, pout_agree_peak, pdel_agree and pout_agree; in the CI run of commit d07a837 (2026-12-23, 16:01 UTC, docs/budget.md, "The extracted rectifier in CI") the worst were 2.14%, 0.0009%, 2.69%, 0.0014%, 2.76% and 0.017%; the figure names are held to the limits' rows by test short-figure-names |
 | F3 | (found running the three benches on the schematic) a crossing's bracket was lost when a climbed scout that read V_DC high was firmed, so p1v953 failed at 5 of 11 corners and pce953 at 6 of `signoff sim signoff/rectifier.toml BENCH --schematic`, though never on the extracted block in CI | fixed | short::crossing searches again from the points run, at most max_lost (2) times (tests short-bracket-lost, short-bracket-lost-bound); the same sims then completed every corner (the schematic record of the rectifier user guide's table); a run that completed before is unchanged |
 | F4 | (found at the corner crossings) slow MOS with the best-case MIM is the block's hardest case | listed | `make crossings` on the CI run's netlist: p_1v misses at 7 of 8 crossings, worst -3.04 dBm at ss_bcs_0 (0.01 dB over ss_0), and ss_bcs_85 holds the least peak (48.35%) and span (8.48 dB) margins of every corner run; on signoff/pending (in the row of p_1v) to join the locked corners |
-| F5 | (found placing lim_rail in rect_ldcf) the drawn limiter triples the RF benches' cost a period, and an npn13G2 that is off sends ngspice's operating point into gmin stepping | measured; the placement waits for a cheaper reference | lim_rail placed right of rect_ldcf's outer ring (commit 131d5e9; drc, lvs and pex of the three cells passed in `signoff run signoff/rectifier.toml --only drc,lvs,pex`, 2026-12-23, 21:39 UTC) made the extracted rect_ldcf 5,714 lines against 2,850 (662 devices against 376, 1,957 capacitors against 404). One 60-period segment of pce953 at tt_27 (r25_c_s1 of `signoff sim signoff/rectifier.toml pce953 --corner tt_27`, 1,208 time points, ngspice's `rusage all`) took 21.5 s of analysis against 5.6 s on the netlist of the CI run of commit d07a837: 8.9 s in the operating point, which needed true gmin stepping, and 12.6 s in the transient. Timing-only edits of that netlist in a scratch folder: without the 38 dummy HBTs (every terminal on VSS) the operating point converged in 51 iterations and the transient took 12.3 s; without all 110 HBTs the transient took 8.1 s. One npn13G2 with every terminal at 0 V, or with only its collector at 1 V, needs gmin stepping in ngspice's operating point on its own ("The temperature limiting function received NaN"). At three times the cost a period the longest fault stream (25.7 min in the CI run of commit d07a837) would pass CI's 60 minutes, so the placement was taken back (commit d52635f): rect_ldcf and rect_sb are as before, and lim_rail's figures are of lim_rail alone. Next: a leaner limiter; a form with one unit against eight and no dummies, R_tail/R_e of 3, R_pd of four rhigh segments and a divider of 44 holds every row of lim on the schematic and is drawn on the branch lim-lean (commit 78ee399), where each extracted corner took 115 to 152 s against 191 to 654 s, but the shunt's current runs 73 to 80 Ohm from the VDD port and 32 to 35 Ohm from VSS along the channel's Metal3 tracks, which the lower loop gain no longer hides (slope 200 to 230 Ohm, the rail at 1 mA 4.287 V at ss_85), so wide straps to the shunt come first (the lim_rail design note, "Known limits"). The bench side is ready: a bench holds the shunt off with `hold_off 1` (tests pce-hold-deck, pce-hold-no-node, pce-hold-node), and no substrate PNP stands on a PMOS terminal on its body's net, which lim_rail's cascodes and rect_sb's PMOS have (an emitter shorted to its base left ngspice a singular collector node; test pce-pnp-body-tied); the lean form, with the shunt on tracks of its own (VDDH, VSSH) that meet VDD and VSS only at the landings, meets every lim row on the extracted cell (R17) and is the committed lim_rail; placed in rect_ldcf in a scratch copy (drc, lvs and pex passed, 2026-12-24), one 60-period segment of pce953 at tt_27 (f25_0_s1, 1,208 time points) took 14.9 s of transient against 6.8 s for the same segment of the block without it, run one after the other on the same machine; with the limiter's 62 rhigh and rppd segments (OSDI r3_cmc instances, about five internal nodes each) edited into plain resistors for timing only, 10.0 s; and its operating point met a singular matrix before gmin stepping converged, which the RF benches count as a failed run; so the placement still waits, for fewer resistor segments and cheaper points (docs/budget.md, "lim_rail in the block") |
+| F5 | (found placing lim_rail in rect_ldcf) the drawn limiter triples the RF benches' cost a period, and an npn13G2 that is off sends ngspice's operating point into gmin stepping | measured; the placement waits for a cheaper reference | lim_rail placed right of rect_ldcf's outer ring (commit 131d5e9; drc, lvs and pex of the three cells passed in `signoff run signoff/rectifier.toml --only drc,lvs,pex`, 2026-12-23, 21:39 UTC) made the extracted rect_ldcf 5,714 lines against 2,850 (662 devices against 376, 1,957 capacitors against 404). One 60-period segment of pce953 at tt_27 (r25_c_s1 of `signoff sim signoff/rectifier.toml pce953 --corner tt_27`, 1,208 time points, ngspice's `rusage all`) took 21.5 s of analysis against 5.6 s on the netlist of the CI run of commit d07a837: 8.9 s in the operating point, which needed true gmin stepping, and 12.6 s in the transient. Timing-only edits of that netlist in a scratch folder: without the 38 dummy HBTs (every terminal on VSS) the operating point converged in 51 iterations and the transient took 12.3 s; without all 110 HBTs the transient took 8.1 s. One npn13G2 with every terminal at 0 V, or with only its collector at 1 V, needs gmin stepping in ngspice's operating point on its own ("The temperature limiting function received NaN"). At three times the cost a period the longest fault stream (25.7 min in the CI run of commit d07a837) would pass CI's 60 minutes, so the placement was taken back (commit d52635f): rect_ldcf and rect_sb are as before, and lim_rail's figures are of lim_rail alone. Next: a leaner limiter; a form with one unit against eight and no dummies, R_tail/R_e of 3, R_pd of four rhigh segments and a divider of 44 holds every row of lim on the schematic and is drawn on the branch lim-lean (commit 78ee399), where each extracted corner took 115 to 152 s against 191 to 654 s, but the shunt's current runs 73 to 80 Ohm from the VDD port and 32 to 35 Ohm from VSS along the channel's Metal3 tracks, which the lower loop gain no longer hides (slope 200 to 230 Ohm, the rail at 1 mA 4.287 V at ss_85), so wide straps to the shunt come first (the lim_rail design note, "Known limits"). The bench side is ready: a bench holds the shunt off with `hold_off 1` (tests pce-hold-deck, pce-hold-no-node, pce-hold-node), and no substrate PNP stands on a PMOS terminal on its body's net, which lim_rail's cascodes and rect_sb's PMOS have (an emitter shorted to its base left ngspice a singular collector node; test pce-pnp-body-tied); the lean form, with the shunt on tracks of its own (VDDH, VSSH) that meet VDD and VSS only at the landings and a divider of 22 segments, meets every lim row on the extracted cell (R17) and is the committed lim_rail; placed in rect_ldcf in a scratch copy (drc, lvs and pex passed, 2026-12-24), one 60-period segment of pce953 at tt_27 (f25_0_s1, 1,208 time points) took 10.9 to 11.1 s of transient against 7.0 to 8.0 s for the same segment of the block without it, one deck at a time on an idle machine, and 13.5 s with the first lean form's 62 r3_cmc segments, of which those segments made 4.8 s; its operating point met a singular matrix before gmin stepping converged, which the RF benches count as a failed run; at about 1.5 times the cost a period the longest fault stream would take about 33 minutes and the sign-off about 45, so the placement still waits, for cheaper points (docs/budget.md, "lim_rail in the block") |
 | F6 | (found running the lim bench on the extracted layout) the V-I curve's DC sweep at ss_0 ran past the bench's 25 minutes | fixed | every point of the sweep went into gmin stepping (the off npn13G2 of F5), and the on sweep stopped at 2.79 V; the three curves are now slow transient ramps from 0 V (5 ms, time step capped at 2 mV of the on ramp), and the whole bench took 236 s at ss_0 on the extracted cell; on the schematic at tt_27 the ramps and the DC sweeps gave a knee of 3.938 against 3.934 V, the rail at 1 mA 3.986 against 3.985 V, a slope of 36.3 against 36.9 Ohm, 0.229 against 0.228 uA at 1.0 V and 16.77 against 16.72 uA at 0.9 x knee (`signoff sim signoff/rectifier.toml lim --schematic --corner tt_27`, the DC sweeps with the bench as at commit c4c0279, 2026-12-23, 22:15 and 22:26 UTC) |
