@@ -346,6 +346,16 @@ that as a failed run. The placement waits for cheaper points in the RF benches; 
 itself can lose little more, since its schematic alone, with no resistor model and no wiring,
 already adds 17%.
 
+Two findings for that work. First, the same deck with `.options noopiter` (the operating point
+straight into gmin stepping) met no singular matrix and gave the same V_DC and node means to
+seven digits (2026-12-24, 04:09 UTC, one run each beside the CI run of commit 2ddbd06); the RF
+benches write no such option yet, since it is a change to the guides' sources. Second, the
+climbs from 0 V are the largest share of the periods: in the CI run of commit 4cb6303 the point
+that climbed took 3,720 of p1v953's 6,540 periods on the clean block at the eleven corners (57%),
+4,080 of peak953's 6,120 (67%) and 3,900 of pce953's 10,980 (36%), and 25 to 64% on the faulty
+blocks, 2,940 of 11,820 in the longest stream, peak953 on gates_wrong_phase's block, whose peak
+search runs 7 to 11 points a corner (counted from each run folder's points.md).
+
 ## The extracted rectifier in CI
 
 The figures of this section come from `bash .ci/run` on a clean clone of commit d07a837 with an

@@ -227,6 +227,43 @@ upper shunt device, ss_0). A DC sweep gives the stacked MIM units' midpoints no 
 are not covered here. This covers the pairs listed and is no substitute for the stress bench on
 the extracted block.
 
+## Mismatch
+
+What was run: `signoff sim signoff/rectifier.toml lim --schematic --corner tt_27 --samples 40`,
+the kit's mismatch models with signoff's fixed seeds (2026-12-24, 03:58 UTC, the schematic of
+commit 2ddbd06), and the same in scratch copies of the project with the kit's mm_ok=0 on every
+device but one group (04:02 to 04:19 UTC) and with the first form's schematic (commit 607674a,
+04:20 UTC), each beside a CI run.
+
+| schematic | mismatch on | samples with a knee | knee mean V | knee sigma mV | knee least, greatest V |
+|---|---|---|---|---|---|
+| this form | every device | 38 of 40 | 3.919 | 97 | 3.692, 4.076 |
+| this form | the HBTs only | 40 | 3.937 | 74 | 3.794, 4.073 |
+| this form | the hv MOS only | 40 | 3.916 | 42 | 3.806, 3.994 |
+| this form | rhigh and rppd only | 40 | 3.913 | 16 | 3.869, 3.947 |
+| the first form (8 units against 64) | every device | 40 | 3.947 | 43 | 3.868, 4.023 |
+
+Two samples of this form stopped the bench: 0.9 x knee lay past its 3.7 V ramp, so their knees
+lie over 4.11 V. Over the 38 others the rail at 1 mA had a sigma of 96 mV and reached 4.163 V,
+and the fast start peaked at 4.084 V at most.
+
+The hand calculation for the HBTs: the kit gives each npn13G2 instance an area spread of 10%
+(one sigma), whatever its size, so a unit's V_BE spreads by V_T x 0.1 = 2.6 mV, and the pair's
+offset by 2.6 mV x sqrt(1 + 1/8) = 2.76 mV. An offset d in the pair's V_BE difference moves the
+current by d / R_e and REF by 2 (R_tail / R_e) d = 6 d, and the knee by 22/6 of that: 22 d, a
+sigma of 61 mV against the 74 mV run. For the first form the same reckoning gives
+2.6 mV x sqrt(1/8 + 1/64) x 7 x 45/12 = 26 mV for its HBTs, within the 43 mV run with every
+device.
+
+The rows of signoff/rectifier.toml, and the locked rail_10dbm, are judged at the corners, where
+they hold. Over mismatch they do not: a knee one sigma over ss_85's extracted 4.032 V passes the
+lim_knee row's 4.09 V, and the rail at 1 mA passes 4.2 V. The one-unit pair was taken for its
+simulation cost in the block (design review F5, F7). More units at the same current lower each
+unit's V_BE by V_T ln n (side B already runs at 0.655 V, the edge of the model's valid range),
+and more current costs the current below the knee (lim_i09), so the reference needs a new
+balance of units, current and cost. The hv MOS mirrors (4/2 um PMOS, 2/2 um NMOS) are the next
+part, and larger mirrors cost no more instances.
+
 ## Known limits
 
 - At 0.9 x knee the limiter draws 13.8 to 23.6 uA on the extracted cell (the table above), mostly
@@ -245,7 +282,8 @@ the extracted block.
   or 0.37 points. At the 7.4 points a dB that the sweep shows there, the crossing moves by about
   0.05 dB, and the extracted span of 8.81 dB would be about 8.76 dB. This form draws within 0.5
   uA of that form at 0.9 x knee at every corner (both tables).
-- The knee's mismatch is not run: no Monte Carlo of the limiter exists yet.
+- Over mismatch the knee spreads with a sigma of about 0.1 V (section "Mismatch"), so the rail's
+  4.2 V holds at the corners only.
 
 ## Earlier forms
 
