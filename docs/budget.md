@@ -473,6 +473,30 @@ The CI run of commit 4cb6303 (the lean lim_rail with its divider of 44; 2026-12-
 rectifier's spec check at 831 s and its faults check at 1502 s. It did not run alone: up to three
 `signoff sim` runs of the lim bench, one of pce953 and the segment timings of "lim_rail in the
 block" ran beside it from 03:15 to 03:31 UTC, so its times are not the budget's measure.
+The CI run of commit 2ddbd06 (the divider of 22; 03:56 to 04:47 UTC) printed "547 passed, 0
+failed" in 51.1 minutes, with the limiter's Monte Carlo runs of the lim_rail design note
+("Mismatch"), eight processes at a time, beside it from 03:58 to 04:33 UTC: spec 1101 s, faults
+1903 s. It is not the budget's measure either.
+
+The CI run of commit 0c87d30 (the same circuits and benches as 2ddbd06; 2026-12-24, 04:50 to 05:27
+UTC, clean clone, empty HOME, `nproc` = 8, the machine running CI alone) printed "547 passed, 0
+failed" in 36.6 minutes:
+
+| what | measured | budget (architecture, section 8) |
+|---|---|---|
+| longest fault stream (gates_wrong_phase_pce, 05:03:14 to 05:26:59) | 23.8 min | at most 30 min |
+| the rectifier's sign-off (04:51:39 to 05:27:00) | 35.4 min: about 10 s of drc, lvs and pex, 680 s of spec, 1440 s of faults | at most 35 min on 8 cores |
+| all of CI (GNU `time` on `bash .ci/run`) | 36.6 min | at most 45 min on 8 cores, and the limit of 60 |
+
+The sign-off passed its 35 minutes by 0.4 minutes. The lim bench took 104 to 149 s a corner (from
+its run folders' first to last file), against 139 to 211 s for the first form in the CI run of
+commit 9a52df6, but it still runs last in the spec check (04:58:29 to 05:02:59 UTC), its
+corners about two minutes each. The rest moved with the machine: the faults check, which runs no
+lim bench, took 1440 s here against 1317, 1277 and 1223 s in the CI runs of commits 9a52df6,
+805b678 and 607674a on the same benches, and its longest stream 23.8 against 21.9 minutes. A
+corner of the lim bench spends about 34 s on the V-I ramps, 34 s on the eight loop responses,
+43 s on the two steps (3 us at a 0.5 ns step cap each) and 14 s on the two starts (the run
+folder of tt_27).
 
 ### Before the split
 

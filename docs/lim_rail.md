@@ -261,8 +261,24 @@ lim_knee row's 4.09 V, and the rail at 1 mA passes 4.2 V. The one-unit pair was 
 simulation cost in the block (design review F5, F7). More units at the same current lower each
 unit's V_BE by V_T ln n (side B already runs at 0.655 V, the edge of the model's valid range),
 and more current costs the current below the knee (lim_i09), so the reference needs a new
-balance of units, current and cost. The hv MOS mirrors (4/2 um PMOS, 2/2 um NMOS) are the next
-part, and larger mirrors cost no more instances.
+balance of units, current and cost.
+
+Two studies in scratch copies of the project, same command (2026-12-24, 05:30 to 05:34 UTC, the
+machine otherwise idle), show how far the obvious steps go:
+
+| schematic study | samples with a knee | nominal knee V | knee mean V | knee sigma mV | knee least, greatest V |
+|---|---|---|---|---|---|
+| 2 units against 16, the resistors as they are | 40 | 3.849 | 3.868 | 77 | 3.684, 4.009 |
+| 1 against 8, mirrors of 8/8 um PMOS and 4/8 um NMOS (8 times the gate area) | 38 of 40 | 3.937 | 3.938 | 88 | 3.742, 4.095 |
+
+Two units against 16 at the same current lower each unit's V_BE by V_T ln 2, and the knee with it
+by 67 mV, and take the sigma from 97 to 77 mV; larger mirrors take it to 88 mV. The HBTs' share
+falls only as the square root of the units. Three sigma within the 54 mV that ss_85's rail at 1
+mA leaves under 4.2 V asks for a sigma of about 18 mV: the HBTs' 74 mV alone would need some 17
+units for each one of side A, and the MOS (42 mV) and resistor (16 mV) shares would have to fall
+with it. Otherwise the knee must sit about 0.2 V lower, where it clips the rail under the upper 25% point
+of the PCE span at the typical corners (3.97 V at tt_27 in the CI runs' pce953). That choice is
+open.
 
 ## Known limits
 
