@@ -274,8 +274,8 @@ machine otherwise idle), show how far the obvious steps go:
 Two units against 16 at the same current lower each unit's V_BE by V_T ln 2, and the knee with it
 by 67 mV, and take the sigma from 97 to 77 mV; larger mirrors take it to 88 mV. The HBTs' share
 falls only as the square root of the units. Three sigma within the 54 mV that ss_85's rail at 1
-mA leaves under 4.2 V asks for a sigma of about 18 mV: the HBTs' 74 mV alone would need some 17
-units for each one of side A, and the MOS (42 mV) and resistor (16 mV) shares would have to fall
+mA leaves under 4.2 V asks for a sigma of about 18 mV: the HBTs' 74 mV alone would need side A of
+some 17 units (and side B of 136), and the MOS (42 mV) and resistor (16 mV) shares would have to fall
 with it. Otherwise the knee must sit about 0.2 V lower, where it clips the rail under the upper 25% point
 of the PCE span at the typical corners (3.97 V at tt_27 in the CI runs' pce953). That choice is
 open.
