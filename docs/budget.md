@@ -498,6 +498,19 @@ corner of the lim bench spends about 34 s on the V-I ramps, 34 s on the eight lo
 43 s on the two steps (3 us at a 0.5 ns step cap each) and 14 s on the two starts (the run
 folder of tt_27).
 
+The CI run of commit 604f204 (docs only against 0c87d30; 2026-12-24, 05:34 to 06:14 UTC, clean
+clone, empty HOME, the machine running CI alone) printed "547 passed, 0 failed" in 39.9 minutes.
+The rectifier's sign-off took 39.0 minutes (05:35:44 to 06:14:42), over its 35: spec 673 s, faults
+1664 s, the longest stream (gates_wrong_phase_pce) 27.5 minutes within its 30, and every fault
+stream slower than in the run of 0c87d30 (cc_tenfold 17.8 against 15.7, dc_link_open_p1v 17.0
+against 15.2, gates_wrong_phase_p1v 14.2 against 13.1, gates_wrong_phase_span 25.2 against 22.7
+minutes). The longest stream ran 11,880 periods against 11,400 then (0.139 against 0.125 s a
+period), and its periods were 11,820 in the run of 4cb6303, so even a fault stream's count of
+periods varies a little from run to run. On the same benches the faults check has now taken
+1223 to 1664 s, and the sign-off 33.4 to 39.0 minutes on a machine running CI alone: the 35-minute
+budget is not held, and the budget's margin has to come from cheaper points (section "lim_rail in
+the block").
+
 ### Before the split
 
 The first signoff run with the blocks built (2026-12-23, 08:29 UTC, commit 155b0ee) measured

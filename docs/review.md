@@ -45,7 +45,7 @@ build it. A row names a run only where that run was made.
 | R34 | no row held the load's power against V_DC^2 / R_L | built | locked row pout_agree: pce953 prints pout_err_pct, the worst point's difference between the mean of v times i through the load's own probe (VIL) and V_DC^2 / R_L (power::load); tests pce-pout-r (0 within rounding), pce-pout-probe (2%), pce-pout-wrong-rl (100%) and the unreadable samples; on the schematic worst 0.185% at ss_0 (its lowest point, V_DC 0.6 mV), under 0.001% at the 1.0 V crossing; the hand calculation at one point is in docs/budget.md |
 | F1 | (found running the valid-state rule) at the top of the range at 85 C the negative rail's lowest cell n1 runs reversed on the tag's path too, its node C up to 0.35 V below VSS | measured, to build | the schematic sweeps of docs/budget.md (RF benches on the schematic) at tt_85, ss_85, ff_85 and fs_85: the run along the tag's path gives the settled start's steps within 10 mV (n1 from -0.02 to -0.35 V, at fs_85 n2 -0.013 V too); n1's NBL tub (ISO at C) then stands forward-biased against its pwell and the substrate at VSS; the stress bench (vpair_10dbm, rail_10dbm) and lim_rail, which holds the rail under that power, are to show it gone or harmless |
 | F2 | (found in the fault check of 2026-12-23) on dc_link_open's block cells n2 and n3 reverse above its peak, and the single short-form bench, whose points started from the nearest point run, started each point there from a lower point's healthy state, so each counted as reversed anew: 9 of the 11 corners ended on a third run along the tag's path, which fails the run | fixed by the climb | each bench now climbs to its first point along the tag's path and starts its later points from it; in the CI run of commit d07a837 (2026-12-23, 16:01 UTC, docs/budget.md, "The extracted rectifier in CI") p1v953 on dc_link_open's block completed every corner with no rerun, its block reaching 1.0 V at -4.00 (ss_85) to -5.50 dBm (ff_0), lower than the clean block at every corner, so the entry dc_link_open_p1v stays listed (signoff/pending) |
-| R35 | the first budget of the split did not follow from the measured figures | met on 8 cores but for the sign-off, which passed its 35 minutes by 0.4 minutes in the last CI run | architecture section 8's budget (a fault stream at most 30 minutes, the rectifier's sign-off 35, CI 45 on 8 cores) measured in the CI run of commit d07a837 (2026-12-23, 16:01 UTC, docs/budget.md, "The extracted rectifier in CI"): streams of 12.0 to 25.7 minutes, sign-off 32.2, CI 33.1; each bench's periods and seconds a corner on the clean block and on each faulty block it serves are in docs/budget.md, "The extracted rectifier in CI"; a 2-core machine would take about 61 minutes for the sign-off, a stated risk; with the lim bench in the spec check (CI run of commit 9a52df6, 2026-12-24, 00:14 UTC, the machine running CI alone) the longest stream took 21.9 minutes, the sign-off 33.4 (spec 655 s against 380) and CI 33.6; the CI run of commit 078f21c, with other runs beside it, took 38.4 minutes for the sign-off, over 35 (docs/budget.md, "With lim_rail's bench"); the CI run of commit 0c87d30 (2026-12-24, 04:50 UTC, the machine running CI alone, the lean lim_rail) took 35.4 minutes for the sign-off, over its 35, with the longest stream at 23.8 and CI at 36.6; its faults check, which runs no lim bench, took 1440 s against 1223 to 1317 s in three earlier runs of the same benches (docs/budget.md, "With lim_rail's bench") |
+| R35 | the first budget of the split did not follow from the measured figures | met on 8 cores but for the sign-off, which passed its 35 minutes in the last two CI runs | architecture section 8's budget (a fault stream at most 30 minutes, the rectifier's sign-off 35, CI 45 on 8 cores) measured in the CI run of commit d07a837 (2026-12-23, 16:01 UTC, docs/budget.md, "The extracted rectifier in CI"): streams of 12.0 to 25.7 minutes, sign-off 32.2, CI 33.1; each bench's periods and seconds a corner on the clean block and on each faulty block it serves are in docs/budget.md, "The extracted rectifier in CI"; a 2-core machine would take about 61 minutes for the sign-off, a stated risk; with the lim bench in the spec check (CI run of commit 9a52df6, 2026-12-24, 00:14 UTC, the machine running CI alone) the longest stream took 21.9 minutes, the sign-off 33.4 (spec 655 s against 380) and CI 33.6; the CI run of commit 078f21c, with other runs beside it, took 38.4 minutes for the sign-off, over 35 (docs/budget.md, "With lim_rail's bench"); the CI run of commit 0c87d30 (2026-12-24, 04:50 UTC, the machine running CI alone, the lean lim_rail) took 35.4 minutes for the sign-off, over its 35, with the longest stream at 23.8 and CI at 36.6; its faults check, which runs no lim bench, took 1440 s against 1223 to 1317 s in three earlier runs of the same benches (docs/budget.md, "With lim_rail's bench"); the CI run of commit 604f204 (06:14 UTC, alone, docs only against 0c87d30) took 39.0 minutes for the sign-off, with the longest stream at 27.5 and CI at 39.9; the same benches' faults check has taken 1223 to 1664 s, so the sign-off budget waits for cheaper points |
 | R36 | split, peak953 and p1v953 start at the guide's available power, far from the place on a block whose input differs | built, one listed miss | each bench climbs from 0 V along the tag's path until the measured delivered power reaches its place (short::first; tests short-climb-stops, short-climb-first, short-climb-bound, short-climb-top); in the CI run of commit d07a837 (2026-12-23, 16:01 UTC, docs/budget.md, "The extracted rectifier in CI") cc_tenfold's block took six climbing segments, the clean block one; the benches against the full sweep of the same netlist at tt_27 and ss_0 are within 0.12 points and 0.084 dB; with a stale guide pce953's span at ss_0 (tt_27's guide) lies 0.108 dB under the full sweep's, past the 0.1 dB the check allows: a listed miss (docs/budget.md, "Against the full sweep and a stale guide") |
 | R37 | gates_wrong_phase's extracted block keeps its peak and reaches 1.0 V at lower power, so only span_25 sees it | built | the entry gates_wrong_phase_span (fails spec:span_25) is caught in the CI run of commit d07a837 (2026-12-23, 16:01 UTC, docs/budget.md, "The extracted rectifier in CI") (6.60 dB at ss_85, 7.26 at sf_85, 7.63 at tt_85); gates_wrong_phase_pce (peak 38.93 to 49.61%) and gates_wrong_phase_p1v (1.0 V at -3.33 to -4.18 dBm, lower than the clean block at 9 of 11 corners) stay listed misses with these figures on signoff/pending |
 | R38 | p_1v's out-of-reach record set unlike figures side by side and left attempts without netlist, corner or baseline | recorded, row open | the rectifier user guide, section "P for 1.0 V": each attempt with its netlist, corner, run and baseline on the same netlist and corner (attempt a -0.46 dB on the schematic, -0.56 dB as a netlist edit of the extracted block, -3.61 dBm, still 0.39 dB short), why attempt a was not drawn, what limits the drawn block (NMOS forward conduction, 41.7% of the delivered power at 0.20 V of overdrive) and why gates_wrong_phase's block reaches 1.0 V 0.28 dB lower (its reversed cell n1 leaves five cells at larger steps and smaller drops), from `tclsh sizing/p1v_extracted.tcl --all` on the CI run's netlists (tests tests/p1v_extracted.test); p_1v stays on signoff/pending with -3.05 dBm at ss_0; no out_of_reach record is written |
