@@ -20,7 +20,7 @@
 * the divider tap alone, so there is no dead state to start from. A bench holds the shunt
 * off with a source on SG.
 * VSS is the substrate and the tile's ground. With SG held at VSS and the rail at 5.4 V, no
-* drain-source voltage passes 3.1 V and no HBT's V_CE 1.2 V (the design note, "Device stress").
+* drain-source voltage passes 3.2 V and no HBT's V_CE 1.1 V (the design note, "Device stress").
 * the primitive cells' schematics, the very cells signoff/primitives.toml signs off
 .include ../cells/npn18_n1.spice
 .include ../cells/niso_casc.spice

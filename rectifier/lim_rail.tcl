@@ -367,24 +367,36 @@ foreach net $lim::nets {
 # on each net's track, at the first place from the track's left end that keeps 0.5 um from every
 # Metal4 stub, and a landing from there to the edge, VSS on Metal5 and VDD on TopMetal1. The
 # ports are these landings, so the current of the shunt enters and leaves where the block feeds it.
-proc lim::landing {net hi track_x1 track_x2 h} {
+# Put a via stack from Metal3 up to layer hi on a net's track at the first x of xs where its
+# 1 um pad keeps 0.5 um from every Metal4 stub (of another net only, with others_only); returns
+# that x, or "" where none does.
+proc lim::clear_stack {net hi xs others_only} {
     variable stubs
     lassign [track $net] t1 t2
     set tc [expr {($t1 + $t2) / 2.0}]
-    for {set x [expr {$track_x1 + 0.6}]} {$x + 0.6 <= $track_x2} {set x [expr {$x + 0.1}]} {
+    foreach x $xs {
         set pad [list [expr {$x - 0.5}] [expr {$tc - 0.5}] [expr {$x + 0.5}] [expr {$tc + 0.5}]]
         set clear 1
         foreach s $stubs {
-            lassign $s layer sx1 sy1 sx2 sy2
-            if {$layer ne "m4"} continue
+            lassign $s layer sx1 sy1 sx2 sy2 snet
+            if {$layer ne "m4" || ($others_only && $snet eq $net)} continue
             if {[impkit::overlaps [impkit::grow $pad 0.5] [list $sx1 $sy1 $sx2 $sy2]]} { set clear 0; break }
         }
         if {$clear} {
             impkit::stack 3 $hi {*}$pad
-            return [list [expr {$x + 0.5}] [expr {$tc - $h / 2.0}] [expr {$tc + $h / 2.0}]]
+            return $x
         }
     }
-    error "lim_rail: no place on the $net track clears the Metal4 stubs"
+    return ""
+}
+proc lim::landing {net hi track_x1 track_x2 h} {
+    set xs {}
+    for {set x [expr {$track_x1 + 0.6}]} {$x + 0.6 <= $track_x2} {set x [expr {$x + 0.1}]} { lappend xs $x }
+    set x [clear_stack $net $hi $xs 0]
+    if {$x eq ""} { error "lim_rail: no place on the $net track clears the Metal4 stubs" }
+    lassign [track $net] t1 t2
+    set tc [expr {($t1 + $t2) / 2.0}]
+    return [list [expr {$x + 0.5}] [expr {$tc - $h / 2.0}] [expr {$tc + $h / 2.0}]]
 }
 magic::select top cell
 set lim_x1 [lindex [magic::box values] 0]
@@ -401,30 +413,18 @@ if {[lindex [dict get $lands VSS] 3] + 1.0 > [lindex [dict get $lands VDD] 3] - 
 }
 
 # Take the shunt's current on the landings' layers to the shunt: a via stack on the shunt's own
-# track (VDDH, VSSH) near the shunt's terminal (XMS2's drain for VDD, XMS1's source for VSS), kept 0.5 um
-# from every Metal4 stub of another net, and the landing carried on to it. Along the channel's
-# 0.5 um Metal3 tracks the extracted cell put 73 to 80 Ohm between the VDD port and the upper
-# shunt device's drains and 32 to 35 Ohm between VSS and the lower one's sources.
+# track (VDDH, VSSH) near the shunt's terminal (XMS2's drain for VDD, XMS1's source for VSS), kept
+# 0.5 um from every Metal4 stub of another net, and the landing carried on to it. Before the
+# shunt had tracks of its own, its current ran along the channel's 0.5 um Metal3 tracks, 73 to 80
+# Ohm from the VDD port to the upper shunt device's drains in the extracted cell.
 proc lim::shunt_tap {net hi x0} {
-    variable stubs
-    lassign [track $net] t1 t2
-    set tc [expr {($t1 + $t2) / 2.0}]
-    for {set k 0} {$k < 200} {incr k} {
-        set x [expr {$x0 + ($k % 2 ? 1 : -1) * ($k / 2) * 0.1}]
-        set pad [list [expr {$x - 0.5}] [expr {$tc - 0.5}] [expr {$x + 0.5}] [expr {$tc + 0.5}]]
-        set clear 1
-        foreach s $stubs {
-            lassign $s layer sx1 sy1 sx2 sy2 snet
-            if {$layer ne "m4" || $snet eq $net} continue
-            if {[impkit::overlaps [impkit::grow $pad 0.5] [list $sx1 $sy1 $sx2 $sy2]]} { set clear 0; break }
-        }
-        if {$clear} {
-            impkit::stack 3 $hi {*}$pad
-            return [expr {$x + 0.5}]
-        }
-    }
-    error "lim_rail: no place on the $net track near the shunt clears the Metal4 stubs"
+    set xs {}
+    for {set k 0} {$k < 200} {incr k} { lappend xs [expr {$x0 + ($k % 2 ? 1 : -1) * ($k / 2) * 0.1}] }
+    set x [clear_stack $net $hi $xs 1]
+    if {$x eq ""} { error "lim_rail: no place on the $net track near the shunt clears the Metal4 stubs" }
+    return [expr {$x + 0.5}]
 }
+# The searches start at the middle of XMS2's drain bar and among XMS1's source stubs.
 lassign [impkit::at $fp $lim_ports XMS2 D] dx1 - dx2 -
 lassign [impkit::at $fp $lim_ports XMS1 S] sx1 - - -
 foreach {net hi x0} [list VDD 6 [impkit::snap [expr {($dx1 + $dx2) / 2.0}]] VSS 5 [impkit::snap [expr {$sx1 + 2.8}]]] {

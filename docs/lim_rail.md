@@ -55,7 +55,7 @@ is off.
 ## Operating point at the knee
 
 An operating point of the schematic at tt_27 with VDD held at the knee, 3.916 V, by a source
-(ngspice, 2026-12-24, 03:33 UTC, the schematic of this commit). The limiter then draws 35.4 uA:
+(ngspice, 2026-12-24, 03:33 UTC, the schematic of commit 2ddbd06). The limiter then draws 35.4 uA:
 10 uA in the shunt by the knee's definition, about 11 uA in the pair, the same in the copies, and
 0.9 uA in the divider.
 
@@ -87,7 +87,7 @@ Thevenin resistance, which moves the knee up by 50 mV. The sum is 3.917 V, again
 ## Figures of the extracted layout
 
 What was run: `signoff sim signoff/rectifier.toml lim --corner C` for each of the 11 corners, on
-the cell that `make layout` draws at this commit, extracted by signoff with its R-C parasitics,
+the cell that `make layout` draws at commit 2ddbd06, extracted by signoff with its R-C parasitics,
 in three copies of the project, three corners at a time beside a CI run (2026-12-24, 03:20 to
 03:31 UTC). The last column is each corner's wall time.
 
@@ -117,7 +117,7 @@ to 5 mV, the slope by 4 to 6 Ohm and the fast start's peak by up to 105 mV (ss_0
 
 What was run: `signoff sim signoff/rectifier.toml lim --schematic --corner C` for each of the 11
 corners, in two copies of the project, two corners at a time beside a CI run (2026-12-24, 03:17
-to 03:21 UTC), with the schematic of this commit.
+to 03:21 UTC), with the schematic of commit 2ddbd06.
 
 | corner | knee V | slope Ohm | rail at 1 mA V | at 1.0 V uA | at 0.9 x knee uA | PM wcs deg | PM bcs deg | overshoot mV | shunt in slow start uA | fast start peak V | s |
 |---|---|---|---|---|---|---|---|---|---|---|---|
@@ -149,7 +149,8 @@ lifted ground pass through the loop (REF's times 44/12), where a drop in the shu
 is divided by the loop gain. Now the shunt has tracks of its own, VDDH and VSSH, which meet VDD
 and VSS only at the landings; its drains reach VDDH by a Metal4 stub every 0.7 um along the drain
 bar, its sources VSSH by a Metal2 stub every 1.0 um along the source strap, each with its own
-cuts. Across the extracted resistors of this layout, 1 mA into the shunt moves no other device's
+cuts. Across the extracted resistors of that layout with the divider of 44 (commit 4cb6303; the
+solve was not run again on the layout with the divider of 22), 1 mA into the shunt moves no other device's
 VSS or VDD terminal by 2 mV or more; the shunt's own sources then stand 14 mV over the VSS port
 and its drains 24 mV under VDD (a scratch solve of the extracted netlist's wiring resistors,
 2026-12-24).
