@@ -1,4 +1,4 @@
-# ring_p_rect: p+ guard ring on the substrate, which ties to VSS, the most negative node,
+# ring_p_rect: p+ guard ring on the substrate, which ties to VSS, the tile's ground,
 # around an open inside that a block fills.
 # `make layout` runs it through impkit/drive.tcl; it writes build/mag/ring_p_rect.mag.
 source [file join [pwd] cells sizes.tcl]

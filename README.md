@@ -32,7 +32,7 @@ built yet; `make test` prints it, and no release is cut while it holds a row.
 
 ## Ground
 
-The tile's ground and the p-substrate are VSS, the rectifier's most negative node; GND is an
+The tile's ground and the p-substrate are VSS, the bottom of the storage rail; GND is an
 internal midpoint of the storage rail (between the two C_S halves), not the tile's ground. A
 neighbour that shares the substrate grounds at VSS. In every netlist the midpoint is the port
 VMID: ngspice takes any node named gnd as its own ground, node 0, even a subcircuit's port, so a

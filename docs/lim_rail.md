@@ -1,10 +1,18 @@
 # lim_rail
 
-lim_rail is the shunt limiter of the storage rail. It sits from VDD to VSS inside rect_ldcf and
-rect_sb and holds the rail near 3.92 V when the rectifier delivers more than the load takes. Below
-its knee it draws a fraction of a microampere at 1.0 V and tens of microamperes at 0.9 x knee,
-so the top of the PCE span is kept. It is a linear regulator with one dominant pole, built from
-impkit's primitives and the kit's hv devices only (architecture, section 1, "Rail limiter").
+lim_rail is the shunt limiter of the storage rail. It is to sit from VDD to VSS inside rect_ldcf
+and rect_sb, and it holds the rail near 3.92 V when the rectifier delivers more than the load
+takes. Below its knee it draws a fraction of a microampere at 1.0 V and tens of microamperes at
+0.9 x knee. It is a linear regulator with one dominant pole, built from impkit's primitives and
+the kit's hv devices only (architecture, section 1, "Rail limiter").
+
+Where the rectifier's PCE span ends depends on the corner. Interpolated on the guides of the
+rectifier's schematic with the substrate PNPs (`make guide`, 2026-12-23), the rail at the span's
+upper 25% point is 3.09 to 3.33 V at the 85 C corners, under 0.9 x knee, so the limiter leaves
+the top of the span nearly where it is there (about 0.05 dB at ss_85, "Known limits"). At tt_27
+that rail is 3.86 V, between 0.9 x knee and the knee. At the 0 C corners it is 4.06 to 4.26 V,
+over the knee (3.87 to 3.97 V in the tables below), so the limiter clamps the rail and the upper
+25% point moves to lower power. How far it moves has not been run.
 
 The schematic is `rectifier/lim_rail.spice` and the layout `rectifier/lim_rail.tcl` (`make layout`), 39,325 um2, which passes drc, lvs and pex in `signoff run signoff/rectifier.toml`. The layout places the library's cells and four MOS cells of the limiter (pmos_lim_mirror, pmos_lim_casc, nmos_lim_mirror, nmos_lim_shunt, each of two or four fingers, signed off in signoff/primitives.toml). VDD and VSS leave on landings at the cell's left edge, VDD on TopMetal1 and VSS on Metal5, each on a via stack onto its channel track, so that a block feeds the shunt's current there. The shunt's drains and sources have tracks of their own (VDDH, VSSH), reached from the landings by a TopMetal1 and a Metal5 strap; they meet the rest of VDD and VSS only at the landings, so no other device of the limiter stands on wiring that carries the shunt's current (see "Layout").
 

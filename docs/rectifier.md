@@ -27,9 +27,14 @@ V_DC is VDD - VSS. The figures below are into a 10 kOhm load from VDD to VSS.
 
 ## Placing it beside a receiver
 
-- Tie your block's substrate and ground to VSS. VSS is the most negative node of the rectifier,
-  so every well and tub junction of the block stays reverse biased. VMID is not a ground. It
-  floats between the two C_S halves.
+- Tie your block's substrate and ground to VSS. VSS is the most negative DC node of the
+  rectifier except at the top of the power range at 85 C. There the negative rail's cells n1
+  and n2 can run reversed, and nodes C and D (at fs_85 VMID too) settle up to 0.36 V below VSS
+  above +8 dBm delivered at ff_85, fs_85, ss_85 and tt_85 (the guides of the schematic, `make
+  guide`, 2026-12-23; design review F1). The NBL tubs and nwells tied to those nodes then stand
+  forward-biased against the substrate, so the block can inject into it. Elsewhere in the
+  guides no DC node settles more than 0.08 V below VSS. VMID is not a ground. It floats between
+  the two C_S halves.
 - RFP and RFN may be held at VSS in DC by the antenna or balun. The benches drive them from a
   source centre-tapped at VSS. The C_c of the two upper cells of the positive rail are two MIM
   units in series, because their plates stand over 3.3 V against VSS at +10 dBm.
@@ -37,9 +42,12 @@ V_DC is VDD - VSS. The figures below are into a 10 kOhm load from VDD to VSS.
   branch from a port to a C_c plate is 0.41 Ohm.
 - Never name VMID `gnd` in a netlist. ngspice takes any node named gnd as its ground, even a
   subcircuit port, and would short the midpoint to VSS.
-- Without the rail limiter (lim_rail, drawn but not yet placed in the block) the rail reaches 4.0 to 5.4 V at +10 dBm
-  delivered over the corners (the sizing study's table "The rail and C_c at +10 dBm", on the
-  schematic). A block on that rail must stand it until the limiter is placed.
+- Without the rail limiter (lim_rail, drawn but not yet placed in the block) the rail at +10 dBm
+  delivered lies anywhere from 1.6 to 5.4 V over the corners (the sizing study's table "The
+  rail and C_c at +10 dBm", on the schematic). The low end is fs_85 with the substrate PNPs,
+  which load the cells at high power when hot, and the high end is ff_0 without them. A block on
+  that rail must stand 5.4 V until the limiter is placed, and must not count on more than 1.6 V
+  at +10 dBm.
 - The extraction does not see the vertical PNP under each PMOS p+ terminal (p+, nwell,
   substrate). The benches add the kit's pnpMPA for each, so your own simulations of the block
   should add them too.

@@ -55,3 +55,4 @@ build it. A row names a run only where that run was made.
 | F5 | (found placing lim_rail in rect_ldcf) the drawn limiter triples the RF benches' cost a period, and an npn13G2 that is off sends ngspice's operating point into gmin stepping | measured; the placement waits for a cheaper reference | lim_rail placed right of rect_ldcf's outer ring (commit 131d5e9; drc, lvs and pex of the three cells passed in `signoff run signoff/rectifier.toml --only drc,lvs,pex`, 2026-12-23, 21:39 UTC) made the extracted rect_ldcf 5,714 lines against 2,850 (662 devices against 376, 1,957 capacitors against 404). One 60-period segment of pce953 at tt_27 (r25_c_s1 of `signoff sim signoff/rectifier.toml pce953 --corner tt_27`, 1,208 time points, ngspice's `rusage all`) took 21.5 s of analysis against 5.6 s on the netlist of the CI run of commit d07a837: 8.9 s in the operating point, which needed true gmin stepping, and 12.6 s in the transient. Timing-only edits of that netlist in a scratch folder: without the 38 dummy HBTs (every terminal on VSS) the operating point converged in 51 iterations and the transient took 12.3 s; without all 110 HBTs the transient took 8.1 s. One npn13G2 with every terminal at 0 V, or with only its collector at 1 V, needs gmin stepping in ngspice's operating point on its own ("The temperature limiting function received NaN"). At three times the cost a period the longest fault stream (25.7 min in the CI run of commit d07a837) would pass CI's 60 minutes, so the placement was taken back (commit d52635f): rect_ldcf and rect_sb are as before, and lim_rail's figures are of lim_rail alone. Next: a leaner limiter; a form with one unit against eight and no dummies, R_tail/R_e of 3, R_pd of four rhigh segments and a divider of 44 holds every row of lim on the schematic and is drawn on the branch lim-lean (commit 78ee399), where each extracted corner took 115 to 152 s against 191 to 654 s, but the shunt's current runs 73 to 80 Ohm from the VDD port and 32 to 35 Ohm from VSS along the channel's Metal3 tracks, which the lower loop gain no longer hides (slope 200 to 230 Ohm, the rail at 1 mA 4.287 V at ss_85), so wide straps to the shunt come first (the lim_rail design note, "Known limits"). The bench side is ready: a bench holds the shunt off with `hold_off 1` (tests pce-hold-deck, pce-hold-no-node, pce-hold-node), and no substrate PNP stands on a PMOS terminal on its body's net, which lim_rail's cascodes and rect_sb's PMOS have (an emitter shorted to its base left ngspice a singular collector node; test pce-pnp-body-tied); the lean form, with the shunt on tracks of its own (VDDH, VSSH) that meet VDD and VSS only at the landings and a divider of 22 segments, meets every lim row on the extracted cell (R17) and is the committed lim_rail; placed in rect_ldcf in a scratch copy (drc, lvs and pex passed, 2026-12-24), one 60-period segment of pce953 at tt_27 (f25_0_s1, 1,208 time points) took 10.9 to 11.1 s of transient against 7.0 to 8.0 s for the same segment of the block without it, one deck at a time on an idle machine, and 13.5 s with the first lean form's 62 r3_cmc segments, of which those segments made 4.8 s; its operating point met a singular matrix before gmin stepping converged, which the RF benches count as a failed run; at about 1.5 times the cost a period the longest fault stream would take about 33 minutes and the sign-off about 45, so the placement still waits, for cheaper points (docs/budget.md, "lim_rail in the block") |
 | F6 | (found running the lim bench on the extracted layout) the V-I curve's DC sweep at ss_0 ran past the bench's 25 minutes | fixed | every point of the sweep went into gmin stepping (the off npn13G2 of F5), and the on sweep stopped at 2.79 V; the three curves are now slow transient ramps from 0 V (5 ms, time step capped at 2 mV of the on ramp), and the whole bench took 236 s at ss_0 on the extracted cell; on the schematic at tt_27 the ramps and the DC sweeps gave a knee of 3.938 against 3.934 V, the rail at 1 mA 3.986 against 3.985 V, a slope of 36.3 against 36.9 Ohm, 0.229 against 0.228 uA at 1.0 V and 16.77 against 16.72 uA at 0.9 x knee (`signoff sim signoff/rectifier.toml lim --schematic --corner tt_27`, the DC sweeps with the bench as at commit c4c0279, 2026-12-23, 22:15 and 22:26 UTC) |
 | F7 | (found running the lim bench over mismatch) the one-unit reference spreads the knee by about 0.1 V (sigma) over mismatch, so the rail's 4.2 V holds at the corners only | measured, listed | `signoff sim signoff/rectifier.toml lim --schematic --corner tt_27 --samples 40` (2026-12-24, 03:58 UTC, the schematic of commit 2ddbd06): knee sigma 97 mV over 38 samples, 3.692 to 4.076 V, and 2 samples whose 0.9 x knee lay past the bench's 3.7 V ramp (knee over 4.11 V); with one group's mismatch at a time (scratch copies, mm_ok=0 on the others, 04:02 to 04:19 UTC) the HBTs gave 74 mV, the hv MOS 42 mV and the resistors 16 mV; the hand calculation for the HBTs (each npn13G2 instance's area spread 10%, whatever its size, so the pair's offset is 2.6 mV x sqrt(1 + 1/8) and the knee moves 22 times it) gives 61 mV; the first form (8 units against 64, commit 607674a) gave 43 mV over 40 samples (04:20 UTC); the lim rows and rail_10dbm are judged at the corners, where they hold, but a knee one sigma over ss_85's 4.032 V passes 4.09 V and its rail at 1 mA 4.2 V; the one-unit pair was taken for its simulation cost (F5), and more units at the same current push V_BE under the model's valid range, so the reference needs a new balance of units, current and cost (the lim_rail design note, "Mismatch") |
+| F8 | four statements claimed more than the runs show: the bare rail at +10 dBm, every junction reverse biased, lim_rail placed, the span's top kept | corrected | the rectifier user guide, the lim_rail note, lim_i09's comment, rail_10dbm's pending row |
