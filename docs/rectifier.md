@@ -37,7 +37,9 @@ V_DC is VDD - VSS. The figures below are into a 10 kOhm load from VDD to VSS.
   the two C_S halves.
 - RFP and RFN may be held at VSS in DC by the antenna or balun. The benches drive them from a
   source centre-tapped at VSS. The C_c of the two upper cells of the positive rail are two MIM
-  units in series, because their plates stand over 3.3 V against VSS at +10 dBm.
+  units in series, because their plates stand over 3.3 V against VSS at +10 dBm with the
+  substrate PNPs. Without them, and until the limiter is placed, the C_c of cell p1, which is not
+  stacked, stands over 3.3 V too (the open list, vpair_10dbm).
 - The RF feed comes in on TopMetal2 buses, 6 um wide, under and over the block. The worst
   branch from a port to a C_c plate is 0.41 Ohm.
 - Never name VMID `gnd` in a netlist. ngspice takes any node named gnd as its ground, even a
