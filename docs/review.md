@@ -56,4 +56,4 @@ build it. A row names a run only where that run was made.
 | F6 | (found running the lim bench on the extracted layout) the V-I curve's DC sweep at ss_0 ran past the bench's 25 minutes | fixed | every point of the sweep went into gmin stepping (the off npn13G2 of F5), and the on sweep stopped at 2.79 V; the three curves are now slow transient ramps from 0 V (5 ms, time step capped at 2 mV of the on ramp), and the whole bench took 236 s at ss_0 on the extracted cell; on the schematic at tt_27 the ramps and the DC sweeps gave a knee of 3.938 against 3.934 V, the rail at 1 mA 3.986 against 3.985 V, a slope of 36.3 against 36.9 Ohm, 0.229 against 0.228 uA at 1.0 V and 16.77 against 16.72 uA at 0.9 x knee (`signoff sim signoff/rectifier.toml lim --schematic --corner tt_27`, the DC sweeps with the bench as at commit c4c0279, 2026-12-23, 22:15 and 22:26 UTC) |
 | F7 | (found running the lim bench over mismatch) the one-unit reference spreads the knee by about 0.1 V (sigma) over mismatch, so the rail's 4.2 V holds at the corners only | measured, listed | `signoff sim signoff/rectifier.toml lim --schematic --corner tt_27 --samples 40` (2026-12-24, 03:58 UTC, the schematic of commit 2ddbd06): knee sigma 97 mV over 38 samples, 3.692 to 4.076 V, and 2 samples whose 0.9 x knee lay past the bench's 3.7 V ramp (knee over 4.11 V); with one group's mismatch at a time (scratch copies, mm_ok=0 on the others, 04:02 to 04:19 UTC) the HBTs gave 74 mV, the hv MOS 42 mV and the resistors 16 mV; the hand calculation for the HBTs (each npn13G2 instance's area spread 10%, whatever its size, so the pair's offset is 2.6 mV x sqrt(1 + 1/8) and the knee moves 22 times it) gives 61 mV; the first form (8 units against 64, commit 607674a) gave 43 mV over 40 samples (04:20 UTC); the lim rows and rail_10dbm are judged at the corners, where they hold, but a knee one sigma over ss_85's 4.032 V passes 4.09 V and its rail at 1 mA 4.2 V; the one-unit pair was taken for its simulation cost (F5), and more units at the same current push V_BE under the model's valid range, so the reference needs a new balance of units, current and cost (the lim_rail design note, "Mismatch") |
 | F8 | four statements claimed more than the runs show: the bare rail at +10 dBm, every junction reverse biased, lim_rail placed, the span's top kept | corrected | the rectifier user guide, the lim_rail note, lim_i09's comment, rail_10dbm's pending row |
-| F9 | vpair_10dbm's row and the user guide named no miss of the block as built: without the added PNPs cell p1's C_c, not stacked, passes 3.3 V at the 0 C corners | corrected | vpair_10dbm's pending row, the rectifier user guide |
+| F9 | vpair_10dbm's row and the user guide named no miss of the built block: without the added PNPs cell p1's C_c, not stacked, passes 3.3 V at the 0 C corners run | corrected | vpair_10dbm's pending row, the rectifier user guide |
